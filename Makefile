@@ -1,0 +1,42 @@
+# LEIDA proving case
+
+PYTHON_BASE ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+DESIGN ?= designs/proving.toml
+
+.PHONY: run test setup size netlist layout views signoff clean
+
+run: setup
+	$(PYTHON) -m leida.cli run $(DESIGN)
+
+test: setup
+	$(PYTHON) -m pytest
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+size: setup
+	$(PYTHON) -m leida.cli size $(DESIGN)
+
+netlist: setup
+	$(PYTHON) -m leida.cli netlist $(DESIGN)
+
+layout: setup
+	$(PYTHON) -m leida.cli layout $(DESIGN)
+
+# Copy the built schematics and bench decks over the committed ones
+views: netlist
+	cp build/netlist/*.spice netlist/
+	cp build/benches/*.sp benches/
+
+signoff:
+	signoff run signoff/frontend.toml
+
+clean:
+	rm -rf build

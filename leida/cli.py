@@ -1,0 +1,117 @@
+"""LEIDA command line."""
+
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from leida.design import DesignError, load_design
+
+BUILD = Path("build")
+
+
+def log(message):
+    print(message, flush=True)
+
+
+def sizes_path(design):
+    return BUILD / design.name / "sizes.json"
+
+
+def size(design, source):
+    from leida.sizing.dac import size_dac
+    from leida.sizing.sizes import Sizes
+
+    log(f"size: {source}")
+    sizes = Sizes(design=design.name, dac=size_dac(design, BUILD / design.name / "sizing", log))
+    sizes.write(sizes_path(design))
+    log(f"size: wrote {sizes_path(design)}")
+    return sizes
+
+
+def load_or_size(design, source):
+    from leida.sizing.sizes import Sizes
+
+    if sizes_path(design).is_file():
+        log(f"size: reusing {sizes_path(design)}")
+        return Sizes.read(sizes_path(design))
+    return size(design, source)
+
+
+def netlist(design, source, sizes):
+    from leida.benches import write_benches
+    from leida.netlist.writer import write_all
+
+    for path in write_all(sizes, BUILD / "netlist", source):
+        log(f"netlist: wrote {path}")
+    for path in write_benches(sizes, design.frontend.vcm_v, BUILD / "benches", source):
+        log(f"bench: wrote {path}")
+
+
+def layout(design, source, sizes):
+    from leida.layout.compiler import dac_placement, pattern_table
+    from leida.layout.leaves import build_leaves
+    from leida.layout.tiler import ArrayTiler, read_leaf
+
+    paths = build_leaves(sizes, design.kit_path, BUILD / "leaf", source, log)
+    gds = BUILD / "gds"
+    gds.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(paths["dac_unit"], gds / "dac_unit.gds")
+    log(f"layout: wrote {gds / 'dac_unit.gds'}")
+
+    placement = dac_placement(sizes.dac.units, sizes.dac.subunits)
+    leaves = {name: read_leaf(path, name) for name, path in paths.items() if name != "dac_unit"}
+    tiler = ArrayTiler(placement, leaves, lambda unit: "dac_dummy" if unit is None else f"dac_unit_u{unit}")
+    tiler.build()
+    log(f"layout: wrote {tiler.write(gds / 'dac_array.gds')}")
+
+    # Record the pattern and each unit's centroid error
+    ring = tiler.ring_box
+    lines = [f"# DAC array of {design.name}", "",
+             f"Pattern, top row first (D is a dummy), {placement.rows} rows by {placement.columns} columns:", ""]
+    lines += ["    " + row for row in pattern_table(placement)]
+    lines += ["", f"Guard ring outer box: {ring.width():.2f} x {ring.height():.2f} um", "",
+              "| Unit | Centroid error x (um) | Centroid error y (um) |", "|---|---|---|"]
+    for unit, (dx, dy) in tiler.centroids().items():
+        lines.append(f"| {unit} | {round(dx, 3) + 0.0:.3f} | {round(dy, 3) + 0.0:.3f} |")
+    report = BUILD / design.name / "dac_array.md"
+    report.write_text("\n".join(lines) + "\n")
+    log(f"layout: wrote {report}")
+    for row in pattern_table(placement):
+        log(f"layout: pattern {row}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="leida")
+    parser.add_argument("step", choices=["size", "netlist", "layout", "run", "check"])
+    parser.add_argument("design", help="design file, such as designs/proving.toml")
+    args = parser.parse_args(argv)
+
+    # Validate before anything is written
+    try:
+        design = load_design(args.design)
+    except DesignError as error:
+        print(f"leida: {error}", file=sys.stderr)
+        return 2
+    log(f"design: {design.name}, order {design.loop.order}, {design.loop.quantizer_bits} bits, "
+        f"OSR {design.loop.osr}, kit {design.kit}")
+    if args.step == "check":
+        return 0
+
+    try:
+        if args.step == "size":
+            size(design, args.design)
+            return 0
+        sizes = size(design, args.design) if args.step == "run" else load_or_size(design, args.design)
+        if args.step in ("netlist", "run"):
+            netlist(design, args.design, sizes)
+        if args.step in ("layout", "run"):
+            layout(design, args.design, sizes)
+    except (RuntimeError, ValueError, FileNotFoundError) as error:
+        print(f"leida: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

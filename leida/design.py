@@ -1,0 +1,248 @@
+"""Design inputs."""
+
+import math
+import os
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+DEFAULT_PDK_ROOT = "/opt/pdk"
+VDD_LIMIT_V = 1.98
+SWITCH_L_MIN_UM = 0.15
+TOPOLOGIES = ("ciff",)
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Loop:
+    order: int
+    topology: str
+    quantizer_bits: int
+    osr: int
+    clock_hz: float
+    excess_loop_delay: float
+
+    @property
+    def clock_period_s(self) -> float:
+        return 1.0 / self.clock_hz
+
+    @property
+    def levels(self) -> int:
+        return 2**self.quantizer_bits
+
+
+@dataclass(frozen=True)
+class Supply:
+    vdd_min: float
+    vdd_max: float
+
+
+@dataclass(frozen=True)
+class Yield:
+    samples: int
+    passing: int
+
+
+@dataclass(frozen=True)
+class Frontend:
+    full_scale_v: float
+    input_resistor_ohm: float
+    vcm_v: float
+
+
+@dataclass(frozen=True)
+class Dac:
+    units: int
+    subunits: int
+    sigma_target_pct: float
+    vdsat_max_v: float
+    switch_w_um: float
+    switch_l_um: float
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    kit: str
+    kit_path: Path
+    loop: Loop
+    supply: Supply
+    yield_: Yield
+    frontend: Frontend
+    dac: Dac
+
+
+KEYS = {
+    "design": ("name", "kit"),
+    "loop": tuple(field.name for field in fields(Loop)),
+    "supply": tuple(field.name for field in fields(Supply)),
+    "yield": tuple(field.name for field in fields(Yield)),
+    "frontend": tuple(field.name for field in fields(Frontend)),
+    "dac": tuple(field.name for field in fields(Dac)),
+}
+
+
+class _Table:
+    def __init__(self, name: str, values: dict):
+        self.name = name
+        self.values = values
+
+    def fail(self, key: str, message: str):
+        raise DesignError(f"{self.name}.{key}: {message}")
+
+    def get(self, key: str):
+        if key not in self.values:
+            self.fail(key, "missing")
+        return self.values[key]
+
+    def text(self, key: str, choices: tuple[str, ...] = ()) -> str:
+        value = self.get(key)
+        if not isinstance(value, str) or not value.strip():
+            self.fail(key, f"must be a non-empty string, got {value!r}")
+        if choices and value not in choices:
+            self.fail(key, f"must be one of {', '.join(choices)}, got {value!r}")
+        return value
+
+    def integer(self, key: str, low: int, high: int | None = None) -> int:
+        value = self.get(key)
+        valid = isinstance(value, int) and not isinstance(value, bool)
+        if not valid or value < low or (high is not None and value > high):
+            span = f"from {low} to {high}" if high is not None else f"of at least {low}"
+            self.fail(key, f"must be an integer {span}, got {value!r}")
+        return value
+
+    def number(self, key: str, above=None, at_least=None, below=None, at_most=None) -> float:
+        value = self.get(key)
+        valid = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if valid:
+            valid = math.isfinite(value)
+            valid = valid and (above is None or value > above)
+            valid = valid and (at_least is None or value >= at_least)
+            valid = valid and (below is None or value < below)
+            valid = valid and (at_most is None or value <= at_most)
+        if not valid:
+            limits = []
+            if above is not None:
+                limits.append(f"above {above}")
+            if at_least is not None:
+                limits.append(f"at least {at_least}")
+            if below is not None:
+                limits.append(f"below {below}")
+            if at_most is not None:
+                limits.append(f"at most {at_most}")
+            self.fail(key, f"must be a finite number {' and '.join(limits)}, got {value!r}")
+        return float(value)
+
+
+def _tables(document: dict) -> dict[str, _Table]:
+    # Refuse unknown names first so a typo is reported as itself
+    for name, value in document.items():
+        if name not in KEYS:
+            kind = "table" if isinstance(value, dict) else "key"
+            raise DesignError(f"{name}: unknown {kind}")
+
+    tables = {}
+    for name, keys in KEYS.items():
+        if name not in document:
+            raise DesignError(f"{name}: missing")
+        values = document[name]
+        if not isinstance(values, dict):
+            raise DesignError(f"{name}: must be a table, got {values!r}")
+        for key in values:
+            if key not in keys:
+                raise DesignError(f"{name}.{key}: unknown key")
+        tables[name] = _Table(name, values)
+    return tables
+
+
+def _kit_path(table: _Table) -> Path:
+    kit = table.text("kit")
+    if kit != Path(kit).name or kit in (".", ".."):
+        table.fail("kit", f"must be a plain folder name, got {kit!r}")
+
+    root = Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+    path = root / kit
+    if not root.is_dir():
+        table.fail("kit", f"PDK_ROOT {str(root)!r} is not a directory")
+    if not path.is_dir():
+        table.fail("kit", f"no kit {kit!r} under PDK_ROOT {str(root)!r}")
+    if not (path / "libs.tech").is_dir():
+        table.fail("kit", f"{str(path)!r} holds no libs.tech")
+    return path
+
+
+def load_design(path) -> Design:
+    path = Path(path)
+
+    # Read and parse the file
+    try:
+        with path.open("rb") as stream:
+            document = tomllib.load(stream)
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read ({error.strerror or error})") from error
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from error
+
+    tables = _tables(document)
+
+    # Check the loop
+    table = tables["loop"]
+    loop = Loop(
+        order=table.integer("order", 1, 60),
+        topology=table.text("topology", TOPOLOGIES),
+        quantizer_bits=table.integer("quantizer_bits", 1, 16),
+        osr=table.integer("osr", 2, 4096),
+        clock_hz=table.number("clock_hz", above=0),
+        excess_loop_delay=table.number("excess_loop_delay", at_least=0, below=1),
+    )
+
+    # Check the supply window
+    table = tables["supply"]
+    vdd_min = table.number("vdd_min", above=0, below=VDD_LIMIT_V)
+    vdd_max = table.number("vdd_max", above=0, at_most=VDD_LIMIT_V)
+    if vdd_min >= vdd_max:
+        table.fail("vdd_min", f"must be below supply.vdd_max ({vdd_max}), got {vdd_min}")
+    supply = Supply(vdd_min=vdd_min, vdd_max=vdd_max)
+
+    # Check the yield target
+    table = tables["yield"]
+    samples = table.integer("samples", 1)
+    yield_ = Yield(samples=samples, passing=table.integer("passing", 1, samples))
+
+    # Check the input stage
+    table = tables["frontend"]
+    frontend = Frontend(
+        full_scale_v=table.number("full_scale_v", above=0),
+        input_resistor_ohm=table.number("input_resistor_ohm", above=0),
+        vcm_v=table.number("vcm_v", above=0, below=vdd_min),
+    )
+
+    # Check the DAC
+    table = tables["dac"]
+    units = table.integer("units", 1)
+    if units != loop.levels - 1:
+        table.fail("units", f"must equal 2**loop.quantizer_bits - 1 = {loop.levels - 1}, got {units}")
+    dac = Dac(
+        units=units,
+        subunits=table.integer("subunits", 1),
+        sigma_target_pct=table.number("sigma_target_pct", above=0),
+        vdsat_max_v=table.number("vdsat_max_v", above=0, below=vdd_min),
+        switch_w_um=table.number("switch_w_um", above=0),
+        switch_l_um=table.number("switch_l_um", at_least=SWITCH_L_MIN_UM),
+    )
+
+    # Check the kit last, after the checks that need no file system
+    table = tables["design"]
+    return Design(
+        name=table.text("name"),
+        kit=table.text("kit"),
+        kit_path=_kit_path(table),
+        loop=loop,
+        supply=supply,
+        yield_=yield_,
+        frontend=frontend,
+        dac=dac,
+    )

@@ -1,0 +1,26 @@
+"""Sized design record."""
+
+import json
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from leida.sizing.dac import DacSizes
+
+
+@dataclass(frozen=True)
+class Sizes:
+    design: str
+    dac: DacSizes
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def read(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: no sizes, run the sizing first")
+        record = json.loads(path.read_text())
+        return cls(design=record["design"], dac=DacSizes(**record["dac"]))

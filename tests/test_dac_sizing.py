@@ -1,0 +1,144 @@
+"""DAC sizing tests."""
+
+import math
+import shutil
+
+import pytest
+
+from leida import kit
+from leida.design import load_design
+from leida.sizing import dac
+from leida.sizing.dac import SizingError, solve_length, unit_current, unit_sigma_pct
+
+KIT = "/opt/pdk/sky130A"
+
+
+@pytest.fixture(scope="module")
+def mismatch():
+    return kit.nfet_mismatch(KIT)
+
+
+def test_unit_current_by_hand():
+    # 1 V peak differential over 7 units and 20 kOhm: 1 / 140e3 A
+    assert unit_current(1.0, 7, 20e3) == pytest.approx(7.142857e-6, rel=1e-6)
+    print("unit current 7.143 uA as worked by hand")
+
+
+def test_unit_sigma_by_hand(mismatch):
+    # gm/ID 5.15, four sub-units of 1.01 x 8.97 um, A_VT 3.356 mV um
+    factor = (0.008 * 8 / 8.97 + 0.992) * (0.035 * 7 / 1.01 + 0.965) * (0.001 * 56 / (1.01 * 8.97) + 0.999)
+    sigma_vt = 3.356e-3 * factor / math.sqrt(1.01 * 8.97) / 2
+    hand = 100 * 5.15 * sigma_vt
+    assert hand == pytest.approx(0.348, abs=0.002)
+    assert unit_sigma_pct(5.15, mismatch, 1.01, 8.97, 4) == pytest.approx(hand, rel=1e-9)
+    print(f"unit sigma {hand:.4f} % as worked by hand")
+
+
+def test_solve_length_meets_target(mismatch):
+    length = solve_length(5.0, mismatch, 0.45, 4, 0.35)
+    assert unit_sigma_pct(5.0, mismatch, 0.45 * length / 4, length, 4) == pytest.approx(0.35, rel=1e-6)
+
+    # A tighter target needs a longer device
+    assert solve_length(5.0, mismatch, 0.45, 4, 0.30) > length
+
+
+def test_solve_length_refuses_unreachable_target(mismatch):
+    with pytest.raises(SizingError):
+        solve_length(5.0, mismatch, 0.45, 4, 0.001)
+
+
+def test_snap_up_keeps_grid():
+    assert dac.snap_up(8.961) == pytest.approx(8.97)
+    assert dac.snap_up(8.97) == pytest.approx(8.97)
+
+
+def fake_runs(monkeypatch, vdsat_hot, gmid):
+    """Replace ngspice with fixed device data: VDSAT falls and gm/ID rises with W/L."""
+    calls = []
+
+    def run(deck, folder, expect=()):
+        calls.append(folder.name)
+        hot = "ss 85" in deck.splitlines()[0] or "ss_hot" in folder.name
+        figures = {}
+        for key in expect:
+            name, index = key.rsplit("_", 1)
+            index = int(index)
+            if folder.name.startswith("dac_headroom"):
+                figures[key] = {"vsw": 0.6, "vdsat": 0.43, "iout": 7e-6}[name]
+                continue
+            if folder.name.startswith("dac_check"):
+                ratio = None
+            else:
+                ratio = dac.RATIOS[index]
+            if name == "vdsat":
+                figures[key] = vdsat_hot(ratio) if hot else 0.3
+            elif name == "gmid":
+                figures[key] = gmid(ratio)
+            else:
+                figures[key] = 7e-6
+        return figures
+
+    monkeypatch.setattr(dac.spice, "run", run)
+    return calls
+
+
+def test_sizing_chain_by_hand(monkeypatch, mismatch):
+    design = load_design("designs/proving.toml")
+
+    # VDSAT 0.60 - 0.35 W/L: under 0.44 V from W/L 0.475 on; gm/ID fixed at 5
+    calls = fake_runs(monkeypatch, lambda ratio: 0.43 if ratio is None else 0.60 - 0.35 * ratio,
+                      lambda ratio: 5.0)
+    sizes = dac.size_dac(design, "unused", log=print)
+
+    assert sizes.unit_current_a == pytest.approx(1 / 140e3)
+    assert sizes.largest_current_a == pytest.approx(1 / 140e3 / kit.xhigh_po(KIT).ratio(85, "low"))
+    assert sizes.source_ratio == pytest.approx(0.475)
+
+    # Hand: L from sigma = 5 * A_VT * factor / sqrt(W L), W = 0.475 L
+    length = solve_length(5.0, mismatch, 0.475, 4, 0.35)
+    assert sizes.source_l_um == pytest.approx(math.ceil(round(length / 0.01, 6)) * 0.01)
+    assert sizes.subunit_w_um == pytest.approx(math.ceil(round(0.475 * sizes.source_l_um / 4 / 0.01, 6)) * 0.01)
+    assert sizes.sigma_pct <= 0.35
+    assert "dac_sweep_tt" in calls and any(name.startswith("dac_headroom") for name in calls)
+
+
+def test_sizing_refuses_when_no_ratio_fits(monkeypatch):
+    design = load_design("designs/proving.toml")
+    fake_runs(monkeypatch, lambda ratio: 0.9, lambda ratio: 5.0)
+    with pytest.raises(SizingError, match="VDSAT"):
+        dac.size_dac(design, "unused", log=print)
+
+
+def test_headroom_margin_just_under_limit_fails(monkeypatch):
+    design = load_design("designs/proving.toml")
+
+    def run(deck, folder, expect=()):
+        if folder.name.startswith("dac_headroom"):
+            # 49 mV of margin at one point only
+            low = folder.name == "dac_headroom_ss_85"
+            return {key: {"vsw": 0.479 if low else 0.6, "vdsat": 0.43, "iout": 7e-6}[key.rsplit("_", 1)[0]]
+                    for key in expect}
+        return {key: {"vdsat": 0.3, "gmid": 5.0, "id": 7e-6}[key.rsplit("_", 1)[0]] for key in expect}
+
+    monkeypatch.setattr(dac.spice, "run", run)
+    with pytest.raises(SizingError, match="49 mV at ss 85"):
+        dac.size_dac(design, "unused", log=print)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_proving_sizing_on_the_kit(tmp_path):
+    design = load_design("designs/proving.toml")
+    sizes = dac.size_dac(design, tmp_path, log=print)
+
+    # The headroom rule and the sigma target both hold on the sized device
+    assert sizes.vdsat_hot_v < 0.45
+    assert sizes.sigma_pct <= 0.35
+    assert sizes.unit_current_a == pytest.approx(7.142857e-6, rel=1e-6)
+    area = sizes.source_w_um * sizes.source_l_um
+    hand = 100 * sizes.gm_over_id * mismatch_factor(sizes) * 3.356e-3 / math.sqrt(area)
+    assert sizes.sigma_pct == pytest.approx(hand, rel=1e-6)
+
+
+def mismatch_factor(sizes):
+    w, l = sizes.subunit_w_um, sizes.source_l_um
+    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)

@@ -1,0 +1,304 @@
+"""Design input tests."""
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from leida import design
+from leida.design import DesignError, load_design
+
+PROVING = Path(__file__).resolve().parents[1] / "designs" / "proving.toml"
+INSTALLED_KIT = Path(design.DEFAULT_PDK_ROOT) / "sky130A" / "libs.tech"
+
+
+@pytest.fixture(autouse=True)
+def pdk_root(tmp_path, monkeypatch):
+    # Point PDK_ROOT at a stand-in kit so the checks do not depend on the installed PDK
+    root = tmp_path / "pdk"
+    (root / "sky130A" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return root
+
+
+def edit(text: str, table: str, key: str, value: str | None) -> str:
+    lines = text.splitlines()
+    current = None
+    for index, line in enumerate(lines):
+        header = re.match(r"\s*\[([^\]]+)\]", line)
+        if header:
+            current = header.group(1).strip()
+        elif current == table and re.match(rf"\s*{re.escape(key)}\s*=", line):
+            if value is None:
+                del lines[index]
+            else:
+                lines[index] = f"{key} = {value}"
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no {table}.{key} in the proving case")
+
+
+def write_variant(tmp_path: Path, *changes: tuple[str, str, str | None]) -> Path:
+    text = PROVING.read_text()
+    for table, key, value in changes:
+        text = edit(text, table, key, value)
+    path = tmp_path / "variant.toml"
+    path.write_text(text)
+    return path
+
+
+def expect_error(path: Path, field: str) -> DesignError:
+    with pytest.raises(DesignError) as caught:
+        load_design(path)
+    message = str(caught.value)
+    print(f"refused: {message}")
+    assert message.startswith(f"{field}: "), message
+    return caught.value
+
+
+# Proving case
+
+def test_proving_case_loads_with_its_values(pdk_root):
+    loaded = load_design(PROVING)
+
+    assert loaded.name == "proving"
+    assert loaded.kit == "sky130A"
+    assert loaded.kit_path == pdk_root / "sky130A"
+
+    assert loaded.loop.order == 3
+    assert loaded.loop.topology == "ciff"
+    assert loaded.loop.quantizer_bits == 3
+    assert loaded.loop.osr == 16
+    assert loaded.loop.clock_hz == 20e6
+    assert loaded.loop.excess_loop_delay == 0.5
+    assert math.isclose(loaded.loop.clock_period_s, 50e-9)
+    assert loaded.loop.levels == 8
+
+    assert loaded.supply.vdd_min == 1.62
+    assert loaded.supply.vdd_max == 1.98
+    assert loaded.yield_.samples == 40
+    assert loaded.yield_.passing == 38
+
+    assert loaded.frontend.full_scale_v == 1.0
+    assert loaded.frontend.input_resistor_ohm == 20e3
+    assert loaded.frontend.vcm_v == 0.65
+
+    assert loaded.dac.units == 7
+    assert loaded.dac.subunits == 4
+    assert loaded.dac.sigma_target_pct == 0.35
+    assert loaded.dac.vdsat_max_v == 0.45
+    assert loaded.dac.switch_w_um == 1.0
+    assert loaded.dac.switch_l_um == 0.15
+
+
+@pytest.mark.skipif(not INSTALLED_KIT.is_dir(), reason="no sky130A under /opt/pdk")
+def test_proving_case_loads_against_installed_pdk(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    loaded = load_design(PROVING)
+    assert loaded.kit_path == INSTALLED_KIT.parent
+
+
+def test_unset_pdk_root_falls_back_to_default(pdk_root, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    monkeypatch.setattr(design, "DEFAULT_PDK_ROOT", str(pdk_root))
+    assert load_design(PROVING).kit_path == pdk_root / "sky130A"
+
+
+def test_design_is_frozen():
+    loaded = load_design(PROVING)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        loaded.loop.osr = 32
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        loaded.name = "other"
+
+
+def test_load_design_writes_nothing(tmp_path):
+    path = write_variant(tmp_path)
+    before = {item: item.stat().st_mtime_ns for item in tmp_path.rglob("*")}
+    load_design(path)
+    after = {item: item.stat().st_mtime_ns for item in tmp_path.rglob("*")}
+    assert after == before
+
+
+def test_integer_accepted_for_float_field(tmp_path):
+    loaded = load_design(write_variant(tmp_path, ("frontend", "input_resistor_ohm", "20000")))
+    assert loaded.frontend.input_resistor_ohm == 20e3
+    assert isinstance(loaded.frontend.input_resistor_ohm, float)
+
+
+# File errors
+
+def test_missing_file_names_the_file(tmp_path):
+    path = tmp_path / "absent.toml"
+    expect_error(path, str(path))
+
+
+def test_directory_instead_of_file_names_it(tmp_path):
+    expect_error(tmp_path, str(tmp_path))
+
+
+def test_garbled_toml_names_the_file(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text(PROVING.read_text().replace("[loop]", "[loop", 1))
+    error = expect_error(path, str(path))
+    assert "not valid TOML" in str(error)
+
+
+# Missing and unknown names
+
+@pytest.mark.parametrize("table, key", [
+    ("supply", "vdd_min"),
+    ("loop", "osr"),
+    ("design", "kit"),
+    ("yield", "passing"),
+    ("dac", "switch_l_um"),
+])
+def test_missing_field_is_named(tmp_path, table, key):
+    error = expect_error(write_variant(tmp_path, (table, key, None)), f"{table}.{key}")
+    assert str(error) == f"{table}.{key}: missing"
+
+
+def test_missing_table_is_named(tmp_path):
+    text = PROVING.read_text()
+    start = text.index("[frontend]")
+    end = text.index("# Feedback DAC")
+    path = tmp_path / "variant.toml"
+    path.write_text(text[:start] + text[end:])
+    expect_error(path, "frontend")
+
+
+def test_unknown_key_is_named(tmp_path):
+    path = write_variant(tmp_path, ("loop", "osr", None))
+    path.write_text(path.read_text().replace("[loop]\n", "[loop]\nosrr = 16\n"))
+    expect_error(path, "loop.osrr")
+
+
+def test_unknown_table_is_named(tmp_path):
+    path = write_variant(tmp_path)
+    path.write_text(path.read_text() + "\n[extra]\nvalue = 1\n")
+    expect_error(path, "extra")
+
+
+def test_table_given_as_value_is_named(tmp_path):
+    text = PROVING.read_text()
+    start = text.index("[yield]")
+    end = text.index("# Input stage")
+    path = tmp_path / "variant.toml"
+    path.write_text("yield = 38\n" + text[:start] + text[end:])
+    expect_error(path, "yield")
+
+
+# Wrong types
+
+@pytest.mark.parametrize("table, key, value", [
+    pytest.param("loop", "osr", "16.0", id="whole-float-for-integer"),
+    pytest.param("loop", "osr", "16.5", id="float-for-integer"),
+    pytest.param("loop", "order", "true", id="bool-for-integer"),
+    pytest.param("yield", "samples", '"40"', id="string-for-integer"),
+    pytest.param("loop", "clock_hz", '"20e6"', id="string-for-float"),
+    pytest.param("supply", "vdd_min", "true", id="bool-for-float"),
+    pytest.param("design", "name", "3", id="integer-for-string"),
+    pytest.param("design", "kit", '""', id="empty-string"),
+])
+def test_wrong_type_is_refused(tmp_path, table, key, value):
+    expect_error(write_variant(tmp_path, (table, key, value)), f"{table}.{key}")
+
+
+def test_osr_message_shows_range_and_value(tmp_path):
+    error = expect_error(write_variant(tmp_path, ("loop", "osr", "16.5")), "loop.osr")
+    assert str(error) == "loop.osr: must be an integer from 2 to 4096, got 16.5"
+
+
+# Out of range
+
+@pytest.mark.parametrize("table, key, value", [
+    ("loop", "order", "0"),
+    ("loop", "order", "61"),
+    ("loop", "topology", '"crfb"'),
+    ("loop", "quantizer_bits", "0"),
+    ("loop", "quantizer_bits", "17"),
+    ("loop", "osr", "1"),
+    ("loop", "osr", "4097"),
+    ("loop", "clock_hz", "0"),
+    ("loop", "clock_hz", "-20e6"),
+    ("loop", "clock_hz", "inf"),
+    ("loop", "clock_hz", "nan"),
+    ("loop", "excess_loop_delay", "1.0"),
+    ("loop", "excess_loop_delay", "-0.01"),
+    ("supply", "vdd_max", "1.99"),
+    ("supply", "vdd_min", "0"),
+    ("supply", "vdd_min", "1.98"),
+    ("yield", "samples", "0"),
+    ("yield", "passing", "0"),
+    ("yield", "passing", "41"),
+    ("frontend", "full_scale_v", "0"),
+    ("frontend", "input_resistor_ohm", "0"),
+    ("frontend", "vcm_v", "0"),
+    ("frontend", "vcm_v", "1.62"),
+    ("dac", "units", "6"),
+    ("dac", "units", "8"),
+    ("dac", "subunits", "0"),
+    ("dac", "sigma_target_pct", "0"),
+    ("dac", "vdsat_max_v", "0"),
+    ("dac", "vdsat_max_v", "1.62"),
+    ("dac", "switch_w_um", "0"),
+    ("dac", "switch_l_um", "0.14"),
+])
+def test_out_of_range_is_refused(tmp_path, table, key, value):
+    expect_error(write_variant(tmp_path, (table, key, value)), f"{table}.{key}")
+
+
+def test_vdd_min_above_vdd_max_is_refused(tmp_path):
+    path = write_variant(tmp_path, ("supply", "vdd_min", "1.8"), ("supply", "vdd_max", "1.7"))
+    expect_error(path, "supply.vdd_min")
+
+
+def test_equal_supplies_are_refused(tmp_path):
+    path = write_variant(tmp_path, ("supply", "vdd_min", "1.8"), ("supply", "vdd_max", "1.8"))
+    expect_error(path, "supply.vdd_min")
+
+
+# Limit values
+
+@pytest.mark.parametrize("changes", [
+    pytest.param([("loop", "osr", "2")], id="osr-2"),
+    pytest.param([("loop", "osr", "4096")], id="osr-4096"),
+    pytest.param([("loop", "order", "1")], id="order-1"),
+    pytest.param([("loop", "order", "60")], id="order-60"),
+    pytest.param([("loop", "quantizer_bits", "1"), ("dac", "units", "1")], id="bits-1"),
+    pytest.param([("loop", "quantizer_bits", "16"), ("dac", "units", "65535")], id="bits-16"),
+    pytest.param([("loop", "excess_loop_delay", "0")], id="delay-0"),
+    pytest.param([("supply", "vdd_max", "1.98")], id="vdd-max-1.98"),
+    pytest.param([("yield", "passing", "40")], id="passing-40"),
+    pytest.param([("yield", "passing", "1")], id="passing-1"),
+    pytest.param([("dac", "subunits", "1")], id="subunits-1"),
+    pytest.param([("dac", "switch_l_um", "0.15")], id="switch-l-0.15"),
+])
+def test_limit_value_is_accepted(tmp_path, changes):
+    loaded = load_design(write_variant(tmp_path, *changes))
+    for table, key, value in changes:
+        section = loaded.yield_ if table == "yield" else getattr(loaded, table)
+        assert getattr(section, key) == float(value)
+
+
+# Kit
+
+def test_unknown_kit_is_named(tmp_path):
+    expect_error(write_variant(tmp_path, ("design", "kit", '"nokit"')), "design.kit")
+
+
+def test_kit_without_libs_tech_is_refused(tmp_path, pdk_root):
+    (pdk_root / "nokit").mkdir()
+    error = expect_error(write_variant(tmp_path, ("design", "kit", '"nokit"')), "design.kit")
+    assert "libs.tech" in str(error)
+
+
+def test_kit_outside_pdk_root_is_refused(tmp_path):
+    expect_error(write_variant(tmp_path, ("design", "kit", '"../pdk/sky130A"')), "design.kit")
+
+
+def test_missing_pdk_root_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
+    error = expect_error(PROVING, "design.kit")
+    assert "PDK_ROOT" in str(error)
