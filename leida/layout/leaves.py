@@ -6,7 +6,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-GENERATORS = {"unit": "layout/leaf/dac_unit.tcl", "dummy": "layout/leaf/dac_dummy.tcl"}
+LEAF_FOLDER = Path(__file__).resolve().parents[2] / "layout/leaf"
+GENERATORS = {"unit": LEAF_FOLDER / "dac_unit.tcl", "dummy": LEAF_FOLDER / "dac_dummy.tcl"}
 
 
 class LeafError(RuntimeError):
@@ -48,7 +49,7 @@ def magic_command(kit_path):
 
 def build_leaf(command, generator, parameters, log):
     env = dict(os.environ, LEAF_PARAMS=str(parameters))
-    result = subprocess.run(command + [generator], env=env, capture_output=True, text=True,
+    result = subprocess.run(command + [str(generator)], env=env, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
     Path(str(parameters).replace(".params.tcl", ".magic.out")).write_text(output)

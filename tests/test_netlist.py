@@ -1,0 +1,47 @@
+"""Netlister tests."""
+
+from leida.netlist import writer
+from leida.sizing.dac import DacSizes
+from leida.sizing.sizes import Sizes
+
+
+def proving_sizes(subunit_w=1.01):
+    dac = DacSizes(units=7, subunits=4, unit_current_a=7.142857e-6, largest_current_a=9.754e-6,
+                   source_ratio=0.45, source_w_um=4 * subunit_w, source_l_um=8.97, subunit_w_um=subunit_w,
+                   switch_w_um=1.0, switch_l_um=0.15, gm_over_id=5.15, avt_mv_um=3.356, sigma_vt_mv=0.676,
+                   sigma_pct=0.348, vdsat_hot_v=0.437, vdsat_max_v=0.45)
+    return Sizes(design="proving", dac=dac)
+
+
+def test_unit_devices():
+    text = writer.dac_unit(proving_sizes(), "designs/proving.toml")
+    lines = text.splitlines()
+    assert lines[0].startswith("* dac_unit")
+    assert ".subckt dac_unit d db iop ion vbias vss" in lines
+    assert "XMS sw vbias vss vss sky130_fd_pr__nfet_01v8 w=1.01 l=8.97" in lines
+    assert "XMP iop d sw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15" in lines
+    assert "XMN ion db sw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15" in lines
+
+
+def test_array_counts_and_ports():
+    text = writer.dac_array(proving_sizes(), "designs/proving.toml")
+    lines = text.splitlines()
+    header = next(line for line in lines if line.startswith(".subckt dac_array"))
+    assert header.split()[2:] == [f"d{unit}" for unit in range(7)] + [f"db{unit}" for unit in range(7)] + [
+        "iop", "ion", "vbias", "vss"]
+    units = [line for line in lines if line.startswith("XU")]
+    assert len(units) == 28
+    for unit in range(7):
+        assert sum(1 for line in units if line.split()[1] == f"d{unit}" and line.split()[2] == f"db{unit}") == 4
+    assert sum(1 for line in lines if line.startswith("XD")) == 26
+
+
+def test_netlist_follows_sizes_only():
+    wide = writer.dac_unit(proving_sizes(subunit_w=2.02), "designs/proving.toml")
+    assert "w=2.02 l=8.97" in wide
+
+
+def test_written_files(tmp_path):
+    paths = writer.write_all(proving_sizes(), tmp_path, "designs/proving.toml")
+    assert sorted(path.name for path in paths) == ["dac_array.spice", "dac_unit.spice"]
+    assert ".include dac_unit.spice" in (tmp_path / "dac_array.spice").read_text()

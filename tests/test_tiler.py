@@ -1,0 +1,101 @@
+"""Leaf and tiler tests on the kit's Magic generators."""
+
+import shutil
+
+import klayout.db as db
+import pytest
+
+from leida.layout.checks import check_guard_ring
+from leida.layout.compiler import dac_placement
+from leida.layout.leaves import build_leaves
+from leida.layout.tiler import VIA1, ArrayTiler, TilerError, read_leaf
+from tests.test_netlist import proving_sizes
+
+KIT = "/opt/pdk/sky130A"
+
+
+@pytest.fixture(scope="module")
+def leaf_files(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("leaf")
+    return build_leaves(proving_sizes(), KIT, folder, "tests", log=print)
+
+
+@pytest.fixture(scope="module")
+def tiled(leaf_files, tmp_path_factory):
+    leaves = {name: read_leaf(path, name) for name, path in leaf_files.items() if name != "dac_unit"}
+    tiler = ArrayTiler(dac_placement(7, 4), leaves,
+                       lambda unit: "dac_dummy" if unit is None else f"dac_unit_u{unit}").build()
+    path = tiler.write(tmp_path_factory.mktemp("gds") / "dac_array.gds")
+    return tiler, path
+
+
+def test_leaf_pads(leaf_files):
+    leaf = read_leaf(leaf_files["dac_unit"], "dac_unit")
+    assert sorted(leaf.pads) == sorted(["d", "db", "iop", "ion", "vbias", "vss"])
+    dummy = read_leaf(leaf_files["dac_dummy"], "dac_dummy")
+    assert sorted(dummy.pads) == ["vss"]
+    assert dummy.box == leaf.box
+
+
+def test_array_has_its_ring_and_ports(tiled):
+    tiler, path = tiled
+    report = check_guard_ring(path)
+    print(report.message)
+    assert report.ok
+
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    texts = {shape.text_string for index in layout.layer_indexes() for shape in top.shapes(index).each()
+             if shape.is_text()}
+    assert texts == {f"d{unit}" for unit in range(7)} | {f"db{unit}" for unit in range(7)} | {
+        "iop", "ion", "vbias", "vss"}
+    assert sum(1 for _ in top.each_inst()) == 54
+
+
+def test_every_pad_gets_a_via(tiled):
+    tiler, path = tiled
+    layout = db.Layout()
+    layout.read(str(path))
+    vias = layout.top_cell().shapes(layout.layer(*VIA1)).size()
+
+    # Six pads a unit sub-unit, one a dummy, two ring vias a ground track
+    ground_tracks = len(tiler.tracks)
+    assert vias == 28 * 6 + 26 + 2 * ground_tracks
+
+
+def test_centroids_are_exact(tiled):
+    tiler, _ = tiled
+    for unit, (dx, dy) in tiler.centroids().items():
+        assert abs(dx) < 1e-6 and abs(dy) < 1e-6, unit
+
+
+def test_missing_leaf_fails(tmp_path):
+    with pytest.raises(TilerError, match="missing"):
+        read_leaf(tmp_path / "nothing.gds", "nothing")
+
+
+def test_leaf_without_a_pad_fails(leaf_files, tmp_path):
+    layout = db.Layout()
+    layout.read(str(leaf_files["dac_unit_u0"]))
+    top = layout.top_cell()
+    label = layout.find_layer(68, 5)
+    for shape in list(top.shapes(label).each()):
+        if shape.text_string == "db":
+            top.shapes(label).erase(shape)
+    broken = tmp_path / "broken.gds"
+    layout.write(str(broken))
+
+    leaves = {name: read_leaf(path, name) for name, path in leaf_files.items() if name != "dac_unit"}
+    leaves["dac_unit_u0"] = read_leaf(broken, "dac_unit_u0")
+    tiler = ArrayTiler(dac_placement(7, 4), leaves,
+                       lambda unit: "dac_dummy" if unit is None else f"dac_unit_u{unit}")
+    with pytest.raises(TilerError, match="pad"):
+        tiler.build()
+
+
+def test_garbled_leaf_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x01garbage" * 20)
+    with pytest.raises(Exception):
+        read_leaf(path, "garbled")

@@ -1,0 +1,45 @@
+# LEIDA
+
+LEIDA (loop-filter estimation, integrator and DAC assembly) sizes continuous-time sigma-delta front ends on the SKY130 PDK. It writes the SPICE of every cell with its own netlister and the GDS with its own Magic leaf generators, compiler and tiler. It proves itself on the first stage of a third-order, 3-bit feedforward modulator (20 MHz clock, OSR 16), which the sign-off command `signoff` judges.
+
+The main feedback DAC of that stage is sized, drawn and signed off today. The opamp, the input resistors, the capacitor tuning banks and the loop synthesis follow. `signoff/pending` lists every open item.
+
+## Commands
+
+You need two commands, both run from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make run` | Sizes the proving case in `designs/proving.toml`, writes its netlists and bench decks under `build/`, and draws its leaf cells and DAC array into `build/gds/` |
+| `make test` | Runs the tests |
+
+Both commands first create `.venv/` and install the Python packages into it (NumPy, KLayout's Python module and pytest, from PyPI). `make signoff` runs `signoff run signoff/frontend.toml` on what `make run` built. `make views` copies the built netlists and bench decks over the committed ones after you change the sizing, because sign-off holds the committed views equal to the built ones.
+
+## Tools
+
+The project needs these tools on `PATH`, with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`):
+
+| Tool | Used for |
+|---|---|
+| `signoff` | Sign-off: DRC, LVS, extraction, the benches over corners and Monte Carlo, the planted faults. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. |
+| Magic | Leaf cells from the PDK's device generators |
+| ngspice | Device sweeps inside the sizing, and the test benches |
+| KLayout (Python module) | Tiler and guard-ring check |
+| Python 3.11 | LEIDA itself |
+
+`.ci/run` checks for these tools, runs `make test` and `make run`, runs `signoff run signoff/frontend.toml` on the fresh build, and prints `signoff/pending`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `leida/` | The Python package: design inputs, kit data, sizing, netlister, leaf runner, compiler, tiler, checks, command line |
+| `layout/leaf/` | Magic Tcl leaf generators |
+| `netlist/` | Committed schematics, written by `leida.netlist.writer` |
+| `benches/` | Bench decks (`dac_mc.sp` is written by `leida.benches`) and their scripts |
+| `designs/` | Design inputs |
+| `signoff/` | `frontend.toml`, the locked `frontend.limits.toml` and `pending` |
+| `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted faults |
+| `doc/` | User guide, datasheet and design-review table |
+
+See `doc/user_guide.rst` for the flow and the DAC, and `doc/design_review.rst` for the review findings and what covers each.
