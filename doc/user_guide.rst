@@ -1,0 +1,260 @@
+LEIDA user guide
+================
+
+LEIDA turns a handful of system inputs into a sized, netlisted and drawn continuous-time sigma-delta front end on SKY130. You describe the modulator in a design file, run one command, and get the sizes, the SPICE of every cell and the GDS of every drawn block under ``build/``. The sign-off command ``signoff`` then judges the drawn cells against the specification.
+
+Today LEIDA sizes, draws and signs off the main feedback DAC of the proving case. The loop synthesis, the opamp and the passives of the first integrator are not built yet, and ``signoff/pending`` lists each open row, bench and fault.
+
+Running the flow
+----------------
+
+From the repository root you run::
+
+   make run        # size, netlist and draw designs/proving.toml
+   make test       # run the tests
+   make signoff    # signoff run signoff/frontend.toml on the last build
+
+``make run`` calls ``python -m leida.cli run designs/proving.toml``. You can run its steps one at a time with ``leida size``, ``leida netlist`` and ``leida layout`` (the last two reuse ``build/NAME/sizes.json`` when it exists), and ``leida check`` only reads the design. Every step prints what it does as it goes.
+
+.. list-table:: What a run writes
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``build/NAME/sizes.json``
+     - The ``Sizes`` record that every later step reads
+   * - ``build/NAME/sizing/``
+     - The ngspice decks and logs of the sizing sweeps
+   * - ``build/netlist/*.spice``
+     - Schematics written from ``Sizes`` by ``leida.netlist.writer``
+   * - ``build/benches/dac_mc.sp``
+     - The DAC Monte Carlo deck, written from ``Sizes``
+   * - ``build/leaf/``
+     - One Tcl parameter file, Magic cell and GDS for each leaf
+   * - ``build/gds/dac_unit.gds``, ``build/gds/dac_array.gds``
+     - The drawn cells that sign-off reads
+   * - ``build/NAME/dac_array.md``
+     - The array's pattern and each unit's centroid error
+
+The committed schematics in ``netlist/`` and the committed deck ``benches/dac_mc.sp`` must equal the built ones, which sign-off checks. After you change the sizing, run ``make views`` and commit the result.
+
+Design file
+-----------
+
+A design file is TOML. LEIDA checks every field before it writes anything. A missing, garbled or out-of-range field stops the run with exit code 2 and a message that names the field (for example ``loop.osr: must be an integer from 2 to 4096, got 16.5``). Unknown keys are refused as well, so a misspelt key can't pass silently.
+
+.. list-table:: Fields of ``designs/proving.toml``
+   :header-rows: 1
+
+   * - Field
+     - Proving case
+     - Range
+   * - ``design.kit``
+     - ``sky130A``
+     - a kit folder under ``$PDK_ROOT``
+   * - ``loop.order``, ``loop.topology``
+     - 3, ``ciff``
+     - 1 to 60, ``ciff``
+   * - ``loop.quantizer_bits``, ``loop.osr``
+     - 3, 16
+     - 1 to 16, 2 to 4096
+   * - ``loop.clock_hz``, ``loop.excess_loop_delay``
+     - 20 MHz, 0.5 Ts
+     - above 0, 0 to under 1
+   * - ``supply.vdd_min``, ``supply.vdd_max``
+     - 1.62 V, 1.98 V
+     - up to 1.98 V
+   * - ``yield.samples``, ``yield.passing``
+     - 40, 38
+     - passing at most samples
+   * - ``frontend.full_scale_v``
+     - 1.0 V
+     - peak differential input full scale
+   * - ``frontend.input_resistor_ohm``
+     - 20 kOhm
+     - a design input until the loop sizing exists
+   * - ``frontend.vcm_v``
+     - 0.65 V
+     - under ``vdd_min``
+   * - ``dac.units``, ``dac.subunits``
+     - 7, 4
+     - 2^bits - 1, an even number for the common centroid
+   * - ``dac.sigma_target_pct``, ``dac.vdsat_max_v``
+     - 0.35 %, 0.45 V
+     - above 0
+   * - ``dac.switch_w_um``, ``dac.switch_l_um``
+     - 1.0 um, 0.15 um
+     - L at least 0.15 um
+
+Main feedback DAC
+-----------------
+
+The DAC is a 7-unit NRZ current-steering array. Each unit sinks its current from one of the opamp's virtual grounds, chosen by its bit of the DWA-rotated thermometer code. A unit is split into four sub-units, and each sub-unit is an ``nfet_01v8`` current source with a pair of ``nfet_01v8`` switches.
+
+.. list-table:: Ports of ``dac_array``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``d0`` to ``d6``
+     - input
+     - thermometer code, one bit a unit; high steers the unit's current to ``iop``
+   * - ``db0`` to ``db6``
+     - input
+     - complement of each bit, steering the unit to ``ion``
+   * - ``iop``, ``ion``
+     - output
+     - current outputs to the opamp's virtual grounds, held near ``vcm``
+   * - ``vbias``
+     - input
+     - gate bias of the current sources, from a mirror of ``iref`` made of the same sub-units
+   * - ``vss``
+     - supply
+     - ground, also the guard ring and every sub-unit's own tap ring
+
+``dac_unit`` is one sub-unit with the ports ``d``, ``db``, ``iop``, ``ion``, ``vbias`` and ``vss``.
+
+Sizing
+~~~~~~
+
+The unit current is set so that the DAC's full scale equals the input full scale, 7 I_u R = V_FS, which gives 1 V / (7 x 20 kOhm) = 7.143 uA. ``iref`` tracks the res_xhigh_po corner, so the largest unit current is reached at the low resistor corner and 85 C. LEIDA reads the sheet resistance and the temperature coefficients from the model card and finds 0.732 of typical there, so the largest current is 9.754 uA.
+
+The source is sized in two steps, each on ngspice operating points of the kit's ``nfet_01v8``:
+
+1. W/L is swept at a reference length. LEIDA takes the smallest W/L whose VDSAT stays under 0.45 V at ss, 85 C with the largest current, keeping 10 mV in hand for the grid snap. A smaller W/L raises VDSAT, and a larger one lowers gm/ID at a cost in area for the same matching.
+2. The length is solved so that sigma(dI/I) = gm/ID x sigma(VT) meets 0.35 %, where sigma(VT) is the kit's A_VT of 3.356 mV um with the model's own geometry factor, over four independent sub-units. L and W are snapped up to a 0.01 um grid, and the length is solved again with the snapped device's gm/ID until the target holds.
+
+The sizing then prints the source's margin above VDSAT and the unit current at ss and ff, -40 and 85 C, at both supply ends. It stops with an error when a margin is under 50 mV.
+
+.. list-table:: DAC sizes of the proving case (``leida run designs/proving.toml`` in ``.ci/run`` on a clean clone, 2026-12-19)
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Unit current, typical and largest
+     - 7.143 uA, 9.754 uA
+   * - Source W/L
+     - 0.45 (chosen from the sweep)
+   * - Sub-unit source W x L
+     - 1.01 x 8.97 um, so a unit is 4.04 x 8.97 um
+   * - Switches W x L
+     - 1.0 x 0.15 um
+   * - gm/ID at tt, 27 C
+     - 5.15 /V
+   * - sigma(VT) of a unit, computed
+     - 0.676 mV
+   * - sigma(dI/I) of a unit, computed
+     - 0.348 %
+   * - Source VDSAT at ss, 85 C, largest current
+     - 0.437 V
+   * - Smallest source margin above VDSAT
+     - 158 mV (ss, 85 C, 1.62 V)
+
+Layout
+~~~~~~
+
+Each leaf is drawn by a Magic Tcl script in ``layout/leaf/`` that calls the PDK's ``sky130::`` device generator and then draws its own wiring, pads and port labels. LEIDA writes one parameter file for each leaf cell (``build/leaf/CELL.params.tcl``), so a leaf is a function of ``Sizes`` alone. The source has its own tap ring from the generator, so a lone sub-unit is clean in Magic's full rules. Every unit gets a cell of its own (``dac_unit_u0`` to ``dac_unit_u6``), drawn from the same parameters, and ``dac_dummy`` ties every terminal to ``vss``. The leaf script stops with an error when Magic finds a DRC error in the leaf.
+
+The compiler places the 28 unit sub-units in four rows of seven and surrounds them with a ring of 26 dummy sub-units. Rows come in point-symmetric pairs, so every unit's centroid lies at the array centre. The tiler in KLayout reads the pads of each leaf from its labels, runs a vertical metal2 track over every column for each net that the column needs, drops a via onto each pad, joins the tracks on metal3 buses above and below the array, draws the p-tap guard ring and labels every port in the top cell.
+
+.. list-table:: Pattern of the proving case, top row first (D is a dummy)
+   :header-rows: 0
+
+   * - D D D D D D D D D
+   * - D 6 5 4 3 2 1 0 D
+   * - D 2 1 0 6 5 4 3 D
+   * - D 3 4 5 6 0 1 2 D
+   * - D 0 1 2 3 4 5 6 D
+   * - D D D D D D D D D
+
+Every unit's centroid error is 0.000 um in x and in y, as computed from the placed leaf positions by ``leida layout`` (``build/proving/dac_array.md``). The guard ring's outer box is 107.17 x 38.89 um.
+
+Guard-ring check
+~~~~~~~~~~~~~~~~
+
+``signoff`` does not look for guard rings, so LEIDA has its own check::
+
+   python3 -m leida.layout.checks guard-ring build/gds/dac_array.gds
+
+It flattens the cell and merges the tap layer. It passes when one closed tap ring (a tap polygon with a hole) encloses every diffusion, poly and other tap shape, is covered by psdm, carries contacts, stays clear of nwell and is at least 0.15 um wide. A device-level tap ring around a single transistor does not count, because it leaves the other devices outside. A ring with a gap, no ring, a missing file or a file that is not GDS fails with a message that says why.
+
+Monte Carlo bench
+~~~~~~~~~~~~~~~~~
+
+``benches/dac_mc.sp`` holds both outputs at ``vcm`` and steers one unit at a time to ``iop`` by ``alterparam``, so one sample gives all seven unit currents. A reference of four kit sub-units on ``vbias`` stands in for the stage's bias mirror, which is not drawn yet. ``benches/dac_mc_post.py`` then prints two figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Row
+   * - ``unit_error_pct``
+     - error of unit (seed mod 7) against the mean of the seven, times sqrt(7/6)
+     - ``dac_unit_sigma``: sigma over 40 samples at most 0.5 %
+   * - ``max_unit_error_pct``
+     - the largest magnitude of the seven scaled errors in the sample
+     - ``dac_max_unit_error`` (project row): at most 2 % in every sample
+
+Because each seed picks another unit, a unit that is constantly off shows in the sigma, which a sigma about each sample's own mean would hide.
+
+Sign-off results
+----------------
+
+.. list-table:: ``signoff run signoff/frontend.toml`` in ``.ci/run`` on a clean clone, 2026-12-19
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (KLayout deck and Magic full rules)
+     - ``dac_unit`` and ``dac_array`` clean
+   * - LVS
+     - ``dac_unit``: 3 devices and 6 ports match; ``dac_array``: 162 devices and 18 ports match
+   * - Extraction
+     - 7.2 fF of wiring in ``dac_unit``, 744 fF in ``dac_array``
+   * - ``dac_unit_sigma``
+     - 0.407 % over 40 samples (limit 0.5 %)
+   * - ``dac_max_unit_error``
+     - 1.074 % at most, in sample 22 (limit 2 %)
+   * - Area (bounding box)
+     - ``dac_unit`` 61.9 um², ``dac_array`` 5879 um² with its buses
+   * - Faults
+     - all three entries caught
+
+Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` gave 0.341 %, which is the computed 0.348 % within the sampling error, so the 0.407 % of 40 samples is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value (0.320 % against 0.348 % when it was written).
+
+The run ends ``SIGNOFF OPEN``, because the opamp and loop rows have no bench yet.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Patch
+     - Must fail
+   * - ``dac_unit_double_width_lvs``
+     - ``tests/faults/dac_unit_double_width.patch``: the leaf parameters draw unit 3 at twice the source width
+     - ``lvs``
+   * - ``dac_unit_double_width_sigma``
+     - the same patch
+     - ``spec:dac_unit_sigma``
+   * - ``missing_guard_ring``
+     - ``tests/faults/missing_guard_ring.patch``: the tiler leaves the ring out
+     - the guard-ring check, which must print ``guard ring: FAIL``
+
+Each fault build remakes only the leaves and the array with ``python3 -m leida.cli layout designs/proving.toml``. ``opamp_cc_halved`` and ``eld_sign_flip`` wait for their parts and stand on ``signoff/pending``.
+
+Not built yet
+-------------
+
+The following parts of the specification are not built yet. Those that the locked pending list names stand on ``signoff/pending``, and the others are listed here:
+
+- Phases 1 to 4 of the loop synthesis (dynamic-range estimate, NTF with Lee's rule, CT loop filter with k0, state scaling), the Python loop and the RC-spread study.
+- The opamp with its ``loopgain`` bench, the input resistors, the capacitor tuning banks, the first-stage top cell and the ``supply`` bench.
+- The DAC bias mirror that turns ``iref`` into ``vbias`` (the bench models it with kit devices).
+- The ``noise``, ``transient``, ``loop`` and ``loop_spice`` benches, and the sizing report.
+- The faults ``opamp_cc_halved``, ``eld_sign_flip`` and ``eld_sign_flip_synthesis``.
+- The brown-out monitor, the full-loop layout and the clock-jitter model.
