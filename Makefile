@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 DESIGN ?= designs/proving.toml
 
-.PHONY: run test setup size netlist layout views signoff clean
+.PHONY: run test setup size netlist layout system bench views signoff clean
 
 run: setup
 	$(PYTHON) -m leida.cli run $(DESIGN)
@@ -29,6 +29,13 @@ netlist: setup
 
 layout: setup
 	$(PYTHON) -m leida.cli layout $(DESIGN)
+
+system: setup
+	$(PYTHON) -m leida.cli system $(DESIGN)
+
+# Time the Python loop on one thread; this is a benchmark, not a test
+bench: setup
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m leida.cli bench $(DESIGN)
 
 # Copy the built schematics and bench decks over the committed ones
 views: netlist

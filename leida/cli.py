@@ -81,9 +81,73 @@ def layout(design, source, sizes):
         log(f"layout: pattern {row}")
 
 
+def system(design, source):
+    from leida.report import system_section
+    from leida.system.synthesis import SystemDesign, write_record
+
+    command = f"leida system {source}"
+    log(f"system: {source}")
+    designer = SystemDesign(design, log)
+    log(f"system: signal bin {designer.signal_bin} ({designer.signal_hz / 1e3:.2f} kHz), tuning bank "
+        f"{designer.tuning.low:.2f} to {designer.tuning.high:.2f}, largest residual "
+        f"{100 * designer.residual_max:.2f} %, R drift x{designer.drift_hot:.3f} hot and "
+        f"x{designer.drift_cold:.3f} cold after calibration")
+    candidates = designer.study()
+    for candidate in candidates:
+        cells = ", ".join(f"{name} {cell['sndr_peak_db']:.1f}" if cell["sndr_peak_db"] is not None
+                          else f"{name} unstable" for name, cell in candidate.cells.items())
+        log(f"system: H_inf {candidate.h_inf:g}: {cells}; {'meets the floor' if candidate.feasible else candidate.why}")
+    chosen = designer.choose(candidates)
+    log(f"system: chose H_inf {chosen.h_inf:g}, k0 {chosen.loop_filter.k0:+.6f}, peak SNDR "
+        f"{chosen.cells['x1']['sndr_peak_db']:.1f} dB at nominal RC")
+    record = designer.record(chosen)
+    path = write_record(record, BUILD / design.name / "loop.json")
+    log(f"system: wrote {path}")
+
+    report = BUILD / "report"
+    section = system_section(designer, candidates, chosen, record, report, command)
+    target = report / f"{design.name}.md"
+    target.write_text(f"# Sizing report of {design.name}\n\n" + section)
+    log(f"system: wrote {target}")
+
+
+def realize(design):
+    from leida.system import loopfilter, ntf
+
+    loop = design.loop
+    for h_inf in design.system.h_inf:
+        transfer = ntf.synthesize(loop.order, loop.osr, h_inf, loop.quantizer_bits)
+        loop_filter = loopfilter.realize(transfer, loop.excess_loop_delay)
+        worst = loopfilter.check_pulse_response(loop_filter, transfer)
+        log(f"realize: H_inf {h_inf:g}: k0 {loop_filter.k0:+.6f}, pulse response within {worst:.1e} "
+            f"over {loopfilter.MATCH_SAMPLES} samples")
+
+
+def bench(design):
+    import time
+
+    from leida.system import loopfilter, ntf
+    from leida.system.loop import LoopSetup, Opamp, simulate
+
+    loop = design.loop
+    transfer = ntf.synthesize(loop.order, loop.osr, design.system.h_inf[len(design.system.h_inf) // 2],
+                              loop.quantizer_bits)
+    loop_filter = loopfilter.realize(transfer, loop.excess_loop_delay)
+    opamp = Opamp.from_figures(design.system.opamp_dc_gain_db, design.system.opamp_ugf_hz, loop.clock_hz)
+    clocks = 2**14
+    for name, setup in (("ideal integrators", LoopSetup(loop_filter, levels=loop.levels)),
+                        ("finite-gain, finite-GBW integrators", LoopSetup(loop_filter, levels=loop.levels,
+                                                                          opamp=opamp))):
+        start = time.perf_counter()
+        result = simulate(setup, 0.5 * (loop.levels - 1), 127, clocks, 1)
+        elapsed = time.perf_counter() - start
+        log(f"bench: {name}: {result.clocks} clocks in {elapsed:.2f} s, {result.clocks / elapsed:.0f} clocks/s "
+            f"on one thread")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="leida")
-    parser.add_argument("step", choices=["size", "netlist", "layout", "run", "check"])
+    parser.add_argument("step", choices=["size", "netlist", "layout", "system", "realize", "bench", "run", "check"])
     parser.add_argument("design", help="design file, such as designs/proving.toml")
     args = parser.parse_args(argv)
 
@@ -102,11 +166,22 @@ def main(argv=None):
         if args.step == "size":
             size(design, args.design)
             return 0
+        if args.step == "realize":
+            realize(design)
+            return 0
+        if args.step == "bench":
+            bench(design)
+            return 0
+        if args.step == "system":
+            system(design, args.design)
+            return 0
         sizes = size(design, args.design) if args.step == "run" else load_or_size(design, args.design)
         if args.step in ("netlist", "run"):
             netlist(design, args.design, sizes)
         if args.step in ("layout", "run"):
             layout(design, args.design, sizes)
+        if args.step == "run":
+            system(design, args.design)
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         print(f"leida: {error}", file=sys.stderr)
         return 1

@@ -64,6 +64,25 @@ class Dac:
 
 
 @dataclass(frozen=True)
+class System:
+    h_inf: tuple
+    rc_min: float
+    rc_max: float
+    tuning_bits: int
+    residual_max_pct: float
+    calibration_temp_c: float
+    temp_min_c: float
+    temp_max_c: float
+    state_swing_v: float
+    scale_target: float
+    opamp_dc_gain_db: float
+    opamp_ugf_hz: float
+    noise_uv_rms: float
+    sndr_min_db: float
+    sndr_peak_min_db: float
+
+
+@dataclass(frozen=True)
 class Design:
     name: str
     kit: str
@@ -73,6 +92,7 @@ class Design:
     yield_: Yield
     frontend: Frontend
     dac: Dac
+    system: System
 
 
 KEYS = {
@@ -82,6 +102,7 @@ KEYS = {
     "yield": tuple(field.name for field in fields(Yield)),
     "frontend": tuple(field.name for field in fields(Frontend)),
     "dac": tuple(field.name for field in fields(Dac)),
+    "system": tuple(field.name for field in fields(System)),
 }
 
 
@@ -135,6 +156,18 @@ class _Table:
                 limits.append(f"at most {at_most}")
             self.fail(key, f"must be a finite number {' and '.join(limits)}, got {value!r}")
         return float(value)
+
+
+    def numbers(self, key: str, above: float, below: float) -> tuple:
+        value = self.get(key)
+        valid = isinstance(value, list) and len(value) > 0
+        if valid:
+            valid = all(isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
+                        and above < item < below for item in value)
+            valid = valid and list(value) == sorted(set(value))
+        if not valid:
+            self.fail(key, f"must be a rising list of numbers above {above} and below {below}, got {value!r}")
+        return tuple(float(item) for item in value)
 
 
 def _tables(document: dict) -> dict[str, _Table]:
@@ -234,6 +267,29 @@ def load_design(path) -> Design:
         switch_l_um=table.number("switch_l_um", at_least=SWITCH_L_MIN_UM),
     )
 
+    # Check the system study
+    table = tables["system"]
+    rc_min = table.number("rc_min", above=0, below=1)
+    temp_min_c = table.number("temp_min_c", at_least=-55)
+    temp_max_c = table.number("temp_max_c", above=temp_min_c, at_most=150)
+    system = System(
+        h_inf=table.numbers("h_inf", 1.0, 2.0**loop.order),
+        rc_min=rc_min,
+        rc_max=table.number("rc_max", above=1),
+        tuning_bits=table.integer("tuning_bits", 1, 10),
+        residual_max_pct=table.number("residual_max_pct", above=0, below=50),
+        calibration_temp_c=table.number("calibration_temp_c", at_least=temp_min_c, at_most=temp_max_c),
+        temp_min_c=temp_min_c,
+        temp_max_c=temp_max_c,
+        state_swing_v=table.number("state_swing_v", above=0, below=2 * vdd_min),
+        scale_target=table.number("scale_target", above=0, below=1),
+        opamp_dc_gain_db=table.number("opamp_dc_gain_db", above=0),
+        opamp_ugf_hz=table.number("opamp_ugf_hz", above=0),
+        noise_uv_rms=table.number("noise_uv_rms", at_least=0),
+        sndr_min_db=table.number("sndr_min_db", above=0),
+        sndr_peak_min_db=table.number("sndr_peak_min_db", above=0),
+    )
+
     # Check the kit last, after the checks that need no file system
     table = tables["design"]
     return Design(
@@ -245,4 +301,5 @@ def load_design(path) -> Design:
         yield_=yield_,
         frontend=frontend,
         dac=dac,
+        system=system,
     )

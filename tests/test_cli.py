@@ -53,3 +53,10 @@ def test_check_prints_the_design(tmp_path):
     assert result.returncode == 0
     assert "order 3, 3 bits, OSR 16" in result.stdout
     assert not (tmp_path / "build").exists()
+
+
+def test_realize_holds_every_candidate(tmp_path):
+    result = run_cli(tmp_path, proving(), step="realize")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count("pulse response within") == 5
+    assert not (tmp_path / "build").exists()

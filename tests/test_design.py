@@ -264,7 +264,7 @@ def test_equal_supplies_are_refused(tmp_path):
 @pytest.mark.parametrize("changes", [
     pytest.param([("loop", "osr", "2")], id="osr-2"),
     pytest.param([("loop", "osr", "4096")], id="osr-4096"),
-    pytest.param([("loop", "order", "1")], id="order-1"),
+    pytest.param([("loop", "order", "1"), ("system", "h_inf", "[1.5]")], id="order-1"),
     pytest.param([("loop", "order", "60")], id="order-60"),
     pytest.param([("loop", "quantizer_bits", "1"), ("dac", "units", "1")], id="bits-1"),
     pytest.param([("loop", "quantizer_bits", "16"), ("dac", "units", "65535")], id="bits-16"),
@@ -279,7 +279,9 @@ def test_limit_value_is_accepted(tmp_path, changes):
     loaded = load_design(write_variant(tmp_path, *changes))
     for table, key, value in changes:
         section = loaded.yield_ if table == "yield" else getattr(loaded, table)
-        assert getattr(section, key) == float(value)
+        expected = tuple(float(item) for item in value.strip("[]").split(",")) if value.startswith("[") \
+            else float(value)
+        assert getattr(section, key) == expected
 
 
 # Kit
@@ -302,3 +304,17 @@ def test_missing_pdk_root_is_named(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
     error = expect_error(PROVING, "design.kit")
     assert "PDK_ROOT" in str(error)
+
+
+# System study
+
+@pytest.mark.parametrize("value", ["[]", "[2.0, 1.5]", "[1.5, 8.0]", "[1.0]", "1.5", '["2"]'])
+def test_garbled_h_inf_list_is_named(tmp_path, value):
+    expect_error(write_variant(tmp_path, ("system", "h_inf", value)), "system.h_inf")
+
+
+@pytest.mark.parametrize("key, value", [("rc_min", "1.0"), ("rc_max", "1.0"), ("tuning_bits", "0"),
+                                        ("scale_target", "1.0"), ("calibration_temp_c", "90"),
+                                        ("state_swing_v", "3.3")])
+def test_system_value_out_of_range_is_named(tmp_path, key, value):
+    expect_error(write_variant(tmp_path, ("system", key, value)), f"system.{key}")

@@ -1,0 +1,224 @@
+"""System design of a modulator."""
+
+import json
+import math
+import os
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from leida import kit
+from leida.system import loopfilter, ntf as ntf_module
+from leida.system.loop import LoopSetup, Opamp, simulate
+from leida.system.resolution import dynamic_range
+from leida.system.scaling import AMPLITUDES_DBFS, amplitude, scale, tuning_for
+from leida.system.spectrum import coherent_bin, sndr
+
+SAMPLES = 2**14
+SEED = 1
+SNDR_MARGIN_DB = 1.0
+
+
+@dataclass
+class Candidate:
+    h_inf: float
+    ntf: object
+    loop_filter: object
+    scaled: object = None
+    factors: np.ndarray = None
+    max_stable_dbfs: float = None
+    peaks: np.ndarray = None
+    cells: dict = field(default_factory=dict)
+    feasible: bool = False
+    why: str = ""
+
+
+def _run(job):
+    setup, dbfs, signal_bin = job
+    result = simulate(setup, amplitude(dbfs, setup.levels), signal_bin, SAMPLES, SEED)
+    value = sndr(result.output, signal_bin, setup.loop_filter_osr).sndr_db if result.stable else None
+    return result.stable, value, result.peaks, result.reason
+
+
+def run_all(jobs, workers=None):
+    """Run loop jobs side by side, one process a job."""
+    workers = workers or max(1, os.cpu_count() or 1)
+    if workers == 1 or len(jobs) == 1:
+        return [_run(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        return list(pool.map(_run, jobs, chunksize=1))
+
+
+@dataclass(frozen=True)
+class StudySetup(LoopSetup):
+    loop_filter_osr: int = 16
+
+
+class SystemDesign:
+    def __init__(self, design, log=print, workers=None):
+        self.design = design
+        self.log = log
+        self.workers = workers
+        loop = design.loop
+        system = design.system
+        self.levels = loop.levels
+        self.osr = loop.osr
+        self.signal_bin, self.signal_hz = coherent_bin(loop.clock_hz / (2 * loop.osr) / 4, loop.clock_hz, SAMPLES)
+        self.opamp = Opamp.from_figures(system.opamp_dc_gain_db, system.opamp_ugf_hz, loop.clock_hz)
+        units_per_volt = (self.levels - 1) / design.frontend.full_scale_v
+        self.swing = system.state_swing_v * units_per_volt
+        self.target = system.scale_target * self.swing
+        band = loop.clock_hz / (2 * loop.osr)
+        self.noise = system.noise_uv_rms * 1e-6 / math.sqrt(band) * units_per_volt * math.sqrt(loop.clock_hz)
+
+        # Tuning bank and the drift of R after calibration, from the model card
+        self.tuning = tuning_for(system.rc_min, system.rc_max, system.tuning_bits)
+        grid = np.linspace(system.rc_min, system.rc_max, 901)
+        self.residual_max = max(abs(self.tuning.residual(rc)) for rc in grid)
+        resistor = kit.xhigh_po(design.kit_path)
+        reference = resistor.ratio(system.calibration_temp_c, "nominal")
+        self.drift_hot = resistor.ratio(system.temp_max_c, "nominal") / reference
+        self.drift_cold = resistor.ratio(system.temp_min_c, "nominal") / reference
+        self.rc_low = (1 - self.residual_max) * min(self.drift_hot, self.drift_cold, 1.0)
+        self.rc_high = (1 + self.residual_max) * max(self.drift_hot, self.drift_cold, 1.0)
+
+    def setup(self, loop_filter, rc_factor, clip=None):
+        return StudySetup(loop_filter=loop_filter, levels=self.levels, rc_factor=rc_factor, opamp=self.opamp,
+                          clip=clip, white_noise=self.noise, loop_filter_osr=self.osr)
+
+    def columns(self):
+        system = self.design.system
+        return [
+            (f"x{system.rc_min:g} untuned", system.rc_min, False),
+            ("x1", 1.0, False),
+            (f"x{system.rc_max:g} untuned", system.rc_max, False),
+            (f"x{system.rc_min:g} tuned", 1 + self.tuning.residual(system.rc_min), True),
+            (f"x{system.rc_max:g} tuned", 1 + self.tuning.residual(system.rc_max), True),
+            (f"tuned, {system.temp_max_c:g} C", (1 - self.residual_max) * self.drift_hot, True),
+            (f"tuned, {system.temp_min_c:g} C", (1 + self.residual_max) * self.drift_cold, True),
+        ]
+
+    def synthesize(self, h_inf):
+        loop = self.design.loop
+        ntf = ntf_module.synthesize(loop.order, loop.osr, h_inf, loop.quantizer_bits)
+        loop_filter = loopfilter.realize(ntf, loop.excess_loop_delay)
+        return Candidate(h_inf=h_inf, ntf=ntf, loop_filter=loop_filter)
+
+    def study(self):
+        """Scale every candidate over the tuned spread, then run it at every column."""
+        candidates = [self.synthesize(h_inf) for h_inf in self.design.system.h_inf]
+        for candidate in candidates:
+            self.log(f"system: H_inf {candidate.h_inf:g}: k0 {candidate.loop_filter.k0:+.6f}, pulse response "
+                     f"held to the DT loop filter over {loopfilter.MATCH_SAMPLES} samples")
+
+        # Find each candidate's state peaks over the tuned spread, unclipped
+        rc_points = (self.rc_low, 1.0, self.rc_high)
+        jobs = [(self.setup(candidate.loop_filter, rc), dbfs, self.signal_bin)
+                for candidate in candidates for rc in rc_points for dbfs in AMPLITUDES_DBFS]
+        results = iter(run_all(jobs, self.workers))
+        for candidate in candidates:
+            peaks = np.zeros(candidate.loop_filter.order)
+            stable_to = []
+            for _ in rc_points:
+                runs = [next(results) for _ in AMPLITUDES_DBFS]
+                top = None
+                for dbfs, (stable, _, run_peaks, _) in zip(AMPLITUDES_DBFS, runs):
+                    if not stable:
+                        break
+                    top = dbfs
+                    peaks = np.maximum(peaks, run_peaks)
+                stable_to.append(top)
+            if None in stable_to:
+                candidate.why = "unstable at -12 dBFS over the tuned spread"
+                continue
+            candidate.max_stable_dbfs = min(stable_to)
+            candidate.peaks = peaks
+            candidate.scaled, candidate.factors = scale(candidate.loop_filter, candidate.ntf, peaks, self.target)
+            self.log(f"system: H_inf {candidate.h_inf:g}: stable to {candidate.max_stable_dbfs:g} dBFS over RC "
+                     f"x{self.rc_low:.3f} to x{self.rc_high:.3f}, state scale "
+                     + ", ".join(f"{value:.4f}" for value in candidate.factors))
+
+        # Run the scaled, clipped loops at every column of the table
+        clip = tuple([self.swing] * self.design.loop.order)
+        jobs = []
+        for candidate in candidates:
+            if candidate.scaled is None:
+                continue
+            for _, rc, _ in self.columns():
+                amplitudes = [dbfs for dbfs in AMPLITUDES_DBFS if dbfs <= candidate.max_stable_dbfs]
+                jobs += [(self.setup(candidate.scaled, rc, clip), dbfs, self.signal_bin) for dbfs in amplitudes]
+        results = iter(run_all(jobs, self.workers))
+        for candidate in candidates:
+            if candidate.scaled is None:
+                continue
+            for name, rc, _ in self.columns():
+                amplitudes = [dbfs for dbfs in AMPLITUDES_DBFS if dbfs <= candidate.max_stable_dbfs]
+                runs = [next(results) for _ in amplitudes]
+                stable = all(run[0] for run in runs)
+                values = [(run[1], dbfs) for run, dbfs in zip(runs, amplitudes) if run[0]]
+                best = max(values) if values else (None, None)
+                stable_to = None
+                for run, dbfs in zip(runs, amplitudes):
+                    if not run[0]:
+                        break
+                    stable_to = dbfs
+                candidate.cells[name] = {"rc": rc, "stable": stable, "sndr_peak_db": best[0],
+                                         "at_dbfs": best[1], "stable_to_dbfs": stable_to,
+                                         "sndr": [run[1] for run in runs], "amplitudes": amplitudes}
+            self.judge(candidate)
+        return candidates
+
+    def judge(self, candidate):
+        system = self.design.system
+        nominal = candidate.cells["x1"]
+        if not nominal["stable"] or nominal["sndr_peak_db"] < system.sndr_peak_min_db + SNDR_MARGIN_DB:
+            candidate.why = f"peak SNDR at nominal RC under {system.sndr_peak_min_db + SNDR_MARGIN_DB:g} dB"
+            return
+        for name, _, tuned in self.columns():
+            cell = candidate.cells[name]
+            if tuned and (not cell["stable"] or cell["sndr_peak_db"] < system.sndr_min_db + SNDR_MARGIN_DB):
+                candidate.why = f"{name}: {'unstable' if not cell['stable'] else 'SNDR under the floor'}"
+                return
+        candidate.feasible = True
+
+    def choose(self, candidates):
+        feasible = [candidate for candidate in candidates if candidate.feasible]
+        if not feasible:
+            raise RuntimeError("no H_inf candidate is stable with the SNDR floor over the tuned spread")
+        return max(feasible, key=lambda candidate: candidate.h_inf)
+
+    def record(self, chosen):
+        loop = self.design.loop
+        resolution = dynamic_range(loop.order, loop.quantizer_bits, loop.osr)
+        infinity_norm, at = chosen.ntf.infinity_norm()
+        return {
+            "design": self.design.name,
+            "phase1": {"dynamic_range_db": resolution.db, "enob": resolution.enob},
+            "ntf": {"h_inf": chosen.h_inf, "infinity_norm": infinity_norm, "at_fs": at,
+                    "zeros": [[zero.real, zero.imag] for zero in chosen.ntf.zeros],
+                    "poles": [[pole.real, pole.imag] for pole in chosen.ntf.poles]},
+            "loop_filter": {"abcd": chosen.loop_filter.abcd().tolist(), "k0": chosen.loop_filter.k0,
+                            "delay_ts": chosen.loop_filter.delay},
+            "scaling": {"factors": chosen.factors.tolist(), "abcd": chosen.scaled.abcd().tolist(),
+                        "state_peaks_unscaled": chosen.peaks.tolist(), "target": self.target,
+                        "swing": self.swing, "units_per_volt": (self.levels - 1) / self.design.frontend.full_scale_v},
+            "max_stable_dbfs": chosen.max_stable_dbfs,
+            "tuning": {"low": self.tuning.low, "high": self.tuning.high, "bits": self.tuning.bits,
+                       "step": self.tuning.step, "residual_max": self.residual_max},
+            "rc_spread_for_scaling": [self.rc_low, self.rc_high],
+            "drift_since_calibration": {"hot": self.drift_hot, "cold": self.drift_cold},
+            "signal_bin": self.signal_bin, "samples": SAMPLES, "seed": SEED,
+            "opamp_model": {"dc_gain_db": self.design.system.opamp_dc_gain_db,
+                            "ugf_hz": self.design.system.opamp_ugf_hz},
+            "noise_units_rms_density": self.noise,
+            "sndr_nominal_peak_db": chosen.cells["x1"]["sndr_peak_db"],
+        }
+
+
+def write_record(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path

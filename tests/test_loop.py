@@ -1,0 +1,96 @@
+"""Behavioural loop tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from leida.system.loop import LoopSetup, Opamp, integrator_model, noise_sequence, quantize, simulate
+from leida.system.loopfilter import LoopFilter, realize
+from leida.system.ntf import synthesize
+from leida.system.spectrum import sndr
+
+
+@pytest.fixture(scope="module")
+def proving():
+    ntf = synthesize(3, 16, 1.5, 3)
+    return ntf, realize(ntf, 0.5)
+
+
+def test_quantizer_levels():
+    assert [quantize(value, 8) for value in (-20, -7.5, -0.1, 0.0, 0.1, 1.99, 2.0, 6.5, 20)] == [
+        -7, -7, -1, 1, 1, 1, 3, 7, 7]
+
+
+def test_same_seed_same_bitstream(proving):
+    _, loop_filter = proving
+    setup = LoopSetup(loop_filter, white_noise=0.05, flicker_corner=0.01)
+    first = simulate(setup, 3.0, 127, 4096, seed=7).output
+    second = simulate(setup, 3.0, 127, 4096, seed=7).output
+    other = simulate(setup, 3.0, 127, 4096, seed=8).output
+    assert np.array_equal(first, second)
+    assert not np.array_equal(first, other)
+
+
+def test_sndr_against_ntf_integral(proving):
+    # The Hann measurement of the ideal loop must agree with the linear model at -3 dBFS
+    ntf, loop_filter = proving
+    amplitude = 7 * 10 ** (-3 / 20)
+    result = simulate(LoopSetup(loop_filter), amplitude, 127)
+    measured = sndr(result.output, 127, 16).sndr_db
+    expected = ntf.sqnr_db(amplitude, 8)
+    print(f"loop {measured:.2f} dB, NTF integral {expected:.2f} dB")
+    assert result.stable
+    assert abs(measured - expected) < 1.5
+
+
+def test_clip_level_makes_a_run_unstable(proving):
+    _, loop_filter = proving
+    result = simulate(LoopSetup(loop_filter, clip=(3.0, 100.0, 1000.0)), 5.0, 127, 4096)
+    assert not result.stable and "state 1 reached its clip level" in result.reason
+
+
+def test_overload_saturates_the_quantizer(proving):
+    _, loop_filter = proving
+    result = simulate(LoopSetup(loop_filter), 20.0, 127, 4096)
+    assert not result.stable and "saturated for 16 clocks" in result.reason
+
+
+def test_dwa_shapes_unit_mismatch(proving):
+    _, loop_filter = proving
+    errors = (0.03, -0.024, 0.012, -0.018, 0.027, -0.015, 0.018)
+    amplitude = 7 * 10 ** (-3 / 20)
+    shaped = simulate(LoopSetup(loop_filter, unit_errors=errors, dwa=True), amplitude, 127)
+    fixed = simulate(LoopSetup(loop_filter, unit_errors=errors, dwa=False), amplitude, 127)
+    shaped_db = sndr(shaped.output, 127, 16).sndr_db
+    fixed_db = sndr(fixed.output, 127, 16).sndr_db
+    print(f"DWA {shaped_db:.1f} dB, fixed selection {fixed_db:.1f} dB")
+    assert shaped_db > fixed_db + 5
+
+
+def test_integrator_model_by_hand():
+    # One integrator of input weight 1: H(s) = wt / ((s + K)(s + wt + wp) - K wt), DC gain A0 / K
+    loop_filter = LoopFilter(a=np.zeros((1, 1)), b_u=np.array([1.0]), b_v=np.array([0.0]), c=np.array([1.0]),
+                             k0=0.0, delay=0.5)
+    opamp = Opamp(dc_gain=100.0, unity_gain=1.5)
+    a, b_u, _, read = integrator_model(LoopSetup(loop_filter, opamp=opamp))
+    omega_t = 2 * math.pi * 1.5
+    omega_p = omega_t / 100.0
+    for s in (0.3j, 2.0j, 1e-9):
+        model = (read @ np.linalg.solve(s * np.eye(2) - a, b_u))[0]
+        hand = omega_t / ((s + 1) * (s + omega_t + omega_p) - omega_t)
+        assert model == pytest.approx(hand, rel=1e-9)
+    assert abs(hand) == pytest.approx(100.0, rel=1e-6)
+
+
+def test_opamp_from_figures():
+    opamp = Opamp.from_figures(60.0, 100e6, 20e6)
+    assert opamp.dc_gain == pytest.approx(1000.0)
+    assert opamp.unity_gain == pytest.approx(5.0)
+
+
+def test_white_noise_level_by_hand():
+    # Half-step samples of a white density S: variance S^2 / (2 h), with h = 0.5 Ts
+    setup = LoopSetup(loop_filter=None, white_noise=0.2)
+    sequence = noise_sequence(setup, 200000, 0.5, np.random.default_rng(3))
+    assert np.std(sequence) == pytest.approx(0.2, rel=0.01)

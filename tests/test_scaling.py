@@ -1,0 +1,75 @@
+"""Scaling, tuning and RC-spread tests."""
+
+import numpy as np
+import pytest
+
+from leida.system.loop import LoopSetup, Opamp, simulate
+from leida.system.loopfilter import check_pulse_response, realize
+from leida.system.ntf import synthesize
+from leida.system.scaling import Tuning, amplitude, peak_states, scale, tuning_for
+from leida.system.spectrum import sndr
+
+OPAMP = Opamp.from_figures(55, 100e6, 20e6)
+
+
+def test_tuning_bank_covers_the_spread():
+    tuning = tuning_for(0.65, 1.55, 5)
+    assert (tuning.low, tuning.high) == (0.64, 1.54)
+    assert tuning.step == pytest.approx(0.9 / 31)
+    assert tuning.step / tuning.low < 0.05
+    worst = max(abs(tuning.residual(rc)) for rc in np.linspace(0.65, 1.55, 901))
+    print(f"largest residual {100 * worst:.2f} %")
+    assert worst < 0.03
+
+
+def test_code_picks_nearest_in_both_directions():
+    tuning = Tuning(low=0.5, high=1.5, bits=2)
+    assert tuning.code_for(1.0 / 0.84) == 1
+    assert tuning.code_for(1.0 / 1.16) == 2
+    assert tuning.code_for(1.0) in (1, 2)
+
+
+def test_scaling_fits_the_swing_at_the_smallest_rc():
+    ntf = synthesize(3, 16, 2.0, 3)
+    loop_filter = realize(ntf, 0.5)
+    swing = 6.3
+    smallest = 0.847
+    peaks, top = peak_states(loop_filter, (smallest, 1.0), 127, 2**13, 1, 8, opamp=OPAMP)
+    scaled, factors = scale(loop_filter, ntf, peaks, 0.7 * swing)
+    check_pulse_response(scaled, ntf)
+
+    # Run the scaled, clipped loop at the smallest RC, 1 dB under the largest stable amplitude
+    assert top >= -1.0
+    result = simulate(LoopSetup(scaled, rc_factor=smallest, opamp=OPAMP, clip=(swing,) * 3),
+                      amplitude(top - 1.0, 8), 127, 2**13)
+    print(f"peak x1 {result.peaks[0]:.2f} against a swing of {swing}, stable {result.stable}, "
+          f"at {top - 1.0} dBFS")
+    assert result.stable
+    assert max(result.peaks) <= 0.7 * swing * 1.001
+
+    # Scaling at nominal RC alone leaves less room at the smallest RC
+    nominal_peaks, _ = peak_states(loop_filter, (1.0,), 127, 2**13, 1, 8, opamp=OPAMP)
+    assert np.all(peaks >= nominal_peaks) and peaks[0] > 1.02 * nominal_peaks[0]
+
+
+def test_untuned_spread_fails_and_tuning_restores_it():
+    ntf = synthesize(3, 16, 2.0, 3)
+    loop_filter = realize(ntf, 0.5)
+    tuning = tuning_for(0.65, 1.55, 5)
+    level = amplitude(-3.0, 8)
+    results = {}
+    for rc in (0.65, 1.55):
+        for tuned in (False, True):
+            factor = rc * tuning.factor(tuning.code_for(rc)) if tuned else rc
+            run = simulate(LoopSetup(loop_filter, rc_factor=factor, opamp=OPAMP), level, 127)
+            value = sndr(run.output, 127, 16).sndr_db if run.stable else None
+            results[(rc, tuned)] = value
+            print(f"RC x{rc}, {'tuned' if tuned else 'untuned'}: {value}")
+    assert results[(0.65, False)] is None or results[(1.55, False)] < 56
+    assert results[(0.65, True)] > 56 and results[(1.55, True)] > 56
+
+
+def test_scale_rejects_a_wrong_factor_count():
+    ntf = synthesize(3, 16, 2.0, 3)
+    with pytest.raises(ValueError):
+        scale(realize(ntf, 0.5), ntf, [1.0, 2.0], 4.0)
