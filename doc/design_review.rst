@@ -19,7 +19,7 @@ First review
      - An unwindowed FFT of 4096 points reads 53.1 dB where a Hann window gives 65.9 dB and the NTF integral about 67 dB, and both loop models share the method.
      - high
      - Hann window, 2^14 samples, signal bins k-3 to k+3, DC bins 0 to 3 out, one check against the NTF-integral SQNR.
-     - Not built yet: the spectrum tests of the loop-synthesis issue (part 6).
+     - ``tests/test_spectrum.py`` measures a synthetic spectrum of known SNDR and keeps the rectangular window only as a contrast (it read 42.0 dB against 56.0 dB with Hann on a second-order sequence). ``tests/test_loop.py`` holds the Python loop's Hann SNDR at -3 dBFS within 1.5 dB of the NTF integral (60.10 dB against 59.77 dB when written).
    * - R2
      - ``dac_unit_double_width`` planted where the netlister reads the placement: LVS is clean and the sigma about the mean stays near 0.33 %, so neither fault entry can fail.
      - high
@@ -34,17 +34,17 @@ First review
      - Scaling at nominal RC: at RC x0.75 and -2 dBFS the first state reaches 108 % of the swing while the instability test fires only at 140 %.
      - medium
      - Scale at the largest state over the residual RC spread, clip at the measured swing, unstable at the clip level.
-     - Not built yet: the scaling and loop tests of the loop-synthesis issue (parts 4 and 5).
+     - ``leida system`` scales each candidate at its largest state over the tuned spread (RC x0.847 to x1.204 for the proving case) and runs every column of the study with the states clipped at the swing. ``tests/test_scaling.py`` runs the scaled, clipped loop at the smallest RC and prints peak x1 against the swing and the stable flag, and ``tests/test_loop.py`` holds a run that reaches its clip level to be unstable.
    * - R5
      - ``trnoise`` in the gating loop gives 57.8 to 60.9 dB over eight draws of one design.
      - medium
      - Seeded noise in the Python loop, ``trrandom`` and seeded PWL in the gating ngspice loop, ``trnoise`` as a score only.
-     - Not built yet: the same-seed test of the Python loop (loop-synthesis issue, part 5).
+     - ``tests/test_loop.py`` runs the Python loop twice with white and flicker noise and one seed and requires the same bitstream, and a different bitstream with another seed. The ngspice comparison with ``trrandom`` comes with the ``loop_spice`` bench (not built yet).
    * - L1
      - The RC product spans 0.65 to 1.55 and no fixed NTF meets 56 dB over it with all three integrators moved.
      - high
      - 5-bit capacitor tuning banks, foreground calibration in the loop bench, H_inf chosen on the residual spread.
-     - Not built yet: the RC-spread study (loop-synthesis issue, part 7).
+     - The RC-spread study of ``leida system`` over H_inf 1.5 to 2.5 at RC x0.65, x1 and x1.55, untuned and tuned, in ``build/report/proving.md``. ``tests/test_scaling.py`` holds H_inf 2 unstable or under 56 dB untuned and above 56 dB tuned at both ends.
    * - L2
      - The same gap as R2, seen from the fault list.
      - high
@@ -54,7 +54,7 @@ First review
      - ``eld_sign_flip`` planted in the synthesis moves H_inf and the scaling to a weaker loop, or stops the build.
      - medium
      - One entry flips k0 in both loop models with the clean design frozen; a second flips it in the synthesis and is caught by the pulse-response check.
-     - Not built yet: ``eld_sign_flip_synthesis`` comes with the loop synthesis (part 10), ``eld_sign_flip`` with the loop bench. Both are on ``signoff/pending`` or named in this table.
+     - The fault entry ``eld_sign_flip_synthesis``, caught by the pulse-response check of ``leida realize`` as a ``command`` fault in ``signoff run``. ``eld_sign_flip`` in both loop models waits for the loop bench and stands on ``signoff/pending``.
    * - L4
      - Clipping is invisible to the scaling and the instability test.
      - medium
@@ -91,7 +91,7 @@ First review
      - A 70 uV budget, with the DAC units and return sources sized for flicker noise as well as matching.
      - Not built yet: the ``noise`` bench on the first sized stage. Note that the DAC units are sized for matching only so far.
 
-Two lesser findings were fixed as well. Phase 1 overflowed plain floats near order 50, so it is evaluated in the log domain and tested to order 60 (loop-synthesis issue, part 1). ``opamp_cc_halved`` may go uncaught if the phase margin is far above 55 degrees, so the opamp targets 58 to 68 degrees at the worst corner (opamp issue).
+Two lesser findings were fixed as well. Phase 1 overflowed plain floats near order 50, so it is evaluated in the log domain and ``tests/test_resolution.py`` holds it to a 50-digit evaluation up to order 60. ``opamp_cc_halved`` may go uncaught if the phase margin is far above 55 degrees, so the opamp targets 58 to 68 degrees at the worst corner (opamp issue).
 
 Second review
 -------------
@@ -109,7 +109,7 @@ Second review
      - The tuning code is set at one temperature and the die then warms. With the model card's -2470 ppm/K and 2.7 ppm/K² the resistor falls 13.4 % from 27 to 85 C and 26.5 % from -40 to 85 C (computed by ``leida.kit.xhigh_po``), beyond the 3 % residual that sets H_inf. ngspice ignores the coefficient and the planned loop bench calibrates afresh at each temperature, so no row would show it.
      - high
      - The loop bench keeps each corner's 27 C code at -40 and 85 C with R scaled by the model card's coefficient, and H_inf and the scaling allow for that drift.
-     - Not built yet: the rule stands in the reasons of the ``stable_corners`` and ``sndr_corners`` pending rows, for the loop bench.
+     - ``leida system`` now adds the drift since calibration at 27 C to the tuned spread that sets H_inf and the scaling (columns "tuned, 85 C" and "tuned, -40 C" of the study), which ruled out H_inf 1.5 (55.7 dB at -40 C) and 2.25 and above (unstable at 85 C). The loop bench that keeps the 27 C code at -40 and 85 C is not built yet, and the rule stands in the reasons of the ``stable_corners`` and ``sndr_corners`` pending rows.
    * - S2
      - A plain base-emitter threshold moves the brown-out trip point by about a quarter over temperature. A kit ``pnp_05v5`` (W0p68L0p68) at 1 uA gives 0.854, 0.743 and 0.640 V at -40, 27 and 85 C (ngspice operating points, tt), so a trip point of 1.62 V at -40 C falls to about 1.21 V at 85 C, where the opamp no longer works.
      - medium

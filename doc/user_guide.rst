@@ -3,7 +3,7 @@ LEIDA user guide
 
 LEIDA turns a handful of system inputs into a sized, netlisted and drawn continuous-time sigma-delta front end on SKY130. You describe the modulator in a design file, run one command, and get the sizes, the SPICE of every cell and the GDS of every drawn block under ``build/``. The sign-off command ``signoff`` then judges the drawn cells against the specification.
 
-Today LEIDA sizes, draws and signs off the main feedback DAC of the proving case. The loop synthesis, the opamp and the passives of the first integrator are not built yet, and ``signoff/pending`` lists each open row, bench and fault.
+Today LEIDA synthesizes the loop of the proving case, sizes, draws and signs off its main feedback DAC, and writes a sizing report with the system study. The opamp and the passives of the first integrator are not built yet, and ``signoff/pending`` lists each open row, bench and fault.
 
 Running the flow
 ----------------
@@ -14,7 +14,7 @@ From the repository root you run::
    make test       # run the tests
    make signoff    # signoff run signoff/frontend.toml on the last build
 
-``make run`` calls ``python -m leida.cli run designs/proving.toml``. You can run its steps one at a time with ``leida size``, ``leida netlist`` and ``leida layout`` (the last two reuse ``build/NAME/sizes.json`` when it exists), and ``leida check`` only reads the design. Every step prints what it does as it goes.
+``make run`` calls ``python -m leida.cli run designs/proving.toml``. You can run its steps one at a time with ``leida size``, ``leida netlist``, ``leida layout`` (the last two reuse ``build/NAME/sizes.json`` when it exists) and ``leida system``. ``leida realize`` only synthesizes the NTF and loop filter of every H_inf candidate and checks their pulse responses, and ``leida check`` only reads the design. ``make bench`` times the Python loop. Every step prints what it does as it goes.
 
 .. list-table:: What a run writes
    :header-rows: 1
@@ -35,6 +35,10 @@ From the repository root you run::
      - The drawn cells that sign-off reads
    * - ``build/NAME/dac_array.md``
      - The array's pattern and each unit's centroid error
+   * - ``build/NAME/loop.json``
+     - NTF, loop filter with k0, scaled ABCD, scale factors, H_inf and tuning range, read by both loop models
+   * - ``build/report/NAME.md``
+     - The sizing report, with the RC-spread study and its plots
 
 The committed schematics in ``netlist/`` and the committed deck ``benches/dac_mc.sp`` must equal the built ones, which sign-off checks. After you change the sizing, run ``make views`` and commit the result.
 
@@ -85,6 +89,94 @@ A design file is TOML. LEIDA checks every field before it writes anything. A mis
    * - ``dac.switch_w_um``, ``dac.switch_l_um``
      - 1.0 um, 0.15 um
      - L at least 0.15 um
+
+System design
+-------------
+
+``leida system`` runs Phases 1 to 4 of the flow and the RC-spread study, and picks H_inf for you.
+
+1. Phase 1 evaluates the dynamic-range estimate of eq. (3.1) of the thesis (chapter 3, opening) in the log domain, and ENOB by eq. (2.5).
+2. Phase 2 places the NTF zeros at the Legendre nodes of the band, which minimise the in-band noise, and places the poles on a maximally flat high-pass family so that |NTF| at fs/2 equals H_inf. A 1-bit design above 1.5 is refused by Lee's rule (thesis section 3.1.3).
+3. Phase 3 realizes a CIFF loop filter by impulse-invariant equivalence (thesis section 3.1.1) with an NRZ pulse from 0.5 Ts to 1.5 Ts. The third-order filter can't reach the first sample with that delay, so a direct path k0 with the same delayed pulse feeds the quantizer. Every run holds the sampled CT pulse response to the DT loop filter 1 - 1/NTF over 64 samples, to 1e-9 of its peak, and stops with an error when it misses.
+4. Phase 4 scales each state so that its largest peak equals 70 % of the swing (0.9 V differential) over the amplitude list up to the maximum stable amplitude and over the tuned RC spread. The scaling keeps the NTF, which the pulse-response check confirms.
+
+The Python loop (``leida/system/loop.py``) discretizes the filter exactly between the clock and DAC edges, with the input sine as two oscillator states. Each integrator can carry a single-pole opamp, which adds its virtual-ground state. The thesis's integrator model (section 4.1.3) is not in the copy, so the model is derived in the code from KCL at the virtual ground. The loop has a 3-bit quantizer, DWA over 7 units with given unit errors, seeded white and flicker input noise, and clipping. A run counts as unstable when a state reaches its clip level or the quantizer saturates for 16 clocks in a row. The SNDR comes from a coherent 2^14-point FFT with a Hann window, signal bins k-3 to k+3 and DC bins 0 to 3 left out, over the band 0 to fs/(2 OSR).
+
+The RC product of res_xhigh_po and cap_mim_m3_1 spans 0.65 to 1.55 of typical, and no fixed NTF meets 56 dB over that span. Every integrating capacitor is therefore a 5-bit tuning bank from 0.64 to 1.54 of nominal, which leaves at most 2.21 % of residual. The code is set at 27 C and then held, so the study also moves R by the model card's coefficients to 85 C (x0.866) and -40 C (x1.178). All three integrators move together, and every run uses a 55 dB, 100 MHz opamp and 70 uV rms of in-band input noise.
+
+.. list-table:: RC-spread study: peak SNDR in dB (``leida system designs/proving.toml`` in ``.ci/run`` on a clean clone, 2026-12-19)
+   :header-rows: 1
+
+   * - H_inf
+     - x0.65 untuned
+     - x1
+     - x1.55 untuned
+     - x0.65 tuned
+     - x1.55 tuned
+     - tuned, 85 C
+     - tuned, -40 C
+   * - 1.5
+     - 62.2, unstable near full scale
+     - 63.5
+     - 46.8
+     - 63.4
+     - 63.7
+     - 65.4
+     - 55.7
+   * - 1.75
+     - 67.5, unstable near full scale
+     - 70.0
+     - 53.1
+     - 69.8
+     - 69.5
+     - 70.6
+     - 62.8
+   * - 2
+     - unstable
+     - 72.3
+     - 57.9
+     - 72.7
+     - 73.0
+     - 72.8
+     - 66.2
+   * - 2.25
+     - unstable
+     - 73.9
+     - 60.5
+     - 73.9
+     - 74.4
+     - 74.1, unstable near full scale
+     - 70.2
+   * - 2.5
+     - unstable
+     - 74.8
+     - 61.2
+     - 74.3
+     - 74.9
+     - 74.9, unstable near full scale
+     - 70.6
+
+LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB floor plus 1 dB) in every tuned column and at least 61 dB at nominal RC. That is H_inf 2 for the proving case. H_inf 1.5 drops to 55.7 dB at -40 C, and 2.25 and 2.5 go unstable at 85 C.
+
+.. list-table:: Loop of the proving case (same run)
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Dynamic range of eq. (3.1), ENOB (computed)
+     - 81.57 dB, 13.26 bits
+   * - H_inf, infinity norm
+     - 2, 2.000000 at fs/2
+   * - k0
+     - -0.579495
+   * - State scale factors (x1, x2, x3)
+     - 0.5072, 0.2584, 0.0379
+   * - Maximum stable amplitude
+     - -0.5 dBFS
+   * - Peak SNDR at nominal RC
+     - 72.3 dB at -1 dBFS
+
+``make bench`` ran the loop at 33,000 clocks per second on one thread (2^14 clocks in about 0.5 s), with ideal and with finite-gain integrators alike. The run was made on this machine while nothing else was running, and the figure is a benchmark only.
 
 Main feedback DAC
 -----------------
@@ -220,7 +312,7 @@ Sign-off results
    * - Area (bounding box)
      - ``dac_unit`` 61.9 um², ``dac_array`` 5879 um² with its buses
    * - Faults
-     - all three entries caught
+     - all four entries caught
 
 Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` gave 0.341 %, which is the computed 0.348 % within the sampling error, so the 0.407 % of 40 samples is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value (0.320 % against 0.348 % when it was written).
 
@@ -244,17 +336,19 @@ Planted faults
    * - ``missing_guard_ring``
      - ``tests/faults/missing_guard_ring.patch``: the tiler leaves the ring out
      - the guard-ring check, which must print ``guard ring: FAIL``
+   * - ``eld_sign_flip_synthesis``
+     - ``tests/faults/eld_sign_flip_synthesis.patch``: the synthesis flips the sign of k0
+     - ``leida realize``, whose pulse-response check must fail
 
-Each fault build remakes only the leaves and the array with ``python3 -m leida.cli layout designs/proving.toml``. ``opamp_cc_halved`` and ``eld_sign_flip`` wait for their parts and stand on ``signoff/pending``.
+Each DAC fault build remakes only the leaves and the array with ``python3 -m leida.cli layout designs/proving.toml``. ``opamp_cc_halved`` and ``eld_sign_flip`` wait for their parts and stand on ``signoff/pending``.
 
 Not built yet
 -------------
 
 The following parts of the specification are not built yet. Those that the locked pending list names stand on ``signoff/pending``, and the others are listed here:
 
-- Phases 1 to 4 of the loop synthesis (dynamic-range estimate, NTF with Lee's rule, CT loop filter with k0, state scaling), the Python loop and the RC-spread study.
 - The opamp with its ``loopgain`` bench, the input resistors, the capacitor tuning banks, the first-stage top cell and the ``supply`` bench.
 - The DAC bias mirror that turns ``iref`` into ``vbias`` (the bench models it with kit devices).
 - The ``noise``, ``transient``, ``loop`` and ``loop_spice`` benches, and the sizing report.
-- The faults ``opamp_cc_halved``, ``eld_sign_flip`` and ``eld_sign_flip_synthesis``.
+- The faults ``opamp_cc_halved`` and ``eld_sign_flip``.
 - The brown-out monitor, the full-loop layout and the clock-jitter model.
