@@ -18,12 +18,32 @@ def sizes_path(design):
     return BUILD / design.name / "sizes.json"
 
 
+def integrator_cap(design, source):
+    """The first integrator's nominal bank from the scaled loop: R C = Ts / c1."""
+    import json
+
+    path = BUILD / design.name / "loop.json"
+    if not path.is_file():
+        log(f"size: {path} missing, running the system design first")
+        system(design, source)
+    record = json.loads(path.read_text())
+    order = design.loop.order
+    c1 = record["scaling"]["abcd"][0][order]
+    cap = design.loop.clock_period_s / (c1 * design.frontend.input_resistor_ohm)
+    log(f"size: first integrator c1 {c1:.4f} /Ts with {design.frontend.input_resistor_ohm / 1e3:g} kOhm "
+        f"gives a {cap * 1e12:.3f} pF bank")
+    return cap
+
+
 def size(design, source):
     from leida.sizing.dac import size_dac
+    from leida.sizing.opamp import size_opamp
     from leida.sizing.sizes import Sizes
 
     log(f"size: {source}")
-    sizes = Sizes(design=design.name, dac=size_dac(design, BUILD / design.name / "sizing", log))
+    dac = size_dac(design, BUILD / design.name / "sizing", log)
+    amplifier, _ = size_opamp(design, integrator_cap(design, source), BUILD / design.name / "sizing", log)
+    sizes = Sizes(design=design.name, dac=dac, opamp=amplifier)
     sizes.write(sizes_path(design))
     log(f"size: wrote {sizes_path(design)}")
     return sizes
@@ -175,13 +195,13 @@ def main(argv=None):
         if args.step == "system":
             system(design, args.design)
             return 0
+        if args.step == "run":
+            system(design, args.design)
         sizes = size(design, args.design) if args.step == "run" else load_or_size(design, args.design)
         if args.step in ("netlist", "run"):
             netlist(design, args.design, sizes)
         if args.step in ("layout", "run"):
             layout(design, args.design, sizes)
-        if args.step == "run":
-            system(design, args.design)
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         print(f"leida: {error}", file=sys.stderr)
         return 1

@@ -83,6 +83,18 @@ class System:
 
 
 @dataclass(frozen=True)
+class Opamp:
+    ugf_target_hz: float
+    pm_low_deg: float
+    pm_high_deg: float
+    dc_gain_target_db: float
+    ibias_a: float
+    load_resistor_ohm: float
+    load_cap_f: float
+    virtual_ground_cap_f: float
+
+
+@dataclass(frozen=True)
 class Design:
     name: str
     kit: str
@@ -93,6 +105,7 @@ class Design:
     frontend: Frontend
     dac: Dac
     system: System
+    opamp: Opamp
 
 
 KEYS = {
@@ -103,6 +116,7 @@ KEYS = {
     "frontend": tuple(field.name for field in fields(Frontend)),
     "dac": tuple(field.name for field in fields(Dac)),
     "system": tuple(field.name for field in fields(System)),
+    "opamp": tuple(field.name for field in fields(Opamp)),
 }
 
 
@@ -290,6 +304,20 @@ def load_design(path) -> Design:
         sndr_peak_min_db=table.number("sndr_peak_min_db", above=0),
     )
 
+    # Check the opamp targets and load
+    table = tables["opamp"]
+    pm_low = table.number("pm_low_deg", above=0, below=90)
+    opamp = Opamp(
+        ugf_target_hz=table.number("ugf_target_hz", above=0),
+        pm_low_deg=pm_low,
+        pm_high_deg=table.number("pm_high_deg", above=pm_low, below=90),
+        dc_gain_target_db=table.number("dc_gain_target_db", above=0),
+        ibias_a=table.number("ibias_a", above=0, at_most=1e-3),
+        load_resistor_ohm=table.number("load_resistor_ohm", above=0),
+        load_cap_f=table.number("load_cap_f", at_least=0, below=1e-9),
+        virtual_ground_cap_f=table.number("virtual_ground_cap_f", above=0, below=1e-9),
+    )
+
     # Check the kit last, after the checks that need no file system
     table = tables["design"]
     return Design(
@@ -302,4 +330,5 @@ def load_design(path) -> Design:
         frontend=frontend,
         dac=dac,
         system=system,
+        opamp=opamp,
     )

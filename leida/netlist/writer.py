@@ -70,8 +70,33 @@ def write_all(sizes, folder, source):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, text in (("dac_unit", dac_unit(sizes, source)), ("dac_array", dac_array(sizes, source))):
+    views = [("dac_unit", dac_unit(sizes, source)), ("dac_array", dac_array(sizes, source))]
+    if sizes.opamp is not None:
+        views.append(("opamp", opamp(sizes, source)))
+    for name, text in views:
         path = folder / f"{name}.spice"
         path.write_text(text)
         written.append(path)
     return written
+
+
+OPAMP_PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
+
+
+def opamp(sizes, source):
+    """The opamp as sized, with its CMFB and compensation, from Sizes alone."""
+    return opamp_text(sizes.opamp, source)
+
+
+def opamp_text(amplifier, source):
+    lines = _header("opamp: fully differential two-stage Miller opamp with CMFB", source)
+    lines += ["", ".subckt opamp " + " ".join(OPAMP_PORTS)]
+    for device in amplifier.devices:
+        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
+                     f"sky130_fd_pr__{device.model} w={_size(device.w_um)} l={_size(device.l_um)}")
+    for passive in amplifier.passives:
+        nodes = f"{passive.first} {passive.second}" + (f" {passive.body}" if passive.body else "")
+        lines.append(f"X{passive.name} {nodes} sky130_fd_pr__{passive.model} "
+                     f"w={_size(passive.w_um)} l={_size(passive.l_um)}")
+    lines += [".ends opamp", ""]
+    return "\n".join(lines)

@@ -5,12 +5,14 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from leida.sizing.dac import DacSizes
+from leida.sizing.opamp import OpampSizes
 
 
 @dataclass(frozen=True)
 class Sizes:
     design: str
     dac: DacSizes
+    opamp: OpampSizes | None = None
 
     def write(self, path):
         path = Path(path)
@@ -23,4 +25,5 @@ class Sizes:
         if not path.is_file():
             raise FileNotFoundError(f"{path}: no sizes, run the sizing first")
         record = json.loads(path.read_text())
-        return cls(design=record["design"], dac=DacSizes(**record["dac"]))
+        opamp = OpampSizes.from_dict(record["opamp"]) if record.get("opamp") else None
+        return cls(design=record["design"], dac=DacSizes(**record["dac"]), opamp=opamp)

@@ -1,0 +1,307 @@
+"""Opamp sizing by gm/ID."""
+
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field, replace
+
+from leida.sizing import gmid
+
+PFET_LVT = "pfet_01v8_lvt"
+PFET = "pfet_01v8"
+NFET = "nfet_01v8"
+MIM_CAP_F_PER_UM2 = 2e-15
+GRID_UM = 0.01
+
+
+class OpampSizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class Passive:
+    name: str
+    model: str
+    first: str
+    second: str
+    body: str
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class OpampSizes:
+    ibias_a: float
+    tail_a: float
+    second_stage_a: float
+    cmfb_a: float
+    gm1_s: float
+    gm2_s: float
+    cc_f: float
+    rz_ohm: float
+    load_cap_f: float
+    load_resistor_ohm: float
+    integrator_cap_f: float
+    virtual_ground_cap_f: float
+    predicted_ugf_hz: float
+    predicted_pm_deg: float
+    devices: tuple = field(default_factory=tuple)
+    passives: tuple = field(default_factory=tuple)
+
+    def to_dict(self):
+        return asdict(self)
+
+    @classmethod
+    def from_dict(cls, record):
+        record = dict(record)
+        record["devices"] = tuple(Device(**item) for item in record["devices"])
+        record["passives"] = tuple(Passive(**item) for item in record["passives"])
+        return cls(**record)
+
+
+@dataclass(frozen=True)
+class Choices:
+    """The free choices of the sizing, each with the reason printed when it is used."""
+    ugf_target_hz: float
+    cc_ratio: float = 0.4
+    p2_ratio: float = 2.2
+    gmid_input: float = 12.0
+    gmid_load: float = 10.0
+    gmid_second: float = 12.0
+    gmid_source: float = 10.0
+    gmid_cmfb: float = 10.0
+    l_input_um: float = 1.0
+    l_load_um: float = 1.0
+    l_second_um: float = 0.4
+    l_source_um: float = 1.0
+    l_cmfb_um: float = 0.5
+    rz_factor: float = 1.2
+    cmfb_ratio: float = 4.0
+    sense_ratio: float = 10.0
+    sense_cap_f: float = 0.1e-12
+
+
+def snap(value):
+    return round(math.ceil(round(value / GRID_UM, 6)) * GRID_UM, 4)
+
+
+def width_for(table, current, l_um, gm_id):
+    """Width that carries current at gm/ID in a 5 um reference table."""
+    return snap(current / table.lookup("id_w", l_um, gm_id))
+
+
+def xhigh_po_length(ohms, w_um=0.35, sheet=2000.0):
+    """Body length of a res_xhigh_po for a resistance, from the model's effective width."""
+    weff = w_um - 0.056 - 0.0672 * max(0.69 - w_um, 0.0)
+    return snap(ohms * weff / sheet + 0.0592)
+
+
+def generic_po_length(ohms, w_um=0.5, sheet=48.2):
+    """Length of a plain poly resistor, which has no heads and so reaches a few hundred ohms."""
+    return snap(max(ohms * w_um / sheet, 1.0))
+
+
+def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=None, log=print):
+    """First sizing pass from the gm/ID tables: currents, widths, Cc and Rz."""
+    hot = {name: gmid.load(name, *corner_hot, folder=folder) for name in (PFET_LVT, PFET, NFET)}
+    cold = {name: gmid.load(name, *corner_cold, folder=folder) for name in (PFET_LVT, PFET, NFET)}
+    ugf = choices.ugf_target_hz
+    c_int = load["integrator_cap_f"]
+    c_x = load["virtual_ground_cap_f"]
+    feedback = c_int / (c_int + c_x)
+    c_load = load["load_cap_f"] + c_int * c_x / (c_int + c_x)
+
+    # Place the second pole for the phase margin at the hot, slow corner
+    gm2 = 2 * math.pi * choices.p2_ratio * ugf * c_load * 1.3
+    second = gm2 / choices.gmid_second
+    log(f"opamp: second stage gm {gm2 * 1e3:.2f} mS puts p2 at {choices.p2_ratio} x {ugf / 1e6:.0f} MHz "
+        f"into {c_load * 1e12:.2f} pF (load plus 30 % for the stage's own capacitance)")
+    log(f"opamp: second stage at gm/ID {choices.gmid_second:g} takes {second * 1e6:.1f} uA a side")
+
+    # Set Cc against the load, then gm1 for the unity-gain frequency
+    cc = choices.cc_ratio * c_load
+    gm1 = 2 * math.pi * ugf * cc / feedback
+    half = gm1 / choices.gmid_input
+    log(f"opamp: Cc {cc * 1e12:.3f} pF ({choices.cc_ratio} of the load), gm1 {gm1 * 1e3:.3f} mS for "
+        f"{ugf / 1e6:.0f} MHz with feedback factor {feedback:.3f}")
+    density = hot[PFET_LVT].lookup("id_w", choices.l_input_um, 18.0)
+    log(f"opamp: input pair at gm/ID {choices.gmid_input:g} takes {half * 1e6:.1f} uA a side, "
+        f"tail {2 * half * 1e6:.1f} uA; gm/ID 18 would need {half / density:.0f} um of width at ss 85 C "
+        f"({density * 1e9:.0f} nA/um at L {choices.l_input_um} um), whose gate would load the virtual ground")
+
+    # Size every transistor from the tables
+    ibias = load["ibias_a"]
+    w_bias = width_for(cold[PFET], ibias, choices.l_source_um, choices.gmid_source)
+    ratio_tail = 2 * half / ibias
+    ratio_second = second / ibias
+    cmfb = choices.cmfb_ratio * ibias
+    devices = [
+        Device("MB", PFET, "ibias", "ibias", "vdd", "vdd", w_bias, choices.l_source_um),
+        Device("MT", PFET, "tail", "ibias", "vdd", "vdd", snap(w_bias * ratio_tail), choices.l_source_um),
+        Device("M1", PFET_LVT, "d1", "inp", "tail", "tail",
+               width_for(hot[PFET_LVT], half, choices.l_input_um, choices.gmid_input), choices.l_input_um),
+        Device("M2", PFET_LVT, "d2", "inn", "tail", "tail",
+               width_for(hot[PFET_LVT], half, choices.l_input_um, choices.gmid_input), choices.l_input_um),
+        Device("M3", NFET, "d1", "cmfb", "vss", "vss",
+               width_for(hot[NFET], half, choices.l_load_um, choices.gmid_load), choices.l_load_um),
+        Device("M4", NFET, "d2", "cmfb", "vss", "vss",
+               width_for(hot[NFET], half, choices.l_load_um, choices.gmid_load), choices.l_load_um),
+        Device("M5", NFET, "outp", "d1", "vss", "vss",
+               width_for(hot[NFET], second, choices.l_second_um, choices.gmid_second), choices.l_second_um),
+        Device("M6", NFET, "outn", "d2", "vss", "vss",
+               width_for(hot[NFET], second, choices.l_second_um, choices.gmid_second), choices.l_second_um),
+        Device("M7", PFET, "outp", "ibias", "vdd", "vdd", snap(w_bias * ratio_second), choices.l_source_um),
+        Device("M8", PFET, "outn", "ibias", "vdd", "vdd", snap(w_bias * ratio_second), choices.l_source_um),
+        Device("MCT", PFET, "ctail", "ibias", "vdd", "vdd", snap(w_bias * cmfb / ibias), choices.l_source_um),
+        Device("M9", PFET_LVT, "cmfb", "cms", "ctail", "ctail",
+               width_for(hot[PFET_LVT], cmfb / 2, choices.l_cmfb_um, choices.gmid_cmfb), choices.l_cmfb_um),
+        Device("M10", PFET_LVT, "cdump", "vcm", "ctail", "ctail",
+               width_for(hot[PFET_LVT], cmfb / 2, choices.l_cmfb_um, choices.gmid_cmfb), choices.l_cmfb_um),
+    ]
+    w_load = devices[4].w_um
+    w_mirror = max(0.42, snap(w_load * (cmfb / 2) / half))
+    devices += [
+        Device("M11", NFET, "cmfb", "cmfb", "vss", "vss", w_mirror, choices.l_load_um),
+        Device("M12", NFET, "cdump", "cdump", "vss", "vss", w_mirror, choices.l_load_um),
+    ]
+    log(f"opamp: PMOS sources at L {choices.l_source_um} um and gm/ID {choices.gmid_source:g} at ss -40 C "
+        f"for headroom, mirrored from a {w_bias} um diode carrying {ibias * 1e6:g} uA")
+    log(f"opamp: CMFB pair at gm/ID {choices.gmid_cmfb:g} with {cmfb * 1e6:g} uA, diode loads scaled "
+        f"{(cmfb / 2) / half:.3f} of the first-stage loads so the CMFB sets their current")
+
+    # Draw the compensation and sense network from kit passives
+    rz = choices.rz_factor / gm2
+    side = snap(math.sqrt(cc / MIM_CAP_F_PER_UM2))
+    sense = choices.sense_ratio * load["load_resistor_ohm"]
+    passives = []
+    for tag, (first, top) in (("1", ("d1", "outp")), ("2", ("d2", "outn"))):
+        passives.append(Passive(f"RZ{tag}", "res_generic_po", first, f"z{tag}", "", 0.5, generic_po_length(rz)))
+        passives.append(Passive(f"CC{tag}", "cap_mim_m3_1", f"z{tag}", top, "", side, side))
+    passives.append(Passive("RS1", "res_xhigh_po", "outp", "cms", "vss", 0.35, xhigh_po_length(sense)))
+    passives.append(Passive("RS2", "res_xhigh_po", "outn", "cms", "vss", 0.35, xhigh_po_length(sense)))
+    sense_side = snap(math.sqrt(choices.sense_cap_f / MIM_CAP_F_PER_UM2))
+    passives.append(Passive("CS1", "cap_mim_m3_1", "cms", "outp", "", sense_side, sense_side))
+    passives.append(Passive("CS2", "cap_mim_m3_1", "cms", "outn", "", sense_side, sense_side))
+    zero = 1 / (2 * math.pi * sense * choices.sense_cap_f)
+    log(f"opamp: {choices.sense_cap_f * 1e15:.0f} fF across each sense resistor puts a zero at "
+        f"{zero / 1e6:.1f} MHz in the CMFB loop, ahead of the pole at the load gates")
+    log(f"opamp: Rz {rz:.0f} ohm ({choices.rz_factor} / gm2) moves the Miller zero past p2, "
+        f"Cc drawn {side} x {side} um, sense resistors {sense / 1e3:.0f} kOhm ({choices.sense_ratio:g} x the load)")
+
+    # Predict the unity-gain frequency and phase margin
+    gm1_hot = gm1
+    predicted_ugf = gm1_hot * feedback / (2 * math.pi * cc)
+    p2 = gm2 / (2 * math.pi * c_load * 1.3)
+    miller_zero = 1 / (2 * math.pi * cc * (rz - 1 / gm2))
+    predicted_pm = 90 - math.degrees(math.atan(predicted_ugf / p2)) + math.degrees(math.atan(predicted_ugf / miller_zero))
+
+    return OpampSizes(
+        ibias_a=ibias, tail_a=2 * half, second_stage_a=second, cmfb_a=cmfb, gm1_s=gm1, gm2_s=gm2,
+        cc_f=cc, rz_ohm=rz, load_cap_f=load["load_cap_f"], load_resistor_ohm=load["load_resistor_ohm"],
+        integrator_cap_f=c_int, virtual_ground_cap_f=c_x, predicted_ugf_hz=predicted_ugf,
+        predicted_pm_deg=predicted_pm, devices=tuple(devices), passives=tuple(passives))
+
+
+CMFB_PM_TARGET_DEG = 50.0
+VERIFY_POINTS = [(process, rc, temp) for process in ("ss", "ff") for rc in ("high", "low") for temp in (-40, 85)]
+VERIFY_POINTS.append(("tt", "nom", 27))
+
+
+def loopgain_figures(amplifier, design, point, folder):
+    """Run the loopgain and CMFB benches on the schematic at one corner."""
+    from leida import spice
+    from leida.benches import break_cmfb, cmfb_deck, loopgain_deck
+    from leida.netlist.writer import opamp_text
+
+    process, rc, temp = point
+    header = spice.corner_header(design.kit_path, process, rc, rc, temp, design.supply.vdd_min)
+    netlist = opamp_text(amplifier, "sizing")
+    figures = {}
+    for name, bench, body, expect in (
+            ("loopgain", loopgain_deck, netlist, ["dc_gain_db", "ugf_mhz", "pm_deg"]),
+            ("cmfb", cmfb_deck, break_cmfb(netlist), ["cmfb_pm_deg"])):
+        lines = bench(amplifier, design.frontend.vcm_v, "sizing").splitlines()
+        deck = "\n".join([lines[0], header, body] + lines[1:])
+        figures.update(spice.run(deck, f"{folder}_{name}", expect=expect))
+    return figures
+
+
+def size_opamp(design, integrator_cap_f, work, log=print, folder=None):
+    """Size from the tables, then adjust on the loopgain bench until every target holds."""
+    target = design.opamp
+    load = {"ibias_a": target.ibias_a, "load_resistor_ohm": target.load_resistor_ohm,
+            "load_cap_f": target.load_cap_f, "integrator_cap_f": integrator_cap_f,
+            "virtual_ground_cap_f": target.virtual_ground_cap_f}
+    choices = Choices(ugf_target_hz=target.ugf_target_hz)
+    log(f"opamp: integrator bank {integrator_cap_f * 1e12:.3f} pF into a {target.virtual_ground_cap_f * 1e12:g} pF "
+        f"virtual ground, next stage {target.load_resistor_ohm / 1e3:g} kOhm and {target.load_cap_f * 1e12:g} pF")
+    ugf_floor = target.ugf_target_hz / 1.1
+
+    for attempt in range(10):
+        amplifier = size(load, choices, folder=folder, log=log)
+        jobs = [(amplifier, design, point, f"{work}/opamp_{attempt}_{'_'.join(map(str, point))}")
+                for point in VERIFY_POINTS]
+        with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
+            results = list(pool.map(lambda job: loopgain_figures(*job), jobs))
+        for point, figures in zip(VERIFY_POINTS, results):
+            log(f"opamp: pass {attempt + 1} {' '.join(map(str, point)):>13}: gain {figures['dc_gain_db']:.2f} dB, "
+                f"UGF {figures['ugf_mhz']:.1f} MHz, PM {figures['pm_deg']:.1f} deg, "
+                f"CMFB PM {figures['cmfb_pm_deg']:.1f} deg")
+        step = decide(results, target, choices, ugf_floor)
+        if step is None:
+            worst = summary(results)
+            log(f"opamp: every point holds: gain at least {worst['gain']:.2f} dB, UGF at least "
+                f"{worst['ugf'] / 1e6:.1f} MHz, PM {worst['pm_low']:.1f} to {worst['pm_high']:.1f} deg, "
+                f"CMFB PM at least {worst['cmfb']:.1f} deg")
+            return amplifier, dict(zip(VERIFY_POINTS, results))
+        choices, reason = step
+        log(f"opamp: {reason}")
+    raise OpampSizingError(f"no sizing met the targets in {attempt + 1} passes")
+
+
+def summary(results):
+    """Worst figures over the verification points."""
+    return {
+        "gain": min(figures["dc_gain_db"] for figures in results),
+        "ugf": min(figures["ugf_mhz"] for figures in results) * 1e6,
+        "pm_low": min(figures["pm_deg"] for figures in results),
+        "pm_high": max(figures["pm_deg"] for figures in results),
+        "cmfb": min(figures["cmfb_pm_deg"] for figures in results),
+    }
+
+
+def decide(results, target, choices, ugf_floor):
+    """The next change of the sizing, most binding first, or None when every target holds."""
+    worst = summary(results)
+    if worst["gain"] < target.dc_gain_target_db:
+        changed = replace(choices, l_input_um=snap(choices.l_input_um * 1.25), l_second_um=snap(choices.l_second_um * 1.1))
+        return changed, (f"gain {worst['gain']:.2f} dB under {target.dc_gain_target_db:g} dB, so the input pair and "
+                         f"second stage get longer (L {changed.l_input_um} and {changed.l_second_um} um)")
+    if worst["ugf"] < ugf_floor:
+        changed = replace(choices, ugf_target_hz=choices.ugf_target_hz * ugf_floor / worst["ugf"] * 1.02)
+        return changed, f"UGF {worst['ugf'] / 1e6:.1f} MHz under {ugf_floor / 1e6:.0f} MHz, so gm1 is raised"
+    if worst["cmfb"] < CMFB_PM_TARGET_DEG:
+        changed = replace(choices, cmfb_ratio=choices.cmfb_ratio * 1.5)
+        return changed, (f"CMFB PM {worst['cmfb']:.1f} deg under {CMFB_PM_TARGET_DEG:g} deg, so the CMFB current "
+                         f"rises 50 % to move the pole at the load gates out")
+    if worst["pm_low"] < target.pm_low_deg:
+        changed = replace(choices, p2_ratio=choices.p2_ratio * 1.15)
+        return changed, f"worst PM {worst['pm_low']:.1f} deg under {target.pm_low_deg:g} deg, so p2 moves out (gm2 up 15 %)"
+    if worst["pm_low"] > target.pm_high_deg:
+        changed = replace(choices, p2_ratio=choices.p2_ratio * 0.9)
+        return changed, (f"worst PM {worst['pm_low']:.1f} deg over {target.pm_high_deg:g} deg wastes current, so p2 "
+                         f"moves in (gm2 down 10 %)")
+    return None
+
