@@ -79,7 +79,7 @@ First review
      - The opamp sized at ss -40 C for speed falls from 100 MHz to about 76 MHz at ss 85 C.
      - medium
      - gm, UGF and phase margin sized at ss 85 C, headroom at ss -40 C, phase margin checked at ff -40 C.
-     - Not built yet: the ``loopgain`` bench over the 15 points (opamp issue).
+     - The ``loopgain`` bench over the 15 points of ``signoff run``, on the schematic until the opamp is drawn. The sizing sets gm, UGF and phase margin at ss, 85 C, and its verification runs ss and ff at -40 and 85 C. The worst UGF was 109.5 MHz at ff_rc_high, 85 C.
    * - B4
      - Scaling the first state to 70 % at nominal RC clips at integrator gains of x1.35.
      - medium
@@ -91,7 +91,7 @@ First review
      - A 70 uV budget, with the DAC units and return sources sized for flicker noise as well as matching.
      - Not built yet: the ``noise`` bench on the first sized stage. Note that the DAC units are sized for matching only so far.
 
-Two lesser findings were fixed as well. Phase 1 overflowed plain floats near order 50, so it is evaluated in the log domain and ``tests/test_resolution.py`` holds it to a 50-digit evaluation up to order 60. ``opamp_cc_halved`` may go uncaught if the phase margin is far above 55 degrees, so the opamp targets 58 to 68 degrees at the worst corner (opamp issue).
+Two lesser findings were fixed as well. Phase 1 overflowed plain floats near order 50, so it is evaluated in the log domain and ``tests/test_resolution.py`` holds it to a 50-digit evaluation up to order 60. ``opamp_cc_halved`` may go uncaught if the phase margin is far above 55 degrees, so the opamp sizing holds its worst phase margin between 58 and 68 degrees (59.2 degrees for the proving case). The fault itself waits for the opamp layout.
 
 Second review
 -------------

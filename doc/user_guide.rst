@@ -3,7 +3,7 @@ LEIDA user guide
 
 LEIDA turns a handful of system inputs into a sized, netlisted and drawn continuous-time sigma-delta front end on SKY130. You describe the modulator in a design file, run one command, and get the sizes, the SPICE of every cell and the GDS of every drawn block under ``build/``. The sign-off command ``signoff`` then judges the drawn cells against the specification.
 
-Today LEIDA synthesizes the loop of the proving case, sizes, draws and signs off its main feedback DAC, and writes a sizing report with the system study. The opamp and the passives of the first integrator are not built yet, and ``signoff/pending`` lists each open row, bench and fault.
+Today LEIDA synthesizes the loop of the proving case, sizes, draws and signs off its main feedback DAC, sizes the first integrator's opamp and holds its schematic to the opamp rows, and writes a sizing report with the system study. The opamp is not drawn yet, the passives of the first integrator are not built yet, and ``signoff/pending`` lists each open row, bench and fault.
 
 Running the flow
 ----------------
@@ -27,8 +27,8 @@ From the repository root you run::
      - The ngspice decks and logs of the sizing sweeps
    * - ``build/netlist/*.spice``
      - Schematics written from ``Sizes`` by ``leida.netlist.writer``
-   * - ``build/benches/dac_mc.sp``
-     - The DAC Monte Carlo deck, written from ``Sizes``
+   * - ``build/benches/*.sp``
+     - The bench decks (``dac_mc``, ``loopgain``, ``cmfb``, ``supply``), written from ``Sizes``
    * - ``build/leaf/``
      - One Tcl parameter file, Magic cell and GDS for each leaf
    * - ``build/gds/dac_unit.gds``, ``build/gds/dac_array.gds``
@@ -177,6 +177,139 @@ LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB f
      - 72.3 dB at -1 dBFS
 
 ``make bench`` ran the loop at 33,000 clocks per second on one thread (2^14 clocks in about 0.5 s), with ideal and with finite-gain integrators alike. The run was made on this machine while nothing else was running, and the figure is a benchmark only.
+
+First-integrator opamp
+----------------------
+
+The first integrator's opamp is a fully differential two-stage Miller opamp. A pfet_01v8_lvt input pair sits in its own n-well, tied to its source, and drives NMOS loads. NMOS common-source second stages with PMOS current-source loads follow, each with a MIM Miller capacitor and a poly nulling resistor. A continuous-time CMFB senses the outputs through res_xhigh_po resistors and sets the gates of the first-stage loads. The opamp is judged on its schematic until it is drawn.
+
+.. list-table:: Ports of ``opamp``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``inp``, ``inn``
+     - input
+     - differential input, common mode ``vcm``
+   * - ``outp``, ``outn``
+     - output
+     - differential output, held at ``vcm`` by the CMFB
+   * - ``vcm``
+     - input
+     - common-mode reference (0.65 V)
+   * - ``ibias``
+     - input
+     - bias current drawn out of the pin (10 uA) through the PMOS mirror diode
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 V to 1.98 V
+
+Sizing
+~~~~~~
+
+``leida size`` sizes the opamp by gm/ID from the tables in ``data/gmid/``, which ``data/gmid/generate.py`` makes from ngspice sweeps of the four device types at tt, ss and ff and -40, 27 and 85 C. gm, unity-gain frequency and phase margin are sized at ss, 85 C, and the current sources at ss, -40 C for headroom. The load is the integrator's: the next stage's 20 kOhm and 1 pF on each output, and the integrating bank in series with the virtual ground (0.3 pF). The bank is 4.929 pF, from R C = Ts / c1 with c1 = 0.5072 of the scaled loop and R = 20 kOhm.
+
+The first pass places the second pole at 2.2 times the target UGF of 115 MHz, sets Cc to 0.4 of the load and takes gm1 from the UGF. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 3.5 mm of gate width. ``leida size`` then runs the ``loopgain`` and ``cmfb`` benches on the schematic at ss and ff, -40 and 85 C, with high and low RC, and at tt, 27 C. It changes one choice a pass, most binding first, until the DC gain is at least 57 dB, the UGF at least 104.5 MHz, the worst phase margin between 58 and 68 degrees and the CMFB phase margin at least 50 degrees. Every choice is printed with its reason.
+
+.. list-table:: Opamp of the proving case (``leida size designs/proving.toml`` in ``.ci/run`` on a clean clone, 2026-12-19, six passes)
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W x L (um)
+     - Current
+   * - M1, M2 (input pair)
+     - pfet_01v8_lvt
+     - 139.94 x 1
+     - 42.1 uA each
+   * - MT (tail)
+     - pfet_01v8
+     - 52.16 x 1
+     - 84.1 uA
+   * - M3, M4 (first-stage loads)
+     - nfet_01v8
+     - 12.03 x 1
+     - 42.1 uA each
+   * - M5, M6 (second stage)
+     - nfet_01v8
+     - 95.61 x 0.4
+     - 496 uA each
+   * - M7, M8 (second-stage loads)
+     - pfet_01v8
+     - 307.38 x 1
+     - 496 uA each
+   * - MB (bias diode)
+     - pfet_01v8
+     - 6.2 x 1
+     - 10 uA
+   * - MCT, M9, M10 (CMFB tail and pair)
+     - pfet_01v8, pfet_01v8_lvt
+     - 24.8 x 1, 18.6 x 0.5
+     - 40 uA
+   * - M11, M12 (CMFB diodes)
+     - nfet_01v8
+     - 5.73 x 1
+     - 20 uA each
+   * - CC1, CC2 (Miller)
+     - cap_mim_m3_1
+     - 16.02 x 16.02
+     - 0.51 pF
+   * - RZ1, RZ2 (nulling)
+     - res_generic_po
+     - 0.5 x 2.1
+     - 202 ohm
+   * - RS1, RS2 and CS1, CS2 (CM sense)
+     - res_xhigh_po, cap_mim_m3_1
+     - 0.35 x 27.18, 7.08 x 7.08
+     - 200 kOhm, 0.1 pF
+
+The sense capacitors put a zero at 8 MHz in the CMFB loop. Without them, and with 2 um load transistors, the CMFB phase margin was only 15 to 22 degrees, because the gates of the first-stage loads form a pole near 23 MHz.
+
+Benches
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Setup
+     - Figures
+   * - ``loopgain``
+     - Opamp in unity differential feedback (ideal sources set the inputs from the outputs, with the input common mode at ``vcm``), each output loaded as in the integrator. A differential Middlebrook double-injection probe sits between each output pin and its load. Two copies of the setup share the deck, one with voltage and one with current injection, so a single AC run gives the loop gain.
+     - ``dc_gain_db`` (at 1 kHz), ``ugf_mhz``, ``pm_deg``
+   * - ``cmfb``
+     - ``benches/cmfb.py`` copies the opamp netlist as ``opamp_cmfb`` with the gates of the first-stage loads moved to a net of their own, and probes the common-mode loop there.
+     - ``cmfb_pm_deg``, ``cmfb_ugf_mhz``, ``cmfb_dc_gain_db``
+   * - ``supply``
+     - Operating point of the ``loopgain`` setup
+     - ``idd_ma`` of the opamp with its bias
+
+``tests/test_opamp.py`` proves the probe against an LC loop break on the same circuit (1e9 H and 1e9 F), and the two agreed to the printed digits. It also breaks the CMFB loop at the sense network instead, where the loop gain must be the same (65.8 against 67.1 degrees when written), and compares the first sizing pass's predicted UGF and phase margin with the bench at ss, 85 C (115 MHz and 67 degrees predicted, 97 MHz and 63 degrees on the bench).
+
+.. list-table:: Opamp rows on the schematic (``signoff run signoff/frontend.toml`` in ``.ci/run`` on a clean clone, 2026-12-19, 15 points)
+   :header-rows: 1
+
+   * - Row
+     - Worst value
+     - Where
+   * - DC loop gain, at least 55 dB
+     - 61.56 dB
+     - ff_rc_low, 85 C
+   * - Unity-gain frequency, at least 100 MHz
+     - 109.5 MHz
+     - ff_rc_high, 85 C
+   * - Phase margin, at least 55 degrees
+     - 59.2 degrees
+     - ff_rc_low, 85 C
+   * - CMFB phase margin, at least 45 degrees (project row)
+     - 60.8 degrees
+     - ss_rc_low, -40 C
+   * - Supply current with bias (stretch row, opamp alone)
+     - 1.03 mA
+     - ss_rc_high, 85 C
+
+Note that the opamp takes about 1 mA, twice the plan's 0.5 mA budget, because the sizing raises gm2 until the worst phase margin reaches 58 degrees. The stretch row of 1.5 mA for the front end still holds with the DAC's 0.1 mA.
 
 Main feedback DAC
 -----------------
@@ -347,7 +480,7 @@ Not built yet
 
 The following parts of the specification are not built yet. Those that the locked pending list names stand on ``signoff/pending``, and the others are listed here:
 
-- The opamp with its ``loopgain`` bench, the input resistors, the capacitor tuning banks, the first-stage top cell and the ``supply`` bench.
+- The opamp's layout, the input resistors, the capacitor tuning banks and the first-stage top cell.
 - The DAC bias mirror that turns ``iref`` into ``vbias`` (the bench models it with kit devices).
 - The ``noise``, ``transient``, ``loop`` and ``loop_spice`` benches, and the sizing report.
 - The faults ``opamp_cc_halved`` and ``eld_sign_flip``.

@@ -2,7 +2,7 @@
 
 LEIDA (loop-filter estimation, integrator and DAC assembly) sizes continuous-time sigma-delta front ends on the SKY130 PDK. It writes the SPICE of every cell with its own netlister and the GDS with its own Magic leaf generators, compiler and tiler. It proves itself on the first stage of a third-order, 3-bit feedforward modulator (20 MHz clock, OSR 16), which the sign-off command `signoff` judges.
 
-The main feedback DAC of that stage is sized, drawn and signed off today. The opamp, the input resistors, the capacitor tuning banks and the loop synthesis follow. `signoff/pending` lists every open item.
+LEIDA synthesizes the proving case's loop, and the main feedback DAC of its first stage is sized, drawn and signed off. The first integrator's opamp is sized and meets its rows on the schematic; its layout, the input resistors and the capacitor tuning banks follow. `signoff/pending` lists every open item.
 
 ## Commands
 
@@ -13,7 +13,7 @@ You need two commands, both run from the repository root:
 | `make run` | Sizes the proving case in `designs/proving.toml`, writes its netlists and bench decks under `build/`, and draws its leaf cells and DAC array into `build/gds/` |
 | `make test` | Runs the tests |
 
-Both commands first create `.venv/` and install the Python packages into it (NumPy, KLayout's Python module and pytest, from PyPI). `make signoff` runs `signoff run signoff/frontend.toml` on what `make run` built. `make views` copies the built netlists and bench decks over the committed ones after you change the sizing, because sign-off holds the committed views equal to the built ones.
+Both commands first create `.venv/` and install the Python packages into it (NumPy, Matplotlib, KLayout's Python module, pytest and mpmath, from PyPI). `make signoff` runs `signoff run signoff/frontend.toml` on what `make run` built. `make views` copies the built netlists and bench decks over the committed ones after you change the sizing, because sign-off holds the committed views equal to the built ones.
 
 ## Tools
 
@@ -38,6 +38,7 @@ The project needs these tools on `PATH`, with the sky130A PDK under `$PDK_ROOT` 
 | `netlist/` | Committed schematics, written by `leida.netlist.writer` |
 | `benches/` | Bench decks (`dac_mc.sp` is written by `leida.benches`) and their scripts |
 | `designs/` | Design inputs |
+| `data/gmid/` | gm/ID tables of the kit's transistors, written by `data/gmid/generate.py` |
 | `signoff/` | `frontend.toml`, the locked `frontend.limits.toml` and `pending` |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted faults |
 | `doc/` | User guide, datasheet and design-review table |
