@@ -175,6 +175,8 @@ LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB f
      - -0.5 dBFS
    * - Peak SNDR at nominal RC
      - 72.3 dB at -1 dBFS
+   * - Peak SNDR with ideal integrators and no noise
+     - 73.6 dB
 
 ``make bench`` ran the loop at 33,000 clocks per second on one thread (2^14 clocks in about 0.5 s), with ideal and with finite-gain integrators alike. The run was made on this machine while nothing else was running, and the figure is a benchmark only.
 

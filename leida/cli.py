@@ -121,6 +121,7 @@ def system(design, source):
     log(f"system: chose H_inf {chosen.h_inf:g}, k0 {chosen.loop_filter.k0:+.6f}, peak SNDR "
         f"{chosen.cells['x1']['sndr_peak_db']:.1f} dB at nominal RC")
     record = designer.record(chosen)
+    log(f"system: peak SNDR {record['sndr_ideal_peak_db']:.1f} dB with ideal integrators and no noise")
     path = write_record(record, BUILD / design.name / "loop.json")
     log(f"system: wrote {path}")
 

@@ -100,6 +100,7 @@ def system_section(system, candidates, chosen, record, folder, command):
         f"x{system.drift_hot:.3f} at {design.system.temp_max_c:g} C, x{system.drift_cold:.3f} at "
         f"{design.system.temp_min_c:g} C (model card) | computed |",
         f"| Peak SNDR at nominal RC | {nominal['sndr_peak_db']:.1f} dB at {nominal['at_dbfs']:g} dBFS | simulated |",
+        f"| Peak SNDR with ideal integrators, no noise | {record['sndr_ideal_peak_db']:.1f} dB | simulated |",
         "",
         "### RC-spread study", "",
         "Peak SNDR in dB over the amplitude list up to each candidate's maximum stable amplitude. All three "

@@ -183,6 +183,14 @@ class SystemDesign:
                 return
         candidate.feasible = True
 
+    def ideal_peak(self, candidate):
+        """Peak SNDR of the chosen loop with ideal integrators, no noise and no clipping."""
+        setup = StudySetup(loop_filter=candidate.scaled, levels=self.levels, loop_filter_osr=self.osr)
+        amplitudes = [dbfs for dbfs in AMPLITUDES_DBFS if dbfs <= candidate.max_stable_dbfs]
+        runs = run_all([(setup, dbfs, self.signal_bin) for dbfs in amplitudes], self.workers)
+        values = [(run[1], dbfs) for run, dbfs in zip(runs, amplitudes) if run[0]]
+        return max(values) if values else (None, None)
+
     def choose(self, candidates):
         feasible = [candidate for candidate in candidates if candidate.feasible]
         if not feasible:
@@ -214,6 +222,7 @@ class SystemDesign:
                             "ugf_hz": self.design.system.opamp_ugf_hz},
             "noise_units_rms_density": self.noise,
             "sndr_nominal_peak_db": chosen.cells["x1"]["sndr_peak_db"],
+            "sndr_ideal_peak_db": self.ideal_peak(chosen)[0],
         }
 
 
