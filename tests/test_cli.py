@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from tests import conftest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -11,7 +13,7 @@ def run_cli(tmp_path, text, step="size"):
     design = tmp_path / "designs/case.toml"
     design.parent.mkdir(parents=True, exist_ok=True)
     design.write_text(text)
-    env = {"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin", "PDK_ROOT": "/opt/pdk"}
+    env = {"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin", "PDK_ROOT": str(conftest.KIT.parent)}
     return subprocess.run([sys.executable, "-m", "leida.cli", step, "designs/case.toml"],
                           cwd=tmp_path, env=env, capture_output=True, text=True)
 

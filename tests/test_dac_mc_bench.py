@@ -7,13 +7,14 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import pytest
 
 from leida import spice
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CONTINUOUS = "/opt/pdk/sky130A/libs.tech/combined/continuous"
+from tests import conftest
+
+LIBRARY = f"{conftest.KIT}/libs.tech/combined/sky130.lib.spice"
+CONTINUOUS = f"{conftest.KIT}/libs.tech/combined/continuous"
 SAMPLES = 40
 spec = importlib.util.spec_from_file_location("dac_mc_post", ROOT / "benches/dac_mc_post.py")
 post = importlib.util.module_from_spec(spec)

@@ -5,12 +5,14 @@ import shutil
 
 import pytest
 
+from tests import conftest
+
 from leida import kit
 from leida.design import load_design
 from leida.sizing import dac
 from leida.sizing.dac import SizingError, solve_length, unit_current, unit_sigma_pct
 
-KIT = "/opt/pdk/sky130A"
+KIT = str(conftest.KIT)
 
 
 @pytest.fixture(scope="module")

@@ -6,11 +6,13 @@ import shutil
 
 import pytest
 
+from tests import conftest
+
 from leida import kit, spice
 from leida.sizing import gmid
 from leida.sizing.gmid import GmidError
 
-KIT = "/opt/pdk/sky130A"
+KIT = str(conftest.KIT)
 DEVICE = "msky130_fd_pr__nfet_01v8"
 TARGET_GM_ID = 12.5
 L_UM = 0.65

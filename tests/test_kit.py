@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from tests import conftest
+
 from leida import kit
 
-KIT = Path("/opt/pdk/sky130A")
+KIT = conftest.KIT
 
 
 def copy_kit(tmp_path):

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from tests import conftest
+
 from leida import spice
 from leida.benches import BreakError, break_cmfb, cmfb_deck, loopgain_deck, opamp_load_lines
 from leida.design import load_design
@@ -12,7 +14,7 @@ from leida.netlist.writer import opamp_text
 from leida.sizing import opamp as sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = "/opt/pdk/sky130A"
+KIT = str(conftest.KIT)
 
 
 @pytest.fixture(scope="module")

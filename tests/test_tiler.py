@@ -1,9 +1,10 @@
 """Leaf and tiler tests on the kit's Magic generators."""
 
-import shutil
 
 import klayout.db as db
 import pytest
+
+from tests import conftest
 
 from leida.layout.checks import check_guard_ring
 from leida.layout.compiler import dac_placement
@@ -11,7 +12,7 @@ from leida.layout.leaves import build_leaves
 from leida.layout.tiler import VIA1, ArrayTiler, TilerError, read_leaf
 from tests.test_netlist import proving_sizes
 
-KIT = "/opt/pdk/sky130A"
+KIT = str(conftest.KIT)
 
 
 @pytest.fixture(scope="module")
