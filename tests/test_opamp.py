@@ -201,3 +201,16 @@ def test_netlist_has_every_device():
     assert ".subckt opamp inp inn outp outn vcm ibias vdd vss" in text
     assert "XM1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1" in text
     assert "XCC1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16" in text
+
+
+def test_cmfb_command_fails_without_its_inputs(tmp_path):
+    import os
+    import subprocess
+    import sys
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches/cmfb.py")], env=env, capture_output=True, text=True)
+    assert result.returncode == 1 and "is not set" in result.stderr
+    env.update(SIGNOFF_HEADER=str(tmp_path / "none.spice"), SIGNOFF_NETLIST=str(tmp_path / "none.spice"),
+               SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(ROOT / "benches/cmfb.py")], env=env, capture_output=True, text=True)
+    assert result.returncode == 1 and "missing" in result.stderr

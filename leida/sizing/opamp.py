@@ -147,35 +147,33 @@ def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=N
     ratio_tail = 2 * half / ibias
     ratio_second = second / ibias
     cmfb = choices.cmfb_ratio * ibias
+    w_input = width_for(hot[PFET_LVT], half, choices.l_input_um, choices.gmid_input)
+    w_load = width_for(hot[NFET], half, choices.l_load_um, choices.gmid_load)
+    w_second = width_for(hot[NFET], second, choices.l_second_um, choices.gmid_second)
+    w_cmfb = width_for(hot[PFET_LVT], cmfb / 2, choices.l_cmfb_um, choices.gmid_cmfb)
+    w_mirror = max(0.42, snap(w_load * (cmfb / 2) / half))
+
+    def pair(names, model, drains, gates, source, body, width, length):
+        return [Device(name, model, drain, gate, source, body, width, length)
+                for name, drain, gate in zip(names, drains, gates)]
+
     devices = [
         Device("MB", PFET, "ibias", "ibias", "vdd", "vdd", w_bias, choices.l_source_um),
         Device("MT", PFET, "tail", "ibias", "vdd", "vdd", snap(w_bias * ratio_tail), choices.l_source_um),
-        Device("M1", PFET_LVT, "d1", "inp", "tail", "tail",
-               width_for(hot[PFET_LVT], half, choices.l_input_um, choices.gmid_input), choices.l_input_um),
-        Device("M2", PFET_LVT, "d2", "inn", "tail", "tail",
-               width_for(hot[PFET_LVT], half, choices.l_input_um, choices.gmid_input), choices.l_input_um),
-        Device("M3", NFET, "d1", "cmfb", "vss", "vss",
-               width_for(hot[NFET], half, choices.l_load_um, choices.gmid_load), choices.l_load_um),
-        Device("M4", NFET, "d2", "cmfb", "vss", "vss",
-               width_for(hot[NFET], half, choices.l_load_um, choices.gmid_load), choices.l_load_um),
-        Device("M5", NFET, "outp", "d1", "vss", "vss",
-               width_for(hot[NFET], second, choices.l_second_um, choices.gmid_second), choices.l_second_um),
-        Device("M6", NFET, "outn", "d2", "vss", "vss",
-               width_for(hot[NFET], second, choices.l_second_um, choices.gmid_second), choices.l_second_um),
-        Device("M7", PFET, "outp", "ibias", "vdd", "vdd", snap(w_bias * ratio_second), choices.l_source_um),
-        Device("M8", PFET, "outn", "ibias", "vdd", "vdd", snap(w_bias * ratio_second), choices.l_source_um),
-        Device("MCT", PFET, "ctail", "ibias", "vdd", "vdd", snap(w_bias * cmfb / ibias), choices.l_source_um),
-        Device("M9", PFET_LVT, "cmfb", "cms", "ctail", "ctail",
-               width_for(hot[PFET_LVT], cmfb / 2, choices.l_cmfb_um, choices.gmid_cmfb), choices.l_cmfb_um),
-        Device("M10", PFET_LVT, "cdump", "vcm", "ctail", "ctail",
-               width_for(hot[PFET_LVT], cmfb / 2, choices.l_cmfb_um, choices.gmid_cmfb), choices.l_cmfb_um),
     ]
-    w_load = devices[4].w_um
-    w_mirror = max(0.42, snap(w_load * (cmfb / 2) / half))
-    devices += [
-        Device("M11", NFET, "cmfb", "cmfb", "vss", "vss", w_mirror, choices.l_load_um),
-        Device("M12", NFET, "cdump", "cdump", "vss", "vss", w_mirror, choices.l_load_um),
-    ]
+    devices += pair(("M1", "M2"), PFET_LVT, ("d1", "d2"), ("inp", "inn"), "tail", "tail", w_input,
+                    choices.l_input_um)
+    devices += pair(("M3", "M4"), NFET, ("d1", "d2"), ("cmfb", "cmfb"), "vss", "vss", w_load, choices.l_load_um)
+    devices += pair(("M5", "M6"), NFET, ("outp", "outn"), ("d1", "d2"), "vss", "vss", w_second,
+                    choices.l_second_um)
+    devices += pair(("M7", "M8"), PFET, ("outp", "outn"), ("ibias", "ibias"), "vdd", "vdd",
+                    snap(w_bias * ratio_second), choices.l_source_um)
+    devices.append(Device("MCT", PFET, "ctail", "ibias", "vdd", "vdd", snap(w_bias * cmfb / ibias),
+                          choices.l_source_um))
+    devices += pair(("M9", "M10"), PFET_LVT, ("cmfb", "cdump"), ("cms", "vcm"), "ctail", "ctail", w_cmfb,
+                    choices.l_cmfb_um)
+    devices += pair(("M11", "M12"), NFET, ("cmfb", "cdump"), ("cmfb", "cdump"), "vss", "vss", w_mirror,
+                    choices.l_load_um)
     log(f"opamp: PMOS sources at L {choices.l_source_um} um and gm/ID {choices.gmid_source:g} at ss -40 C "
         f"for headroom, mirrored from a {w_bias} um diode carrying {ibias * 1e6:g} uA")
     log(f"opamp: CMFB pair at gm/ID {choices.gmid_cmfb:g} with {cmfb * 1e6:g} uA, diode loads scaled "
