@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -10,6 +11,14 @@ DEFAULT_PDK_ROOT = "/opt/pdk"
 VDD_LIMIT_V = 1.98
 SWITCH_L_MIN_UM = 0.15
 TOPOLOGIES = ("ciff",)
+NAME = re.compile(r"[A-Za-z0-9_-]+")
+QUANTIZER_BITS_MAX = 5
+
+# The first integrator needs an opamp UGF of at least twice the clock, and a two-stage
+# Miller opamp reaches about a tenth of its input pair's fT.
+UGF_PER_CLOCK = 2.0
+UGF_PER_FT = 0.1
+INPUT_PAIR = ("pfet_01v8_lvt", "ss", 85)
 
 
 class DesignError(ValueError):
@@ -141,12 +150,12 @@ class _Table:
             self.fail(key, f"must be one of {', '.join(choices)}, got {value!r}")
         return value
 
-    def integer(self, key: str, low: int, high: int | None = None) -> int:
+    def integer(self, key: str, low: int, high: int | None = None, reason: str = "") -> int:
         value = self.get(key)
         valid = isinstance(value, int) and not isinstance(value, bool)
         if not valid or value < low or (high is not None and value > high):
             span = f"from {low} to {high}" if high is not None else f"of at least {low}"
-            self.fail(key, f"must be an integer {span}, got {value!r}")
+            self.fail(key, f"must be an integer {span}, got {value!r}" + (f" ({reason})" if reason else ""))
         return value
 
     def number(self, key: str, above=None, at_least=None, below=None, at_most=None) -> float:
@@ -221,6 +230,38 @@ def _kit_path(table: _Table) -> Path:
     return path
 
 
+def _subunits(table: _Table) -> int:
+    subunits = table.integer("subunits", 2)
+    if subunits % 2:
+        table.fail("subunits", f"must be even for a common centroid, got {subunits}")
+    return subunits
+
+
+def _check_signal_bin(table: _Table, osr: int):
+    from leida.system.spectrum import SAMPLES, band_signal_bin
+
+    try:
+        band_signal_bin(osr, SAMPLES)
+    except ValueError as error:
+        table.fail("osr", str(error))
+
+
+def _check_clock(table: _Table, clock_hz: float):
+    from leida.sizing import gmid
+
+    device, corner, temp = INPUT_PAIR
+    try:
+        transit = gmid.load(device, corner, temp).highest("ft_hz")
+    except (gmid.GmidError, ValueError) as error:
+        table.fail("clock_hz", f"cannot read the input pair's fT ({error})")
+    bound = transit * UGF_PER_FT / UGF_PER_CLOCK
+    if clock_hz > bound:
+        table.fail("clock_hz", f"must be at most {bound / 1e6:.0f} MHz, got {clock_hz:g}: the first integrator needs "
+                               f"an opamp UGF of at least {UGF_PER_CLOCK:g} times the clock, and a two-stage opamp "
+                               f"reaches about {UGF_PER_FT:g} of its input pair's fT ({device} at {corner} {temp} C, "
+                               f"{transit / 1e9:.2f} GHz)")
+
+
 def load_design(path) -> Design:
     path = Path(path)
 
@@ -230,8 +271,11 @@ def load_design(path) -> Design:
             document = tomllib.load(stream)
     except OSError as error:
         raise DesignError(f"{path}: cannot read ({error.strerror or error})") from error
+    except UnicodeDecodeError as error:
+        raise DesignError(f"{path}: not a TOML text file (byte {error.start} is not UTF-8)") from None
     except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from error
+        reason = " ".join(str(error).split())
+        raise DesignError(f"{path}: not valid TOML ({reason})") from None
 
     tables = _tables(document)
 
@@ -240,11 +284,17 @@ def load_design(path) -> Design:
     loop = Loop(
         order=table.integer("order", 1, 60),
         topology=table.text("topology", TOPOLOGIES),
-        quantizer_bits=table.integer("quantizer_bits", 1, 16),
+        quantizer_bits=table.integer(
+            "quantizer_bits", 1, QUANTIZER_BITS_MAX,
+            f"the DAC is a thermometer array of one unit a level, so {QUANTIZER_BITS_MAX} bits already need "
+            f"{2**QUANTIZER_BITS_MAX - 1} units and {2**QUANTIZER_BITS_MAX - 1} comparators, and LEIDA "
+            "draws no segmented DAC"),
         osr=table.integer("osr", 2, 4096),
         clock_hz=table.number("clock_hz", above=0),
         excess_loop_delay=table.number("excess_loop_delay", at_least=0, below=1),
     )
+    _check_signal_bin(table, loop.osr)
+    _check_clock(table, loop.clock_hz)
 
     # Check the supply window
     table = tables["supply"]
@@ -274,7 +324,7 @@ def load_design(path) -> Design:
         table.fail("units", f"must equal 2**loop.quantizer_bits - 1 = {loop.levels - 1}, got {units}")
     dac = Dac(
         units=units,
-        subunits=table.integer("subunits", 1),
+        subunits=_subunits(table),
         sigma_target_pct=table.number("sigma_target_pct", above=0),
         vdsat_max_v=table.number("vdsat_max_v", above=0, below=vdd_min),
         switch_w_um=table.number("switch_w_um", above=0),
@@ -286,8 +336,14 @@ def load_design(path) -> Design:
     rc_min = table.number("rc_min", above=0, below=1)
     temp_min_c = table.number("temp_min_c", at_least=-55)
     temp_max_c = table.number("temp_max_c", above=temp_min_c, at_most=150)
+    from leida.system.ntf import LEE_LIMIT
+
+    h_inf = table.numbers("h_inf", 1.0, 2.0**loop.order)
+    if loop.quantizer_bits == 1 and h_inf[-1] > LEE_LIMIT:
+        table.fail("h_inf", f"H_inf {h_inf[-1]:g} breaks Lee's rule for a 1-bit quantizer (infinity norm at most "
+                            f"{LEE_LIMIT}, thesis section 3.1.3)")
     system = System(
-        h_inf=table.numbers("h_inf", 1.0, 2.0**loop.order),
+        h_inf=h_inf,
         rc_min=rc_min,
         rc_max=table.number("rc_max", above=1),
         tuning_bits=table.integer("tuning_bits", 1, 10),
@@ -320,8 +376,11 @@ def load_design(path) -> Design:
 
     # Check the kit last, after the checks that need no file system
     table = tables["design"]
+    name = table.text("name")
+    if not NAME.fullmatch(name):
+        table.fail("name", f"must be a plain name of letters, digits, '_' and '-', got {name!r}")
     return Design(
-        name=table.text("name"),
+        name=name,
         kit=table.text("kit"),
         kit_path=_kit_path(table),
         loop=loop,

@@ -217,9 +217,11 @@ def test_osr_message_shows_range_and_value(tmp_path):
     ("loop", "order", "61"),
     ("loop", "topology", '"crfb"'),
     ("loop", "quantizer_bits", "0"),
-    ("loop", "quantizer_bits", "17"),
+    ("loop", "quantizer_bits", "6"),
+    ("loop", "quantizer_bits", "16"),
     ("loop", "osr", "1"),
-    ("loop", "osr", "4097"),
+    ("loop", "osr", "820"),
+    ("loop", "osr", "4096"),
     ("loop", "clock_hz", "0"),
     ("loop", "clock_hz", "-20e6"),
     ("loop", "clock_hz", "inf"),
@@ -239,6 +241,8 @@ def test_osr_message_shows_range_and_value(tmp_path):
     ("dac", "units", "6"),
     ("dac", "units", "8"),
     ("dac", "subunits", "0"),
+    ("dac", "subunits", "1"),
+    ("dac", "subunits", "3"),
     ("dac", "sigma_target_pct", "0"),
     ("dac", "vdsat_max_v", "0"),
     ("dac", "vdsat_max_v", "1.62"),
@@ -263,16 +267,17 @@ def test_equal_supplies_are_refused(tmp_path):
 
 @pytest.mark.parametrize("changes", [
     pytest.param([("loop", "osr", "2")], id="osr-2"),
-    pytest.param([("loop", "osr", "4096")], id="osr-4096"),
+    pytest.param([("loop", "osr", "819")], id="osr-819"),
     pytest.param([("loop", "order", "1"), ("system", "h_inf", "[1.5]")], id="order-1"),
     pytest.param([("loop", "order", "60")], id="order-60"),
-    pytest.param([("loop", "quantizer_bits", "1"), ("dac", "units", "1")], id="bits-1"),
-    pytest.param([("loop", "quantizer_bits", "16"), ("dac", "units", "65535")], id="bits-16"),
+    pytest.param([("loop", "quantizer_bits", "1"), ("dac", "units", "1"), ("system", "h_inf", "[1.25, 1.5]")],
+                 id="bits-1"),
+    pytest.param([("loop", "quantizer_bits", "5"), ("dac", "units", "31")], id="bits-5"),
     pytest.param([("loop", "excess_loop_delay", "0")], id="delay-0"),
     pytest.param([("supply", "vdd_max", "1.98")], id="vdd-max-1.98"),
     pytest.param([("yield", "passing", "40")], id="passing-40"),
     pytest.param([("yield", "passing", "1")], id="passing-1"),
-    pytest.param([("dac", "subunits", "1")], id="subunits-1"),
+    pytest.param([("dac", "subunits", "2")], id="subunits-2"),
     pytest.param([("dac", "switch_l_um", "0.15")], id="switch-l-0.15"),
 ])
 def test_limit_value_is_accepted(tmp_path, changes):
@@ -318,3 +323,78 @@ def test_garbled_h_inf_list_is_named(tmp_path, value):
                                         ("state_swing_v", "3.3")])
 def test_system_value_out_of_range_is_named(tmp_path, key, value):
     expect_error(write_variant(tmp_path, ("system", key, value)), f"system.{key}")
+
+
+# Rules of the first review's repairs
+
+@pytest.mark.parametrize("name", ['"../../escaped"', '"a/b"', '"a b"', '"."', '"proving.toml"', '"name\\n"'])
+def test_name_that_is_not_plain_is_refused(tmp_path, name):
+    error = expect_error(write_variant(tmp_path, ("design", "name", name)), "design.name")
+    assert "plain name" in str(error)
+
+
+@pytest.mark.parametrize("name", ["proving", "case_2", "order-3", "X"])
+def test_plain_name_is_accepted(tmp_path, name):
+    assert load_design(write_variant(tmp_path, ("design", "name", f'"{name}"'))).name == name
+
+
+@pytest.mark.parametrize("h_inf", ["[1.5, 1.75]", "[1.51]", "[2.0]"])
+def test_one_bit_design_above_lee_limit_is_refused(tmp_path, h_inf):
+    path = write_variant(tmp_path, ("loop", "quantizer_bits", "1"), ("dac", "units", "1"), ("system", "h_inf", h_inf))
+    error = expect_error(path, "system.h_inf")
+    assert "Lee's rule" in str(error)
+
+
+def test_multibit_design_above_lee_limit_is_accepted(tmp_path):
+    assert load_design(write_variant(tmp_path, ("system", "h_inf", "[2.5]"))).system.h_inf == (2.5,)
+
+
+def test_odd_subunits_message_names_the_centroid(tmp_path):
+    error = expect_error(write_variant(tmp_path, ("dac", "subunits", "3")), "dac.subunits")
+    assert "even" in str(error)
+
+
+def test_osr_without_a_signal_bin_names_the_bound(tmp_path):
+    error = expect_error(write_variant(tmp_path, ("loop", "osr", "4096")), "loop.osr")
+    assert "at most 819" in str(error)
+
+
+def test_quantizer_bits_message_gives_the_reason(tmp_path):
+    path = write_variant(tmp_path, ("loop", "quantizer_bits", "6"), ("dac", "units", "63"))
+    error = expect_error(path, "loop.quantizer_bits")
+    assert "from 1 to 5" in str(error) and "segmented" in str(error)
+
+
+def clock_bound():
+    from leida.sizing import gmid
+    device, corner, temp = design.INPUT_PAIR
+    return gmid.load(device, corner, temp).highest("ft_hz") * design.UGF_PER_FT / design.UGF_PER_CLOCK
+
+
+def test_clock_bound_by_hand():
+    # The pfet_01v8_lvt table at ss 85 C peaks at 4.2555 GHz (L 0.35 um, gm/ID 4), so 4.2555e9 x 0.1 / 2
+    assert clock_bound() == pytest.approx(212.775e6, rel=1e-6)
+
+
+def test_clock_the_devices_cannot_follow_is_refused(tmp_path):
+    error = expect_error(write_variant(tmp_path, ("loop", "clock_hz", "1e15")), "loop.clock_hz")
+    assert "at most 213 MHz" in str(error) and "fT" in str(error)
+
+
+def test_clock_just_past_the_bound_is_refused(tmp_path):
+    expect_error(write_variant(tmp_path, ("loop", "clock_hz", repr(clock_bound() * 1.001))), "loop.clock_hz")
+
+
+def test_clock_at_the_bound_is_accepted(tmp_path):
+    bound = clock_bound()
+    assert load_design(write_variant(tmp_path, ("loop", "clock_hz", repr(bound)))).loop.clock_hz == bound
+
+
+def test_binary_file_names_the_file(tmp_path):
+    path = tmp_path / "binary.toml"
+    path.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(DesignError) as caught:
+        load_design(path)
+    message = str(caught.value)
+    print(f"refused: {message}")
+    assert message.startswith(f"{path}: ") and "\n" not in message

@@ -53,6 +53,12 @@ class Table:
     def lengths(self):
         return tuple(sorted(self._curves))
 
+    def highest(self, quantity):
+        """Largest stored value of a quantity over every length and gm/ID."""
+        if quantity not in QUANTITIES:
+            raise ValueError(f"{self.path.name}: no quantity {quantity!r}")
+        return max(row[quantity] for curve in self._curves.values() for row in curve)
+
     def gm_id_range(self, l_um):
         """gm/ID span stored at one table length."""
         curve = self._curves[l_um]

@@ -40,6 +40,30 @@ def coherent_bin(f_target, fs, samples=SAMPLES):
     return k, k * fs / samples
 
 
+def band_signal_bin(osr, samples=SAMPLES):
+    """The odd prime bin nearest a quarter of the band that clears the DC bins and the band edge."""
+    _check_length(samples)
+    edge = _band_edge(samples, osr)
+    lowest = DC_BINS + SIGNAL_HALF_WIDTH
+    highest = edge - SIGNAL_HALF_WIDTH
+    bins = [k for k in range(lowest, highest + 1) if k % 2 and _is_prime(k)]
+    if not bins:
+        raise ValueError(f"OSR {osr} leaves {edge} bins of a {samples}-point record in band, too few for a signal "
+                         f"bin clear of the {DC_BINS} DC bins and the band edge, so the OSR must be at most "
+                         f"{_highest_osr(samples)}")
+    target = edge / 4
+    return min(bins, key=lambda k: (abs(k - target), k))
+
+
+def _highest_osr(samples):
+    osr = 2
+    while True:
+        edge = _band_edge(samples, osr + 1)
+        if not any(k % 2 and _is_prime(k) for k in range(DC_BINS + SIGNAL_HALF_WIDTH, edge - SIGNAL_HALF_WIDTH + 1)):
+            return osr
+        osr += 1
+
+
 def hann(samples):
     n = np.arange(samples)
     return 0.5 - 0.5 * np.cos(2 * np.pi * n / samples)
