@@ -4,6 +4,7 @@ PYTHON_BASE ?= python3
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 DESIGN ?= designs/proving.toml
+BUILT := build/proving
 
 .PHONY: run test setup size netlist layout system bench views signoff clean
 
@@ -39,8 +40,8 @@ bench: setup
 
 # Copy the built schematics and bench decks over the committed ones
 views: netlist
-	cp build/netlist/*.spice netlist/
-	cp build/benches/*.sp benches/
+	cp $(BUILT)/netlist/*.spice netlist/
+	cp $(BUILT)/benches/*.sp benches/
 
 signoff:
 	signoff run signoff/frontend.toml

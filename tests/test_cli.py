@@ -1,10 +1,17 @@
 """Command-line tests."""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from tests import conftest
+
+from leida import cli
+
+STEPS = ["check", "realize", "system", "size", "netlist", "layout", "run", "bench"]
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -13,7 +20,7 @@ def run_cli(tmp_path, text, step="size"):
     design = tmp_path / "designs/case.toml"
     design.parent.mkdir(parents=True, exist_ok=True)
     design.write_text(text)
-    env = {"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin", "PDK_ROOT": str(conftest.KIT.parent)}
+    env = {"PYTHONPATH": str(ROOT), "PATH": os.environ["PATH"], "PDK_ROOT": str(conftest.KIT.parent)}
     return subprocess.run([sys.executable, "-m", "leida.cli", step, "designs/case.toml"],
                           cwd=tmp_path, env=env, capture_output=True, text=True)
 
@@ -62,3 +69,179 @@ def test_realize_holds_every_candidate(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stdout.count("pulse response within") == 5
     assert not (tmp_path / "build").exists()
+
+
+# Bad input is refused before anything is written
+
+@pytest.mark.parametrize("step", STEPS)
+def test_binary_file_is_one_line_naming_the_file(tmp_path, step):
+    design = tmp_path / "designs/case.toml"
+    design.parent.mkdir(parents=True)
+    design.write_bytes(bytes(range(256)) * 8)
+    env = {"PYTHONPATH": str(ROOT), "PATH": os.environ["PATH"], "PDK_ROOT": str(conftest.KIT.parent)}
+    result = subprocess.run([sys.executable, "-m", "leida.cli", step, "designs/case.toml"],
+                            cwd=tmp_path, env=env, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1 and "designs/case.toml" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_name_outside_build_is_refused(tmp_path):
+    result = run_cli(tmp_path / "work", proving().replace('name = "proving"', 'name = "../../escaped"'),
+                     step="system")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "design.name" in result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["work"]
+    assert not (tmp_path / "work/build").exists()
+
+
+@pytest.mark.parametrize("field, old, new", [
+    ("dac.subunits", "subunits = 4", "subunits = 3"),
+    ("system.h_inf", "quantizer_bits = 3", "quantizer_bits = 1"),
+    ("loop.osr", "osr = 16", "osr = 4096"),
+    ("system.h_inf", "order = 3", "order = 60"),
+    ("system.h_inf", "order = 3", "order = 8"),
+    ("loop.clock_hz", "clock_hz = 20e6", "clock_hz = 1e15"),
+])
+def test_check_refuses_what_would_fail_later(tmp_path, field, old, new):
+    text = proving().replace(old, new)
+    if new == "quantizer_bits = 1":
+        text = text.replace("units = 7", "units = 1")
+    result = run_cli(tmp_path, text, step="check")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert f"leida: {field}: " in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_failed_sizing_leaves_no_output(tmp_path):
+    # A VDSAT limit of 0.1 V can't be met, so the DAC sizing stops after its first ngspice runs
+    build = tmp_path / "build/case"
+    build.mkdir(parents=True)
+    (build / "loop.json").write_text("{}\n")
+    result = run_cli(tmp_path, proving().replace('name = "proving"', 'name = "case"')
+                     .replace("vdsat_max_v = 0.45", "vdsat_max_v = 0.1"), step="size")
+    print(result.stdout[-2000:], result.stderr)
+    assert result.returncode == 1
+    assert "VDSAT" in result.stderr
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["case"]
+    assert sorted(path.name for path in build.iterdir()) == ["loop.json"]
+
+
+# Outputs of each design apart
+
+def test_output_paths_of_two_designs_share_nothing():
+    from leida.outputs import Outputs
+
+    first, second = Outputs.of("first"), Outputs.of("second")
+    names = [name for name, value in vars(Outputs).items() if isinstance(value, property)]
+    assert len(names) >= 9
+    for name in names:
+        assert getattr(first, name) != getattr(second, name)
+        assert getattr(first, name).is_relative_to(Path("build/first"))
+        assert getattr(second, name).is_relative_to(Path("build/second"))
+
+
+class FakeDesigner:
+    """Stands in for the loop study so that the report's folder can be checked in seconds."""
+
+    signal_bin, signal_hz, residual_max, drift_hot, drift_cold = 127, 155e3, 0.01, 0.92, 1.11
+    tuning = type("Tuning", (), {"low": 0.7, "high": 1.5})
+
+    def __init__(self, design, log):
+        self.name = design.name
+        self.chosen = type("Chosen", (), {"h_inf": 2.0, "cells": {"x1": {"sndr_peak_db": 70.0}},
+                                          "loop_filter": type("Filter", (), {"k0": -0.5})})
+
+    def study(self):
+        return []
+
+    def choose(self, candidates):
+        return self.chosen
+
+    def record(self, chosen):
+        return {"design": self.name, "sndr_ideal_peak_db": 73.0}
+
+
+def fake_section(designer, candidates, chosen, record, folder, command):
+    folder.mkdir(parents=True, exist_ok=True)
+    for plot in ("ntf.png", "psd.png", "sndr.png"):
+        (folder / plot).write_text(f"{plot} of {designer.name}\n")
+    return f"made by {command}\n"
+
+
+def test_reports_of_two_designs_stay_apart(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr("leida.system.synthesis.SystemDesign", FakeDesigner)
+    monkeypatch.setattr("leida.report.system_section", fake_section)
+    for name in ("first", "second"):
+        path = tmp_path / f"{name}.toml"
+        path.write_text(proving().replace('name = "proving"', f'name = "{name}"'))
+        assert cli.main(["system", str(path)]) == 0
+    for name in ("first", "second"):
+        report = tmp_path / "build" / name / "report"
+        assert (report / "report.md").is_file()
+        for plot in ("ntf.png", "psd.png", "sndr.png"):
+            assert (report / plot).read_text() == f"{plot} of {name}\n"
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["first", "second"]
+
+
+def test_netlists_of_two_designs_stay_apart(tmp_path):
+    from tests.test_netlist import proving_sizes
+
+    for name in ("first", "second"):
+        proving_sizes().write(tmp_path / "build" / name / "sizes.json")
+        result = run_cli(tmp_path, proving().replace('name = "proving"', f'name = "{name}"'), step="netlist")
+        print(result.stdout)
+        assert result.returncode == 0, result.stderr
+    for name in ("first", "second"):
+        folder = tmp_path / "build" / name
+        assert sorted(path.name for path in (folder / "netlist").iterdir()) == ["dac_array.spice", "dac_unit.spice"]
+        assert (folder / "benches/dac_mc.sp").is_file()
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["first", "second"]
+
+
+# Staged outputs
+
+def test_failed_step_leaves_the_folder_as_it_was(tmp_path):
+    from leida.outputs import Outputs, staged
+
+    final = Outputs(tmp_path / "build/case")
+    final.root.mkdir(parents=True)
+    (final.root / "kept.txt").write_text("before\n")
+    with pytest.raises(RuntimeError):
+        with staged(final) as outputs:
+            (outputs.root / "kept.txt").write_text("changed\n")
+            (outputs.root / "new.txt").write_text("new\n")
+            raise RuntimeError("step failed")
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["case"]
+    assert sorted(path.name for path in final.root.iterdir()) == ["kept.txt"]
+    assert (final.root / "kept.txt").read_text() == "before\n"
+
+
+def test_failed_first_step_removes_the_folders_it_made(tmp_path):
+    from leida.outputs import Outputs, staged
+
+    final = Outputs(tmp_path / "build/case")
+    with pytest.raises(ValueError):
+        with staged(final) as outputs:
+            outputs.sizing.mkdir(parents=True)
+            raise ValueError("step failed")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_finished_step_replaces_the_folder(tmp_path):
+    from leida.outputs import Outputs, staged
+
+    final = Outputs(tmp_path / "build/case")
+    final.root.mkdir(parents=True)
+    (final.root / "old.txt").write_text("old\n")
+    with staged(final) as outputs:
+        assert (outputs.root / "old.txt").read_text() == "old\n"
+        (outputs.root / "old.txt").unlink()
+        (outputs.root / "new.txt").write_text("new\n")
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["case"]
+    assert sorted(path.name for path in final.root.iterdir()) == ["new.txt"]
