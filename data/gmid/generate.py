@@ -5,7 +5,6 @@ import math
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # Import leida from this tree when it is not installed
 sys.path.insert(0, str(ROOT))
 
-from leida import kit, spice  # noqa: E402
+from leida import jobs, kit, spice  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A"
 OUTPUT = Path(__file__).resolve().parent
@@ -161,10 +160,9 @@ def characterise(device, corner, temp):
 
 def main():
     started = time.monotonic()
-    jobs = [(device, corner, temp) for device in LENGTHS_UM for corner in CORNERS for temp in TEMPS]
-    print(f"gmid: {len(jobs)} sweeps on {os.cpu_count()} workers", flush=True)
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        paths = list(pool.map(lambda job: characterise(*job), jobs))
+    sweeps = [(device, corner, temp) for device in LENGTHS_UM for corner in CORNERS for temp in TEMPS]
+    print(f"gmid: {len(sweeps)} sweeps on {jobs.workers(len(sweeps))} workers", flush=True)
+    paths = jobs.thread_map(lambda sweep: characterise(*sweep), sweeps)
     print(f"gmid: wrote {len(paths)} tables in {time.monotonic() - started:.0f} s", flush=True)
 
 

@@ -1,10 +1,9 @@
 """Opamp sizing by gm/ID."""
 
 import math
-import os
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field, replace
 
+from leida import jobs
 from leida.sizing import gmid
 
 PFET_LVT = "pfet_01v8_lvt"
@@ -199,8 +198,7 @@ def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=N
         f"Cc drawn {side} x {side} um, sense resistors {sense / 1e3:.0f} kOhm ({choices.sense_ratio:g} x the load)")
 
     # Predict the unity-gain frequency and phase margin
-    gm1_hot = gm1
-    predicted_ugf = gm1_hot * feedback / (2 * math.pi * cc)
+    predicted_ugf = gm1 * feedback / (2 * math.pi * cc)
     p2 = gm2 / (2 * math.pi * c_load * 1.3)
     miller_zero = 1 / (2 * math.pi * cc * (rz - 1 / gm2))
     predicted_pm = 90 - math.degrees(math.atan(predicted_ugf / p2)) + math.degrees(math.atan(predicted_ugf / miller_zero))
@@ -249,10 +247,9 @@ def size_opamp(design, integrator_cap_f, work, log=print, folder=None):
 
     for attempt in range(10):
         amplifier = size(load, choices, folder=folder, log=log)
-        jobs = [(amplifier, design, point, f"{work}/opamp_{attempt}_{'_'.join(map(str, point))}")
+        runs = [(amplifier, design, point, f"{work}/opamp_{attempt}_{'_'.join(map(str, point))}")
                 for point in VERIFY_POINTS]
-        with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
-            results = list(pool.map(lambda job: loopgain_figures(*job), jobs))
+        results = jobs.thread_map(lambda job: loopgain_figures(*job), runs)
         for point, figures in zip(VERIFY_POINTS, results):
             log(f"opamp: pass {attempt + 1} {' '.join(map(str, point)):>13}: gain {figures['dc_gain_db']:.2f} dB, "
                 f"UGF {figures['ugf_mhz']:.1f} MHz, PM {figures['pm_deg']:.1f} deg, "
