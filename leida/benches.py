@@ -55,7 +55,7 @@ def write_benches(sizes, vcm_v, folder, source):
     return written
 
 
-def opamp_load_lines(side, node, opamp_sizes, vcm):
+def opamp_load_lines(side, node, opamp_sizes):
     """Integrator load: next-stage resistor and capacitance, the bank into the virtual ground."""
     return [
         f"Rl{side} {node} vcm {opamp_sizes.load_resistor_ohm:g}",
@@ -109,10 +109,10 @@ LOOP_GAIN_CONTROL = [
 ]
 
 
-def feedback_block(dut, amplifier, vcm_v):
+def feedback_block(dut, amplifier):
     """The opamp in unity differential feedback with the integrator's load on each output."""
     block = [dut]
-    block += opamp_load_lines("p", "lp", amplifier, vcm_v) + opamp_load_lines("n", "ln", amplifier, vcm_v)
+    block += opamp_load_lines("p", "lp", amplifier) + opamp_load_lines("n", "ln", amplifier)
     return block + ["Efp inn vcm lp ln 0.5", "Efn inp vcm ln lp 0.5"]
 
 
@@ -131,7 +131,7 @@ def loopgain_deck(amplifier, vcm_v, source):
     """Loop gain of the opamp in unity differential feedback, probed between each output pin and its load."""
     return double_injection_deck(
         "* loopgain: opamp loop gain by a differential Middlebrook double-injection probe", source, amplifier,
-        vcm_v, feedback_block("Xdut inp inn outp outn vcm ibias vdd 0 opamp", amplifier, vcm_v),
+        vcm_v, feedback_block("Xdut inp inn outp outn vcm ibias vdd 0 opamp", amplifier),
         ["Vp lp_v outp_v dc 0 ac 1", "Vn ln_v outn_v dc 0 ac -1"],
         ["Vpi lp_i outp_i dc 0", "Vni ln_i outn_i dc 0", "Ipi 0 lp_i dc 0 ac 1", "Ini 0 ln_i dc 0 ac -1"],
         ("(v(lp_v) - v(ln_v)) / 2", "(i(vpi) - i(vni)) / 2"), "")
@@ -145,7 +145,7 @@ def cmfb_deck(amplifier, vcm_v, source):
     """
     return double_injection_deck(
         "* cmfb: common-mode feedback loop gain by a Middlebrook double-injection probe", source, amplifier,
-        vcm_v, feedback_block("Xdut inp inn lp ln vcm ibias vdd 0 cmfb cmfb_break opamp_cmfb", amplifier, vcm_v),
+        vcm_v, feedback_block("Xdut inp inn lp ln vcm ibias vdd 0 cmfb cmfb_break opamp_cmfb", amplifier),
         ["Vq cmfb_break_v cmfb_v dc 0 ac 1"],
         ["Vqi cmfb_break_i cmfb_i dc 0", "Iqi 0 cmfb_break_i dc 0 ac 1"],
         ("v(cmfb_break_v)", "i(vqi)"), "cmfb_")
@@ -164,7 +164,7 @@ def supply_deck(amplifier, vcm_v, source):
         "",
         "* Integrator load of each side",
     ]
-    lines += opamp_load_lines("p", "outp", amplifier, vcm_v) + opamp_load_lines("n", "outn", amplifier, vcm_v)
+    lines += opamp_load_lines("p", "outp", amplifier) + opamp_load_lines("n", "outn", amplifier)
     lines += [
         "",
         "* Unity differential feedback with the inputs at vcm",

@@ -109,7 +109,7 @@ def test_prediction_against_loopgain(design, tmp_path):
 def lc_deck(amplifier):
     lines = ["* LC loop break of the opamp in unity differential feedback", "Vdd vdd 0 {vdd}", "Vcm vcm 0 0.65",
              f"Ib ibias 0 {amplifier.ibias_a:g}", "Xdut inp inn outp outn vcm ibias vdd 0 opamp"]
-    lines += opamp_load_lines("p", "outp", amplifier, 0.65) + opamp_load_lines("n", "outn", amplifier, 0.65)
+    lines += opamp_load_lines("p", "outp", amplifier) + opamp_load_lines("n", "outn", amplifier)
     lines += ["Efp fbn vcm outp outn 0.5", "Efn fbp vcm outn outp 0.5",
               "Lp fbn inn 1e9", "Ln fbp inp 1e9", "Vsp sp 0 dc 0 ac 1", "Vsn sn 0 dc 0 ac -1",
               "Cp sp inn 1e9", "Cn sn inp 1e9", ".control", "op", "ac dec 40 1k 10G",
@@ -174,7 +174,7 @@ def test_cmfb_loop_gain_is_the_same_at_another_break(tmp_path):
         body.append(" ".join(fields))
     sense = "\n".join([header] + body)
     block = ["Xdut inp inn lp ln vcm ibias vdd 0 outp_s outn_s opamp_cmfb"]
-    block += opamp_load_lines("p", "lp", amplifier, 0.65) + opamp_load_lines("n", "ln", amplifier, 0.65)
+    block += opamp_load_lines("p", "lp", amplifier) + opamp_load_lines("n", "ln", amplifier)
     block += ["Efp inn vcm lp ln 0.5", "Efn inp vcm ln lp 0.5"]
     from leida.benches import LOOP_GAIN_CONTROL, _copy
     lines = ["* CMFB loop broken at the sense network", sense, "Vdd vdd 0 {vdd}", "Vcm vcm 0 0.65",

@@ -65,7 +65,7 @@ class Ntf:
         power = self.magnitude(grid) ** 2
         return float(np.trapezoid(power, grid) / grid[-1])
 
-    def sqnr_db(self, amplitude, levels):
+    def sqnr_db(self, amplitude):
         """Linear-model SQNR of a sine of the given amplitude, for a quantizer of step 2."""
         step = 2.0
         quantization = step**2 / 12.0
