@@ -30,7 +30,7 @@ From the repository root you run::
    * - ``build/benches/*.sp``
      - The bench decks (``dac_mc``, ``loopgain``, ``cmfb``, ``supply``), written from ``Sizes``
    * - ``build/leaf/``
-     - One Tcl parameter file, Magic cell and GDS for each leaf
+     - One Tcl parameter file, Magic cell and GDS for each leaf, and the Magic cells of the generated devices
    * - ``build/gds/dac_unit.gds``, ``build/gds/dac_array.gds``
      - The drawn cells that sign-off reads
    * - ``build/NAME/dac_array.md``
@@ -382,6 +382,8 @@ Layout
 ~~~~~~
 
 Each leaf is drawn by a Magic Tcl script in ``layout/leaf/`` that calls the PDK's ``sky130::`` device generator and then draws its own wiring, pads and port labels. LEIDA writes one parameter file for each leaf cell (``build/leaf/CELL.params.tcl``), so a leaf is a function of ``Sizes`` alone. The source has its own tap ring from the generator, so a lone sub-unit is clean in Magic's full rules. Every unit gets a cell of its own (``dac_unit_u0`` to ``dac_unit_u6``), drawn from the same parameters, and ``dac_dummy`` ties every terminal to ``vss``. The leaf script stops with an error when Magic finds a DRC error in the leaf.
+
+Magic runs in the leaf folder and reads a parameter file that holds no path, so the leaf files do not depend on where you build. Every Magic cell carries the fixed timestamp 1 (Magic treats 0 as unset), and every GDS that LEIDA writes has zero creation and modification dates. Magic has no option for the modification date, so LEIDA clears the dates after each Magic run. Two builds of the same ``Sizes`` therefore give byte-identical ``.mag`` and ``.gds`` files, and you can compare builds by checksum.
 
 The compiler places the 28 unit sub-units in four rows of seven and surrounds them with a ring of 26 dummy sub-units. Rows come in point-symmetric pairs, so every unit's centroid lies at the array centre. The tiler in KLayout reads the pads of each leaf from its labels, runs a vertical metal2 track over every column for each net that the column needs, drops a via onto each pad, joins the tracks on metal3 buses above and below the array, draws the p-tap guard ring and labels every port in the top cell.
 

@@ -6,11 +6,20 @@ proc leaf_read_params {} {
         error "LEAF_PARAMS is not set"
     }
     uplevel #0 [list source $::env(LEAF_PARAMS)]
-    foreach name {cell source_w source_l switch_w switch_l gds_dir} {
+    foreach name {cell source_w source_l switch_w switch_l} {
         if {![info exists ::$name]} {
             error "$::env(LEAF_PARAMS): $name is not set"
         }
     }
+}
+
+# Open the cell empty
+proc leaf_open {} {
+    global cell
+
+    # Create the cell before loading it, because load would read a copy that an earlier build left in the folder
+    cellname create $cell
+    load $cell -silent
 }
 
 # Paint a layer over a box given in microns
@@ -134,12 +143,17 @@ proc leaf_draw_devices {g} {
     leaf_paint metal1 [expr {$xn - 0.145}] [expr {$st + 0.16}] [expr {$xn + 0.145}] [dict get $g dbpad_top]
 }
 
-# Write the cell as .mag and GDS
+# Write the cell and its devices as .mag and GDS
 proc leaf_write {} {
-    global cell gds_dir
+    global cell
     select top cell
-    cd $gds_dir
-    save $cell
+
+    # Pin every timestamp to 1, because Magic stamps each saved cell with the time and treats 0 as unset
+    set names [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+    foreach name $names {
+        cellname timestamp $name 1
+    }
+    writeall force {*}$names
     gds write $cell.gds
 }
 

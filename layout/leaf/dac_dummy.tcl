@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] dac_common.tcl]
 
 if {[catch {
     leaf_read_params
-    load $cell -silent
+    leaf_open
     set g [leaf_geometry]
     leaf_draw_devices $g
 

@@ -316,5 +316,8 @@ class ArrayTiler:
     def write(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
         return path
