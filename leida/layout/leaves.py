@@ -4,8 +4,9 @@ import os
 import shutil
 import struct
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from leida import jobs
 
 LEAF_FOLDER = Path(__file__).resolve().parents[2] / "layout/leaf"
 GENERATORS = {"unit": LEAF_FOLDER / "dac_unit.tcl", "dummy": LEAF_FOLDER / "dac_dummy.tcl"}
@@ -104,10 +105,7 @@ def build_leaf(command, generator, parameters, log):
 
 def build_leaves(sizes, kit_path, folder, source, log=print):
     command = magic_command(kit_path)
-    jobs = []
-    for name, (kind, values) in dac_leaves(sizes).items():
-        jobs.append((command, GENERATORS[kind], write_parameters(name, values, folder, source), log))
-    workers = max(1, min(len(jobs), os.cpu_count() or 1))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(lambda job: build_leaf(*job), jobs))
+    runs = [(command, GENERATORS[kind], write_parameters(name, values, folder, source), log)
+            for name, (kind, values) in dac_leaves(sizes).items()]
+    jobs.thread_map(lambda run: build_leaf(*run), runs)
     return {name: Path(folder) / f"{name}.gds" for name in dac_leaves(sizes)}

@@ -102,7 +102,6 @@ class ArrayTiler:
         self.copies = {}
         self.origins = {}
         self.tracks = {}
-        self.log = []
 
     def layer(self, spec):
         return self.layout.layer(*spec)
