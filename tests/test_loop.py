@@ -8,7 +8,9 @@ import pytest
 from leida.system.loop import LoopSetup, Opamp, integrator_model, noise_sequence, quantize, simulate
 from leida.system.loopfilter import LoopFilter, realize
 from leida.system.ntf import synthesize
-from leida.system.spectrum import sndr
+from leida.system.spectrum import DC_BINS, SIGNAL_HALF_WIDTH, in_band_noise, power_spectrum, sndr
+
+NOISE_DELAYS = (0.0, 0.25, 0.75)
 
 
 @pytest.fixture(scope="module")
@@ -89,8 +91,78 @@ def test_opamp_from_figures():
     assert opamp.unity_gain == pytest.approx(5.0)
 
 
-def test_white_noise_level_by_hand():
-    # Half-step samples of a white density S: variance S^2 / (2 h), with h = 0.5 Ts
+@pytest.mark.parametrize("segments", [(0.5, 0.5), (0.25, 0.75), (1.0,)])
+def test_white_noise_level_by_hand(segments):
+    # A white density S held over T clocks needs variance S^2 / (2 T)
     setup = LoopSetup(loop_filter=None, white_noise=0.2)
-    sequence = noise_sequence(setup, 200000, 0.5, np.random.default_rng(3))
-    assert np.std(sequence) == pytest.approx(0.2, rel=0.01)
+    sequence = noise_sequence(setup, 200000, segments, np.random.default_rng(3))
+    assert sequence.shape == (200000, len(segments))
+    for column, length in enumerate(segments):
+        expected = 0.2 / math.sqrt(2 * length)
+        print(f"segment of {length} clock: sigma {np.std(sequence[:, column]):.4f}, expected {expected:.4f}")
+        assert np.std(sequence[:, column]) == pytest.approx(expected, rel=0.01)
+
+
+def test_flicker_noise_held_over_the_clock():
+    setup = LoopSetup(loop_filter=None, white_noise=0.2, flicker_corner=0.01)
+    clocks = 2**16
+    sequence = noise_sequence(setup, clocks, (0.25, 0.75), np.random.default_rng(5))
+
+    # Take the same white draws away and expect one 1/f level across both segments
+    white = noise_sequence(LoopSetup(loop_filter=None, white_noise=0.2), clocks, (0.25, 0.75),
+                           np.random.default_rng(5))
+    flicker = sequence - white
+    print(f"1/f part: sigma {np.std(flicker[:, 0]):.4f}, "
+          f"largest step between segments {np.max(np.abs(flicker[:, 0] - flicker[:, 1])):.1e}")
+    assert np.std(flicker[:, 0]) > 0.05
+    assert np.allclose(flicker[:, 0], flicker[:, 1], rtol=0, atol=1e-12)
+
+    # The clock average of the two held levels must have density S^2 (1 + corner / f)
+    average = 0.25 * sequence[:, 0] + 0.75 * sequence[:, 1]
+    density = 2 * np.abs(np.fft.rfft(average)) ** 2 / clocks
+    frequencies = np.fft.rfftfreq(clocks)
+    band = (frequencies >= 0.0005) & (frequencies <= 0.005)
+    measured = density[band].sum()
+    expected = (0.2**2 * (1 + 0.01 / frequencies[band])).sum()
+    print(f"held 1/f plus white from 0.0005 to 0.005 fs: {measured / expected:.3f} of the expected power")
+    assert measured == pytest.approx(expected, rel=0.1)
+
+
+@pytest.fixture(scope="module")
+def noise_floors():
+    # Read the in-band noise at -6 dBFS with a large input noise, seeds 1 to 3
+    ntf = synthesize(3, 16, 2.0, 3)
+    amplitude = 7 * 10 ** (-6 / 20)
+    floors = {}
+    for delay in (0.5,) + NOISE_DELAYS:
+        setup = LoopSetup(realize(ntf, delay), white_noise=2.0)
+        readings = []
+        for seed in (1, 2, 3):
+            result = simulate(setup, amplitude, 127, 2**14, seed)
+            if result.stable:
+                readings.append(10 * math.log10(in_band_noise(power_spectrum(result.output), 127, 16)))
+            else:
+                readings.append(f"seed {seed}: {result.reason}")
+        floors[delay] = readings
+        print(f"delay {delay}: {readings}")
+    return floors
+
+
+def mean_floor(floors, delay):
+    failed = [reading for reading in floors[delay] if isinstance(reading, str)]
+    assert not failed, f"delay {delay}: {failed}"
+    return float(np.mean(floors[delay]))
+
+
+@pytest.mark.parametrize("delay", NOISE_DELAYS)
+def test_input_noise_does_not_move_with_delay(noise_floors, delay):
+    # Input noise of 4 / (2 OSR) in band, less the DC and signal bins that in_band_noise leaves out
+    band_bins = 2**14 // (2 * 16)
+    kept = band_bins + 1 - DC_BINS - (2 * SIGNAL_HALF_WIDTH + 1)
+    hand = 10 * math.log10(2.0**2 / (2 * 16) * kept / band_bins)
+    reference = mean_floor(noise_floors, 0.5)
+    measured = mean_floor(noise_floors, delay)
+    print(f"delay {delay}: {measured:.2f} dB, delay 0.5: {reference:.2f} dB, hand {hand:.2f} dB")
+    assert measured == pytest.approx(reference, abs=0.5)
+    assert measured == pytest.approx(hand, abs=0.5)
+    assert reference == pytest.approx(hand, abs=0.5)

@@ -83,21 +83,24 @@ def quantize(value, levels):
     return max(-top, min(top, level))
 
 
-def noise_sequence(setup, steps, step_length, generator):
-    """Input-referred noise at each half step: white plus 1/f above its corner."""
+def noise_sequence(setup, clocks, segments, generator):
+    """Input-referred white and 1/f noise, one column for each segment of the clock."""
+    lengths = np.asarray(segments, dtype=float)
     if setup.white_noise == 0.0:
-        return np.zeros(steps)
-    sigma = setup.white_noise / math.sqrt(2 * step_length)
-    white = generator.standard_normal(steps) * sigma
-    if setup.flicker_corner <= 0.0:
-        return white
+        return np.zeros((clocks, lengths.size))
 
-    # Shape a second white sequence to 1/f above the corner
-    spectrum = np.fft.rfft(generator.standard_normal(steps) * sigma)
-    frequencies = np.fft.rfftfreq(steps, d=step_length)
+    # Scale each segment for its own length, because a level held over T must have sigma S / sqrt(2 T)
+    sigma = setup.white_noise / np.sqrt(2 * lengths)
+    noise = generator.standard_normal((clocks, lengths.size)) * sigma
+    if setup.flicker_corner <= 0.0:
+        return noise
+
+    # Shape one draw a clock to 1/f and hold it over both segments, because it barely moves within a clock
+    spectrum = np.fft.rfft(generator.standard_normal(clocks) * setup.white_noise / math.sqrt(2))
+    frequencies = np.fft.rfftfreq(clocks, d=1.0)
     gain = np.zeros_like(frequencies)
     gain[1:] = np.sqrt(setup.flicker_corner / frequencies[1:])
-    return white + np.fft.irfft(spectrum * gain, n=steps)
+    return noise + np.fft.irfft(spectrum * gain, n=clocks)[:, None]
 
 
 def simulate(setup, amplitude, signal_bin, samples=2**14, seed=1):
@@ -120,7 +123,7 @@ def simulate(setup, amplitude, signal_bin, samples=2**14, seed=1):
     steps = [hold_step(system, inputs, length) for length in segments]
 
     generator = np.random.default_rng(seed)
-    noise = noise_sequence(setup, samples * len(segments), 0.5, generator)
+    noise = noise_sequence(setup, samples, segments, generator)
     units = setup.levels - 1
     errors = np.zeros(units) if not setup.unit_errors else np.asarray(setup.unit_errors, dtype=float)
     weights = 1.0 + errors
@@ -163,10 +166,9 @@ def simulate(setup, amplitude, signal_bin, samples=2**14, seed=1):
 
         # Advance over the segments: old DAC level first, then the new one
         drive = (previous_dac, dac) if count_segments == 2 else (dac,)
-        base = clock * count_segments
         for index in range(count_segments):
             phi, gamma_dac, gamma_noise = matrices[index]
-            state = phi @ state + gamma_dac * drive[index] + gamma_noise * noise[base + index]
+            state = phi @ state + gamma_dac * drive[index] + gamma_noise * noise[clock, index]
             outputs = np.abs(state[:states] if ideal else read @ state[:states])
             np.maximum(peaks, outputs, out=peaks)
             if clip is not None and (outputs >= clip).any():
