@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from leida.system.loop import quantize
 from leida.system.spectrum import (
     DC_BINS,
     SIGNAL_HALF_WIDTH,
@@ -121,6 +122,7 @@ def test_rectangular_window_reads_low_on_shaped_noise():
         ("signal bin 6", tone(AMPLITUDE, BIN), 6, OSR, "DC bins"),
         ("beyond band", tone(AMPLITUDE, BIN), 601, OSR, "outside the band"),
         ("osr 1", tone(AMPLITUDE, BIN), BIN, 1, "oversampling ratio"),
+        ("signal bin 100", tone(AMPLITUDE, 100), 100, OSR, "bin 100 shares a factor with the record length 16384"),
     ],
 )
 def test_garbled_inputs_fail(case, sequence, signal_bin, osr, message):
@@ -129,6 +131,28 @@ def test_garbled_inputs_fail(case, sequence, signal_bin, osr, message):
     with pytest.raises(ValueError, match=message):
         rectangular_sndr(sequence, signal_bin, osr)
     print(f"{case}: refused")
+
+
+def quantized_tone(signal_bin, samples=2**16):
+    # Start off a zero crossing so that rounding cannot flip a level from one period to the next
+    n = np.arange(samples)
+    return np.array([quantize(value, 8) for value in 5.0 * np.sin(2 * np.pi * signal_bin * n / samples + 0.1)])
+
+
+@pytest.mark.parametrize("signal_bin", [1022, 1024])
+def test_bin_sharing_a_factor_fails(signal_bin):
+    # At bin 1024 of 2^16 a plain 3-bit quantizer repeats every 64 samples and the record would read over 300 dB
+    sequence = quantized_tone(signal_bin)
+    with pytest.raises(ValueError, match=f"signal bin {signal_bin} shares a factor with the record length 65536"):
+        sndr(sequence, signal_bin, OSR)
+    print(f"bin {signal_bin} of 65536: refused")
+
+
+@pytest.mark.parametrize("signal_bin", [1021, 1023])
+def test_coprime_bin_is_measured(signal_bin):
+    result = sndr(quantized_tone(signal_bin), signal_bin, OSR)
+    print(f"bin {signal_bin} of 65536: 3-bit quantized tone reads {result.sndr_db:.1f} dB")
+    assert 35 < result.sndr_db < 45
 
 
 def test_silent_sequence_fails():

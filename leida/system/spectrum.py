@@ -88,6 +88,12 @@ def _measure(spectrum, signal_bin, osr, half_width):
     edge = _band_edge(samples, osr)
     _check_signal_bin(signal_bin, edge)
 
+    # Refuse a bin that shares a factor with the length, because the tone then repeats within the record and
+    # a loop can fall into a cycle whose error lands on the tone's harmonics instead of the band
+    if math.gcd(signal_bin, samples) != 1:
+        raise ValueError(f"signal bin {signal_bin} shares a factor with the record length {samples}, "
+                         "pick a bin coprime to it")
+
     # Sum signal and in-band noise
     signal = float(spectrum[signal_bin - half_width : signal_bin + half_width + 1].sum())
     noise = in_band_noise(spectrum, signal_bin, osr, half_width)
