@@ -1,16 +1,42 @@
 """Behavioural loop tests."""
 
 import math
+import tracemalloc
 
 import numpy as np
 import pytest
 
-from leida.system.loop import LoopSetup, Opamp, integrator_model, noise_sequence, quantize, simulate
+from leida.system import loop
+from leida.system.loop import LoopSetup, Opamp, UnitDac, integrator_model, noise_sequence, quantize, simulate
 from leida.system.loopfilter import LoopFilter, realize
 from leida.system.ntf import synthesize
 from leida.system.spectrum import DC_BINS, SIGNAL_HALF_WIDTH, in_band_noise, power_spectrum, sndr
 
 NOISE_DELAYS = (0.0, 0.25, 0.75)
+HAND_ERRORS = (0.01, -0.02, 0.03, -0.04, 0.05, -0.06, 0.07)
+HAND_LEVELS = (1, 5, -3, 7, -7, 3, -1, 5)
+
+
+class TableDac:
+    """The DAC as the loop first built it: one table entry for every pointer and unit count."""
+
+    def __init__(self, levels, unit_errors=(), dwa=True):
+        self.units = levels - 1
+        weights = 1.0 + (np.zeros(self.units) if not unit_errors else np.asarray(unit_errors, dtype=float))
+        self.table = np.zeros((self.units, self.units + 1))
+        for start in range(self.units):
+            for count in range(self.units + 1):
+                chosen = (start + np.arange(count)) % self.units if dwa else np.arange(count)
+                self.table[start, count] = 2 * weights[chosen].sum() - weights.sum()
+        self.dwa = dwa
+        self.pointer = 0
+
+    def convert(self, level):
+        count = (level + self.units) // 2
+        output = self.table[self.pointer, count]
+        if self.dwa:
+            self.pointer = (self.pointer + count) % self.units
+        return output
 
 
 @pytest.fixture(scope="module")
@@ -166,3 +192,77 @@ def test_input_noise_does_not_move_with_delay(noise_floors, delay):
     assert measured == pytest.approx(reference, abs=0.5)
     assert measured == pytest.approx(hand, abs=0.5)
     assert reference == pytest.approx(hand, abs=0.5)
+
+
+@pytest.mark.parametrize("dwa, pointers, outputs", [
+    # Weights 1.01 0.98 1.03 0.96 1.05 0.94 1.07 sum to 7.04. Clock 1, level 1: 4 units from 0,
+    # 2 (1.01 + 0.98 + 1.03 + 0.96) - 7.04 = 0.92, pointer 4. Clock 2, level 5: 6 units from 4
+    # wrap to units 4 5 6 0 1 2, 2 (1.05 + 0.94 + 1.07 + 1.01 + 0.98 + 1.03) - 7.04 = 5.12,
+    # pointer (4 + 6) mod 7 = 3. Clock 3, level -3: units 3 and 4, 2 (0.96 + 1.05) - 7.04 = -3.02.
+    (True, (0, 4, 3, 5, 5, 5, 3, 6), (0.92, 5.12, -3.02, 7.04, -7.04, 3.02, -1.14, 5.16)),
+    # Fixed selection. Clock 2, level 5: units 0 to 5, 2 (7.04 - 1.07) - 7.04 = 4.90.
+    # Clock 7, level -1: units 0 to 2, 2 (1.01 + 0.98 + 1.03) - 7.04 = -1.00.
+    (False, (0,) * 8, (0.92, 4.90, -3.06, 7.04, -7.04, 3.02, -1.00, 4.90)),
+])
+def test_unit_dac_by_hand(dwa, pointers, outputs):
+    dac = UnitDac(8, HAND_ERRORS, dwa)
+    for clock, (level, pointer, output) in enumerate(zip(HAND_LEVELS, pointers, outputs), start=1):
+        assert dac.pointer == pointer, f"clock {clock}"
+        assert dac.convert(level) == pytest.approx(output, abs=1e-12), f"clock {clock}"
+    print(f"DWA {dwa}: pointers {pointers}, outputs {outputs}")
+
+
+@pytest.mark.parametrize("dwa", [True, False])
+@pytest.mark.parametrize("units", [7, 15, 63])
+def test_unit_dac_matches_old_table(units, dwa):
+    errors = tuple(np.random.default_rng(units).normal(0, 0.01, units))
+    levels = np.random.default_rng(2).integers(0, units + 1, 3000) * 2 - units
+    dac = UnitDac(units + 1, errors, dwa)
+    reference = TableDac(units + 1, errors, dwa)
+    worst = max(abs(dac.convert(int(level)) - reference.convert(int(level))) for level in levels)
+    print(f"{units} units, DWA {dwa}: largest step from the table {worst:.1e}")
+    assert dac.pointer == reference.pointer
+    assert worst < 1e-12
+
+
+@pytest.mark.parametrize("case", [
+    dict(unit_errors=(0.03, -0.024, 0.012, -0.018, 0.027, -0.015, 0.018)),
+    dict(unit_errors=(0.03, -0.024, 0.012, -0.018, 0.027, -0.015, 0.018), dwa=False),
+    dict(unit_errors=(0.03, -0.024, 0.012, -0.018, 0.027, -0.015, 0.018), white_noise=0.05),
+    dict(levels=16, unit_errors=tuple(np.random.default_rng(4).normal(0, 0.01, 15))),
+], ids=["dwa", "fixed", "noise", "4 bits"])
+def test_bitstream_matches_old_table(proving, monkeypatch, case):
+    _, loop_filter = proving
+    setup = LoopSetup(loop_filter, **case)
+    amplitude = (setup.levels - 1) * 10 ** (-3 / 20)
+    output = simulate(setup, amplitude, 127, 4096, seed=2).output
+    monkeypatch.setattr(loop, "UnitDac", TableDac)
+    reference = simulate(setup, amplitude, 127, 4096, seed=2).output
+    print(f"{case.get('levels', 8)} levels, DWA {setup.dwa}: {np.count_nonzero(output != reference)} clocks differ")
+    assert output.size == reference.size == 4096
+    assert np.array_equal(output, reference)
+
+
+@pytest.mark.parametrize("errors", [(0.01,) * 6, (0.01,) * 8])
+def test_unit_errors_of_wrong_length_fail(errors):
+    with pytest.raises(ValueError, match=f"{len(errors)} unit errors given for a DAC of 7 units"):
+        UnitDac(8, errors)
+    print(f"{len(errors)} unit errors for 7 units: refused")
+
+
+@pytest.mark.parametrize("bits", [8, 12])
+def test_wide_dac_needs_no_square_table(proving, bits):
+    # Run a short record and bound the memory it traced, not its time
+    _, loop_filter = proving
+    units = 2**bits - 1
+    errors = tuple(np.random.default_rng(1).normal(0, 0.01, units))
+    tracemalloc.start()
+    try:
+        result = simulate(LoopSetup(loop_filter, levels=2**bits, unit_errors=errors), 0.5 * units, 127, 300, 1)
+        _, peak = tracemalloc.get_traced_memory()
+    finally:
+        tracemalloc.stop()
+    table = 8 * units**2
+    print(f"{bits} bits: {result.clocks} clocks, peak {peak} bytes traced, a square table takes {table} bytes")
+    assert result.stable and result.clocks == 300
+    assert peak < table / 8

@@ -83,6 +83,31 @@ def quantize(value, levels):
     return max(-top, min(top, level))
 
 
+class UnitDac:
+    """Thermometer DAC of levels - 1 weighted units, rotated by data-weighted averaging."""
+
+    def __init__(self, levels, unit_errors=(), dwa=True):
+        self.units = levels - 1
+        weights = np.ones(self.units) if not unit_errors else 1.0 + np.asarray(unit_errors, dtype=float)
+        if weights.shape != (self.units,):
+            raise ValueError(f"{len(unit_errors)} unit errors given for a DAC of {self.units} units")
+        self.total = float(weights.sum())
+        self.dwa = dwa
+        self.pointer = 0
+
+        # Sum the weights written twice so that a run wrapping past the last unit is one difference
+        self.prefix = np.concatenate([[0.0], np.cumsum(np.concatenate([weights, weights]))]).tolist()
+
+    def convert(self, level):
+        """DAC output for a quantizer level, then advance the pointer past the units used."""
+        count = (level + self.units) // 2
+        start = self.pointer
+        output = 2 * (self.prefix[start + count] - self.prefix[start]) - self.total
+        if self.dwa:
+            self.pointer = (start + count) % self.units
+        return output
+
+
 def noise_sequence(setup, clocks, segments, generator):
     """Input-referred white and 1/f noise, one column for each segment of the clock."""
     lengths = np.asarray(segments, dtype=float)
@@ -124,24 +149,14 @@ def simulate(setup, amplitude, signal_bin, samples=2**14, seed=1):
 
     generator = np.random.default_rng(seed)
     noise = noise_sequence(setup, samples, segments, generator)
-    units = setup.levels - 1
-    errors = np.zeros(units) if not setup.unit_errors else np.asarray(setup.unit_errors, dtype=float)
-    weights = 1.0 + errors
+    unit_dac = UnitDac(setup.levels, setup.unit_errors, setup.dwa)
     clip = None if setup.clip is None else np.asarray(setup.clip, dtype=float)
-
-    # Precompute the DAC output of every DWA pointer and unit count
-    table = np.zeros((units, units + 1))
-    for start in range(units):
-        for count in range(units + 1):
-            chosen = (start + np.arange(count)) % units if setup.dwa else np.arange(count)
-            table[start, count] = 2 * weights[chosen].sum() - weights.sum()
 
     state = np.zeros(states + 2)
     state[states + 1] = 1.0
     output = np.zeros(samples)
     peaks = np.zeros(order)
     previous_dac = 0.0
-    pointer = 0
     saturated = 0
     feedforward = loop_filter.c @ read
     k0 = loop_filter.k0
@@ -158,11 +173,7 @@ def simulate(setup, amplitude, signal_bin, samples=2**14, seed=1):
             return LoopResult(output[:clock], False, peaks, f"quantizer saturated for {SATURATION_RUN} clocks",
                               clock)
 
-        # Steer the units by data-weighted averaging
-        count = (level + units) // 2
-        dac = table[pointer, count]
-        if setup.dwa:
-            pointer = (pointer + count) % units
+        dac = unit_dac.convert(level)
 
         # Advance over the segments: old DAC level first, then the new one
         drive = (previous_dac, dac) if count_segments == 2 else (dac,)
