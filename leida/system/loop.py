@@ -83,21 +83,49 @@ def quantize(value, levels):
     return max(-top, min(top, level))
 
 
-def noise_sequence(setup, steps, step_length, generator):
-    """Input-referred noise at each half step: white plus 1/f above its corner."""
-    if setup.white_noise == 0.0:
-        return np.zeros(steps)
-    sigma = setup.white_noise / math.sqrt(2 * step_length)
-    white = generator.standard_normal(steps) * sigma
-    if setup.flicker_corner <= 0.0:
-        return white
+class UnitDac:
+    """Thermometer DAC of levels - 1 weighted units, rotated by data-weighted averaging."""
 
-    # Shape a second white sequence to 1/f above the corner
-    spectrum = np.fft.rfft(generator.standard_normal(steps) * sigma)
-    frequencies = np.fft.rfftfreq(steps, d=step_length)
+    def __init__(self, levels, unit_errors=(), dwa=True):
+        self.units = levels - 1
+        weights = np.ones(self.units) if not unit_errors else 1.0 + np.asarray(unit_errors, dtype=float)
+        if weights.shape != (self.units,):
+            raise ValueError(f"{len(unit_errors)} unit errors given for a DAC of {self.units} units")
+        self.total = float(weights.sum())
+        self.dwa = dwa
+        self.pointer = 0
+
+        # Sum the weights written twice so that a run wrapping past the last unit is one difference
+        self.prefix = np.concatenate([[0.0], np.cumsum(np.concatenate([weights, weights]))]).tolist()
+
+    def convert(self, level):
+        """DAC output for a quantizer level, then advance the pointer past the units used."""
+        count = (level + self.units) // 2
+        start = self.pointer
+        output = 2 * (self.prefix[start + count] - self.prefix[start]) - self.total
+        if self.dwa:
+            self.pointer = (start + count) % self.units
+        return output
+
+
+def noise_sequence(setup, clocks, segments, generator):
+    """Input-referred white and 1/f noise, one column for each segment of the clock."""
+    lengths = np.asarray(segments, dtype=float)
+    if setup.white_noise == 0.0:
+        return np.zeros((clocks, lengths.size))
+
+    # Scale each segment for its own length, because a level held over T must have sigma S / sqrt(2 T)
+    sigma = setup.white_noise / np.sqrt(2 * lengths)
+    noise = generator.standard_normal((clocks, lengths.size)) * sigma
+    if setup.flicker_corner <= 0.0:
+        return noise
+
+    # Shape one draw a clock to 1/f and hold it over both segments, because it barely moves within a clock
+    spectrum = np.fft.rfft(generator.standard_normal(clocks) * setup.white_noise / math.sqrt(2))
+    frequencies = np.fft.rfftfreq(clocks, d=1.0)
     gain = np.zeros_like(frequencies)
     gain[1:] = np.sqrt(setup.flicker_corner / frequencies[1:])
-    return white + np.fft.irfft(spectrum * gain, n=steps)
+    return noise + np.fft.irfft(spectrum * gain, n=clocks)[:, None]
 
 
 def simulate(setup, amplitude, signal_bin, samples=2**14, seed=1):
@@ -120,25 +148,15 @@ def simulate(setup, amplitude, signal_bin, samples=2**14, seed=1):
     steps = [hold_step(system, inputs, length) for length in segments]
 
     generator = np.random.default_rng(seed)
-    noise = noise_sequence(setup, samples * len(segments), 0.5, generator)
-    units = setup.levels - 1
-    errors = np.zeros(units) if not setup.unit_errors else np.asarray(setup.unit_errors, dtype=float)
-    weights = 1.0 + errors
+    noise = noise_sequence(setup, samples, segments, generator)
+    unit_dac = UnitDac(setup.levels, setup.unit_errors, setup.dwa)
     clip = None if setup.clip is None else np.asarray(setup.clip, dtype=float)
-
-    # Precompute the DAC output of every DWA pointer and unit count
-    table = np.zeros((units, units + 1))
-    for start in range(units):
-        for count in range(units + 1):
-            chosen = (start + np.arange(count)) % units if setup.dwa else np.arange(count)
-            table[start, count] = 2 * weights[chosen].sum() - weights.sum()
 
     state = np.zeros(states + 2)
     state[states + 1] = 1.0
     output = np.zeros(samples)
     peaks = np.zeros(order)
     previous_dac = 0.0
-    pointer = 0
     saturated = 0
     feedforward = loop_filter.c @ read
     k0 = loop_filter.k0
@@ -155,18 +173,13 @@ def simulate(setup, amplitude, signal_bin, samples=2**14, seed=1):
             return LoopResult(output[:clock], False, peaks, f"quantizer saturated for {SATURATION_RUN} clocks",
                               clock)
 
-        # Steer the units by data-weighted averaging
-        count = (level + units) // 2
-        dac = table[pointer, count]
-        if setup.dwa:
-            pointer = (pointer + count) % units
+        dac = unit_dac.convert(level)
 
         # Advance over the segments: old DAC level first, then the new one
         drive = (previous_dac, dac) if count_segments == 2 else (dac,)
-        base = clock * count_segments
         for index in range(count_segments):
             phi, gamma_dac, gamma_noise = matrices[index]
-            state = phi @ state + gamma_dac * drive[index] + gamma_noise * noise[base + index]
+            state = phi @ state + gamma_dac * drive[index] + gamma_noise * noise[clock, index]
             outputs = np.abs(state[:states] if ideal else read @ state[:states])
             np.maximum(peaks, outputs, out=peaks)
             if clip is not None and (outputs >= clip).any():
