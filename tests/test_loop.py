@@ -66,7 +66,7 @@ def test_sndr_against_ntf_integral(proving):
     amplitude = 7 * 10 ** (-3 / 20)
     result = simulate(LoopSetup(loop_filter), amplitude, 127)
     measured = sndr(result.output, 127, 16).sndr_db
-    expected = ntf.sqnr_db(amplitude, 8)
+    expected = ntf.sqnr_db(amplitude)
     print(f"loop {measured:.2f} dB, NTF integral {expected:.2f} dB")
     assert result.stable
     assert abs(measured - expected) < 1.5
