@@ -108,10 +108,16 @@ def system(design, source):
     command = f"leida system {source}"
     log(f"system: {source}")
     designer = SystemDesign(design, log)
+    log(f"system: RC x{designer.span_low:.3f} to x{designer.span_high:.3f} over the R and C corners and "
+        f"{design.system.temp_min_c:g} to {design.system.temp_max_c:g} C, from ngspice runs of the kit's "
+        "res_xhigh_po and cap_mim_m3_1")
     log(f"system: signal bin {designer.signal_bin} ({designer.signal_hz / 1e3:.2f} kHz), tuning bank "
         f"{designer.tuning.low:.2f} to {designer.tuning.high:.2f}, largest residual "
-        f"{100 * designer.residual_max:.2f} %, R drift x{designer.drift_hot:.3f} hot and "
-        f"x{designer.drift_cold:.3f} cold after calibration")
+        f"{100 * designer.residual_max:.2f} %")
+    log(f"system: R drift x{designer.drift_hot:.3f} hot and x{designer.drift_cold:.3f} cold after calibration, "
+        "from ngspice runs of res_xhigh_po in the kit's ngspice library")
+    log(f"system: the combined library of the sign-off header holds res_xhigh_po at "
+        f"x{designer.signoff_drift_hot:.4f} hot and x{designer.signoff_drift_cold:.4f} cold")
     candidates = designer.study()
     for candidate in candidates:
         cells = ", ".join(f"{name} {cell['sndr_peak_db']:.1f}" if cell["sndr_peak_db"] is not None

@@ -66,8 +66,6 @@ class Dac:
 @dataclass(frozen=True)
 class System:
     h_inf: tuple
-    rc_min: float
-    rc_max: float
     tuning_bits: int
     residual_max_pct: float
     calibration_temp_c: float
@@ -283,13 +281,10 @@ def load_design(path) -> Design:
 
     # Check the system study
     table = tables["system"]
-    rc_min = table.number("rc_min", above=0, below=1)
     temp_min_c = table.number("temp_min_c", at_least=-55)
     temp_max_c = table.number("temp_max_c", above=temp_min_c, at_most=150)
     system = System(
         h_inf=table.numbers("h_inf", 1.0, 2.0**loop.order),
-        rc_min=rc_min,
-        rc_max=table.number("rc_max", above=1),
         tuning_bits=table.integer("tuning_bits", 1, 10),
         residual_max_pct=table.number("residual_max_pct", above=0, below=50),
         calibration_temp_c=table.number("calibration_temp_c", at_least=temp_min_c, at_most=temp_max_c),

@@ -1,5 +1,6 @@
 """SKY130 model data."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +8,14 @@ from pathlib import Path
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][+-]?\d+)?"
+PASSIVES = Path(__file__).resolve().parents[1] / "data" / "passives" / "passives.csv"
+PASSIVE_COLUMNS = ("library", "corner", "section", "temp_c", "r_ohm", "c_f")
+SECTIONS = {
+    "ngspice": {"typical": "tt", "low": "ll", "high": "hh"},
+    "combined": {"typical": "nom", "low": "low", "high": "high"},
+}
+CORNERS = ("typical", "low", "high")
+REFERENCE_TEMP_C = 27.0
 
 
 class KitError(RuntimeError):
@@ -22,21 +31,6 @@ class Mismatch:
         """Threshold sigma of one device, with the model's geometry factor."""
         factor = eval(self.delvto_factor, {"__builtins__": {}}, {"w": w_um, "l": l_um})
         return self.avt_v_um * factor / (w_um * l_um * mult) ** 0.5
-
-
-@dataclass(frozen=True)
-class ResistorCorner:
-    sheet_nominal: float
-    sheet_low: float
-    tc1: float
-    tc2: float
-    tnom: float
-
-    def ratio(self, temp_c, corner="low"):
-        """Resistance against typical at 25 C, with the model card's coefficients."""
-        sheet = self.sheet_low if corner == "low" else self.sheet_nominal
-        dt = temp_c - self.tnom
-        return sheet / self.sheet_nominal * (1 + self.tc1 * dt + self.tc2 * dt * dt)
 
 
 def _read(path):
@@ -75,25 +69,125 @@ def nfet_mismatch(kit_path):
     return Mismatch(avt, factor)
 
 
-def xhigh_po(kit_path):
-    continuous = Path(kit_path) / "libs.tech/combined/continuous"
-    sheets = {}
-    for corner in ("nom", "low"):
-        text = _read(continuous / f"parameters_res_{corner}.spice")
-        match = re.search(
-            r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([0-9.]+)\+corner_factor\*(-?[0-9.]+)\}", text)
-        if not match:
-            raise KitError(f"res_xhigh_po sheet resistance not found in parameters_res_{corner}.spice")
-        sheets[corner] = float(match.group(1)) + float(match.group(2))
+class Passives:
+    """res_xhigh_po and cap_mim_m3_1 values from ngspice runs, by library, corner and temperature."""
 
-    # Evaluate tc1 at the nominal sheet resistance
-    text = _read(continuous / "models_resistors.spice")
-    start = text.find(".subckt  sky130_fd_pr__res_xhigh_po ")
-    body = text[start:text.find(".ends", start)]
-    match = re.search(
-        rf"tc1\s*=\s*\{{({NUMBER})-({NUMBER})\*sw_sky130_fd_pr__res_xhigh_po_rs\}}\s*"
-        rf"tc2\s*=\s*({NUMBER})\s*tnom\s*=\s*({NUMBER})", body)
-    if start < 0 or not match:
-        raise KitError("res_xhigh_po temperature coefficients not found")
-    tc1 = float(match.group(1)) - float(match.group(2)) * sheets["nom"]
-    return ResistorCorner(sheets["nom"], sheets["low"], tc1, float(match.group(3)), float(match.group(4)))
+    def __init__(self, path, values):
+        self.path = Path(path)
+        self._values = values
+
+    @property
+    def temperatures(self):
+        return tuple(sorted({temp for _, _, temp in self._values}))
+
+    def values(self, corner, temp_c, library="ngspice"):
+        """Resistance in ohm and capacitance in F of one run."""
+        if library not in SECTIONS:
+            raise KitError(f"{self.path.name}: no library {library!r}, choose from {', '.join(SECTIONS)}")
+        if corner not in CORNERS:
+            raise KitError(f"{self.path.name}: no corner {corner!r}, choose from {', '.join(CORNERS)}")
+        key = (library, corner, float(temp_c))
+        if key not in self._values:
+            raise KitError(f"{self.path.name}: no {library} {corner} row at {temp_c:g} C, the table holds "
+                           + ", ".join(f"{temp:g}" for temp in self.temperatures) + " C")
+        return self._values[key]
+
+    def resistor_ratio(self, corner, temp_c, library="ngspice"):
+        """Resistance against the typical corner at 27 C of the same library."""
+        return self.values(corner, temp_c, library)[0] / self.values("typical", REFERENCE_TEMP_C, library)[0]
+
+    def capacitor_ratio(self, corner, temp_c, library="ngspice"):
+        return self.values(corner, temp_c, library)[1] / self.values("typical", REFERENCE_TEMP_C, library)[1]
+
+    def drift(self, temp_c, calibration_c, library="ngspice"):
+        """Typical resistance at temp_c against its value at the calibration temperature."""
+        reference = self.resistor_ratio("typical", calibration_c, library)
+        return self.resistor_ratio("typical", temp_c, library) / reference
+
+    def span_points(self, temp_min_c, temp_max_c):
+        """Corners and stored temperatures from temp_min_c to temp_max_c, both ends stored."""
+        for temp in (temp_min_c, temp_max_c):
+            if float(temp) not in self.temperatures:
+                raise KitError(f"{self.path.name}: no rows at {temp:g} C, the table holds "
+                               + ", ".join(f"{value:g}" for value in self.temperatures) + " C")
+        temps = [temp for temp in self.temperatures if temp_min_c <= temp <= temp_max_c]
+        return [(corner, temp) for corner in CORNERS for temp in temps]
+
+    def rc_span(self, temp_min_c, temp_max_c, library="ngspice"):
+        """Smallest and largest RC against typical, with R and C taken at the same corner."""
+        products = [self.resistor_ratio(corner, temp, library) * self.capacitor_ratio(corner, temp, library)
+                    for corner, temp in self.span_points(temp_min_c, temp_max_c)]
+        return min(products), max(products)
+
+    def lowest_resistor(self, temp_min_c, temp_max_c, library="ngspice"):
+        """Smallest resistance ratio with its corner and temperature."""
+        return min((self.resistor_ratio(corner, temp, library), corner, temp)
+                   for corner, temp in self.span_points(temp_min_c, temp_max_c))
+
+
+def passives(path=None):
+    """Read the passive table, refusing a missing, short or garbled one."""
+    path = PASSIVES if path is None else Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no passive table, run data/passives/generate.py")
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError as error:
+        raise KitError(f"{path}: not a text table ({error.reason})") from None
+
+    header = None
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = [field.strip() for field in text.split(",")]
+
+        # Take the header first
+        if header is None:
+            if tuple(fields) != PASSIVE_COLUMNS:
+                raise KitError(f"{path}:{number}: header {', '.join(PASSIVE_COLUMNS)} expected, "
+                               f"found {text[:60]!r}")
+            header = fields
+            continue
+
+        # Check the names of one row
+        if len(fields) != len(header):
+            raise KitError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+        library, corner, section = fields[:3]
+        if library not in SECTIONS:
+            raise KitError(f"{path}:{number}: unknown library {library!r}")
+        if corner not in CORNERS:
+            raise KitError(f"{path}:{number}: unknown corner {corner!r}")
+        if section != SECTIONS[library][corner]:
+            raise KitError(f"{path}:{number}: {library} {corner} runs section "
+                           f"{SECTIONS[library][corner]!r}, not {section!r}")
+
+        # Convert the numbers
+        numbers = []
+        for name, field in zip(header[3:], fields[3:]):
+            try:
+                value = float(field)
+            except ValueError:
+                raise KitError(f"{path}:{number}: {name} {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise KitError(f"{path}:{number}: {name} {field!r} is not finite")
+            numbers.append(value)
+        temp, resistance, capacitance = numbers
+        if resistance <= 0 or capacitance <= 0:
+            raise KitError(f"{path}:{number}: r_ohm and c_f must be positive")
+        key = (library, corner, temp)
+        if key in values:
+            raise KitError(f"{path}:{number}: {library} {corner} at {temp:g} C repeats")
+        values[key] = (resistance, capacitance)
+
+    if header is None:
+        raise KitError(f"{path}: no header line")
+
+    # Require every library and corner at every stored temperature, and the reference
+    temps = sorted({temp for _, _, temp in values} | {REFERENCE_TEMP_C})
+    missing = [f"{library} {corner} {temp:g} C" for library in SECTIONS for corner in CORNERS
+               for temp in temps if (library, corner, temp) not in values]
+    if missing:
+        raise KitError(f"{path}: rows missing for {', '.join(missing)}")
+    return Passives(path, values)

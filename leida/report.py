@@ -84,7 +84,9 @@ def system_section(system, candidates, chosen, record, folder, command):
         f"the Python loop ({SAMPLES} clocks, seed {SEED}, Hann window, signal bin {system.signal_bin}, "
         f"a single-pole opamp of {design.system.opamp_dc_gain_db:g} dB and "
         f"{design.system.opamp_ugf_hz / 1e6:g} MHz, {design.system.noise_uv_rms:g} uV rms of white input noise "
-        "in band, states clipped at the swing). Nothing in this section comes from ngspice.", "",
+        "in band, states clipped at the swing). Figures marked *ngspice* are read from the table of ngspice runs "
+        "of the kit's res_xhigh_po (w 0.35 um, l 10 um) and cap_mim_m3_1 (10 x 10 um) at the typical, low and "
+        "high R and C corners.", "",
         "| Quantity | Value | Kind |", "|---|---|---|",
         f"| Dynamic range of eq. (3.1), ENOB | {record['phase1']['dynamic_range_db']:.2f} dB, "
         f"{record['phase1']['enob']:.2f} bits | computed |",
@@ -93,12 +95,17 @@ def system_section(system, candidates, chosen, record, folder, command):
         f"| k0 (direct loop-delay path) | {chosen.loop_filter.k0:+.6f} | computed |",
         f"| State scale factors | {', '.join(f'{value:.4f}' for value in chosen.factors)} | simulated |",
         f"| Maximum stable amplitude | {chosen.max_stable_dbfs:g} dBFS | simulated |",
+        f"| RC over the R and C corners, {design.system.temp_min_c:g} to {design.system.temp_max_c:g} C | "
+        f"x{system.span_low:.3f} to x{system.span_high:.3f} of typical (kit's ngspice library) | ngspice |",
         f"| Tuning bank | {system.tuning.low:.2f} to {system.tuning.high:.2f} of nominal C, "
         f"{system.tuning.bits} bits, step {system.tuning.step:.4f} | computed |",
         f"| Largest residual after tuning | {100 * system.residual_max:.2f} % | computed |",
         f"| R drift after calibration at {design.system.calibration_temp_c:g} C | "
         f"x{system.drift_hot:.3f} at {design.system.temp_max_c:g} C, x{system.drift_cold:.3f} at "
-        f"{design.system.temp_min_c:g} C (model card) | computed |",
+        f"{design.system.temp_min_c:g} C (res_xhigh_po in the kit's ngspice library) | ngspice |",
+        f"| R drift in the combined library of the sign-off header | x{system.signoff_drift_hot:.4f} at "
+        f"{design.system.temp_max_c:g} C, x{system.signoff_drift_cold:.4f} at {design.system.temp_min_c:g} C "
+        "| ngspice |",
         f"| Peak SNDR at nominal RC | {nominal['sndr_peak_db']:.1f} dB at {nominal['at_dbfs']:g} dBFS | simulated |",
         f"| Peak SNDR with ideal integrators, no noise | {record['sndr_ideal_peak_db']:.1f} dB | simulated |",
         "",

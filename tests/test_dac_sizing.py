@@ -56,10 +56,10 @@ def test_snap_up_keeps_grid():
 
 def fake_runs(monkeypatch, vdsat_hot, gmid):
     """Replace ngspice with fixed device data: VDSAT falls and gm/ID rises with W/L."""
-    calls = []
+    calls = {}
 
     def run(deck, folder, expect=()):
-        calls.append(folder.name)
+        calls[folder.name] = deck
         hot = "ss 85" in deck.splitlines()[0] or "ss_hot" in folder.name
         figures = {}
         for key in expect:
@@ -84,6 +84,11 @@ def fake_runs(monkeypatch, vdsat_hot, gmid):
     return calls
 
 
+def reference_current(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("Iref "))
+    return float(line.split()[-1])
+
+
 def test_sizing_chain_by_hand(monkeypatch, mismatch):
     design = load_design("designs/proving.toml")
 
@@ -93,7 +98,13 @@ def test_sizing_chain_by_hand(monkeypatch, mismatch):
     sizes = dac.size_dac(design, "unused", log=print)
 
     assert sizes.unit_current_a == pytest.approx(1 / 140e3)
-    assert sizes.largest_current_a == pytest.approx(1 / 140e3 / kit.xhigh_po(KIT).ratio(85, "low"))
+    # Lowest res_xhigh_po: ll at 85 C, 57751.2 / 73543.97 = 0.785261, so 7.142857 uA / 0.785261 = 9.09616 uA
+    assert sizes.largest_current_a == pytest.approx(9.09616e-6, rel=1e-5)
+
+    # Headroom references: low corner at each temperature, 69400.89 / 73543.97 = 0.943665 at -40 C
+    for process in ("ss", "ff"):
+        assert reference_current(calls[f"dac_headroom_{process}_85"]) == pytest.approx(9.09616e-6, rel=1e-5)
+        assert reference_current(calls[f"dac_headroom_{process}_-40"]) == pytest.approx(7.56927e-6, rel=1e-5)
     assert sizes.source_ratio == pytest.approx(0.475)
 
     # Hand: L from sigma = 5 * A_VT * factor / sqrt(W L), W = 0.475 L

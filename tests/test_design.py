@@ -313,8 +313,15 @@ def test_garbled_h_inf_list_is_named(tmp_path, value):
     expect_error(write_variant(tmp_path, ("system", "h_inf", value)), "system.h_inf")
 
 
-@pytest.mark.parametrize("key, value", [("rc_min", "1.0"), ("rc_max", "1.0"), ("tuning_bits", "0"),
-                                        ("scale_target", "1.0"), ("calibration_temp_c", "90"),
-                                        ("state_swing_v", "3.3")])
+@pytest.mark.parametrize("key, value", [("tuning_bits", "0"), ("scale_target", "1.0"),
+                                        ("calibration_temp_c", "90"), ("state_swing_v", "3.3")])
 def test_system_value_out_of_range_is_named(tmp_path, key, value):
     expect_error(write_variant(tmp_path, ("system", key, value)), f"system.{key}")
+
+
+@pytest.mark.parametrize("key", ["rc_min", "rc_max"])
+def test_rc_span_given_as_input_is_refused(tmp_path, key):
+    # The span comes from ngspice runs of the kit's passives, not from the design file
+    path = write_variant(tmp_path)
+    path.write_text(path.read_text().replace("[system]\n", f"[system]\n{key} = 1.0\n"))
+    expect_error(path, f"system.{key}")

@@ -16,8 +16,7 @@ def copy_kit(tmp_path):
     continuous = KIT / "libs.tech/combined/continuous"
     target = tmp_path / "nokit/libs.tech/combined/continuous"
     target.mkdir(parents=True)
-    for name in ("models_global.spice", "models_fet.spice", "models_resistors.spice",
-                 "parameters_res_nom.spice", "parameters_res_low.spice"):
+    for name in ("models_global.spice", "models_fet.spice"):
         shutil.copy(continuous / name, target / name)
     return tmp_path / "nokit", target
 
@@ -30,15 +29,6 @@ def test_nfet_mismatch_constant():
     factor = (0.008 * 8 / 100 + 0.992) * (0.035 * 7 / 100 + 0.965) * (0.001 * 56 / 1e4 + 0.999)
     assert mismatch.sigma_vt(100, 100) == pytest.approx(3.356e-3 * factor / 100, rel=1e-9)
     assert mismatch.sigma_vt(1.01, 8.97) > 1.2 * 3.356e-3 / (1.01 * 8.97) ** 0.5
-
-
-def test_resistor_coefficients_by_hand():
-    resistor = kit.xhigh_po(KIT)
-    assert resistor.tc1 == pytest.approx(-1.47e-3 - 5e-7 * 2000)
-    # Low corner 1700 of 2000 ohm/sq, then 60 K hotter than 25 C
-    hand = 0.85 * (1 - 2.47e-3 * 60 + 2.7e-6 * 3600)
-    assert resistor.ratio(85, "low") == pytest.approx(hand, rel=1e-9)
-    assert resistor.ratio(25, "nominal") == pytest.approx(1.0)
 
 
 def test_missing_model_file_fails(tmp_path):
@@ -63,11 +53,3 @@ def test_unexpected_delvto_expression_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(kit.KitError, match="unexpected delvto"):
         kit.nfet_mismatch(root)
-
-
-def test_garbled_resistor_card_fails(tmp_path):
-    root, target = copy_kit(tmp_path)
-    path = target / "models_resistors.spice"
-    path.write_text(path.read_text().replace("tc2 = 2.7e-6", "tc2 = ?"))
-    with pytest.raises(kit.KitError, match="temperature coefficients"):
-        kit.xhigh_po(root)

@@ -132,17 +132,17 @@ def size_dac(design, work, log=print):
     work = Path(work)
     library = kit.library(design.kit_path)
     mismatch = kit.nfet_mismatch(design.kit_path)
-    resistor = kit.xhigh_po(design.kit_path)
+    passives = kit.passives()
     dac = design.dac
 
-    # Set the unit current from the input full scale
+    # Set the unit current from the input full scale, and the largest where the resistor is lowest
     unit = unit_current(design.frontend.full_scale_v, dac.units, design.frontend.input_resistor_ohm)
-    hot_ratio = resistor.ratio(85, "low")
-    largest = unit / hot_ratio
+    lowest, corner, temp = passives.lowest_resistor(design.system.temp_min_c, design.system.temp_max_c)
+    largest = unit / lowest
     log(f"dac: unit current {unit * 1e6:.3f} uA from {design.frontend.full_scale_v} V full scale "
         f"over {dac.units} units and {design.frontend.input_resistor_ohm / 1e3:g} kOhm")
-    log(f"dac: largest iref {largest * 1e6:.3f} uA, res_xhigh_po at the low corner and 85 C "
-        f"is {hot_ratio:.3f} of typical")
+    log(f"dac: largest iref {largest * 1e6:.3f} uA, res_xhigh_po at the {corner} corner and {temp:g} C "
+        f"is {lowest:.3f} of typical in ngspice runs of the kit's instance")
 
     # Sweep W/L at the typical point and at the hot, slow, high-current point
     vds = design.frontend.vcm_v - 0.1
@@ -198,11 +198,11 @@ def size_dac(design, work, log=print):
         subunit_w_um=subunit_w_um, switch_w_um=dac.switch_w_um, switch_l_um=dac.switch_l_um,
         gm_over_id=gm_over_id, avt_mv_um=mismatch.avt_v_um * 1e3, sigma_vt_mv=sigma_vt * 1e3,
         sigma_pct=sigma, vdsat_hot_v=hot["vdsat_0"], vdsat_max_v=dac.vdsat_max_v)
-    check_headroom(design, sizes, resistor, library, work, log)
+    check_headroom(design, sizes, passives, library, work, log)
     return sizes
 
 
-def check_headroom(design, sizes, resistor, library, work, log=print):
+def check_headroom(design, sizes, passives, library, work, log=print):
     """Source margin above VDSAT at the process and temperature extremes, both supply ends."""
     record = sizes.__dict__
     supplies = (design.supply.vdd_min, design.supply.vdd_max)
@@ -210,7 +210,7 @@ def check_headroom(design, sizes, resistor, library, work, log=print):
     keys = [f"{name}_{index}" for index in range(2) for name in ("vsw", "vdsat", "iout")]
     jobs = []
     for process, temp in points:
-        current = sizes.unit_current_a / resistor.ratio(temp, "low")
+        current = sizes.unit_current_a / passives.resistor_ratio("low", temp)
         deck = headroom_deck(library, process, temp, current, record, design.frontend.vcm_v, supplies)
         jobs.append((deck, work / f"dac_headroom_{process}_{temp}", keys))
 

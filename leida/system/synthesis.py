@@ -73,14 +73,20 @@ class SystemDesign:
         band = loop.clock_hz / (2 * loop.osr)
         self.noise = system.noise_uv_rms * 1e-6 / math.sqrt(band) * units_per_volt * math.sqrt(loop.clock_hz)
 
-        # Tuning bank and the drift of R after calibration, from the model card
-        self.tuning = tuning_for(system.rc_min, system.rc_max, system.tuning_bits)
-        grid = np.linspace(system.rc_min, system.rc_max, 901)
+        # Take the RC span and the drift of R after calibration from ngspice runs of the kit's instances
+        # The kit's ngspice library carries the res_xhigh_po temperature coefficient. The combined library of
+        # the sign-off header holds the resistor flat over temperature, so its drift is only reported.
+        passives = kit.passives()
+        self.span_low, self.span_high = passives.rc_span(system.temp_min_c, system.temp_max_c)
+        self.drift_hot = passives.drift(system.temp_max_c, system.calibration_temp_c)
+        self.drift_cold = passives.drift(system.temp_min_c, system.calibration_temp_c)
+        self.signoff_drift_hot = passives.drift(system.temp_max_c, system.calibration_temp_c, "combined")
+        self.signoff_drift_cold = passives.drift(system.temp_min_c, system.calibration_temp_c, "combined")
+
+        # Size the tuning bank over the span
+        self.tuning = tuning_for(self.span_low, self.span_high, system.tuning_bits)
+        grid = np.linspace(self.span_low, self.span_high, 901)
         self.residual_max = max(abs(self.tuning.residual(rc)) for rc in grid)
-        resistor = kit.xhigh_po(design.kit_path)
-        reference = resistor.ratio(system.calibration_temp_c, "nominal")
-        self.drift_hot = resistor.ratio(system.temp_max_c, "nominal") / reference
-        self.drift_cold = resistor.ratio(system.temp_min_c, "nominal") / reference
         self.rc_low = (1 - self.residual_max) * min(self.drift_hot, self.drift_cold, 1.0)
         self.rc_high = (1 + self.residual_max) * max(self.drift_hot, self.drift_cold, 1.0)
 
@@ -90,12 +96,13 @@ class SystemDesign:
 
     def columns(self):
         system = self.design.system
+        low, high = self.span_low, self.span_high
         return [
-            (f"x{system.rc_min:g} untuned", system.rc_min, False),
+            (f"x{low:.3f} untuned", low, False),
             ("x1", 1.0, False),
-            (f"x{system.rc_max:g} untuned", system.rc_max, False),
-            (f"x{system.rc_min:g} tuned", 1 + self.tuning.residual(system.rc_min), True),
-            (f"x{system.rc_max:g} tuned", 1 + self.tuning.residual(system.rc_max), True),
+            (f"x{high:.3f} untuned", high, False),
+            (f"x{low:.3f} tuned", 1 + self.tuning.residual(low), True),
+            (f"x{high:.3f} tuned", 1 + self.tuning.residual(high), True),
             (f"tuned, {system.temp_max_c:g} C", (1 - self.residual_max) * self.drift_hot, True),
             (f"tuned, {system.temp_min_c:g} C", (1 + self.residual_max) * self.drift_cold, True),
         ]
@@ -216,7 +223,10 @@ class SystemDesign:
             "tuning": {"low": self.tuning.low, "high": self.tuning.high, "bits": self.tuning.bits,
                        "step": self.tuning.step, "residual_max": self.residual_max},
             "rc_spread_for_scaling": [self.rc_low, self.rc_high],
-            "drift_since_calibration": {"hot": self.drift_hot, "cold": self.drift_cold},
+            "rc_span": [self.span_low, self.span_high],
+            "drift_since_calibration": {"hot": self.drift_hot, "cold": self.drift_cold,
+                                        "signoff_hot": self.signoff_drift_hot,
+                                        "signoff_cold": self.signoff_drift_cold},
             "signal_bin": self.signal_bin, "samples": SAMPLES, "seed": SEED,
             "opamp_model": {"dc_gain_db": self.design.system.opamp_dc_gain_db,
                             "ugf_hz": self.design.system.opamp_ugf_hz},

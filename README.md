@@ -39,6 +39,7 @@ The project needs these tools on `PATH`, with the sky130A PDK under `$PDK_ROOT` 
 | `benches/` | Bench decks (`dac_mc.sp` is written by `leida.benches`) and their scripts |
 | `designs/` | Design inputs |
 | `data/gmid/` | gm/ID tables of the kit's transistors, written by `data/gmid/generate.py` |
+| `data/passives/` | res_xhigh_po and cap_mim_m3_1 values at the R and C corners and -40, 27 and 85 C in both of the kit's libraries, written by `data/passives/generate.py` |
 | `signoff/` | `frontend.toml`, the locked `frontend.limits.toml` and `pending` |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted faults |
 | `doc/` | User guide, datasheet and design-review table |
