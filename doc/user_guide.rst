@@ -14,38 +14,42 @@ From the repository root you run::
    make test       # run the tests
    make signoff    # signoff run signoff/frontend.toml on the last build
 
-``make run`` calls ``python -m leida.cli run designs/proving.toml``. You can run its steps one at a time with ``leida size``, ``leida netlist``, ``leida layout`` (the last two reuse ``build/NAME/sizes.json`` when it exists) and ``leida system``. ``leida realize`` only synthesizes the NTF and loop filter of every H_inf candidate and checks their pulse responses, and ``leida check`` only reads the design. ``make bench`` times the Python loop. Every step prints what it does as it goes.
+``make run`` calls ``python -m leida.cli run designs/proving.toml``. You can run its steps one at a time with ``leida system``, ``leida size``, ``leida netlist`` and ``leida layout`` (the last two reuse ``build/NAME/sizes.json`` when it exists). ``leida check`` reads the design and applies every rule that the file alone decides, and ``leida realize`` also prints the k0 and pulse-response match of every H_inf candidate. ``make bench`` times the Python loop. Every step prints what it does as it goes.
 
-.. list-table:: What a run writes
+Every output of a design goes under ``build/NAME/``, where ``NAME`` is ``design.name``, so two designs never share a file. A step builds into a copy of that folder (``build/.NAME.staging``) and moves it into place only when it finishes. A step that fails leaves ``build/NAME/`` exactly as it was, and writes nothing at all when the design is refused.
+
+The pools of ngspice, Magic and loop runs each start at most one worker a core. You can cap them all with ``LEIDA_JOBS=N`` in the environment or ``--jobs N`` on the command line, for example when sign-off runs beside the flow.
+
+.. list-table:: What a run writes under ``build/NAME/``
    :header-rows: 1
 
    * - File
      - Contents
-   * - ``build/NAME/sizes.json``
-     - The ``Sizes`` record that every later step reads
-   * - ``build/NAME/sizing/``
-     - The ngspice decks and logs of the sizing sweeps
-   * - ``build/netlist/*.spice``
-     - Schematics written from ``Sizes`` by ``leida.netlist.writer``
-   * - ``build/benches/*.sp``
-     - The bench decks (``dac_mc``, ``loopgain``, ``cmfb``, ``supply``), written from ``Sizes``
-   * - ``build/leaf/``
-     - One Tcl parameter file, Magic cell and GDS for each leaf, and the Magic cells of the generated devices
-   * - ``build/gds/dac_unit.gds``, ``build/gds/dac_array.gds``
-     - The drawn cells that sign-off reads
-   * - ``build/NAME/dac_array.md``
-     - The array's pattern and each unit's centroid error
-   * - ``build/NAME/loop.json``
+   * - ``loop.json``
      - NTF, loop filter with k0, scaled ABCD, scale factors, H_inf and tuning range, read by both loop models
-   * - ``build/report/NAME.md``
-     - The sizing report, with the RC-spread study and its plots
+   * - ``report/report.md``
+     - The sizing report, with the RC-spread study and its plots beside it
+   * - ``sizes.json``
+     - The ``Sizes`` record that every later step reads
+   * - ``sizing/``
+     - The ngspice decks and logs of the sizing sweeps
+   * - ``netlist/*.spice``
+     - Schematics written from ``Sizes`` by ``leida.netlist.writer``
+   * - ``benches/*.sp``
+     - The bench decks (``dac_mc``, ``loopgain``, ``cmfb``, ``supply``), written from ``Sizes``
+   * - ``leaf/``
+     - One Tcl parameter file, Magic cell and GDS for each leaf, and the Magic cells of the generated devices
+   * - ``gds/dac_unit.gds``, ``gds/dac_array.gds``
+     - The drawn cells that sign-off reads
+   * - ``dac_array.md``
+     - The array's pattern and each unit's centroid error
 
-The committed schematics in ``netlist/`` and the committed deck ``benches/dac_mc.sp`` must equal the built ones, which sign-off checks. After you change the sizing, run ``make views`` and commit the result.
+The committed schematics in ``netlist/`` and the committed decks in ``benches/`` must equal the ones built for the proving case under ``build/proving/``, which sign-off checks. After you change the sizing, run ``make views`` and commit the result.
 
 Design file
 -----------
 
-A design file is TOML. LEIDA checks every field before it writes anything. A missing, garbled or out-of-range field stops the run with exit code 2 and a message that names the field (for example ``loop.osr: must be an integer from 2 to 4096, got 16.5``). Unknown keys are refused as well, so a misspelt key can't pass silently.
+A design file is TOML. LEIDA checks every field before it writes anything. A missing, garbled or out-of-range field stops the run with exit code 2 and one line that names the field (for example ``loop.osr: must be an integer from 2 to 4096, got 16.5``). Unknown keys are refused as well, so a misspelt key can't pass silently, and a file that is not TOML text is refused with one line that names the file.
 
 .. list-table:: Fields of ``designs/proving.toml``
    :header-rows: 1
@@ -53,18 +57,21 @@ A design file is TOML. LEIDA checks every field before it writes anything. A mis
    * - Field
      - Proving case
      - Range
+   * - ``design.name``
+     - ``proving``
+     - letters, digits, ``_`` and ``-``, because it names the output folder
    * - ``design.kit``
      - ``sky130A``
      - a kit folder under ``$PDK_ROOT``
    * - ``loop.order``, ``loop.topology``
      - 3, ``ciff``
-     - 1 to 60, ``ciff``
+     - 1 to 60 that the loop filter realizes (see below), ``ciff``
    * - ``loop.quantizer_bits``, ``loop.osr``
      - 3, 16
-     - 1 to 16, 2 to 4096
+     - 1 to 5, 2 to 819
    * - ``loop.clock_hz``, ``loop.excess_loop_delay``
      - 20 MHz, 0.5 Ts
-     - above 0, 0 to under 1
+     - up to 213 MHz, 0 to under 1
    * - ``supply.vdd_min``, ``supply.vdd_max``
      - 1.62 V, 1.98 V
      - up to 1.98 V
@@ -82,13 +89,24 @@ A design file is TOML. LEIDA checks every field before it writes anything. A mis
      - under ``vdd_min``
    * - ``dac.units``, ``dac.subunits``
      - 7, 4
-     - 2^bits - 1, an even number for the common centroid
+     - 2^bits - 1, an even number of at least 2 for the common centroid
    * - ``dac.sigma_target_pct``, ``dac.vdsat_max_v``
      - 0.35 %, 0.45 V
      - above 0
    * - ``dac.switch_w_um``, ``dac.switch_l_um``
      - 1.0 um, 0.15 um
      - L at least 0.15 um
+   * - ``system.h_inf``
+     - 1.5 to 2.5
+     - a rising list above 1, at most 1.5 for a 1-bit quantizer
+
+Some ranges follow from the flow rather than from the field alone:
+
+- The quantizer has at most 5 bits, because the DAC is a thermometer array of one unit a level (31 units at 5 bits) and LEIDA draws no segmented DAC.
+- The OSR must leave an odd prime signal bin in band, clear of the 4 DC bins and 3 bins from the band edge, in the 2^14-point record of the study. That holds up to OSR 819.
+- The clock must stay at or under 213 MHz. The first integrator needs an opamp UGF of at least twice the clock, and a two-stage opamp reaches about a tenth of its input pair's fT (4.26 GHz for pfet_01v8_lvt at ss, 85 C, from ``data/gmid/``).
+- A 1-bit design whose H_inf list goes above 1.5 is refused by Lee's rule (thesis section 3.1.3).
+- Every H_inf candidate must synthesize and realize with its pulse response held to the DT target (see Phase 3). Every case tried up to order 7 (OSR 4 to 256, H_inf 1.5 to 3, a loop delay of 0.5) realizes. At order 8 and OSR 16, H_inf 2 misses by 3.9e-7 against a limit of 1.4e-7, and from order 13 the pole family no longer reaches H_inf 1.5, so ``leida check`` refuses such designs with the reason.
 
 System design
 -------------
