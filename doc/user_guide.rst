@@ -40,6 +40,8 @@ From the repository root you run::
    * - ``build/report/NAME.md``
      - The sizing report, with the RC-spread study and its plots
 
+Each ngspice run keeps its deck and log (``deck.sp`` and ``deck.out``) in its own folder under ``build/NAME/sizing/``. The step stops with exit code 1, and names the folder and the log line, when ngspice exits with a non-zero code, prints an error line, aborts an analysis, fails a measurement or ignores an instance line it cannot read. It also stops when a figure the step needs is missing or is not a single number. An expression range error during the operating point (for example ``Error: 6.36837e+170, 2 out of range for ^`` in a kit resistor) is accepted when gmin or source stepping completes after it, because ngspice discards the iterate that raised it.
+
 The committed schematics in ``netlist/`` and the committed deck ``benches/dac_mc.sp`` must equal the built ones, which sign-off checks. After you change the sizing, run ``make views`` and commit the result.
 
 Design file

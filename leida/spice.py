@@ -11,9 +11,65 @@ set num_threads=1
 """
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(-?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*$")
 
+# ngspice failure lines
+FAILURES = [re.compile(pattern, re.IGNORECASE) for pattern in (
+    r"^\s*error\b",
+    r"doAnalyses:",
+    r"simulation\(s\) aborted",
+    r"timestep too small",
+    r"simulation interrupted due to error",
+    r"could not find a valid modelname",
+    r"unknown subckt",
+    r"unknown parameter",
+    r"undefined parameter",
+    r"^\s*\.?meas\w*\s.*\bfailed!",
+    r"is not a valid .* instance line, ignored",
+)]
+
+# Expression range errors raised inside Newton iterations are dropped once a
+# convergence aid completes after them, because ngspice then discards those
+# iterates. The proving case at zero loop delay hits one in a kit resistor.
+RANGE_ERROR = re.compile(r"^\s*error: .* out of range for \S+\s*$", re.IGNORECASE)
+RECOVERED = re.compile(r"(gmin|source) stepping completed|transient op finished successfully", re.IGNORECASE)
+
+# ngspice echoes the deck title, which can name any of the above
+TITLE = re.compile(r"^Circuit: ")
+
 
 class SpiceError(RuntimeError):
     pass
+
+
+def check_log(log, expect=()):
+    """Return the figures of a batch log, or raise SpiceError on an error it did not recover from."""
+    pending = []
+    for line in log.splitlines():
+        if TITLE.match(line):
+            continue
+        if RANGE_ERROR.match(line):
+            pending.append(line.strip())
+        elif RECOVERED.search(line):
+            pending.clear()
+        elif any(pattern.search(line) for pattern in FAILURES):
+            raise SpiceError(f"ngspice reported an error: {line.strip()}")
+    if pending:
+        raise SpiceError(f"ngspice reported an error that no convergence aid recovered: {pending[-1]}")
+
+    # Collect the printed figures
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    for name in expect:
+        prefix = re.compile(rf"^\s*{re.escape(name)}\s*=")
+        garbled = [line for line in log.splitlines() if prefix.match(line) and not FIGURE.match(line)]
+        if garbled:
+            raise SpiceError(f"ngspice printed {name} in a form that is not one number: {garbled[0].strip()}")
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
+    return figures
 
 
 def run(deck, folder, expect=()):
@@ -29,20 +85,15 @@ def run(deck, folder, expect=()):
     log = result.stdout + result.stderr
     (folder / "deck.out").write_text(log)
     if result.returncode != 0:
+        try:
+            check_log(log)
+        except SpiceError as error:
+            raise SpiceError(f"{folder}: ngspice failed (exit {result.returncode}), {error}") from None
         raise SpiceError(f"ngspice failed in {folder} (exit {result.returncode})")
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "errors" not in line.lower():
-            raise SpiceError(f"ngspice reported an error in {folder}: {line.strip()}")
-
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in expect if name not in figures]
-    if missing:
-        raise SpiceError(f"{folder}: ngspice printed no value for {', '.join(missing)}")
-    return figures
+    try:
+        return check_log(log, expect)
+    except SpiceError as error:
+        raise SpiceError(f"{folder}: {error}") from None
 
 
 def corner_header(kit_path, process, res, cap, temp, vdd):
