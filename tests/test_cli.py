@@ -149,6 +149,7 @@ class FakeDesigner:
     """Stands in for the loop study so that the report's folder can be checked in seconds."""
 
     signal_bin, signal_hz, residual_max, drift_hot, drift_cold = 127, 155e3, 0.01, 0.92, 1.11
+    span_low, span_high, signoff_drift_hot, signoff_drift_cold = 0.68, 1.45, 1.0, 1.0
     tuning = type("Tuning", (), {"low": 0.7, "high": 1.5})
 
     def __init__(self, design, log):

@@ -1,7 +1,6 @@
 """Kit model data tests."""
 
 import shutil
-from pathlib import Path
 
 import pytest
 

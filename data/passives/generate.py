@@ -4,7 +4,6 @@
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # Import leida from this tree when it is not installed
 sys.path.insert(0, str(ROOT))
 
-from leida import kit, spice  # noqa: E402
+from leida import jobs, kit, spice  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A"
 NGSPICE_LIBRARY = "libs.tech/ngspice/sky130.lib.spice"
@@ -83,10 +82,9 @@ def characterise(library, corner):
 
 def main():
     started = time.monotonic()
-    jobs = [(library, corner) for library in kit.SECTIONS for corner in kit.CORNERS]
-    print(f"passives: {len(jobs)} runs of {len(TEMPS)} temperatures on {os.cpu_count()} workers", flush=True)
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        results = list(pool.map(lambda job: characterise(*job), jobs))
+    runs = [(library, corner) for library in kit.SECTIONS for corner in kit.CORNERS]
+    print(f"passives: {len(runs)} runs of {len(TEMPS)} temperatures on {jobs.workers(len(runs))} workers", flush=True)
+    results = jobs.thread_map(lambda run: characterise(*run), runs)
 
     # Write the table and read it back through the project's own reader
     lines = [TITLE, ",".join(kit.PASSIVE_COLUMNS)]

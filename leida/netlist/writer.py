@@ -50,7 +50,7 @@ def dac_array(sizes, source):
     """The array as intended: every unit's sub-units and the dummies, from Sizes alone."""
     dac = sizes.dac
     lines = _header(f"dac_array: {dac.units} units of {dac.subunits} sub-units with dummies", source)
-    lines += ["", f".include dac_unit.spice", ""] + dac_dummy_subckt(dac) + [""]
+    lines += ["", ".include dac_unit.spice", ""] + dac_dummy_subckt(dac) + [""]
     lines.append(".subckt dac_array " + " ".join(dac_array_ports(dac.units)))
     for unit in range(dac.units):
         for part in range(dac.subunits):

@@ -1,12 +1,10 @@
 """Main DAC sizing."""
 
 import math
-import os
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from leida import kit, spice
+from leida import jobs, kit, spice
 
 RATIOS = [round(0.2 + 0.025 * step, 3) for step in range(33)]
 REFERENCE_L_UM = 8.0
@@ -121,10 +119,8 @@ def headroom_deck(library, process, temp, current, sizes, vcm, supplies):
     return "\n".join(lines)
 
 
-def _parallel(jobs):
-    workers = max(1, min(len(jobs), os.cpu_count() or 1))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: spice.run(*job), jobs))
+def _parallel(runs):
+    return jobs.thread_map(lambda run: spice.run(*run), runs)
 
 
 def size_dac(design, work, log=print):
@@ -208,14 +204,14 @@ def check_headroom(design, sizes, passives, library, work, log=print):
     supplies = (design.supply.vdd_min, design.supply.vdd_max)
     points = [(process, temp) for process in ("ss", "ff") for temp in (-40, 85)]
     keys = [f"{name}_{index}" for index in range(2) for name in ("vsw", "vdsat", "iout")]
-    jobs = []
+    runs = []
     for process, temp in points:
         current = sizes.unit_current_a / passives.resistor_ratio("low", temp)
         deck = headroom_deck(library, process, temp, current, record, design.frontend.vcm_v, supplies)
-        jobs.append((deck, work / f"dac_headroom_{process}_{temp}", keys))
+        runs.append((deck, work / f"dac_headroom_{process}_{temp}", keys))
 
     worst = None
-    for (process, temp), figures in zip(points, _parallel(jobs)):
+    for (process, temp), figures in zip(points, _parallel(runs)):
         for index, vdd in enumerate(supplies):
             margin = figures[f"vsw_{index}"] - figures[f"vdsat_{index}"]
             current = figures[f"iout_{index}"]

@@ -2,19 +2,17 @@
 
 import json
 import math
-import os
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from leida import kit
+from leida import jobs, kit
 from leida.system import loopfilter, ntf as ntf_module
 from leida.system.loop import LoopSetup, Opamp, simulate
 from leida.system.resolution import dynamic_range
 from leida.system.scaling import AMPLITUDES_DBFS, amplitude, scale, tuning_for
-from leida.system.spectrum import coherent_bin, sndr
+from leida.system.spectrum import band_signal_bin, sndr
 
 SAMPLES = 2**14
 SEED = 1
@@ -42,13 +40,9 @@ def _run(job):
     return result.stable, value, result.peaks, result.reason
 
 
-def run_all(jobs, workers=None):
+def run_all(runs):
     """Run loop jobs side by side, one process a job."""
-    workers = workers or max(1, os.cpu_count() or 1)
-    if workers == 1 or len(jobs) == 1:
-        return [_run(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        return list(pool.map(_run, jobs, chunksize=1))
+    return jobs.process_map(_run, runs)
 
 
 @dataclass(frozen=True)
@@ -57,15 +51,15 @@ class StudySetup(LoopSetup):
 
 
 class SystemDesign:
-    def __init__(self, design, log=print, workers=None):
+    def __init__(self, design, log=print):
         self.design = design
         self.log = log
-        self.workers = workers
         loop = design.loop
         system = design.system
         self.levels = loop.levels
         self.osr = loop.osr
-        self.signal_bin, self.signal_hz = coherent_bin(loop.clock_hz / (2 * loop.osr) / 4, loop.clock_hz, SAMPLES)
+        self.signal_bin = band_signal_bin(loop.osr, SAMPLES)
+        self.signal_hz = self.signal_bin * loop.clock_hz / SAMPLES
         self.opamp = Opamp.from_figures(system.opamp_dc_gain_db, system.opamp_ugf_hz, loop.clock_hz)
         units_per_volt = (self.levels - 1) / design.frontend.full_scale_v
         self.swing = system.state_swing_v * units_per_volt
@@ -122,9 +116,9 @@ class SystemDesign:
 
         # Find each candidate's state peaks over the tuned spread, unclipped
         rc_points = (self.rc_low, 1.0, self.rc_high)
-        jobs = [(self.setup(candidate.loop_filter, rc), dbfs, self.signal_bin)
+        runs = [(self.setup(candidate.loop_filter, rc), dbfs, self.signal_bin)
                 for candidate in candidates for rc in rc_points for dbfs in AMPLITUDES_DBFS]
-        results = iter(run_all(jobs, self.workers))
+        results = iter(run_all(runs))
         for candidate in candidates:
             peaks = np.zeros(candidate.loop_filter.order)
             stable_to = []
@@ -149,14 +143,14 @@ class SystemDesign:
 
         # Run the scaled, clipped loops at every column of the table
         clip = tuple([self.swing] * self.design.loop.order)
-        jobs = []
+        runs = []
         for candidate in candidates:
             if candidate.scaled is None:
                 continue
             for _, rc, _ in self.columns():
                 amplitudes = [dbfs for dbfs in AMPLITUDES_DBFS if dbfs <= candidate.max_stable_dbfs]
-                jobs += [(self.setup(candidate.scaled, rc, clip), dbfs, self.signal_bin) for dbfs in amplitudes]
-        results = iter(run_all(jobs, self.workers))
+                runs += [(self.setup(candidate.scaled, rc, clip), dbfs, self.signal_bin) for dbfs in amplitudes]
+        results = iter(run_all(runs))
         for candidate in candidates:
             if candidate.scaled is None:
                 continue
@@ -194,7 +188,7 @@ class SystemDesign:
         """Peak SNDR of the chosen loop with ideal integrators, no noise and no clipping."""
         setup = StudySetup(loop_filter=candidate.scaled, levels=self.levels, loop_filter_osr=self.osr)
         amplitudes = [dbfs for dbfs in AMPLITUDES_DBFS if dbfs <= candidate.max_stable_dbfs]
-        runs = run_all([(setup, dbfs, self.signal_bin) for dbfs in amplitudes], self.workers)
+        runs = run_all([(setup, dbfs, self.signal_bin) for dbfs in amplitudes])
         values = [(run[1], dbfs) for run, dbfs in zip(runs, amplitudes) if run[0]]
         return max(values) if values else (None, None)
 
