@@ -1,7 +1,6 @@
 """DAC sizing tests."""
 
 import math
-import shutil
 
 import pytest
 
@@ -138,7 +137,6 @@ def test_headroom_margin_just_under_limit_fails(monkeypatch):
         dac.size_dac(design, "unused", log=print)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_proving_sizing_on_the_kit(tmp_path):
     design = load_design("designs/proving.toml")
     sizes = dac.size_dac(design, tmp_path, log=print)
@@ -155,3 +153,54 @@ def test_proving_sizing_on_the_kit(tmp_path):
 def mismatch_factor(sizes):
     w, l = sizes.subunit_w_um, sizes.source_l_um
     return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
+
+def test_switches_widen_until_the_margin_holds(monkeypatch):
+    design = load_design("designs/proving.toml")
+    widths = []
+
+    # The switch node rises 60 mV for every extra um of switch width
+    def run(deck, folder, expect=()):
+        if folder.name.startswith("dac_headroom"):
+            width = float(next(line for line in deck.splitlines() if line.startswith("XP0")).split("w=")[1].split()[0])
+            widths.append(width)
+            return {key: {"vsw": 0.44 + 0.06 * (width - 1.0), "vdsat": 0.43, "iout": 7e-6}[key.rsplit("_", 1)[0]]
+                    for key in expect}
+        return {key: {"vdsat": 0.3, "gmid": 5.0, "id": 7e-6}[key.rsplit("_", 1)[0]] for key in expect}
+
+    monkeypatch.setattr(dac.spice, "run", run)
+    sizes = dac.size_dac(design, conftest.Path("unused"), log=print)
+
+    # 1 um gives 10 mV, 1.5 um gives 40 mV and 2.25 um gives 85 mV of margin
+    assert sorted(set(widths)) == [1.0, 1.5, 2.25]
+    assert sizes.switch_w_um == 2.25
+
+
+def test_switches_that_never_reach_the_margin_fail(monkeypatch):
+    design = load_design("designs/proving.toml")
+
+    def run(deck, folder, expect=()):
+        if folder.name.startswith("dac_headroom"):
+            return {key: {"vsw": 0.47, "vdsat": 0.43, "iout": 7e-6}[key.rsplit("_", 1)[0]] for key in expect}
+        return {key: {"vdsat": 0.3, "gmid": 5.0, "id": 7e-6}[key.rsplit("_", 1)[0]] for key in expect}
+
+    monkeypatch.setattr(dac.spice, "run", run)
+    with pytest.raises(SizingError, match="40 mV .* with switches of 7.61 um"):
+        dac.size_dac(design, conftest.Path("unused"), log=print)
+
+
+def test_one_bit_dac_sizes_on_the_kit(tmp_path):
+    # A 1-bit unit carries the whole 50 uA full scale, which no W/L up to 1 could hold under 0.45 V
+    text = open("designs/proving.toml").read()
+    for old, new in (("quantizer_bits = 3", "quantizer_bits = 1"), ("units = 7", "units = 1"),
+                     ("order = 3", "order = 2"), ("h_inf = [1.5, 1.75, 2.0, 2.25, 2.5]", "h_inf = [1.25, 1.5]")):
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "onebit.toml"
+    path.write_text(text)
+    sizes = dac.size_dac(load_design(path), tmp_path / "work", log=print)
+
+    assert sizes.unit_current_a == pytest.approx(50e-6, rel=1e-9)
+    assert sizes.source_ratio > 1.0
+    assert sizes.vdsat_hot_v < 0.45
+    assert sizes.switch_w_um > 1.0

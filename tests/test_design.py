@@ -92,7 +92,6 @@ def test_proving_case_loads_with_its_values(pdk_root):
     assert loaded.dac.switch_l_um == 0.15
 
 
-@pytest.mark.skipif(not INSTALLED_KIT.is_dir(), reason="no sky130A under /opt/pdk")
 def test_proving_case_loads_against_installed_pdk(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     loaded = load_design(PROVING)

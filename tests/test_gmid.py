@@ -2,7 +2,6 @@
 
 import csv
 import math
-import shutil
 
 import pytest
 
@@ -73,7 +72,6 @@ def garble(tmp_path, change):
     return target
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_lookup_matches_operating_point(typical, tmp_path):
     lower = max(length for length in typical.lengths if length < L_UM)
     upper = min(length for length in typical.lengths if length > L_UM)

@@ -1,6 +1,5 @@
 """Passive corner table tests."""
 
-import shutil
 from types import SimpleNamespace
 
 import numpy as np
@@ -94,7 +93,6 @@ def test_report_names_the_source(proving, monkeypatch, tmp_path):
 
 # Live run of the instances
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_table_matches_live_run(table, tmp_path):
     deck = "\n".join([
         "* res_xhigh_po and cap_mim_m3_1 at tt 85 C",

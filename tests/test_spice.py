@@ -1,6 +1,5 @@
 """ngspice log checks."""
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -131,7 +130,6 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     print("a missing ngspice is refused")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_live_recovered_run(tmp_path):
     figures = spice.run(spice_logs.RECOVERED, tmp_path / "run", expect=["va"])
     log = (tmp_path / "run/deck.out").read_text()
@@ -140,7 +138,6 @@ def test_live_recovered_run(tmp_path):
     print(f"recovered run gives va = {figures['va']}")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 @pytest.mark.parametrize("name, message", [
     ("unknown_model", "could not find a valid modelname|Error on line"),
     ("instance_ignored", "not a valid resistor instance line"),

@@ -1,15 +1,18 @@
 """Main DAC sizing."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from leida import jobs, kit, spice
 
-RATIOS = [round(0.2 + 0.025 * step, 3) for step in range(33)]
+# Fine steps up to W/L 1, then 5 % steps to about 34 for the large units of 1-bit and 2-bit DACs
+RATIOS = [round(0.2 + 0.025 * step, 3) for step in range(33)] + [round(1.05**step, 3) for step in range(1, 73)]
 REFERENCE_L_UM = 8.0
 GRID_UM = 0.01
 HEADROOM_MARGIN_V = 0.05
+SWITCH_PASSES = 6
+SWITCH_STEP = 1.5
 SNAP_GUARD_V = 0.01
 DEVICE = "msky130_fd_pr__nfet_01v8"
 
@@ -194,12 +197,23 @@ def size_dac(design, work, log=print):
         subunit_w_um=subunit_w_um, switch_w_um=dac.switch_w_um, switch_l_um=dac.switch_l_um,
         gm_over_id=gm_over_id, avt_mv_um=mismatch.avt_v_um * 1e3, sigma_vt_mv=sigma_vt * 1e3,
         sigma_pct=sigma, vdsat_hot_v=hot["vdsat_0"], vdsat_max_v=dac.vdsat_max_v)
-    check_headroom(design, sizes, passives, library, work, log)
-    return sizes
+
+    # Widen the switches until the source keeps its margin, because a large unit drops too much across them
+    for attempt in range(SWITCH_PASSES):
+        worst = check_headroom(design, sizes, passives, library, work / f"headroom_pass_{attempt}", log)
+        if worst[0] >= HEADROOM_MARGIN_V:
+            return sizes
+        if attempt + 1 < SWITCH_PASSES:
+            wider = snap_up(sizes.switch_w_um * SWITCH_STEP)
+            log(f"dac: source margin {worst[0] * 1e3:.0f} mV at {worst[1]} {worst[2]} C {worst[3]} V is under "
+                f"{HEADROOM_MARGIN_V * 1e3:.0f} mV, so the switches widen from {sizes.switch_w_um:g} to {wider:g} um")
+            sizes = replace(sizes, switch_w_um=wider)
+    raise SizingError(f"source margin {worst[0] * 1e3:.0f} mV at {worst[1]} {worst[2]} C {worst[3]} V "
+                      f"is under {HEADROOM_MARGIN_V * 1e3:.0f} mV with switches of {sizes.switch_w_um:g} um")
 
 
 def check_headroom(design, sizes, passives, library, work, log=print):
-    """Source margin above VDSAT at the process and temperature extremes, both supply ends."""
+    """Worst source margin above VDSAT at the process and temperature extremes, both supply ends."""
     record = sizes.__dict__
     supplies = (design.supply.vdd_min, design.supply.vdd_max)
     points = [(process, temp) for process in ("ss", "ff") for temp in (-40, 85)]
@@ -219,7 +233,4 @@ def check_headroom(design, sizes, passives, library, work, log=print):
                 f"VDSAT {figures[f'vdsat_{index}']:.3f} V, margin {margin * 1e3:.0f} mV, unit {current * 1e6:.3f} uA")
             if worst is None or margin < worst[0]:
                 worst = (margin, process, temp, vdd)
-    if worst[0] < HEADROOM_MARGIN_V:
-        raise SizingError(f"source margin {worst[0] * 1e3:.0f} mV at {worst[1]} {worst[2]} C {worst[3]} V "
-                          f"is under {HEADROOM_MARGIN_V * 1e3:.0f} mV")
     return worst
