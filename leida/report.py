@@ -14,10 +14,13 @@ from leida.system.spectrum import power_spectrum, sndr  # noqa: E402
 from leida.system.synthesis import SAMPLES, SEED  # noqa: E402
 
 
-def _cell(cell):
-    if cell["stable_to_dbfs"] is None:
+def study_cell(cell, floor_db):
+    """One cell of the study table, marked when it is unstable or under the SNDR floor."""
+    if cell["stable_to_dbfs"] is None or cell["sndr_peak_db"] is None:
         return "unstable"
     text = f"{cell['sndr_peak_db']:.1f}"
+    if cell["sndr_peak_db"] < floor_db:
+        text += f", under the {floor_db:g} dB floor"
     return text if cell["stable"] else f"{text} (stable only to {cell['stable_to_dbfs']:g} dBFS)"
 
 
@@ -116,7 +119,8 @@ def system_section(system, candidates, chosen, record, folder, command):
         "| H_inf | " + " | ".join(names) + " | verdict |", "|---" * (len(names) + 2) + "|",
     ]
     for candidate in candidates:
-        cells = [_cell(candidate.cells[name]) if name in candidate.cells else "not run" for name in names]
+        cells = [study_cell(candidate.cells[name], design.system.sndr_min_db) if name in candidate.cells
+                 else "not run" for name in names]
         verdict = "chosen" if candidate is chosen else ("meets the floor" if candidate.feasible else candidate.why)
         lines.append(f"| {candidate.h_inf:g} | " + " | ".join(cells) + f" | {verdict} |")
     lines += ["", "![NTF](ntf.png)", "", "![Output spectrum](psd.png)", "", "![SNDR against amplitude](sndr.png)", ""]

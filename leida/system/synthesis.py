@@ -45,6 +45,16 @@ def run_all(runs):
     return jobs.process_map(_run, runs)
 
 
+def stable_text(stable_to_dbfs, sndr_db, floor_db):
+    """How far a loop is stable, with its SNDR whenever that is under the floor."""
+    text = f"stable to {stable_to_dbfs:g} dBFS"
+    if sndr_db is None:
+        return text + f", but with no SNDR measured, so not above the {floor_db:g} dB floor"
+    if sndr_db < floor_db:
+        return text + f", but its peak SNDR of {sndr_db:.1f} dB is under the {floor_db:g} dB floor"
+    return text
+
+
 @dataclass(frozen=True)
 class StudySetup(LoopSetup):
     loop_filter_osr: int = 16
@@ -122,14 +132,17 @@ class SystemDesign:
         for candidate in candidates:
             peaks = np.zeros(candidate.loop_filter.order)
             stable_to = []
-            for _ in rc_points:
+            nominal = []
+            for rc in rc_points:
                 runs = [next(results) for _ in AMPLITUDES_DBFS]
                 top = None
-                for dbfs, (stable, _, run_peaks, _) in zip(AMPLITUDES_DBFS, runs):
+                for dbfs, (stable, value, run_peaks, _) in zip(AMPLITUDES_DBFS, runs):
                     if not stable:
                         break
                     top = dbfs
                     peaks = np.maximum(peaks, run_peaks)
+                    if rc == 1.0:
+                        nominal.append(value)
                 stable_to.append(top)
             if None in stable_to:
                 candidate.why = "unstable at -12 dBFS over the tuned spread"
@@ -137,8 +150,10 @@ class SystemDesign:
             candidate.max_stable_dbfs = min(stable_to)
             candidate.peaks = peaks
             candidate.scaled, candidate.factors = scale(candidate.loop_filter, candidate.ntf, peaks, self.target)
-            self.log(f"system: H_inf {candidate.h_inf:g}: stable to {candidate.max_stable_dbfs:g} dBFS over RC "
-                     f"x{self.rc_low:.3f} to x{self.rc_high:.3f}, state scale "
+            stability = stable_text(candidate.max_stable_dbfs, max(nominal, default=None),
+                                    self.design.system.sndr_min_db)
+            self.log(f"system: H_inf {candidate.h_inf:g}: {stability} over RC x{self.rc_low:.3f} to "
+                     f"x{self.rc_high:.3f} (unscaled, unclipped), state scale "
                      + ", ".join(f"{value:.4f}" for value in candidate.factors))
 
         # Run the scaled, clipped loops at every column of the table
