@@ -125,7 +125,7 @@ def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=N
     # Place the second pole for the phase margin at the hot, slow corner
     gm2 = 2 * math.pi * choices.p2_ratio * ugf * c_load * 1.3
     second = gm2 / choices.gmid_second
-    log(f"opamp: second stage gm {gm2 * 1e3:.2f} mS puts p2 at {choices.p2_ratio} x {ugf / 1e6:.0f} MHz "
+    log(f"opamp: second stage gm {gm2 * 1e3:.2f} mS puts p2 at {choices.p2_ratio:.3g} x {ugf / 1e6:.0f} MHz "
         f"into {c_load * 1e12:.2f} pF (load plus 30 % for the stage's own capacitance)")
     log(f"opamp: second stage at gm/ID {choices.gmid_second:g} takes {second * 1e6:.1f} uA a side")
 
