@@ -36,9 +36,13 @@ class Step:
         if not self.out.loop.is_file():
             log(f"size: {self.shown(self.out.loop)} missing, running the system design first")
             self.system()
-        record = json.loads(self.out.loop.read_text())
         design = self.design
-        c1 = record["scaling"]["abcd"][0][design.loop.order]
+        try:
+            record = json.loads(self.out.loop.read_text())
+            c1 = float(record["scaling"]["abcd"][0][design.loop.order])
+        except (ValueError, KeyError, IndexError, TypeError) as error:
+            raise RuntimeError(f"{self.shown(self.out.loop)}: no scaled first coefficient ({error!r}), "
+                               "run leida system again") from None
         cap = design.loop.clock_period_s / (c1 * design.frontend.input_resistor_ohm)
         log(f"size: first integrator c1 {c1:.4f} /Ts with {design.frontend.input_resistor_ohm / 1e3:g} kOhm "
             f"gives a {cap * 1e12:.3f} pF bank")

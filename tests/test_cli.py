@@ -118,12 +118,12 @@ def test_check_refuses_what_would_fail_later(tmp_path, field, old, new):
 
 
 def test_failed_sizing_leaves_no_output(tmp_path):
-    # A VDSAT limit of 0.1 V can't be met, so the DAC sizing stops after its first ngspice runs
+    # A VDSAT limit of 20 mV can't be met, so the DAC sizing stops after its first ngspice runs
     build = tmp_path / "build/case"
     build.mkdir(parents=True)
     (build / "loop.json").write_text("{}\n")
     result = run_cli(tmp_path, proving().replace('name = "proving"', 'name = "case"')
-                     .replace("vdsat_max_v = 0.45", "vdsat_max_v = 0.1"), step="size")
+                     .replace("vdsat_max_v = 0.45", "vdsat_max_v = 0.02"), step="size")
     print(result.stdout[-2000:], result.stderr)
     assert result.returncode == 1
     assert "VDSAT" in result.stderr
@@ -246,3 +246,16 @@ def test_finished_step_replaces_the_folder(tmp_path):
         (outputs.root / "new.txt").write_text("new\n")
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["case"]
     assert sorted(path.name for path in final.root.iterdir()) == ["new.txt"]
+
+
+def test_garbled_loop_record_is_named(tmp_path):
+    build = tmp_path / "build/case"
+    build.mkdir(parents=True)
+    (build / "loop.json").write_text('{"scaling": {}}\n')
+    text = proving().replace('name = "proving"', 'name = "case"')
+    design = tmp_path / "designs/case.toml"
+    design.parent.mkdir(parents=True)
+    design.write_text(text)
+    work = cli.Step(cli.load_design(design), "designs/case.toml", cli.Outputs(build), cli.Outputs(build))
+    with pytest.raises(RuntimeError, match="loop.json: no scaled first coefficient"):
+        work.integrator_cap()
