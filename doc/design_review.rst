@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, people who had no part in the plan worked concrete failing cases through it. Each finding below is one such case, with the fix that the plan took and the test or run that covers it. Where the part is not built yet, the last column names the issue part that will build its test, and the case stands on ``signoff/pending`` or in the reason of a pending row.
+Before any design work, reviewers who had no part in the plan worked concrete failing cases through it. Each finding below is one such case, with the fix that the plan took and the test or run that covers it. Where the part is not built yet, the last column says so, and the case stands on ``signoff/pending`` or in the reason of a pending row. Later reviews of the revised plan and of the landed tool follow in their own sections.
 
 First review
 ------------
@@ -44,7 +44,7 @@ First review
      - The RC product spans 0.65 to 1.55 and no fixed NTF meets 56 dB over it with all three integrators moved.
      - high
      - 5-bit capacitor tuning banks, foreground calibration in the loop bench, H_inf chosen on the residual spread.
-     - The RC-spread study of ``leida system`` over H_inf 1.5 to 2.5 at RC x0.65, x1 and x1.55, untuned and tuned, in ``build/report/proving.md``. ``tests/test_scaling.py`` holds H_inf 2 unstable or under 56 dB untuned and above 56 dB tuned at both ends.
+     - The RC-spread study of ``leida system`` over H_inf 1.5 to 2.5, untuned and tuned, at the ends of the RC span, in ``build/proving/report/report.md``. The span is now taken from ngspice runs of the kit's instances (x0.683 to x1.445, see R8), not from the premise of this case. ``tests/test_scaling.py`` holds H_inf 2 unstable or under 56 dB untuned and above 56 dB tuned at RC x0.65 and x1.55.
    * - L2
      - The same gap as R2, seen from the fault list.
      - high
@@ -106,12 +106,137 @@ Second review
      - Fix
      - Covered by
    * - S1
-     - The tuning code is set at one temperature and the die then warms. With the model card's -2470 ppm/K and 2.7 ppm/K² the resistor falls 13.4 % from 27 to 85 C and 26.5 % from -40 to 85 C (computed by ``leida.kit.xhigh_po``), beyond the 3 % residual that sets H_inf. ngspice ignores the coefficient and the planned loop bench calibrates afresh at each temperature, so no row would show it.
+     - The tuning code is set at one temperature and the die then warms, beyond the residual that sets H_inf, while a loop bench that calibrates afresh at each temperature would never show it. The drift was first taken from the model card's -2470 ppm/K, which no res_xhigh_po instance uses (see R8).
      - high
-     - The loop bench keeps each corner's 27 C code at -40 and 85 C with R scaled by the model card's coefficient, and H_inf and the scaling allow for that drift.
-     - ``leida system`` now adds the drift since calibration at 27 C to the tuned spread that sets H_inf and the scaling (columns "tuned, 85 C" and "tuned, -40 C" of the study), which ruled out H_inf 1.5 (55.7 dB at -40 C) and 2.25 and above (unstable at 85 C). The loop bench that keeps the 27 C code at -40 and 85 C is not built yet, and the rule stands in the reasons of the ``stable_corners`` and ``sndr_corners`` pending rows.
+     - The loop bench keeps each corner's 27 C code at -40 and 85 C, and H_inf and the scaling allow for the drift since calibration.
+     - ``leida system`` adds the drift since calibration at 27 C to the tuned spread that sets H_inf and the scaling (columns "tuned, 85 C" and "tuned, -40 C" of the study). With the drift of the kit's instance (x0.924 hot, x1.110 cold) that ruled out H_inf 2.5 (unstable at 85 C) and chose 2.25. The loop bench is not built yet, and the rule stands in the reasons of the ``stable_corners`` and ``sndr_corners`` pending rows.
    * - S2
      - A plain base-emitter threshold moves the brown-out trip point by about a quarter over temperature. A kit ``pnp_05v5`` (W0p68L0p68) at 1 uA gives 0.854, 0.743 and 0.640 V at -40, 27 and 85 C (ngspice operating points, tt), so a trip point of 1.62 V at -40 C falls to about 1.21 V at 85 C, where the opamp no longer works.
      - medium
      - A PTAT term from two ``pnp_05v5`` at different current densities makes the threshold flat, and the trip-point Monte Carlo runs at -40, 27 and 85 C.
      - Not built yet: the rule stands in the reasons of the brown-out pending rows.
+
+Review of the revised plan
+--------------------------
+
+After the first landing, the plan was revised, and a reviewer who had no part in the revision worked failing cases through it. The findings are numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - Off tuning units with their virtual-ground plate tied to vcm hang up to 4.4 pF more on each opamp output at code 0, and the second pole falls from about 290 to 92 MHz.
+     - high
+     - An off unit carries no signal and does not load the output. ``loopgain`` models the bank and runs at codes 0 and 31.
+     - Not built yet: the tuning banks and the in-circuit ``loopgain``.
+   * - R7
+     - The kit's res_xhigh_po body is noiseless in ngspice (1.93 against 34.9 nV/rtHz for 73.5 kOhm), so a ``noise`` bench would read the input resistors' share about ten times low.
+     - high
+     - The noise bench adds a 4kTR source for each res_xhigh_po body at its simulated value and temperature.
+     - Not built yet: the ``noise`` bench.
+   * - R8
+     - The resistor's temperature coefficient was taken from the model card's ``resbody`` model (-2470 ppm/K), which no instance uses, so the drift after calibration (x0.866 at 85 C), the RC span, the bank and the DAC's largest reference current were all off.
+     - high
+     - R(T) and the R and C corners come from ngspice runs of the kit's instances (``data/passives/generate.py``). The drift, the RC span, the tuning range, the scaling spread and the largest ``iref`` are derived from them.
+     - ``tests/test_passives.py``: ``test_drift_by_hand`` holds the drift to 67943 / 73544 = 0.9238 and 81648 / 73544 = 1.1102 of a 0.35 x 10 um unit. ``test_table_matches_live_run`` runs the instance in ngspice at tt, 85 C against the table, and ``test_rc_span_and_tuning_by_hand`` and ``tests/test_dac_sizing.py`` hold the span (x0.683 to x1.445) and the largest ``iref`` (9.096 uA). Note that only the kit's ngspice library applies the coefficient. The combined library, which sign-off and LEIDA's own benches use, holds res_xhigh_po flat over temperature (73519, 73525 and 73509 ohm at -40, 27 and 85 C), as ``test_signoff_library_holds_resistor_flat`` shows, so a bench run by sign-off at -40 or 85 C does not see the drift.
+   * - R9
+     - The noise budget closes only at 27 C (68.2 uV there, about 70.5 uV at 85 C).
+     - medium
+     - Shares set at 85 C and the high-resistor corner.
+     - Not built yet: the ``noise`` bench and the noise split of the sizing.
+   * - R10
+     - A 1 GOhm resistor across the bank is no DC servo: its DC loop gain is about 0.02, so the outputs sit at a rail.
+     - medium
+     - A bench-only behavioural integrating servo with its corner under 100 Hz.
+     - Not built yet: the whole-stage benches.
+
+Review of the first landing
+---------------------------
+
+The landed tool was run on 42 design files as a new user would write them, and its results were compared with those of another tool. The findings are numbered as in that review, and each repair came with a test that failed before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two designs run in one folder share ``build/report/*.png``, the netlists, the decks and the GDS, so one design's report shows the other's plots.
+     - high
+     - Every output of a design goes under ``build/NAME/`` (``leida/outputs.py``), and ``signoff/frontend.toml`` reads ``build/proving/``.
+     - ``tests/test_cli.py``: ``test_output_paths_of_two_designs_share_nothing``, ``test_reports_of_two_designs_stay_apart``, ``test_netlists_of_two_designs_stay_apart``
+   * - 2
+     - The name ``../../escaped`` makes ``leida system`` write outside ``build/``.
+     - high
+     - ``design.name`` must be letters, digits, ``_`` and ``-``.
+     - ``tests/test_design.py``: ``test_name_that_is_not_plain_is_refused``, ``test_plain_name_is_accepted``; ``tests/test_cli.py``: ``test_name_outside_build_is_refused``
+   * - 3
+     - ``leida check`` passes designs that fail later (3 sub-units, a 1-bit design above Lee's limit, OSR 4096, order 60), and a failing ``leida run`` leaves partial output.
+     - medium
+     - The check refuses odd sub-units, a 1-bit H_inf list above 1.5, an OSR with no signal bin clear of the DC bins (above 819), and any H_inf candidate that does not synthesize and realize. A step builds into ``build/.NAME.staging`` and moves it into place only when it finishes.
+     - ``tests/test_cli.py``: ``test_check_refuses_what_would_fail_later`` (also order 8), ``test_failed_sizing_leaves_no_output``, ``test_failed_step_leaves_the_folder_as_it_was``, ``test_failed_first_step_removes_the_folders_it_made``, ``test_finished_step_replaces_the_folder``; ``tests/test_design.py``: the limit cases of OSR, sub-units and Lee's rule
+   * - 4
+     - Every command shows a Python traceback on a binary design file.
+     - low
+     - A file that is not UTF-8 TOML is refused with exit code 2 and one line that names it.
+     - ``tests/test_cli.py``: ``test_binary_file_is_one_line_naming_the_file`` for all eight commands; ``tests/test_design.py``: ``test_binary_file_names_the_file``
+   * - 5
+     - ``leida size`` with ``excess_loop_delay = 0`` stops on ``Error: 6.36837e+170, 2 out of range for ^``, which ngspice printed in a kit resistor before gmin stepping recovered and printed every figure.
+     - high
+     - ``leida.spice.check_log`` fails on ngspice's own error lines, aborted analyses, failed measurements, ignored instance lines, a non-zero exit and missing or garbled figures. A range error counts as recovered only when gmin or source stepping completes after it.
+     - ``tests/test_spice.py``: the recorded log of that run (``tests/cases/spice_recovered_gmin.out``) passes, and recorded and live logs with real errors, a missing figure or a garbled figure fail
+   * - 6
+     - A 1e15 Hz clock gives SNDR -18 dB and is reported as stable to 0 dBFS.
+     - medium
+     - The clock must be at most 213 MHz, because the opamp needs a UGF of twice the clock and reaches about a tenth of its input pair's fT (4.26 GHz). A stable loop whose SNDR is under the floor is reported as such in the log and in the study table.
+     - ``tests/test_design.py``: ``test_clock_bound_by_hand``, ``test_clock_just_past_the_bound_is_refused``, ``test_clock_at_the_bound_is_accepted``; ``tests/test_study_text.py``
+   * - 7
+     - 1-bit DACs of orders 1 and 2 stop with ``no W/L up to 1.0 keeps VDSAT under 0.45 V``.
+     - medium
+     - The W/L search goes on to 34 in 5 % steps, and the switches widen by 1.5 a pass (up to 6 passes) until the source keeps 50 mV above VDSAT at every point.
+     - ``tests/test_dac_sizing.py``: ``test_one_bit_dac_sizes_on_the_kit`` (W/L 2.786, switches 1.5 um at 50 uA), ``test_switches_widen_until_the_margin_holds``, ``test_switches_that_never_reach_the_margin_fail``
+   * - 8
+     - GDS and Magic files differ between two runs only in their timestamps.
+     - low
+     - KLayout writes no timestamps, LEIDA clears the dates that Magic writes into each GDS, every Magic cell carries timestamp 1, and Magic runs in the leaf folder so no path reaches a file.
+     - ``tests/test_repeatable.py``: two builds in two folders and a rebuild in place are byte-identical, no file holds its folder, every date is zero, and Magic reads the cells back
+   * - 9
+     - The loop's input noise is drawn for half-clock segments whatever the loop delay, so at a delay of 0 the in-band noise reads 3 dB high (-6.09 against -9.06 dB).
+     - medium
+     - White noise is drawn for each segment's own length, and flicker noise once a clock and held over it.
+     - ``tests/test_loop.py``: ``test_input_noise_does_not_move_with_delay`` at delays 0, 0.25 and 0.75 against 0.5 and against the hand figure of -9.12 dB, ``test_white_noise_level_by_hand``, ``test_flicker_noise_held_over_the_clock``
+   * - 10
+     - ``sndr`` accepts a signal bin that shares a factor with the record length and then reads a periodic output as a clean tone.
+     - medium
+     - ``sndr`` refuses such a bin. The 203.4 dB of the review was not reproduced on the proving loop (39 to 77 dB at bin 1024 of 2^16), so the test uses a quantized tone, which read 326.6 dB before the repair.
+     - ``tests/test_spectrum.py``: ``test_bin_sharing_a_factor_fails``, ``test_coprime_bin_is_measured``
+   * - 11
+     - The DWA table costs about units^3 and is rebuilt on every run, so 16 bits would need 34 GB.
+     - medium
+     - A rotating pointer over prefix sums of the unit weights, one step a clock. ``loop.quantizer_bits`` is bounded to 5, because the DAC has one unit a level and LEIDA draws no segmented DAC.
+     - ``tests/test_loop.py``: ``test_unit_dac_by_hand`` (3 bits worked by hand), ``test_unit_dac_matches_old_table``, ``test_bitstream_matches_old_table``, ``test_wide_dac_needs_no_square_table``; ``tests/test_design.py``: ``test_quantizer_bits_message_gives_the_reason``
+   * - 12
+     - The drift since calibration uses -2470 ppm/K from a model no instance uses.
+     - high
+     - As R8.
+     - As R8.
+   * - 13
+     - Five worker pools each size themselves from the machine's cores, and nothing caps them.
+     - low
+     - ``LEIDA_JOBS`` or ``--jobs`` caps every pool through ``leida/jobs.py``.
+     - ``tests/test_jobs.py``: ``test_cap_of_one_runs_in_the_caller``, ``test_cap_bounds_the_threads``, ``test_garbled_cap_is_refused``, ``test_every_pool_goes_through_the_cap``
+   * - 14
+     - The design-review page said who did the review instead of what was done, the user guide spoke of the plan's budget and listed the sizing report as not built, the README named a folder that did not exist, and the code kept unused arguments.
+     - low
+     - The documents are reworded in the project's own terms, ``tests/cases/`` now holds the project's own test inputs, and the unused arguments (``vcm`` of the bench load, ``levels`` of the NTF's SQNR, ``gm1_hot`` of the opamp sizing, the tiler's ``log``) are gone.
+     - This page and the user guide

@@ -120,63 +120,65 @@ System design
 3. Phase 3 realizes a CIFF loop filter by impulse-invariant equivalence (thesis section 3.1.1) with an NRZ pulse from 0.5 Ts to 1.5 Ts. The third-order filter can't reach the first sample with that delay, so a direct path k0 with the same delayed pulse feeds the quantizer. Every run holds the sampled CT pulse response to the DT loop filter 1 - 1/NTF over 64 samples, to 1e-9 of its peak, and stops with an error when it misses.
 4. Phase 4 scales each state so that its largest peak equals 70 % of the swing (0.9 V differential) over the amplitude list up to the maximum stable amplitude and over the tuned RC spread. The scaling keeps the NTF, which the pulse-response check confirms.
 
-The Python loop (``leida/system/loop.py``) discretizes the filter exactly between the clock and DAC edges, with the input sine as two oscillator states. Each integrator can carry a single-pole opamp, which adds its virtual-ground state. The thesis's integrator model (section 4.1.3) is not in the copy, so the model is derived in the code from KCL at the virtual ground. The loop has a 3-bit quantizer, DWA over 7 units with given unit errors, seeded white and flicker input noise, and clipping. A run counts as unstable when a state reaches its clip level or the quantizer saturates for 16 clocks in a row. The SNDR comes from a coherent 2^14-point FFT with a Hann window, signal bins k-3 to k+3 and DC bins 0 to 3 left out, over the band 0 to fs/(2 OSR).
+The Python loop (``leida/system/loop.py``) discretizes the filter exactly between the clock and DAC edges, with the input sine as two oscillator states. Each integrator can carry a single-pole opamp, which adds its virtual-ground state. The thesis's integrator model (section 4.1.3) is not in the copy, so the model is derived in the code from KCL at the virtual ground. The loop has a 3-bit quantizer, DWA over 7 units with given unit errors (a rotating pointer over the units, so a clock costs the same at any resolution), seeded input noise, and clipping. White noise is drawn for each segment of the clock at its own length, so its in-band level does not depend on the loop delay, and flicker noise is drawn once a clock. A run counts as unstable when a state reaches its clip level or the quantizer saturates for 16 clocks in a row. The SNDR comes from a coherent 2^14-point FFT with a Hann window, signal bins k-3 to k+3 and DC bins 0 to 3 left out, over the band 0 to fs/(2 OSR).
 
-The RC product of res_xhigh_po and cap_mim_m3_1 spans 0.65 to 1.55 of typical, and no fixed NTF meets 56 dB over that span. Every integrating capacitor is therefore a 5-bit tuning bank from 0.64 to 1.54 of nominal, which leaves at most 2.21 % of residual. The code is set at 27 C and then held, so the study also moves R by the model card's coefficients to 85 C (x0.866) and -40 C (x1.178). All three integrators move together, and every run uses a 55 dB, 100 MHz opamp and 70 uV rms of in-band input noise.
+The RC product of res_xhigh_po and cap_mim_m3_1 spans 0.683 to 1.445 of typical over the R and C corners and -40 to 85 C, and no fixed NTF meets 56 dB over that span. LEIDA takes the span from ``data/passives/passives.csv``, which ``data/passives/generate.py`` makes from ngspice runs of the kit's own instances (a 0.35 x 10 um res_xhigh_po and a 10 x 10 um cap_mim_m3_1). Every integrating capacitor is therefore a 5-bit tuning bank from 0.69 to 1.47 of nominal, which leaves at most 1.79 % of residual. The code is set at 27 C and then held, so the study also moves R by the instance's own drift to 85 C (x0.924) and -40 C (x1.110). All three integrators move together, and every run uses a 55 dB, 100 MHz opamp and 70 uV rms of in-band input noise.
 
-.. list-table:: RC-spread study: peak SNDR in dB (``leida system designs/proving.toml`` in ``.ci/run`` on a clean clone, 2026-12-19)
+Note that only the kit's ngspice library (``libs.tech/ngspice``) applies the resistor's temperature coefficient. The combined library, which the sign-off header and LEIDA's own benches use, holds res_xhigh_po flat over temperature (73519, 73525 and 73509 ohm at -40, 27 and 85 C), so a bench run at -40 or 85 C in sign-off does not see the drift. LEIDA takes the drift from the ngspice library and prints both.
+
+.. list-table:: RC-spread study: peak SNDR in dB (``leida system designs/proving.toml`` inside ``make run``, 2026-12-20)
    :header-rows: 1
 
    * - H_inf
-     - x0.65 untuned
+     - x0.683 untuned
      - x1
-     - x1.55 untuned
-     - x0.65 tuned
-     - x1.55 tuned
+     - x1.445 untuned
+     - x0.683 tuned
+     - x1.445 tuned
      - tuned, 85 C
      - tuned, -40 C
    * - 1.5
-     - 62.2, unstable near full scale
-     - 63.5
-     - 46.8
-     - 63.4
-     - 63.7
-     - 65.4
-     - 55.7
+     - 63.0, stable only to -0.5 dBFS
+     - 63.1
+     - 48.8
+     - 62.9
+     - 63.1
+     - 64.3
+     - 58.4
    * - 1.75
-     - 67.5, unstable near full scale
+     - 67.3, stable only to -2 dBFS
      - 70.0
-     - 53.1
-     - 69.8
-     - 69.5
-     - 70.6
-     - 62.8
+     - 55.9
+     - 69.3
+     - 68.9
+     - 70.5
+     - 65.6
    * - 2
      - unstable
-     - 72.3
-     - 57.9
-     - 72.7
-     - 73.0
-     - 72.8
-     - 66.2
+     - 72.2
+     - 61.0
+     - 72.2
+     - 72.2
+     - 73.3
+     - 69.7
    * - 2.25
      - unstable
+     - 73.7
+     - 62.9
+     - 74.5
      - 73.9
-     - 60.5
-     - 73.9
-     - 74.4
-     - 74.1, unstable near full scale
-     - 70.2
+     - 74.6
+     - 71.6
    * - 2.5
      - unstable
-     - 74.8
-     - 61.2
-     - 74.3
-     - 74.9
-     - 74.9, unstable near full scale
-     - 70.6
+     - 75.4
+     - 64.6
+     - 75.2
+     - 75.1
+     - 75.5, stable only to -1 dBFS
+     - 72.0
 
-LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB floor plus 1 dB) in every tuned column and at least 61 dB at nominal RC. That is H_inf 2 for the proving case. H_inf 1.5 drops to 55.7 dB at -40 C, and 2.25 and 2.5 go unstable at 85 C.
+LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB floor plus 1 dB) in every tuned column and at least 61 dB at nominal RC. That is H_inf 2.25 for the proving case, because 2.5 goes unstable near full scale at 85 C. The log and the report mark every stable column whose SNDR is under the floor.
 
 .. list-table:: Loop of the proving case (same run)
    :header-rows: 1
@@ -186,17 +188,17 @@ LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB f
    * - Dynamic range of eq. (3.1), ENOB (computed)
      - 81.57 dB, 13.26 bits
    * - H_inf, infinity norm
-     - 2, 2.000000 at fs/2
+     - 2.25, 2.250000 at fs/2
    * - k0
-     - -0.579495
+     - -0.657793
    * - State scale factors (x1, x2, x3)
-     - 0.5072, 0.2584, 0.0379
+     - 0.5444, 0.2686, 0.0435
    * - Maximum stable amplitude
      - -0.5 dBFS
    * - Peak SNDR at nominal RC
-     - 72.3 dB at -1 dBFS
+     - 73.7 dB at -1.5 dBFS
    * - Peak SNDR with ideal integrators and no noise
-     - 73.6 dB
+     - 75.4 dB
 
 ``make bench`` ran the loop at 33,000 clocks per second on one thread (2^14 clocks in about 0.5 s), with ideal and with finite-gain integrators alike. The run was made on this machine while nothing else was running, and the figure is a benchmark only.
 
@@ -230,11 +232,11 @@ The first integrator's opamp is a fully differential two-stage Miller opamp. A p
 Sizing
 ~~~~~~
 
-``leida size`` sizes the opamp by gm/ID from the tables in ``data/gmid/``, which ``data/gmid/generate.py`` makes from ngspice sweeps of the four device types at tt, ss and ff and -40, 27 and 85 C. gm, unity-gain frequency and phase margin are sized at ss, 85 C, and the current sources at ss, -40 C for headroom. The load is the integrator's: the next stage's 20 kOhm and 1 pF on each output, and the integrating bank in series with the virtual ground (0.3 pF). The bank is 4.929 pF, from R C = Ts / c1 with c1 = 0.5072 of the scaled loop and R = 20 kOhm.
+``leida size`` sizes the opamp by gm/ID from the tables in ``data/gmid/``, which ``data/gmid/generate.py`` makes from ngspice sweeps of the four device types at tt, ss and ff and -40, 27 and 85 C. gm, unity-gain frequency and phase margin are sized at ss, 85 C, and the current sources at ss, -40 C for headroom. The load is the integrator's: the next stage's 20 kOhm and 1 pF on each output, and the integrating bank in series with the virtual ground (0.3 pF). The bank is 4.592 pF, from R C = Ts / c1 with c1 = 0.5444 of the scaled loop and R = 20 kOhm.
 
 The first pass places the second pole at 2.2 times the target UGF of 115 MHz, sets Cc to 0.4 of the load and takes gm1 from the UGF. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 3.5 mm of gate width. ``leida size`` then runs the ``loopgain`` and ``cmfb`` benches on the schematic at ss and ff, -40 and 85 C, with high and low RC, and at tt, 27 C. It changes one choice a pass, most binding first, until the DC gain is at least 57 dB, the UGF at least 104.5 MHz, the worst phase margin between 58 and 68 degrees and the CMFB phase margin at least 50 degrees. Every choice is printed with its reason.
 
-.. list-table:: Opamp of the proving case (``leida size designs/proving.toml`` in ``.ci/run`` on a clean clone, 2026-12-19, six passes)
+.. list-table:: Opamp of the proving case (``leida size designs/proving.toml`` inside ``make run``, 2026-12-20, six passes)
    :header-rows: 1
 
    * - Device
@@ -243,11 +245,11 @@ The first pass places the second pole at 2.2 times the target UGF of 115 MHz, se
      - Current
    * - M1, M2 (input pair)
      - pfet_01v8_lvt
-     - 139.94 x 1
+     - 139.98 x 1
      - 42.1 uA each
    * - MT (tail)
      - pfet_01v8
-     - 52.16 x 1
+     - 52.17 x 1
      - 84.1 uA
    * - M3, M4 (first-stage loads)
      - nfet_01v8
@@ -255,12 +257,12 @@ The first pass places the second pole at 2.2 times the target UGF of 115 MHz, se
      - 42.1 uA each
    * - M5, M6 (second stage)
      - nfet_01v8
-     - 95.61 x 0.4
-     - 496 uA each
+     - 95.23 x 0.4
+     - 494 uA each
    * - M7, M8 (second-stage loads)
      - pfet_01v8
-     - 307.38 x 1
-     - 496 uA each
+     - 306.17 x 1
+     - 494 uA each
    * - MB (bias diode)
      - pfet_01v8
      - 6.2 x 1
@@ -271,7 +273,7 @@ The first pass places the second pole at 2.2 times the target UGF of 115 MHz, se
      - 40 uA
    * - M11, M12 (CMFB diodes)
      - nfet_01v8
-     - 5.73 x 1
+     - 5.72 x 1
      - 20 uA each
    * - CC1, CC2 (Miller)
      - cap_mim_m3_1
@@ -279,8 +281,8 @@ The first pass places the second pole at 2.2 times the target UGF of 115 MHz, se
      - 0.51 pF
    * - RZ1, RZ2 (nulling)
      - res_generic_po
-     - 0.5 x 2.1
-     - 202 ohm
+     - 0.5 x 2.11
+     - 203 ohm
    * - RS1, RS2 and CS1, CS2 (CM sense)
      - res_xhigh_po, cap_mim_m3_1
      - 0.35 x 27.18, 7.08 x 7.08
@@ -309,14 +311,14 @@ Benches
 
 ``tests/test_opamp.py`` proves the probe against an LC loop break on the same circuit (1e9 H and 1e9 F), and the two agreed to the printed digits. It also breaks the CMFB loop at the sense network instead, where the loop gain must be the same (65.8 against 67.1 degrees when written), and compares the first sizing pass's predicted UGF and phase margin with the bench at ss, 85 C (115 MHz and 67 degrees predicted, 97 MHz and 63 degrees on the bench).
 
-.. list-table:: Opamp rows on the schematic (``signoff run signoff/frontend.toml`` in ``.ci/run`` on a clean clone, 2026-12-19, 15 points)
+.. list-table:: Opamp rows on the schematic (``signoff run signoff/frontend.toml -v`` on this machine, 2026-12-20, 15 points)
    :header-rows: 1
 
    * - Row
      - Worst value
      - Where
    * - DC loop gain, at least 55 dB
-     - 61.56 dB
+     - 61.55 dB
      - ff_rc_low, 85 C
    * - Unity-gain frequency, at least 100 MHz
      - 109.5 MHz
@@ -325,13 +327,13 @@ Benches
      - 59.2 degrees
      - ff_rc_low, 85 C
    * - CMFB phase margin, at least 45 degrees (project row)
-     - 60.8 degrees
+     - 60.7 degrees
      - ss_rc_low, -40 C
    * - Supply current with bias (stretch row, opamp alone)
      - 1.03 mA
      - ss_rc_high, 85 C
 
-Note that the opamp takes about 1 mA, twice the plan's 0.5 mA budget, because the sizing raises gm2 until the worst phase margin reaches 58 degrees. The stretch row of 1.5 mA for the front end still holds with the DAC's 0.1 mA.
+Note that the opamp takes about 1 mA, twice its 0.5 mA share of the front end's current budget, because the sizing raises gm2 until the worst phase margin reaches 58 degrees. The stretch row of 1.5 mA for the front end still holds with the DAC's 0.1 mA.
 
 Main feedback DAC
 -----------------
@@ -365,43 +367,43 @@ The DAC is a 7-unit NRZ current-steering array. Each unit sinks its current from
 Sizing
 ~~~~~~
 
-The unit current is set so that the DAC's full scale equals the input full scale, 7 I_u R = V_FS, which gives 1 V / (7 x 20 kOhm) = 7.143 uA. ``iref`` tracks the res_xhigh_po corner, so the largest unit current is reached at the low resistor corner and 85 C. LEIDA reads the sheet resistance and the temperature coefficients from the model card and finds 0.732 of typical there, so the largest current is 9.754 uA.
+The unit current is set so that the DAC's full scale equals the input full scale, 7 I_u R = V_FS, which gives 1 V / (7 x 20 kOhm) = 7.143 uA. ``iref`` tracks the res_xhigh_po corner, so the largest unit current is reached where the resistor is lowest, at the low corner and 85 C. The ngspice runs of the kit's instance in ``data/passives/`` give 0.785 of typical there, so the largest current is 9.096 uA.
 
 The source is sized in two steps, each on ngspice operating points of the kit's ``nfet_01v8``:
 
-1. W/L is swept at a reference length. LEIDA takes the smallest W/L whose VDSAT stays under 0.45 V at ss, 85 C with the largest current, keeping 10 mV in hand for the grid snap. A smaller W/L raises VDSAT, and a larger one lowers gm/ID at a cost in area for the same matching.
+1. W/L is swept at a reference length, in steps of 0.025 from 0.2 to 1 and then of 5 % up to about 34 for the large units of 1-bit and 2-bit DACs. LEIDA takes the smallest W/L whose VDSAT stays under 0.45 V at ss, 85 C with the largest current, keeping 10 mV in hand for the grid snap. A smaller W/L raises VDSAT, and a larger one lowers gm/ID at a cost in area for the same matching.
 2. The length is solved so that sigma(dI/I) = gm/ID x sigma(VT) meets 0.35 %, where sigma(VT) is the kit's A_VT of 3.356 mV um with the model's own geometry factor, over four independent sub-units. L and W are snapped up to a 0.01 um grid, and the length is solved again with the snapped device's gm/ID until the target holds.
 
-The sizing then prints the source's margin above VDSAT and the unit current at ss and ff, -40 and 85 C, at both supply ends. It stops with an error when a margin is under 50 mV.
+The sizing then prints the source's margin above VDSAT and the unit current at ss and ff, -40 and 85 C, at both supply ends. Where a margin is under 50 mV, the switches widen by 1.5 and the check runs again, because a large unit drops too much across a narrow switch (a 1-bit unit of 50 uA needs 1.5 um). The sizing stops with an error when six passes leave a margin under 50 mV.
 
-.. list-table:: DAC sizes of the proving case (``leida run designs/proving.toml`` in ``.ci/run`` on a clean clone, 2026-12-19)
+.. list-table:: DAC sizes of the proving case (``leida run designs/proving.toml`` inside ``make run``, 2026-12-20)
    :header-rows: 1
 
    * - Quantity
      - Value
    * - Unit current, typical and largest
-     - 7.143 uA, 9.754 uA
+     - 7.143 uA, 9.096 uA
    * - Source W/L
-     - 0.45 (chosen from the sweep)
+     - 0.425 (chosen from the sweep)
    * - Sub-unit source W x L
-     - 1.01 x 8.97 um, so a unit is 4.04 x 8.97 um
+     - 0.96 x 9.03 um, so a unit is 3.84 x 9.03 um
    * - Switches W x L
      - 1.0 x 0.15 um
    * - gm/ID at tt, 27 C
-     - 5.15 /V
+     - 4.98 /V
    * - sigma(VT) of a unit, computed
-     - 0.676 mV
+     - 0.699 mV
    * - sigma(dI/I) of a unit, computed
      - 0.348 %
    * - Source VDSAT at ss, 85 C, largest current
-     - 0.437 V
+     - 0.435 V
    * - Smallest source margin above VDSAT
-     - 158 mV (ss, 85 C, 1.62 V)
+     - 163 mV (ss, 85 C, 1.62 V)
 
 Layout
 ~~~~~~
 
-Each leaf is drawn by a Magic Tcl script in ``layout/leaf/`` that calls the PDK's ``sky130::`` device generator and then draws its own wiring, pads and port labels. LEIDA writes one parameter file for each leaf cell (``build/leaf/CELL.params.tcl``), so a leaf is a function of ``Sizes`` alone. The source has its own tap ring from the generator, so a lone sub-unit is clean in Magic's full rules. Every unit gets a cell of its own (``dac_unit_u0`` to ``dac_unit_u6``), drawn from the same parameters, and ``dac_dummy`` ties every terminal to ``vss``. The leaf script stops with an error when Magic finds a DRC error in the leaf.
+Each leaf is drawn by a Magic Tcl script in ``layout/leaf/`` that calls the PDK's ``sky130::`` device generator and then draws its own wiring, pads and port labels. LEIDA writes one parameter file for each leaf cell (``build/NAME/leaf/CELL.params.tcl``), so a leaf is a function of ``Sizes`` alone. The source has its own tap ring from the generator, so a lone sub-unit is clean in Magic's full rules. Every unit gets a cell of its own (``dac_unit_u0`` to ``dac_unit_u6``), drawn from the same parameters, and ``dac_dummy`` ties every terminal to ``vss``. The leaf script stops with an error when Magic finds a DRC error in the leaf.
 
 Magic runs in the leaf folder and reads a parameter file that holds no path, so the leaf files do not depend on where you build. Every Magic cell carries the fixed timestamp 1 (Magic treats 0 as unset), and every GDS that LEIDA writes has zero creation and modification dates. Magic has no option for the modification date, so LEIDA clears the dates after each Magic run. Two builds of the same ``Sizes`` therefore give byte-identical ``.mag`` and ``.gds`` files, and you can compare builds by checksum.
 
@@ -417,14 +419,14 @@ The compiler places the 28 unit sub-units in four rows of seven and surrounds th
    * - D 0 1 2 3 4 5 6 D
    * - D D D D D D D D D
 
-Every unit's centroid error is 0.000 um in x and in y, as computed from the placed leaf positions by ``leida layout`` (``build/proving/dac_array.md``). The guard ring's outer box is 107.17 x 38.89 um.
+Every unit's centroid error is 0.000 um in x and in y, as computed from the placed leaf positions by ``leida layout`` (``build/proving/dac_array.md``). The guard ring's outer box is 107.71 x 38.59 um.
 
 Guard-ring check
 ~~~~~~~~~~~~~~~~
 
 ``signoff`` does not look for guard rings, so LEIDA has its own check::
 
-   python3 -m leida.layout.checks guard-ring build/gds/dac_array.gds
+   python3 -m leida.layout.checks guard-ring build/proving/gds/dac_array.gds
 
 It flattens the cell and merges the tap layer. It passes when one closed tap ring (a tap polygon with a hole) encloses every diffusion, poly and other tap shape, is covered by psdm, carries contacts, stays clear of nwell and is at least 0.15 um wide. A device-level tap ring around a single transistor does not count, because it leaves the other devices outside. A ring with a gap, no ring, a missing file or a file that is not GDS fails with a message that says why.
 
@@ -451,7 +453,7 @@ Because each seed picks another unit, a unit that is constantly off shows in the
 Sign-off results
 ----------------
 
-.. list-table:: ``signoff run signoff/frontend.toml`` in ``.ci/run`` on a clean clone, 2026-12-19
+.. list-table:: ``signoff run signoff/frontend.toml -v`` on this machine, 2026-12-20
    :header-rows: 1
 
    * - Check
@@ -461,17 +463,17 @@ Sign-off results
    * - LVS
      - ``dac_unit``: 3 devices and 6 ports match; ``dac_array``: 162 devices and 18 ports match
    * - Extraction
-     - 7.2 fF of wiring in ``dac_unit``, 744 fF in ``dac_array``
+     - 7.3 fF of wiring in ``dac_unit``, 743 fF in ``dac_array``
    * - ``dac_unit_sigma``
-     - 0.407 % over 40 samples (limit 0.5 %)
+     - 0.262 % over 40 samples (limit 0.5 %)
    * - ``dac_max_unit_error``
-     - 1.074 % at most, in sample 22 (limit 2 %)
+     - 0.976 % at most, in sample 10 (limit 2 %)
    * - Area (bounding box)
-     - ``dac_unit`` 61.9 um², ``dac_array`` 5879 um² with its buses
+     - ``dac_unit`` 61.7 um², ``dac_array`` 5875 um² with its buses
    * - Faults
      - all four entries caught
 
-Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` gave 0.341 %, which is the computed 0.348 % within the sampling error, so the 0.407 % of 40 samples is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value (0.320 % against 0.348 % when it was written).
+Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` on this machine (2026-12-20) gave 0.328 %, which is the computed 0.348 % within the sampling error, so the 0.262 % of 40 samples is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value (0.320 % against 0.348 % in the run of 2026-12-20).
 
 The run ends ``SIGNOFF OPEN``, because the opamp and loop rows have no bench yet.
 
@@ -506,6 +508,7 @@ The following parts of the specification are not built yet. Those that the locke
 
 - The opamp's layout, the input resistors, the capacitor tuning banks and the first-stage top cell.
 - The DAC bias mirror that turns ``iref`` into ``vbias`` (the bench models it with kit devices).
-- The ``noise``, ``transient``, ``loop`` and ``loop_spice`` benches, and the sizing report.
+- The ``noise``, ``transient``, ``loop`` and ``loop_spice`` benches.
+- The sizing report beyond the system design: ``build/NAME/report/report.md`` marks each loop figure as computed, simulated or taken from ngspice runs, but it does not list the opamp and DAC sizes yet.
 - The faults ``opamp_cc_halved`` and ``eld_sign_flip``.
 - The brown-out monitor, the full-loop layout and the clock-jitter model.

@@ -10,10 +10,10 @@ You need two commands, both run from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make run` | Sizes the proving case in `designs/proving.toml`, writes its netlists and bench decks under `build/`, and draws its leaf cells and DAC array into `build/gds/` |
+| `make run` | Sizes the proving case in `designs/proving.toml`, and writes its loop record, sizing report, netlists, bench decks, leaf cells and DAC array under `build/proving/` |
 | `make test` | Runs the tests |
 
-Both commands first create `.venv/` and install the Python packages into it (NumPy, Matplotlib, KLayout's Python module, pytest and mpmath, from PyPI). `make signoff` runs `signoff run signoff/frontend.toml` on what `make run` built. `make views` copies the built netlists and bench decks over the committed ones after you change the sizing, because sign-off holds the committed views equal to the built ones.
+Both commands first create `.venv/` and install the Python packages into it (NumPy, Matplotlib, KLayout's Python module, pytest and mpmath, from PyPI). `make signoff` runs `signoff run signoff/frontend.toml` on what `make run` built. `make views` copies the built netlists and bench decks over the committed ones after you change the sizing, because sign-off holds the committed views equal to the built ones. `LEIDA_JOBS=N` caps the workers of every pool.
 
 ## Tools
 
@@ -36,12 +36,12 @@ The project needs these tools on `PATH`, with the sky130A PDK under `$PDK_ROOT` 
 | `leida/` | The Python package: design inputs, kit data, sizing, netlister, leaf runner, compiler, tiler, checks, command line |
 | `layout/leaf/` | Magic Tcl leaf generators |
 | `netlist/` | Committed schematics, written by `leida.netlist.writer` |
-| `benches/` | Bench decks (`dac_mc.sp` is written by `leida.benches`) and their scripts |
+| `benches/` | Bench decks, written by `leida.benches`, and their scripts |
 | `designs/` | Design inputs |
 | `data/gmid/` | gm/ID tables of the kit's transistors, written by `data/gmid/generate.py` |
 | `data/passives/` | res_xhigh_po and cap_mim_m3_1 values at the R and C corners and -40, 27 and 85 C in both of the kit's libraries, written by `data/passives/generate.py` |
 | `signoff/` | `frontend.toml`, the locked `frontend.limits.toml` and `pending` |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted faults |
-| `doc/` | User guide, datasheet and design-review table |
+| `doc/` | User guide and design-review table |
 
 See `doc/user_guide.rst` for the flow and the DAC, and `doc/design_review.rst` for the review findings and what covers each.
