@@ -34,19 +34,18 @@ def workers(jobs):
 
 def thread_map(function, items):
     """Map on threads, for work that waits on ngspice or Magic; one worker runs in the caller."""
-    items = list(items)
-    count = workers(len(items))
-    if count == 1:
-        return [function(item) for item in items]
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        return list(pool.map(function, items))
+    return _map(ThreadPoolExecutor, function, items)
 
 
 def process_map(function, items):
     """Map on processes, for Python work that holds the interpreter."""
+    return _map(ProcessPoolExecutor, function, items)
+
+
+def _map(executor, function, items):
     items = list(items)
     count = workers(len(items))
     if count == 1:
         return [function(item) for item in items]
-    with ProcessPoolExecutor(max_workers=count) as pool:
+    with executor(max_workers=count) as pool:
         return list(pool.map(function, items, chunksize=1))
