@@ -200,7 +200,7 @@ LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB f
    * - Peak SNDR with ideal integrators and no noise
      - 75.4 dB
 
-``make bench`` ran the loop at 33,000 clocks per second on one thread (2^14 clocks in about 0.5 s), with ideal and with finite-gain integrators alike. The run was made on this machine while nothing else was running, and the figure is a benchmark only.
+``make bench`` ran the loop at 20,000 to 37,000 clocks per second on one thread in two back-to-back runs on this machine on 2026-12-20 (2^14 clocks in 0.44 to 0.84 s), with ideal and with finite-gain integrators alike. The spread between the two runs shows that the figure is a benchmark only, never a bound.
 
 First-integrator opamp
 ----------------------
