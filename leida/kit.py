@@ -1,9 +1,10 @@
 """SKY130 model data."""
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from leida import tables
 
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -128,21 +129,9 @@ class Passives:
 def passives(path=None):
     """Read the passive table, refusing a missing, short or garbled one."""
     path = PASSIVES if path is None else Path(path)
-    if not path.is_file():
-        raise KitError(f"{path}: no passive table, run data/passives/generate.py")
-    try:
-        lines = path.read_text().splitlines()
-    except UnicodeDecodeError as error:
-        raise KitError(f"{path}: not a text table ({error.reason})") from None
-
     header = None
     values = {}
-    for number, line in enumerate(lines, start=1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = [field.strip() for field in text.split(",")]
-
+    for number, text, fields in tables.rows(path, KitError, "no passive table, run data/passives/generate.py"):
         # Take the header first
         if header is None:
             if tuple(fields) != PASSIVE_COLUMNS:
@@ -164,15 +153,7 @@ def passives(path=None):
                            f"{SECTIONS[library][corner]!r}, not {section!r}")
 
         # Convert the numbers
-        numbers = []
-        for name, field in zip(header[3:], fields[3:]):
-            try:
-                value = float(field)
-            except ValueError:
-                raise KitError(f"{path}:{number}: {name} {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise KitError(f"{path}:{number}: {name} {field!r} is not finite")
-            numbers.append(value)
+        numbers = [tables.finite(path, number, name, field, KitError) for name, field in zip(header[3:], fields[3:])]
         temp, resistance, capacitance = numbers
         if resistance <= 0 or capacitance <= 0:
             raise KitError(f"{path}:{number}: r_ohm and c_f must be positive")

@@ -4,6 +4,8 @@ import bisect
 import math
 from pathlib import Path
 
+from leida import tables
+
 FOLDER = Path(__file__).resolve().parents[2] / "data" / "gmid"
 KEYS = ("l_um", "gm_id")
 QUANTITIES = ("gm_id", "id_w", "gds_id", "ft_hz", "vgs", "vdsat")
@@ -102,23 +104,10 @@ class Table:
 def read(path):
     """Parse one table file, refusing anything it cannot read in full."""
     path = Path(path)
-    if not path.is_file():
-        raise GmidError(f"{path}: no gm/ID table, run data/gmid/generate.py")
-
-    try:
-        lines = path.read_text().splitlines()
-    except UnicodeDecodeError as error:
-        raise GmidError(f"{path}: not a text table ({error.reason})") from None
-
     header = None
     rows = []
     seen = set()
-    for number, line in enumerate(lines, start=1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = [field.strip() for field in text.split(",")]
-
+    for number, text, fields in tables.rows(path, GmidError, "no gm/ID table, run data/gmid/generate.py"):
         # Check the header names every quantity once
         if header is None:
             if "l_um" not in fields:
@@ -135,15 +124,7 @@ def read(path):
         # Convert one row
         if len(fields) != len(header):
             raise GmidError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
-        row = {}
-        for name, field in zip(header, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise GmidError(f"{path}:{number}: {name} {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise GmidError(f"{path}:{number}: {name} {field!r} is not finite")
-            row[name] = value
+        row = {name: tables.finite(path, number, name, field, GmidError) for name, field in zip(header, fields)}
 
         # Check ranges and repeats
         if row["l_um"] <= 0:
