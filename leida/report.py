@@ -8,9 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from leida.system.loop import simulate  # noqa: E402
-from leida.system.scaling import amplitude  # noqa: E402
-from leida.system.spectrum import power_spectrum, sndr  # noqa: E402
+from leida.system.spectrum import power_spectrum  # noqa: E402
 from leida.system.synthesis import SAMPLES, SEED  # noqa: E402
 
 
@@ -46,19 +44,17 @@ def system_section(system, candidates, chosen, record, folder, command):
     figure.savefig(folder / "ntf.png", dpi=100)
     plt.close(figure)
 
-    # Plot the output spectrum at the peak amplitude
+    # Plot the output spectrum of the study's peak run at nominal RC
     nominal = chosen.cells["x1"]
-    setup = system.setup(chosen.scaled, 1.0, tuple([system.swing] * design.loop.order))
-    result = simulate(setup, amplitude(nominal["at_dbfs"], system.levels), system.signal_bin, SAMPLES, SEED)
-    measured = sndr(result.output, system.signal_bin, design.loop.osr)
-    spectrum = power_spectrum(result.output)
+    bitstream = nominal["bitstreams"][nominal["amplitudes"].index(nominal["at_dbfs"])]
+    spectrum = power_spectrum(bitstream)
     bins = np.arange(len(spectrum)) / SAMPLES
     figure, axes = plt.subplots(figsize=(6, 4))
     axes.semilogx(bins[1:], 10 * np.log10(spectrum[1:] + 1e-30), linewidth=0.6)
     axes.axvline(0.5 / design.loop.osr, color="grey", linestyle=":")
     axes.set_xlabel("frequency / fs")
     axes.set_ylabel("power per bin (dB, Hann)")
-    axes.set_title(f"H_inf {chosen.h_inf:g}, {nominal['at_dbfs']:g} dBFS, SNDR {measured.sndr_db:.1f} dB")
+    axes.set_title(f"H_inf {chosen.h_inf:g}, {nominal['at_dbfs']:g} dBFS, SNDR {nominal['sndr_peak_db']:.1f} dB")
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(folder / "psd.png", dpi=100)

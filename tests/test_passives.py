@@ -1,7 +1,5 @@
 """Passive corner table tests."""
 
-from types import SimpleNamespace
-
 import numpy as np
 import pytest
 
@@ -70,14 +68,13 @@ def test_signoff_library_holds_resistor_flat(table, proving):
     print(f"combined library drift x{proving.signoff_drift_hot:.5f} hot, x{proving.signoff_drift_cold:.5f} cold")
 
 
-def test_report_names_the_source(proving, monkeypatch, tmp_path):
+def test_report_names_the_source(proving, tmp_path):
     # Stand a sine in for the loop output, because only the wording of the tables is checked
-    monkeypatch.setattr(report, "simulate", lambda *args, **kwargs: SimpleNamespace(
-        output=3 * np.sin(0.01 * np.arange(2**14))))
+    sine = np.round(3 * np.sin(0.01 * np.arange(2**14))).astype(np.int8)
     candidate = proving.synthesize(2.0)
     candidate.scaled, candidate.factors, candidate.max_stable_dbfs = candidate.loop_filter, np.ones(3), -3.0
     cell = {"stable": True, "sndr_peak_db": 60.0, "at_dbfs": -3.0, "stable_to_dbfs": -3.0,
-            "sndr": [60.0], "amplitudes": [-3.0]}
+            "sndr": [60.0], "amplitudes": [-3.0], "bitstreams": [sine]}
     candidate.cells = {name: dict(cell, rc=rc) for name, rc, _ in proving.columns()}
     record = {"phase1": {"dynamic_range_db": 80.0, "enob": 13.0}, "ntf": {"infinity_norm": 2.0, "at_fs": 0.5},
               "sndr_ideal_peak_db": 70.0}

@@ -6,7 +6,7 @@ import pytest
 from leida.system.loop import LoopSetup, Opamp, simulate
 from leida.system.loopfilter import check_pulse_response, realize
 from leida.system.ntf import synthesize
-from leida.system.scaling import Tuning, amplitude, peak_states, scale, tuning_for
+from leida.system.scaling import AMPLITUDES_DBFS, Tuning, amplitude, scale, stable_reach, tuning_for
 from leida.system.spectrum import sndr
 
 OPAMP = Opamp.from_figures(55, 100e6, 20e6)
@@ -29,12 +29,80 @@ def test_code_picks_nearest_in_both_directions():
     assert tuning.code_for(1.0) in (1, 2)
 
 
+# Stable-amplitude search
+
+def test_search_with_the_first_run_unstable():
+    top, peaks = stable_reach([(-12.0, False, [9.0, 9.0]), (-9.0, True, [1.0, 1.0])], 2)
+    print(f"top {top}, peaks {peaks}")
+    assert top is None
+    assert peaks.tolist() == [0.0, 0.0]
+
+
+def test_search_stops_at_the_first_unstable_run():
+    runs = [(-12.0, True, [1.0, 2.0]), (-9.0, True, [2.0, 3.0]), (-6.0, False, [8.0, 8.0]),
+            (-3.0, True, [5.0, 6.0])]
+    top, peaks = stable_reach(runs, 2)
+    print(f"top {top}, peaks {peaks}")
+    assert top == -9.0
+    assert peaks.tolist() == [2.0, 3.0]
+
+
+def test_search_runs_stable_to_the_last_amplitude():
+    top, peaks = stable_reach([(-12.0, True, [1.0, 2.0]), (0.0, True, [1.5, 1.0])], 2)
+    print(f"top {top}, peaks {peaks}")
+    assert top == 0.0
+    assert peaks.tolist() == [1.5, 2.0]
+
+
+@pytest.mark.parametrize("first, second", [([4.0, 1.0], [2.0, 3.0]), ([2.0, 3.0], [4.0, 1.0])])
+def test_search_takes_each_state_peak_from_its_own_run(first, second):
+    top, peaks = stable_reach([(-6.0, True, first), (-3.0, True, second), (-1.0, False, [9.0, 9.0])], 2)
+    print(f"runs {first}, {second}: top {top}, peaks {peaks}")
+    assert top == -3.0
+    assert peaks.tolist() == [4.0, 3.0]
+
+
+@pytest.mark.parametrize("runs, fault", [
+    ([], "no runs"),
+    ([(-6.0, True, [1.0, 1.0]), (-9.0, True, [1.0, 1.0])], "rise strictly"),
+    ([(-6.0, True, [1.0, 1.0]), (-6.0, True, [1.0, 1.0])], "rise strictly"),
+    ([(-6.0, True, [1.0, 1.0]), (float("nan"), True, [1.0, 1.0])], "rise strictly"),
+    ([(-6.0, True, [1.0]), (-3.0, True, [1.0, 1.0])], "shape"),
+    ([(-6.0, True, [1.0, 1.0]), (-3.0, True, [1.0, 1.0, 1.0])], "shape"),
+    ([(-6.0, True, [[1.0, 1.0]])], "shape"),
+    ([(-6.0, False, [1.0, 1.0]), (-3.0, True, [1.0])], "shape"),
+])
+def test_search_refuses_garbled_runs(runs, fault):
+    with pytest.raises(ValueError, match=fault) as error:
+        stable_reach(runs, 2)
+    print(f"refused: {error.value}")
+
+
+# Scaling over the RC spread
+
+def search(loop_filter, rc_factors):
+    """Largest stable amplitude and state peaks at each RC factor, through the flow's search."""
+    found = {}
+    for rc in rc_factors:
+        setup = LoopSetup(loop_filter, rc_factor=rc, opamp=OPAMP)
+        runs = []
+        for dbfs in AMPLITUDES_DBFS:
+            result = simulate(setup, amplitude(dbfs, 8), 127, 2**13, 1)
+            runs.append((dbfs, result.stable, result.peaks))
+        found[rc] = stable_reach(runs, loop_filter.order)
+        print(f"RC x{rc}: stable to {found[rc][0]} dBFS, peaks {found[rc][1].round(3).tolist()}")
+    return found
+
+
 def test_scaling_fits_the_swing_at_the_smallest_rc():
     ntf = synthesize(3, 16, 2.0, 3)
     loop_filter = realize(ntf, 0.5)
     swing = 6.3
     smallest = 0.847
-    peaks, top = peak_states(loop_filter, (smallest, 1.0), 127, 2**13, 1, 8, opamp=OPAMP)
+    found = search(loop_filter, (smallest, 1.0))
+    assert None not in [top for top, _ in found.values()]
+    top = min(top for top, _ in found.values())
+    peaks = np.maximum(found[smallest][1], found[1.0][1])
     scaled, factors = scale(loop_filter, ntf, peaks, 0.7 * swing)
     check_pulse_response(scaled, ntf)
 
@@ -48,7 +116,7 @@ def test_scaling_fits_the_swing_at_the_smallest_rc():
     assert max(result.peaks) <= 0.7 * swing * 1.001
 
     # Scaling at nominal RC alone leaves less room at the smallest RC
-    nominal_peaks, _ = peak_states(loop_filter, (1.0,), 127, 2**13, 1, 8, opamp=OPAMP)
+    nominal_peaks = found[1.0][1]
     assert np.all(peaks >= nominal_peaks) and peaks[0] > 1.02 * nominal_peaks[0]
 
 

@@ -5,7 +5,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from leida.system.loop import LoopSetup, simulate
 from leida.system.loopfilter import check_pulse_response
 
 AMPLITUDES_DBFS = (-12.0, -9.0, -6.0, -4.0, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0)
@@ -43,31 +42,35 @@ def amplitude(dbfs, levels):
     return (levels - 1) * 10 ** (dbfs / 20)
 
 
-def sweep(setup, signal_bin, samples, seed, amplitudes=AMPLITUDES_DBFS, stop_when_unstable=True):
-    """Run the loop at each amplitude; the list ends at the first unstable run."""
-    runs = []
-    for dbfs in amplitudes:
-        result = simulate(setup, amplitude(dbfs, setup.levels), signal_bin, samples, seed)
-        runs.append((dbfs, result))
-        if not result.stable and stop_when_unstable:
-            break
-    return runs
+def stable_reach(runs, order):
+    """Largest amplitude before the first unstable run and the state peaks over the runs up to it.
 
+    runs holds (dbfs, stable, peaks) of one loop in ascending amplitude. The amplitude is None and the peaks
+    are zero when the first run is unstable.
+    """
+    runs = list(runs)
+    if not runs:
+        raise ValueError("no runs to search for a stable amplitude")
 
-def peak_states(loop_filter, rc_factors, signal_bin, samples, seed, levels, opamp=None, noise=0.0):
-    """Largest state over the amplitude sweep up to the maximum stable amplitude and over rc_factors."""
-    peaks = np.zeros(loop_filter.order)
-    stable_to = []
-    for rc_factor in rc_factors:
-        setup = LoopSetup(loop_filter, levels=levels, rc_factor=rc_factor, opamp=opamp, white_noise=noise)
-        runs = sweep(setup, signal_bin, samples, seed)
-        stable = [(dbfs, result) for dbfs, result in runs if result.stable]
+    # Refuse amplitudes out of order and peaks of another loop order
+    amplitudes = [dbfs for dbfs, _, _ in runs]
+    for earlier, later in zip(amplitudes, amplitudes[1:]):
+        if not later > earlier:
+            raise ValueError(f"amplitudes must rise strictly, got {later:g} dBFS after {earlier:g} dBFS")
+    for dbfs, _, peaks in runs:
+        if np.shape(peaks) != (order,):
+            raise ValueError(f"run at {dbfs:g} dBFS holds state peaks of shape {np.shape(peaks)}, "
+                             f"not ({order},) for a loop of order {order}")
+
+    # Walk up to the first unstable run
+    top = None
+    peaks = np.zeros(order)
+    for dbfs, stable, run_peaks in runs:
         if not stable:
-            raise RuntimeError(f"loop unstable at every amplitude at RC x{rc_factor:.3f}")
-        for _, result in stable:
-            peaks = np.maximum(peaks, result.peaks)
-        stable_to.append(stable[-1][0])
-    return peaks, min(stable_to)
+            break
+        top = dbfs
+        peaks = np.maximum(peaks, run_peaks)
+    return top, peaks
 
 
 def scale(loop_filter, ntf, peaks, target):

@@ -11,7 +11,7 @@ from leida import jobs, kit
 from leida.system import loopfilter, ntf as ntf_module
 from leida.system.loop import LoopSetup, Opamp, simulate
 from leida.system.resolution import dynamic_range
-from leida.system.scaling import AMPLITUDES_DBFS, amplitude, scale, tuning_for
+from leida.system.scaling import AMPLITUDES_DBFS, amplitude, scale, stable_reach, tuning_for
 from leida.system.spectrum import band_signal_bin, sndr
 
 SAMPLES = 2**14
@@ -34,10 +34,17 @@ class Candidate:
 
 
 def _run(job):
-    setup, dbfs, signal_bin = job
+    setup, dbfs, signal_bin, keep = job
     result = simulate(setup, amplitude(dbfs, setup.levels), signal_bin, SAMPLES, SEED)
     value = sndr(result.output, signal_bin, setup.loop_filter_osr).sndr_db if result.stable else None
-    return result.stable, value, result.peaks, result.reason
+
+    # Send the bitstream back as int8 only when that holds every level exactly
+    bitstream = None
+    if keep:
+        bitstream = result.output.astype(np.int8)
+        if not np.array_equal(bitstream, result.output):
+            raise RuntimeError(f"loop output at {dbfs:g} dBFS holds levels that int8 cannot keep exactly")
+    return result.stable, value, result.peaks, result.reason, bitstream
 
 
 def run_all(runs):
@@ -126,7 +133,7 @@ class SystemDesign:
 
         # Find each candidate's state peaks over the tuned spread, unclipped
         rc_points = (self.rc_low, 1.0, self.rc_high)
-        runs = [(self.setup(candidate.loop_filter, rc), dbfs, self.signal_bin)
+        runs = [(self.setup(candidate.loop_filter, rc), dbfs, self.signal_bin, False)
                 for candidate in candidates for rc in rc_points for dbfs in AMPLITUDES_DBFS]
         results = iter(run_all(runs))
         for candidate in candidates:
@@ -135,14 +142,11 @@ class SystemDesign:
             nominal = []
             for rc in rc_points:
                 runs = [next(results) for _ in AMPLITUDES_DBFS]
-                top = None
-                for dbfs, (stable, value, run_peaks, _) in zip(AMPLITUDES_DBFS, runs):
-                    if not stable:
-                        break
-                    top = dbfs
-                    peaks = np.maximum(peaks, run_peaks)
-                    if rc == 1.0:
-                        nominal.append(value)
+                top, rc_peaks = stable_reach([(dbfs, run[0], run[2]) for dbfs, run in zip(AMPLITUDES_DBFS, runs)],
+                                             candidate.loop_filter.order)
+                peaks = np.maximum(peaks, rc_peaks)
+                if rc == 1.0 and top is not None:
+                    nominal = [run[1] for dbfs, run in zip(AMPLITUDES_DBFS, runs) if dbfs <= top]
                 stable_to.append(top)
             if None in stable_to:
                 candidate.why = "unstable at -12 dBFS over the tuned spread"
@@ -162,9 +166,10 @@ class SystemDesign:
         for candidate in candidates:
             if candidate.scaled is None:
                 continue
-            for _, rc, _ in self.columns():
+            for name, rc, _ in self.columns():
                 amplitudes = [dbfs for dbfs in AMPLITUDES_DBFS if dbfs <= candidate.max_stable_dbfs]
-                runs += [(self.setup(candidate.scaled, rc, clip), dbfs, self.signal_bin) for dbfs in amplitudes]
+                runs += [(self.setup(candidate.scaled, rc, clip), dbfs, self.signal_bin, name == "x1")
+                         for dbfs in amplitudes]
         results = iter(run_all(runs))
         for candidate in candidates:
             if candidate.scaled is None:
@@ -175,14 +180,13 @@ class SystemDesign:
                 stable = all(run[0] for run in runs)
                 values = [(run[1], dbfs) for run, dbfs in zip(runs, amplitudes) if run[0]]
                 best = max(values) if values else (None, None)
-                stable_to = None
-                for run, dbfs in zip(runs, amplitudes):
-                    if not run[0]:
-                        break
-                    stable_to = dbfs
+                stable_to, _ = stable_reach([(dbfs, run[0], run[2]) for run, dbfs in zip(runs, amplitudes)],
+                                            candidate.scaled.order)
                 candidate.cells[name] = {"rc": rc, "stable": stable, "sndr_peak_db": best[0],
                                          "at_dbfs": best[1], "stable_to_dbfs": stable_to,
                                          "sndr": [run[1] for run in runs], "amplitudes": amplitudes}
+                if name == "x1":
+                    candidate.cells[name]["bitstreams"] = [run[4] for run in runs]
             self.judge(candidate)
         return candidates
 
@@ -203,7 +207,7 @@ class SystemDesign:
         """Peak SNDR of the chosen loop with ideal integrators, no noise and no clipping."""
         setup = StudySetup(loop_filter=candidate.scaled, levels=self.levels, loop_filter_osr=self.osr)
         amplitudes = [dbfs for dbfs in AMPLITUDES_DBFS if dbfs <= candidate.max_stable_dbfs]
-        runs = run_all([(setup, dbfs, self.signal_bin) for dbfs in amplitudes])
+        runs = run_all([(setup, dbfs, self.signal_bin, False) for dbfs in amplitudes])
         values = [(run[1], dbfs) for run, dbfs in zip(runs, amplitudes) if run[0]]
         return max(values) if values else (None, None)
 
