@@ -6,7 +6,7 @@ from pathlib import Path
 
 # Import leida from this tree, also in a copy made for a planted fault
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from leida import spice  # noqa: E402
+from leida import spice, tech  # noqa: E402
 from leida.benches import BreakError, break_cmfb  # noqa: E402
 
 FIGURES = ("cmfb_dc_gain_db", "cmfb_ugf_mhz", "cmfb_pm_deg")
@@ -32,8 +32,7 @@ def main():
         return 1
 
     # Assemble and run the deck on one thread
-    bench = DECK.read_text().splitlines()
-    deck = "\n".join([bench[0], f".include {header}", broken] + bench[1:])
+    deck = tech.with_header(DECK.read_text(), f".include {header}", broken)
     try:
         figures = spice.run(deck, folder / "cmfb", expect=FIGURES)
     except spice.SpiceError as error:

@@ -240,3 +240,48 @@ The landed tool was run on 42 design files as a new user would write them, and i
      - low
      - The documents are reworded in the project's own terms, ``tests/cases/`` now holds the project's own test inputs, and the unused arguments (``vcm`` of the bench load, ``levels`` of the NTF's SQNR, ``gm1_hot`` of the opamp sizing, the tiler's ``log``) are gone.
      - This page and the user guide
+
+Review of the cell structure
+----------------------------
+
+Before the next cell is drawn, the code was checked for the places a new cell would have to touch. Each finding is a structural case rather than a wrong figure, and the repair changed no design. The committed netlists and bench decks, the leaf and array GDS and the array datasheet of the proving case came out byte-identical to those of the code before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The DAC is wired into the leaf table, the command line, a tiler that tiles only the DAC and a leaf Tcl that names ``nfet_01v8``, so a new cell would touch about seven files.
+     - medium
+     - One cell registry (``leida/cells/``) names each cell's part of ``Sizes``, ports, schematic, leaves, placement and datasheet. The netlister, the compiler, the tiler and the layout step walk it, and the tiler follows the routing that the placement gives. The leaf Tcl takes the device as a parameter.
+     - ``tests/test_cells.py``: the parametrised checks of every registered cell and ``test_throwaway_cell_builds_its_netlist_and_gds``, which adds a single res_xhigh_po through the registry and its Tcl alone
+   * - S2
+     - The dummy ring is counted twice, once in the compiler and once in the netlister.
+     - medium
+     - The netlister writes the array from the placement's groups and dummies, and still from the intended circuit, never from the drawn shapes.
+     - ``tests/test_netlist.py``: ``test_array_counts_come_from_the_placement`` for 7 x 4, 3 x 2 and 1 x 6; ``tests/test_compiler.py``: the checks of ``place``; the ``dac_unit_double_width_lvs`` fault in ``signoff run``
+   * - S3
+     - Layers, device names, grid snapping, the default ``PDK_ROOT`` and the corner-header insertion are each repeated in three to five files.
+     - low
+     - ``leida/tech.py`` holds them once, and the tests, the data generators and the bench scripts read it.
+     - ``tests/test_guard_ring.py``, ``tests/test_tiler.py`` and ``tests/test_opamp.py`` use the module's layers and headers
+   * - S4
+     - The command line computes the integrator bank, quietly runs the system step when ``loop.json`` is missing, and writes the DAC array report.
+     - medium
+     - Each step has its own module, and ``leida/cli.py`` only dispatches. A missing or garbled ``loop.json`` stops the sizing with the ``leida system`` command that writes it, and the layout step writes the datasheet.
+     - ``tests/test_cli.py``: ``test_missing_loop_record_names_the_system_step`` for size, netlist and layout, ``test_garbled_loop_record_is_named``, ``test_integrator_bank_from_the_record``; ``tests/test_cells.py``: ``test_no_module_imports_back_up_the_flow``
+   * - S5
+     - The report runs the loop again for its spectrum, and the study repeats inline the stable-amplitude search that only the tests call.
+     - low
+     - One search, ``scaling.stable_reach``, serves both searches of the study. The study keeps the bitstreams of its nominal runs, and the report plots the peak one.
+     - ``tests/test_scaling.py`` (the search's cases and refusals), ``tests/test_report.py``; ``loop.json``, ``report.md`` and the three plots byte-identical to the code before the repair
+   * - S6
+     - The leaf Tcl uses short names (``g``, ``hw``, ``sb``, ``st``, ``xp``, ``gx``).
+     - low
+     - Whole words throughout, with the shared procedures in ``layout/leaf/leaf_common.tcl``.
+     - ``tests/test_repeatable.py`` and the byte-identical leaf GDS

@@ -14,7 +14,7 @@ From the repository root you run::
    make test       # run the tests
    make signoff    # signoff run signoff/frontend.toml on the last build
 
-``make run`` calls ``python -m leida.cli run designs/proving.toml``. You can run its steps one at a time with ``leida system``, ``leida size``, ``leida netlist`` and ``leida layout`` (the last two reuse ``build/NAME/sizes.json`` when it exists). ``leida check`` reads the design and applies every rule that the file alone decides, and ``leida realize`` also prints the k0 and pulse-response match of every H_inf candidate. ``make bench`` times the Python loop. Every step prints what it does as it goes.
+``make run`` calls ``python -m leida.cli run designs/proving.toml``. You can run its steps one at a time with ``leida system``, ``leida size``, ``leida netlist`` and ``leida layout`` (the last two reuse ``build/NAME/sizes.json`` when it exists). The sizing reads the scaled loop from ``build/NAME/loop.json``, so ``leida system`` must have run first. When the record is missing or garbled, the step stops with exit code 1 and names the ``leida system`` command that writes it. ``leida check`` reads the design and applies every rule that the file alone decides, and ``leida realize`` also prints the k0 and pulse-response match of every H_inf candidate. ``make bench`` times the Python loop. Every step prints what it does as it goes.
 
 Every output of a design goes under ``build/NAME/``, where ``NAME`` is ``design.name``, so two designs never share a file. A step builds into a copy of that folder (``build/.NAME.staging``) and moves it into place only when it finishes. A step that fails leaves ``build/NAME/`` exactly as it was, and writes nothing at all when the design is refused.
 
@@ -42,7 +42,7 @@ The pools of ngspice, Magic and loop runs each start at most one worker a core. 
    * - ``gds/dac_unit.gds``, ``gds/dac_array.gds``
      - The drawn cells that sign-off reads
    * - ``dac_array.md``
-     - The array's pattern and each unit's centroid error
+     - The array's pattern and each unit's centroid error, written by the layout step
 
 Each ngspice run keeps its deck and log (``deck.sp`` and ``deck.out``) in its own folder under ``build/NAME/sizing/``. The step stops with exit code 1, and names the folder and the log line, when ngspice exits with a non-zero code, prints an error line, aborts an analysis, fails a measurement or ignores an instance line it cannot read. It also stops when a figure the step needs is missing or is not a single number. An expression range error during the operating point (for example ``Error: 6.36837e+170, 2 out of range for ^`` in a kit resistor) is accepted when gmin or source stepping completes after it, because ngspice discards the iterate that raised it.
 
@@ -449,6 +449,39 @@ Monte Carlo bench
      - ``dac_max_unit_error`` (project row): at most 2 % in every sample
 
 Because each seed picks another unit, a unit that is constantly off shows in the sigma, which a sigma about each sample's own mean would hide.
+
+Cells and technology
+--------------------
+
+Every cell of the library is one entry of the cell registry (``leida/cells/``). An entry names the cell's part of ``Sizes``, its ports, the title and body of its schematic, its leaves with their Magic generators and parameters, its placement and, for an array, the datasheet that the layout step writes beside the GDS. The netlister, the compiler, the tiler, the layout step and the tests all walk the registry, so no other module names a cell.
+
+.. list-table:: Registered cells of the proving case
+   :header-rows: 1
+
+   * - Cell
+     - Leaves
+     - Placement
+     - Drawn
+   * - ``dac_unit``
+     - ``dac_unit`` from ``layout/leaf/dac_unit.tcl``
+     - none, the cell is its leaf
+     - yes
+   * - ``dac_array``
+     - ``dac_dummy`` and ``dac_unit_u0`` to ``dac_unit_u6``
+     - common centroid inside a ring of dummies
+     - yes
+   * - ``opamp``
+     - none
+     - none
+     - no, judged on its schematic
+
+To add a cell, you write its leaf Tcl in ``layout/leaf/`` and register a ``Cell`` in a module of ``leida/cells/``. A leaf script sources ``layout/leaf/leaf_common.tcl`` and hands ``leaf_build`` the names of the parameters it needs and the body that draws it. ``leaf_build`` reads the parameter file, opens the cell, runs the body, fails on any error in Magic's full DRC rules and writes the ``.mag`` and GDS. The kit device to place is a parameter (for example ``sky130::sky130_fd_pr__nfet_01v8``), so no leaf script names a device. ``tests/test_cells.py`` registers a throw-away cell, a single res_xhigh_po drawn by ``tests/cases/throwaway_resistor.tcl``, and builds its netlist and GDS with no other change.
+
+An array's placement is the one place where its counts are defined. It gives every spot its leaf, the net on each pad and the group (unit) it belongs to, and the routing that the tiler follows. The netlister writes the array's schematic from the same placement and ``Sizes``, never from the drawn shapes, so LVS still catches a leaf that is drawn wrong.
+
+The kit's layers, device names, grids, rule values, default ``PDK_ROOT`` and corner headers live in ``leida/tech.py``. Device sizes snap up to 0.01 um and layout coordinates to the 0.005 um grid. The corner header includes the kit's ``combined/continuous`` models of one process, R and C corner in the order of the kit's own library sections, and ``tech.with_header`` puts it between a deck's title line and its body.
+
+The layout and netlist packages never import the command line, the report or a step module. ``leida/cli.py`` only reads the design and calls the steps (``leida/system/step.py``, ``leida/sizing/step.py``, ``leida/netlist/step.py`` and ``leida/layout/step.py``), and the report reads what the system step measured rather than running the loop again.
 
 Sign-off results
 ----------------

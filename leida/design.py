@@ -1,15 +1,14 @@
 """Design inputs."""
 
 import math
-import os
 import re
 import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-DEFAULT_PDK_ROOT = "/opt/pdk"
+from leida import tech
+
 VDD_LIMIT_V = 1.98
-SWITCH_L_MIN_UM = 0.15
 TOPOLOGIES = ("ciff",)
 NAME = re.compile(r"[A-Za-z0-9_-]+")
 QUANTIZER_BITS_MAX = 5
@@ -18,7 +17,7 @@ QUANTIZER_BITS_MAX = 5
 # Miller opamp reaches about a tenth of its input pair's fT.
 UGF_PER_CLOCK = 2.0
 UGF_PER_FT = 0.1
-INPUT_PAIR = ("pfet_01v8_lvt", "ss", 85)
+INPUT_PAIR = (tech.PFET_LVT, "ss", 85)
 
 
 class DesignError(ValueError):
@@ -217,7 +216,7 @@ def _kit_path(table: _Table) -> Path:
     if kit != Path(kit).name or kit in (".", ".."):
         table.fail("kit", f"must be a plain folder name, got {kit!r}")
 
-    root = Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+    root = tech.pdk_root()
     path = root / kit
     if not root.is_dir():
         table.fail("kit", f"PDK_ROOT {str(root)!r} is not a directory")
@@ -326,7 +325,7 @@ def load_design(path) -> Design:
         sigma_target_pct=table.number("sigma_target_pct", above=0),
         vdsat_max_v=table.number("vdsat_max_v", above=0, below=vdd_min),
         switch_w_um=table.number("switch_w_um", above=0),
-        switch_l_um=table.number("switch_l_um", at_least=SWITCH_L_MIN_UM),
+        switch_l_um=table.number("switch_l_um", at_least=tech.SWITCH_L_MIN_UM),
     )
 
     # Check the system study

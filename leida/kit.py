@@ -4,10 +4,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from leida import tables
+from leida import tables, tech
 
-LIBRARY = "libs.tech/combined/sky130.lib.spice"
-NFET = "sky130_fd_pr__nfet_01v8"
+NFET = tech.model(tech.NFET)
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][+-]?\d+)?"
 PASSIVES = Path(__file__).resolve().parents[1] / "data" / "passives" / "passives.csv"
 PASSIVE_COLUMNS = ("library", "corner", "section", "temp_c", "r_ohm", "c_f")
@@ -41,14 +40,14 @@ def _read(path):
 
 
 def library(kit_path):
-    path = Path(kit_path) / LIBRARY
+    path = Path(kit_path) / tech.COMBINED_LIBRARY
     if not path.is_file():
         raise KitError(f"{path}: missing from the kit")
     return path
 
 
 def nfet_mismatch(kit_path):
-    continuous = Path(kit_path) / "libs.tech/combined/continuous"
+    continuous = Path(kit_path) / tech.CONTINUOUS_MODELS
     text = _read(continuous / "models_global.spice")
     match = re.search(rf"sw_mm_vth0_{NFET}\s*=\s*({NUMBER})", text)
     if not match:

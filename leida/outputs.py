@@ -11,10 +11,17 @@ BUILD = Path("build")
 @dataclass(frozen=True)
 class Outputs:
     root: Path
+    final: Path | None = None
 
     @classmethod
     def of(cls, design_name, build=BUILD):
         return cls(Path(build) / design_name)
+
+    def shown(self, path):
+        """The path that a file written here will have once the step has finished."""
+        if self.final is None:
+            return Path(path)
+        return self.final / Path(path).relative_to(self.root)
 
     @property
     def loop(self):
@@ -48,9 +55,8 @@ class Outputs:
     def report(self):
         return self.root / "report"
 
-    @property
-    def dac_array(self):
-        return self.root / "dac_array.md"
+    def datasheet(self, cell):
+        return self.root / f"{cell}.md"
 
 
 @contextmanager
@@ -74,7 +80,7 @@ def staged(outputs):
         staging.mkdir(parents=True)
 
     try:
-        yield Outputs(staging)
+        yield Outputs(staging, final)
     except BaseException:
         shutil.rmtree(staging, ignore_errors=True)
         for parent in reversed(created):

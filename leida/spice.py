@@ -95,13 +95,3 @@ def run(deck, folder, expect=()):
     except SpiceError as error:
         raise SpiceError(f"{folder}: {error}") from None
 
-
-def corner_header(kit_path, process, res, cap, temp, vdd):
-    """Model includes of one corner, in the order of the kit's own library sections."""
-    continuous = f"{kit_path}/libs.tech/combined/continuous"
-    names = [f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
-             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += [f".include {continuous}/{name}.spice" for name in names]
-    lines += [f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines)

@@ -10,10 +10,16 @@ import pytest
 from tests import conftest
 
 from leida import cli
+from leida.design import load_design
+from leida.outputs import Outputs
+from leida.sizing.step import StepError, integrator_cap
 
 STEPS = ["check", "realize", "system", "size", "netlist", "layout", "run", "bench"]
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# A loop record that holds only the scaled first coefficient, 0.5 of the input into the first state
+LOOP_RECORD = '{"scaling": {"abcd": [[1.0, 0.0, 0.0, 0.5, -0.5]]}}\n'
 
 
 def run_cli(tmp_path, text, step="size"):
@@ -121,7 +127,7 @@ def test_failed_sizing_leaves_no_output(tmp_path):
     # A VDSAT limit of 20 mV can't be met, so the DAC sizing stops after its first ngspice runs
     build = tmp_path / "build/case"
     build.mkdir(parents=True)
-    (build / "loop.json").write_text("{}\n")
+    (build / "loop.json").write_text(LOOP_RECORD)
     result = run_cli(tmp_path, proving().replace('name = "proving"', 'name = "case"')
                      .replace("vdsat_max_v = 0.45", "vdsat_max_v = 0.02"), step="size")
     print(result.stdout[-2000:], result.stderr)
@@ -138,11 +144,14 @@ def test_output_paths_of_two_designs_share_nothing():
 
     first, second = Outputs.of("first"), Outputs.of("second")
     names = [name for name, value in vars(Outputs).items() if isinstance(value, property)]
-    assert len(names) >= 9
-    for name in names:
-        assert getattr(first, name) != getattr(second, name)
-        assert getattr(first, name).is_relative_to(Path("build/first"))
-        assert getattr(second, name).is_relative_to(Path("build/second"))
+    assert len(names) >= 8
+    paths = [(getattr(first, name), getattr(second, name)) for name in names]
+    paths.append((first.datasheet("dac_array"), second.datasheet("dac_array")))
+    for mine, theirs in paths:
+        print(f"{mine} against {theirs}")
+        assert mine != theirs
+        assert mine.is_relative_to(Path("build/first"))
+        assert theirs.is_relative_to(Path("build/second"))
 
 
 class FakeDesigner:
@@ -256,6 +265,27 @@ def test_garbled_loop_record_is_named(tmp_path):
     design = tmp_path / "designs/case.toml"
     design.parent.mkdir(parents=True)
     design.write_text(text)
-    work = cli.Step(cli.load_design(design), "designs/case.toml", cli.Outputs(build), cli.Outputs(build))
-    with pytest.raises(RuntimeError, match="loop.json: no scaled first coefficient"):
-        work.integrator_cap()
+    with pytest.raises(StepError, match="loop.json: no scaled first coefficient.*leida system designs/case.toml"):
+        integrator_cap(load_design(design), Outputs(build), "designs/case.toml")
+
+
+@pytest.mark.parametrize("step", ["size", "netlist", "layout"])
+def test_missing_loop_record_names_the_system_step(tmp_path, step):
+    result = run_cli(tmp_path, proving().replace('name = "proving"', 'name = "case"'), step=step)
+    print(result.stdout[-1000:], result.stderr)
+    assert result.returncode == 1
+    assert result.stderr.strip() == ("leida: build/case/loop.json missing, write it with "
+                                     "leida system designs/case.toml")
+    assert not (tmp_path / "build").exists()
+
+
+def test_integrator_bank_from_the_record(tmp_path):
+    build = tmp_path / "build/case"
+    build.mkdir(parents=True)
+    (build / "loop.json").write_text(LOOP_RECORD)
+    design = load_design(ROOT / "designs/proving.toml")
+
+    # Ts / (c1 R) = 50 ns / (0.5 x 20 kOhm) = 5 pF
+    cap = integrator_cap(design, Outputs(build), "designs/proving.toml")
+    print(f"bank {cap * 1e12:.4f} pF")
+    assert cap == pytest.approx(5e-12, rel=1e-9)

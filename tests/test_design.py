@@ -7,11 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from leida import design
+from leida import design, tech
 from leida.design import DesignError, load_design
 
 PROVING = Path(__file__).resolve().parents[1] / "designs" / "proving.toml"
-INSTALLED_KIT = Path(design.DEFAULT_PDK_ROOT) / "sky130A" / "libs.tech"
+INSTALLED_KIT = Path(tech.DEFAULT_PDK_ROOT) / "sky130A" / "libs.tech"
 
 
 @pytest.fixture(autouse=True)
@@ -100,7 +100,7 @@ def test_proving_case_loads_against_installed_pdk(monkeypatch):
 
 def test_unset_pdk_root_falls_back_to_default(pdk_root, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
-    monkeypatch.setattr(design, "DEFAULT_PDK_ROOT", str(pdk_root))
+    monkeypatch.setattr(tech, "DEFAULT_PDK_ROOT", str(pdk_root))
     assert load_design(PROVING).kit_path == pdk_root / "sky130A"
 
 

@@ -9,15 +9,10 @@ import pytest
 
 from leida.layout import checks
 from leida.layout.checks import check_guard_ring
+from leida.tech import DIFF, LICON, MET1, NWELL, POLY, PSDM, TAP
 
 ROOT = Path(__file__).resolve().parents[1]
 
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-PSDM = (94, 20)
-NWELL = (64, 20)
 
 RING_OUTER = db.DBox(-2.0, -2.0, 9.0, 4.0)
 RING_WIDTH = 0.34
@@ -253,7 +248,7 @@ def test_empty_layout_fails(tmp_path):
 def test_layout_without_devices_fails(tmp_path):
     layout = db.Layout()
     top = layout.create_cell("dac_array")
-    add_box(layout, top, (68, 20), db.DBox(0.0, 0.0, 5.0, 5.0))
+    add_box(layout, top, MET1, db.DBox(0.0, 0.0, 5.0, 5.0))
     path = tmp_path / "metal.gds"
     layout.write(str(path))
     report = check(path)

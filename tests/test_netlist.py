@@ -1,5 +1,8 @@
 """Netlister tests."""
 
+from dataclasses import replace
+
+from leida.cells.dac import array_placement
 from leida.netlist import writer
 from leida.sizing.dac import DacSizes
 from leida.sizing.sizes import Sizes
@@ -14,7 +17,7 @@ def proving_sizes(subunit_w=1.01):
 
 
 def test_unit_devices():
-    text = writer.dac_unit(proving_sizes(), "designs/proving.toml")
+    text = writer.schematic("dac_unit", proving_sizes().dac, "designs/proving.toml")
     lines = text.splitlines()
     assert lines[0].startswith("* dac_unit")
     assert ".subckt dac_unit d db iop ion vbias vss" in lines
@@ -24,7 +27,7 @@ def test_unit_devices():
 
 
 def test_array_counts_and_ports():
-    text = writer.dac_array(proving_sizes(), "designs/proving.toml")
+    text = writer.schematic("dac_array", proving_sizes().dac, "designs/proving.toml")
     lines = text.splitlines()
     header = next(line for line in lines if line.startswith(".subckt dac_array"))
     assert header.split()[2:] == [f"d{unit}" for unit in range(7)] + [f"db{unit}" for unit in range(7)] + [
@@ -37,7 +40,7 @@ def test_array_counts_and_ports():
 
 
 def test_netlist_follows_sizes_only():
-    wide = writer.dac_unit(proving_sizes(subunit_w=2.02), "designs/proving.toml")
+    wide = writer.schematic("dac_unit", proving_sizes(subunit_w=2.02).dac, "designs/proving.toml")
     assert "w=2.02 l=8.97" in wide
 
 
@@ -45,3 +48,15 @@ def test_written_files(tmp_path):
     paths = writer.write_all(proving_sizes(), tmp_path, "designs/proving.toml")
     assert sorted(path.name for path in paths) == ["dac_array.spice", "dac_unit.spice"]
     assert ".include dac_unit.spice" in (tmp_path / "dac_array.spice").read_text()
+
+
+def test_array_counts_come_from_the_placement():
+    for units, subunits in ((7, 4), (3, 2), (1, 6)):
+        dac = replace(proving_sizes().dac, units=units, subunits=subunits)
+        lines = writer.schematic("dac_array", dac, "test").splitlines()
+        placement = array_placement(units, subunits)
+        dummies = sum(1 for line in lines if line.startswith("XD"))
+        subunit_lines = sum(1 for line in lines if line.startswith("XU"))
+        print(f"{units} units of {subunits}: {subunit_lines} sub-units, {dummies} dummies")
+        assert dummies == len(placement.dummies()) == (units + 2) * (subunits + 2) - units * subunits
+        assert subunit_lines == units * subunits

@@ -7,10 +7,10 @@ import pytest
 
 from tests import conftest
 
-from leida import spice
+from leida import spice, tech
 from leida.benches import BreakError, break_cmfb, cmfb_deck, loopgain_deck, opamp_load_lines
 from leida.design import load_design
-from leida.netlist.writer import opamp_text
+from leida.netlist.writer import schematic
 from leida.sizing import opamp as sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,8 +38,8 @@ def bench_sizes():
 
 
 def run(deck_lines, folder, expect, point=("tt", "nom", 27)):
-    header = spice.corner_header(KIT, point[0], point[1], point[1], point[2], 1.62)
-    return spice.run("\n".join([deck_lines[0], header] + deck_lines[1:]), folder, expect=expect)
+    header = tech.corner_header(KIT, point[0], point[1], point[1], point[2], 1.62)
+    return spice.run(tech.with_header("\n".join(deck_lines), header), folder, expect=expect)
 
 
 # Resistor lengths and widths
@@ -192,7 +192,7 @@ def test_cmfb_loop_gain_is_the_same_at_another_break(tmp_path):
 
 
 def test_netlist_has_every_device():
-    text = opamp_text(sizing.OpampSizes.from_dict({
+    text = schematic("opamp", sizing.OpampSizes.from_dict({
         **bench_sizes().to_dict(),
         "devices": [{"name": "M1", "model": "pfet_01v8_lvt", "drain": "d1", "gate": "inp", "source": "tail",
                      "body": "tail", "w_um": 10.0, "l_um": 1.0}],

@@ -5,15 +5,17 @@ import re
 import struct
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
 from tests import conftest
 
-from leida.layout.compiler import dac_placement
-from leida.layout.leaves import LeafError, build_leaves, clear_gds_dates, magic_command
-from leida.layout.tiler import ArrayTiler, read_leaf
+from leida.layout import step as layout_step
+from leida.layout.leaves import LeafError, clear_gds_dates, magic_command
+from leida.outputs import Outputs
+from leida.tech import MET1
 from tests.test_netlist import proving_sizes
 
 KIT = str(conftest.KIT)
@@ -21,14 +23,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def build(folder):
-    """Draw the leaves and tile the array the way ``leida layout`` does."""
-    sizes = proving_sizes()
+    """Run the layout step on the proving sizes."""
     print(f"building into {folder}")
-    paths = build_leaves(sizes, KIT, folder / "leaf", "tests", log=print)
-    leaves = {name: read_leaf(path, name) for name, path in paths.items() if name != "dac_unit"}
-    placement = dac_placement(sizes.dac.units, sizes.dac.subunits)
-    tiler = ArrayTiler(placement, leaves, lambda unit: "dac_dummy" if unit is None else f"dac_unit_u{unit}")
-    tiler.build().write(folder / "gds" / "dac_array.gds")
+    design = SimpleNamespace(name="proving", kit_path=KIT)
+    layout_step.build(proving_sizes(), design, Outputs(folder), "tests", log=print)
     return folder
 
 
@@ -116,7 +114,7 @@ def test_magic_reads_the_cells_back(builds, cell, tmp_path):
 def klayout_gds(path, timestamps):
     layout = db.Layout()
     top = layout.create_cell("top")
-    top.shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 300, 200))
+    top.shapes(layout.layer(*MET1)).insert(db.Box(0, 0, 300, 200))
     layout.create_cell("spare")
     options = db.SaveLayoutOptions()
     options.format = "GDS2"

@@ -7,9 +7,11 @@ import pytest
 from tests import conftest
 
 from leida.layout.checks import check_guard_ring
-from leida.layout.compiler import dac_placement
+from leida.cells.dac import array_placement
 from leida.layout.leaves import build_leaves
-from leida.layout.tiler import VIA1, ArrayTiler, TilerError, read_leaf
+from leida.layout.step import leaves_of
+from leida.layout.tiler import Tiler, TilerError, read_leaf
+from leida.tech import MET1_LABEL, VIA1
 from tests.test_netlist import proving_sizes
 
 KIT = str(conftest.KIT)
@@ -18,14 +20,13 @@ KIT = str(conftest.KIT)
 @pytest.fixture(scope="module")
 def leaf_files(tmp_path_factory):
     folder = tmp_path_factory.mktemp("leaf")
-    return build_leaves(proving_sizes(), KIT, folder, "tests", log=print)
+    return build_leaves(leaves_of(proving_sizes()), KIT, folder, "tests", log=print)
 
 
 @pytest.fixture(scope="module")
 def tiled(leaf_files, tmp_path_factory):
     leaves = {name: read_leaf(path, name) for name, path in leaf_files.items() if name != "dac_unit"}
-    tiler = ArrayTiler(dac_placement(7, 4), leaves,
-                       lambda unit: "dac_dummy" if unit is None else f"dac_unit_u{unit}").build()
+    tiler = Tiler(array_placement(7, 4), leaves).build()
     path = tiler.write(tmp_path_factory.mktemp("gds") / "dac_array.gds")
     return tiler, path
 
@@ -80,7 +81,7 @@ def test_leaf_without_a_pad_fails(leaf_files, tmp_path):
     layout = db.Layout()
     layout.read(str(leaf_files["dac_unit_u0"]))
     top = layout.top_cell()
-    label = layout.find_layer(68, 5)
+    label = layout.find_layer(*MET1_LABEL)
     for shape in list(top.shapes(label).each()):
         if shape.text_string == "db":
             top.shapes(label).erase(shape)
@@ -89,8 +90,7 @@ def test_leaf_without_a_pad_fails(leaf_files, tmp_path):
 
     leaves = {name: read_leaf(path, name) for name, path in leaf_files.items() if name != "dac_unit"}
     leaves["dac_unit_u0"] = read_leaf(broken, "dac_unit_u0")
-    tiler = ArrayTiler(dac_placement(7, 4), leaves,
-                       lambda unit: "dac_dummy" if unit is None else f"dac_unit_u{unit}")
+    tiler = Tiler(array_placement(7, 4), leaves)
     with pytest.raises(TilerError, match="pad"):
         tiler.build()
 
@@ -100,3 +100,9 @@ def test_garbled_leaf_fails(tmp_path):
     path.write_bytes(b"\x00\x01garbage" * 20)
     with pytest.raises(Exception):
         read_leaf(path, "garbled")
+
+
+def test_missing_leaf_of_the_placement_fails(leaf_files):
+    leaves = {name: read_leaf(path, name) for name, path in leaf_files.items() if name != "dac_unit_u5"}
+    with pytest.raises(TilerError, match="dac_unit_u5"):
+        Tiler(array_placement(7, 4), leaves)

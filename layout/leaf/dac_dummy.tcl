@@ -2,30 +2,25 @@
 
 source [file join [file dirname [info script]] dac_common.tcl]
 
-if {[catch {
-    leaf_read_params
-    leaf_open
-    set g [leaf_geometry]
-    leaf_draw_devices $g
+leaf_build $dac_params {
+    set geometry [dac_geometry]
+    dac_draw_devices $geometry
 
     # Tie every terminal to ground
-    set hl [dict get $g hl]
-    set xp [dict get $g xp]
-    set xn [dict get $g xn]
-    set sb [dict get $g switch_bottom]
-    set gx [dict get $g gate_x]
-    leaf_paint metal1 [expr {-$gx}] [dict get $g vss_top] [expr {-$gx + 0.3}] [dict get $g gate_bottom]
-    leaf_paint metal1 [expr {$hl - 0.3}] [dict get $g vss_bottom] [expr {$hl + 0.26}] [dict get $g diff_top]
-    leaf_paint metal1 [expr {$xp - 0.42}] $sb [expr {$xp + 0.335}] [dict get $g dpad_top]
-    leaf_paint metal1 [expr {$xn - 0.335}] $sb [expr {$xn + 0.42}] [dict get $g dbpad_top]
+    set half_length [dict get $geometry half_length]
+    set switch_p_x [dict get $geometry switch_p_x]
+    set switch_n_x [dict get $geometry switch_n_x]
+    set switch_bottom [dict get $geometry switch_bottom]
+    set gate_x [dict get $geometry gate_x]
+    leaf_paint metal1 [expr {-$gate_x}] [dict get $geometry vss_top] [expr {-$gate_x + 0.3}] \
+        [dict get $geometry gate_bottom]
+    leaf_paint metal1 [expr {$half_length - 0.3}] [dict get $geometry vss_bottom] [expr {$half_length + 0.26}] \
+        [dict get $geometry diff_top]
+    leaf_paint metal1 [expr {$switch_p_x - 0.42}] $switch_bottom [expr {$switch_p_x + 0.335}] \
+        [dict get $geometry d_pad_top]
+    leaf_paint metal1 [expr {$switch_n_x - 0.335}] $switch_bottom [expr {$switch_n_x + 0.42}] \
+        [dict get $geometry db_pad_top]
 
-    leaf_port vss metal1 [dict get $g vss_left] [dict get $g vss_bottom] \
-        [dict get $g vss_right] [dict get $g vss_top] 1
-
-    leaf_drc
-    leaf_write
-} message]} {
-    puts stderr "leaf: $message"
-    exit 1
+    leaf_port vss metal1 [dict get $geometry vss_left] [dict get $geometry vss_bottom] \
+        [dict get $geometry vss_right] [dict get $geometry vss_top] 1
 }
-quit -noprompt

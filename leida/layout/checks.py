@@ -10,15 +10,9 @@ from typing import Callable
 
 import klayout.db as db
 
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-PSDM = (94, 20)
-NWELL = (64, 20)
+from leida.tech import DIFF, LICON, NWELL, POLY, PSDM, TAP, TAP_WIDTH_MIN
 
 GDS_HEADER = b"\x00\x06\x00\x02"
-MIN_RING_WIDTH = 0.15
 
 
 @dataclass
@@ -178,8 +172,8 @@ def _judge(ring: _Ring, layers: dict[str, db.Region], dbu: float) -> GuardRingRe
         report.message = f"tap ring {where} has no licon {LICON[0]}/{LICON[1]} contact"
     elif not ring.region.interacting(_merged(layers["nwell"])).is_empty():
         report.message = f"tap ring {where} touches nwell {NWELL[0]}/{NWELL[1]}"
-    elif width < MIN_RING_WIDTH - 1e-9:
-        report.message = f"tap ring {where} is {width:.3f} um wide at its narrowest, below {MIN_RING_WIDTH} um"
+    elif width < TAP_WIDTH_MIN - 1e-9:
+        report.message = f"tap ring {where} is {width:.3f} um wide at its narrowest, below {TAP_WIDTH_MIN} um"
     else:
         report.ok = True
         report.message = (

@@ -1,6 +1,7 @@
 """Placement compiler."""
 
-from dataclasses import dataclass
+from collections import Counter
+from dataclasses import dataclass, field
 
 
 class PlacementError(ValueError):
@@ -8,10 +9,36 @@ class PlacementError(ValueError):
 
 
 @dataclass(frozen=True)
+class Spot:
+    """One leaf of an array: its cell, the net on each of its pads and the group it belongs to."""
+    leaf: str
+    nets: dict
+    group: int | None = None
+
+
+@dataclass(frozen=True)
+class Routing:
+    """How the tiler wires an array.
+
+    Every column gets a vertical track for each net on its pads. Slot pads span the column and
+    take one track per group, centred pads take their track at the pad centre, side pads at the
+    first free place past the slots. The ring net is strapped to the guard ring, the other nets
+    run to buses below or above the ring.
+    """
+    ring_net: str
+    slot_pads: tuple
+    centred_pads: tuple
+    side_pads: tuple
+    below: tuple
+    above: tuple
+
+
+@dataclass(frozen=True)
 class Placement:
-    grid: list            # rows bottom to top, each a list of unit numbers, None for a dummy
-    units: int
-    subunits: int
+    cell: str
+    grid: list            # rows bottom to top, each a list of spots
+    ports: tuple
+    routing: Routing = field(default=None)
 
     @property
     def rows(self):
@@ -23,8 +50,26 @@ class Placement:
 
     def cells(self):
         for row, line in enumerate(self.grid):
-            for column, unit in enumerate(line):
-                yield row, column, unit
+            for column, spot in enumerate(line):
+                yield row, column, spot
+
+    def leaves(self):
+        """Leaf names in the order they first appear."""
+        return list(dict.fromkeys(spot.leaf for _, _, spot in self.cells()))
+
+    def groups(self):
+        """Each group's spots in grid order, groups in ascending order."""
+        spots = {}
+        for _, _, spot in self.cells():
+            if spot.group is not None:
+                spots.setdefault(spot.group, []).append(spot)
+        return dict(sorted(spots.items()))
+
+    def dummies(self):
+        return [spot for _, _, spot in self.cells() if spot.group is None]
+
+    def counts(self):
+        return Counter(spot.leaf for _, _, spot in self.cells())
 
 
 def common_centroid_rows(units, subunits):
@@ -46,36 +91,62 @@ def common_centroid_rows(units, subunits):
     return rows
 
 
-def dac_placement(units, subunits):
-    """The unit rows inside one ring of dummies."""
-    core = common_centroid_rows(units, subunits)
-    width = units + 2
-    grid = [[None] * width]
+def ring_of_dummies(core, dummy):
+    """The core rows inside one ring of dummy spots."""
+    width = len(core[0]) + 2
+    grid = [[dummy] * width]
     for line in core:
-        grid.append([None] + line + [None])
-    grid.append([None] * width)
-    return Placement(grid=grid, units=units, subunits=subunits)
+        grid.append([dummy] + list(line) + [dummy])
+    grid.append([dummy] * width)
+    return grid
+
+
+def place(cell, part):
+    """The placement of a registered cell, checked against the cell's leaves and ports."""
+    if cell.placement is None:
+        raise PlacementError(f"{cell.name} is a single leaf and has no placement")
+    placement = cell.placement(part)
+    if placement.cell != cell.name:
+        raise PlacementError(f"{cell.name}: the placement is named {placement.cell}")
+    if not placement.grid or not placement.grid[0] or len({len(line) for line in placement.grid}) != 1:
+        raise PlacementError(f"{cell.name}: the placement grid is empty or not rectangular")
+    known = {leaf.name for leaf in cell.leaves(part)}
+    unknown = [name for name in placement.leaves() if name not in known]
+    if unknown:
+        raise PlacementError(f"{cell.name}: the placement uses leaves {', '.join(unknown)} that the cell does not draw")
+    if tuple(placement.ports) != tuple(cell.ports(part)):
+        raise PlacementError(f"{cell.name}: the placement's ports {' '.join(placement.ports)} differ from the "
+                             f"cell's {' '.join(cell.ports(part))}")
+    sizes = {group: len(spots) for group, spots in placement.groups().items()}
+    if len(set(sizes.values())) > 1:
+        raise PlacementError(f"{cell.name}: groups of unequal size {sizes}")
+    return placement
 
 
 def centroid_errors(placement, x_of, y_of):
-    """Each unit's centroid against the centre of all unit sub-units, in the units of x_of and y_of."""
-    spots = {unit: [] for unit in range(placement.units)}
-    for row, column, unit in placement.cells():
-        if unit is not None:
-            spots[unit].append((x_of(column), y_of(row)))
-    every = [spot for unit_spots in spots.values() for spot in unit_spots]
+    """Each group's centroid against the centre of every grouped spot, in the units of x_of and y_of."""
+    spots = {}
+    for row, column, spot in placement.cells():
+        if spot.group is not None:
+            spots.setdefault(spot.group, []).append((x_of(column), y_of(row)))
+    if not spots:
+        raise PlacementError(f"{placement.cell}: no grouped spots")
+    sizes = {len(group_spots) for group_spots in spots.values()}
+    if len(sizes) != 1:
+        raise PlacementError(f"{placement.cell}: groups of unequal size, "
+                             + ", ".join(f"{group} has {len(found)}" for group, found in sorted(spots.items())))
+    every = [spot for group_spots in spots.values() for spot in group_spots]
     centre_x = sum(x for x, _ in every) / len(every)
     centre_y = sum(y for _, y in every) / len(every)
     errors = {}
-    for unit, unit_spots in spots.items():
-        if len(unit_spots) != placement.subunits:
-            raise PlacementError(f"unit {unit} has {len(unit_spots)} sub-units, expected {placement.subunits}")
-        x = sum(x for x, _ in unit_spots) / len(unit_spots)
-        y = sum(y for _, y in unit_spots) / len(unit_spots)
-        errors[unit] = (x - centre_x, y - centre_y)
+    for group, group_spots in sorted(spots.items()):
+        x = sum(x for x, _ in group_spots) / len(group_spots)
+        y = sum(y for _, y in group_spots) / len(group_spots)
+        errors[group] = (x - centre_x, y - centre_y)
     return errors
 
 
 def pattern_table(placement):
     """The pattern as text rows, top row first, D for a dummy."""
-    return [" ".join("D" if unit is None else str(unit) for unit in line) for line in reversed(placement.grid)]
+    return [" ".join("D" if spot.group is None else str(spot.group) for spot in line)
+            for line in reversed(placement.grid)]

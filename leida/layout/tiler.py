@@ -1,4 +1,4 @@
-"""DAC array tiler."""
+"""Array tiler."""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -6,29 +6,14 @@ from pathlib import Path
 import klayout.db as db
 
 from leida.layout.compiler import centroid_errors
+from leida.tech import (LI, LICON, LICON_SIZE, MCON, MCON_SIZE, MET1, MET1_LABEL, MET1_PIN, MET2, MET3, MET3_LABEL,
+                        MET3_PIN, PSDM, PSDM_TAP_ENCLOSURE, TAP, VIA1, VIA1_MET1_ENCLOSURE, VIA1_SIZE, VIA2, VIA2_SIZE,
+                        snap)
 
-# SKY130 GDS layers
-TAP = (65, 44)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-MET1_PIN = (68, 16)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-MET3_LABEL = (70, 5)
-MET3_PIN = (70, 16)
-PSDM = (94, 20)
-
-# Pitches and clearances in um
+# Pitches and clearances of the array in um
 GAP = 0.5
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.5
-VIA1_SIZE = 0.15
-VIA2_SIZE = 0.2
 BUS_WIDTH = 0.4
 BUS_PITCH = 0.8
 RING_WIDTH = 0.5
@@ -36,10 +21,7 @@ RING_CLEARANCE = 1.0
 CONTACT_PITCH = 0.5
 CHANNEL_CLEARANCE = 1.0
 PAD_MARGIN = 0.13
-GRID = 0.005
-
-UNIT_PADS = ("d", "db", "iop", "ion", "vbias", "vss")
-TOP_NETS = ("vbias", "iop", "ion")
+SIDE_STEP = 0.05
 
 
 class TilerError(RuntimeError):
@@ -52,10 +34,6 @@ class Leaf:
     layout: db.Layout
     box: db.DBox
     pads: dict = field(default_factory=dict)
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 6)
 
 
 def read_leaf(path, name):
@@ -91,17 +69,24 @@ def read_leaf(path, name):
     return Leaf(name=name, layout=layout, box=top.dbbox(), pads=pads)
 
 
-class ArrayTiler:
-    def __init__(self, placement, leaves, cell_of, name="dac_array"):
+class Tiler:
+    """Tiles a placement's leaves on a grid, wires every column to its buses and rings the array."""
+
+    def __init__(self, placement, leaves):
         self.placement = placement
+        self.routing = placement.routing
         self.leaves = leaves
-        self.cell_of = cell_of
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
+        self.top = self.layout.create_cell(placement.cell)
         self.copies = {}
         self.origins = {}
         self.tracks = {}
+        if self.routing is None:
+            raise TilerError(f"{placement.cell}: the placement gives no routing")
+        missing = [name for name in placement.leaves() if name not in leaves]
+        if missing:
+            raise TilerError(f"no leaf named {', '.join(missing)}")
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -119,19 +104,20 @@ class ArrayTiler:
 
     def leaf_cell(self, name):
         if name not in self.copies:
-            if name not in self.leaves:
-                raise TilerError(f"no leaf named {name}")
             cell = self.layout.create_cell(name)
             cell.copy_tree(self.leaves[name].layout.top_cell())
             self.copies[name] = cell
         return self.copies[name]
 
+    def spot_leaf(self, row, column):
+        return self.leaves[self.placement.grid[row][column].leaf]
+
     def place(self):
         """Place every leaf on a grid sized by the largest leaf in each row and column."""
         widths = [0.0] * self.placement.columns
         heights = [0.0] * self.placement.rows
-        for row, column, unit in self.placement.cells():
-            box = self.leaves[self.cell_of(unit)].box
+        for row, column, spot in self.placement.cells():
+            box = self.leaves[spot.leaf].box
             widths[column] = max(widths[column], box.width())
             heights[row] = max(heights[row], box.height())
         self.column_x = [snap(sum(widths[:index]) + GAP * index) for index in range(len(widths))]
@@ -141,84 +127,96 @@ class ArrayTiler:
         margin = RING_CLEARANCE + RING_WIDTH
         self.ring_box = db.DBox(-margin, -margin, self.width + margin, self.height + margin)
 
-        for row, column, unit in self.placement.cells():
-            leaf = self.leaves[self.cell_of(unit)]
+        for row, column, spot in self.placement.cells():
+            leaf = self.leaves[spot.leaf]
             dx = snap(self.column_x[column] - leaf.box.left)
             dy = snap(self.row_y[row] - leaf.box.bottom)
             self.origins[(row, column)] = (dx, dy)
             cell = self.leaf_cell(leaf.name)
             self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
 
-    def pad(self, row, column, net):
-        leaf = self.leaves[self.cell_of(self.placement.grid[row][column])]
-        if net not in leaf.pads:
-            raise TilerError(f"leaf {leaf.name} has no pad {net}")
+    def pad(self, row, column, name):
+        leaf = self.spot_leaf(row, column)
+        if name not in leaf.pads:
+            raise TilerError(f"leaf {leaf.name} has no pad {name}")
         dx, dy = self.origins[(row, column)]
-        return leaf.pads[net].moved(db.DVector(dx, dy))
+        return leaf.pads[name].moved(db.DVector(dx, dy))
 
     def assign_tracks(self):
         """Give every net of each column a vertical metal2 track over its pads."""
-        unit_leaf = next(self.leaves[self.cell_of(unit)] for _, _, unit in self.placement.cells()
-                         if unit is not None)
-        pads = unit_leaf.pads
-        missing = [net for net in UNIT_PADS if net not in pads]
+        routing = self.routing
+        grouped = next((spot for _, _, spot in self.placement.cells() if spot.group is not None), None)
+        if grouped is None:
+            raise TilerError(f"{self.placement.cell}: no grouped spot to take the track zone from")
+        leaf = self.leaves[grouped.leaf]
+        pads = leaf.pads
+        missing = [name for name in routing.slot_pads + routing.centred_pads + routing.side_pads if name not in pads]
         if missing:
-            raise TilerError(f"leaf {unit_leaf.name} lacks pads {', '.join(missing)}")
-        zone_left = max(pads["d"].left, pads["db"].left) + PAD_MARGIN + TRACK_WIDTH / 2
-        zone_right = min(pads["d"].right, pads["db"].right) - PAD_MARGIN - TRACK_WIDTH / 2
+            raise TilerError(f"leaf {leaf.name} lacks pads {', '.join(missing)}")
+
+        # Find the slots that every slot pad spans
+        zone_left = max(pads[name].left for name in routing.slot_pads) + PAD_MARGIN + TRACK_WIDTH / 2
+        zone_right = min(pads[name].right for name in routing.slot_pads) - PAD_MARGIN - TRACK_WIDTH / 2
         slots = []
         x = zone_left
         while x <= zone_right + 1e-9:
             slots.append(snap(x))
             x += TRACK_PITCH
-        fixed = {"iop": snap(pads["iop"].center().x), "ion": snap(pads["ion"].center().x)}
+        if not slots:
+            raise TilerError(f"leaf {leaf.name}: the slot pads leave no room for a track")
+        fixed = {name: snap(pads[name].center().x) for name in routing.centred_pads}
 
-        # Find free places for the wide pads beyond the slots
+        # Find free places for the side pads beyond the slots
         taken = slots + list(fixed.values())
-        for net in ("vbias", "vss"):
+        for name in routing.side_pads:
             x = slots[-1] + TRACK_PITCH
-            pad = pads[net]
+            pad = pads[name]
             while True:
                 inside = pad.left + PAD_MARGIN + TRACK_WIDTH / 2 <= x <= pad.right - PAD_MARGIN - TRACK_WIDTH / 2
                 clear = all(abs(x - other) >= TRACK_PITCH - 1e-9 for other in taken)
                 if inside and clear:
                     break
-                x += 0.05
+                x += SIDE_STEP
                 if x > pad.right:
-                    raise TilerError(f"no room for the {net} track on its pad")
-            fixed[net] = snap(x)
-            taken.append(fixed[net])
+                    raise TilerError(f"no room for the {name} track on its pad")
+            fixed[name] = snap(x)
+            taken.append(fixed[name])
 
-        # Assign per column, relative to the leaf box
-        offset = unit_leaf.box.left
+        # Assign per column, relative to the leaf box, the ring net first
+        offset = leaf.box.left
+        shared = [routing.ring_net] + [name for name in routing.centred_pads + routing.side_pads
+                                       if name != routing.ring_net]
         for column in range(self.placement.columns):
-            units = []
-            for row in range(self.placement.rows):
-                unit = self.placement.grid[row][column]
-                if unit is not None and unit not in units:
-                    units.append(unit)
-            if 2 * len(units) > len(slots):
-                raise TilerError(f"column {column} needs {2 * len(units)} tracks, the pads hold {len(slots)}")
+            spots = [self.placement.grid[row][column] for row in range(self.placement.rows)]
+            groups = []
+            for spot in spots:
+                if spot.group is not None and spot.group not in [group for group, _ in groups]:
+                    groups.append((spot.group, spot))
+            if len(routing.slot_pads) * len(groups) > len(slots):
+                raise TilerError(f"column {column} needs {len(routing.slot_pads) * len(groups)} tracks, "
+                                 f"the pads hold {len(slots)}")
             base = self.column_x[column] - offset
-            tracks = {"vss": base + fixed["vss"]}
-            if units:
-                for net in ("iop", "ion", "vbias"):
-                    tracks[net] = base + fixed[net]
-                for index, unit in enumerate(units):
-                    tracks[f"d{unit}"] = base + slots[2 * index]
-                    tracks[f"db{unit}"] = base + slots[2 * index + 1]
+            tracks = {}
+            for name in shared:
+                nets = {spot.nets[name] for spot in spots if name in spot.nets}
+                if len(nets) > 1:
+                    raise TilerError(f"column {column}: pad {name} carries {', '.join(sorted(nets))}")
+                if nets:
+                    tracks[nets.pop()] = base + fixed[name]
+            for index, (_, spot) in enumerate(groups):
+                for slot, name in enumerate(routing.slot_pads):
+                    tracks[spot.nets[name]] = base + slots[len(routing.slot_pads) * index + slot]
             self.tracks[column] = {net: snap(x) for net, x in tracks.items()}
 
     def connect(self):
         """Drop a via from each pad to its track."""
-        for row, column, unit in self.placement.cells():
-            nets = {"vss": "vss"}
-            if unit is not None:
-                nets.update({"iop": "iop", "ion": "ion", "vbias": "vbias", "d": f"d{unit}", "db": f"db{unit}"})
-            for pad_name, net in nets.items():
+        for row, column, spot in self.placement.cells():
+            for pad_name, net in spot.nets.items():
                 pad = self.pad(row, column, pad_name)
+                if net not in self.tracks[column]:
+                    raise TilerError(f"net {net} has no track in column {column}")
                 x = self.tracks[column][net]
-                half = VIA1_SIZE / 2 + 0.055
+                half = VIA1_SIZE / 2 + VIA1_MET1_ENCLOSURE
                 if not (pad.left + half <= x <= pad.right - half):
                     raise TilerError(f"track {net} at x {x:.3f} misses the {pad_name} pad of row {row} column {column}")
                 self.square(VIA1, x, pad.center().y, VIA1_SIZE)
@@ -236,18 +234,18 @@ class ArrayTiler:
         for side in sides:
             for spec in (TAP, LI, MET1):
                 self.top.shapes(self.layer(spec)).insert(side)
-            self.top.shapes(self.layer(PSDM)).insert(side.enlarged(0.125, 0.125))
+            self.top.shapes(self.layer(PSDM)).insert(side.enlarged(PSDM_TAP_ENCLOSURE, PSDM_TAP_ENCLOSURE))
 
         # Contact the ring along each side, clear of the corners
         middle = RING_WIDTH / 2
         for x in self.contact_steps(left + RING_WIDTH, right - RING_WIDTH):
             for y in (bottom + middle, top - middle):
-                self.square(LICON, x, y, 0.17)
-                self.square(MCON, x, y, 0.17)
+                self.square(LICON, x, y, LICON_SIZE)
+                self.square(MCON, x, y, MCON_SIZE)
         for y in self.contact_steps(bottom + RING_WIDTH, top - RING_WIDTH):
             for x in (left + middle, right - middle):
-                self.square(LICON, x, y, 0.17)
-                self.square(MCON, x, y, 0.17)
+                self.square(LICON, x, y, LICON_SIZE)
+                self.square(MCON, x, y, MCON_SIZE)
 
     @staticmethod
     def contact_steps(start, end):
@@ -259,19 +257,17 @@ class ArrayTiler:
         """Run the tracks, the buses below and above the ring, and the ground straps."""
         ring = self.ring_box
         half = TRACK_WIDTH / 2
-        bus_names = [f"d{unit}" for unit in range(self.placement.units)]
-        bus_names += [f"db{unit}" for unit in range(self.placement.units)]
         low = {name: snap(ring.bottom - CHANNEL_CLEARANCE - BUS_WIDTH / 2 - BUS_PITCH * index)
-               for index, name in enumerate(bus_names)}
+               for index, name in enumerate(self.routing.below)}
         high = {name: snap(ring.top + CHANNEL_CLEARANCE + BUS_WIDTH / 2 + BUS_PITCH * index)
-                for index, name in enumerate(TOP_NETS)}
+                for index, name in enumerate(self.routing.above)}
         reach = {name: [] for name in list(low) + list(high)}
         ring_middle_low = ring.bottom + RING_WIDTH / 2
         ring_middle_high = ring.top - RING_WIDTH / 2
 
         for column, tracks in self.tracks.items():
             for net, x in tracks.items():
-                if net == "vss":
+                if net == self.routing.ring_net:
                     end = VIA1_SIZE / 2 + 0.1
                     self.box(MET2, x - half, ring_middle_low - end, x + half, ring_middle_high + end)
                     self.square(VIA1, x, ring_middle_low, VIA1_SIZE)
@@ -281,11 +277,13 @@ class ArrayTiler:
                     self.box(MET2, x - half, 0.0, x + half, y + 0.25)
                     self.square(VIA2, x, y, VIA2_SIZE)
                     reach[net].append(x)
-                else:
+                elif net in low:
                     y = low[net]
                     self.box(MET2, x - half, y - 0.25, x + half, self.height)
                     self.square(VIA2, x, y, VIA2_SIZE)
                     reach[net].append(x)
+                else:
+                    raise TilerError(f"net {net} has no bus")
 
         # Draw each bus from the label end to its last track
         start = ring.left - 2.0
@@ -295,11 +293,11 @@ class ArrayTiler:
             end = max(reach[net]) + 0.3
             self.box(MET3, start, y - BUS_WIDTH / 2, end, y + BUS_WIDTH / 2)
             self.label(MET3_LABEL, MET3_PIN, net, db.DBox(start, y - BUS_WIDTH / 2, start + 1.0, y + BUS_WIDTH / 2))
-        self.label(MET1_LABEL, MET1_PIN, "vss",
+        self.label(MET1_LABEL, MET1_PIN, self.routing.ring_net,
                    db.DBox(ring.left, ring.bottom, ring.left + 1.0, ring.bottom + RING_WIDTH))
 
     def centroids(self):
-        box = next(iter(self.leaves.values())).box
+        box = self.leaves[self.placement.grid[0][0].leaf].box
         return centroid_errors(self.placement,
                                lambda column: self.column_x[column] + box.width() / 2,
                                lambda row: self.row_y[row] + box.height() / 2)

@@ -4,17 +4,17 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from leida import jobs, kit, spice
+from leida import jobs, kit, spice, tech
+from leida.tech import snap_up
 
 # Fine steps up to W/L 1, then 5 % steps to about 34 for the large units of 1-bit and 2-bit DACs
 RATIOS = [round(0.2 + 0.025 * step, 3) for step in range(33)] + [round(1.05**step, 3) for step in range(1, 73)]
 REFERENCE_L_UM = 8.0
-GRID_UM = 0.01
 HEADROOM_MARGIN_V = 0.05
 SWITCH_PASSES = 6
 SWITCH_STEP = 1.5
 SNAP_GUARD_V = 0.01
-DEVICE = "msky130_fd_pr__nfet_01v8"
+NFET = tech.model(tech.NFET)
 
 
 class SizingError(RuntimeError):
@@ -69,24 +69,20 @@ def solve_length(gm_over_id, mismatch, ratio, subunits, target_pct):
     return high
 
 
-def snap_up(value):
-    return math.ceil(round(value / GRID_UM, 6)) * GRID_UM
-
-
 def characterise_deck(library, process, temp, current, devices):
     """One mirror per device: a diode sets the gate, the copy sits at the switch-node voltage."""
-    lines = [f"* nfet_01v8 source characterisation at {process} {temp} C",
+    lines = [f"* {tech.NFET} source characterisation at {process} {temp} C",
              f".lib {library} {process}", f".temp {temp}"]
     for index, (w_um, l_um, vds) in enumerate(devices):
         lines += [
             f"I{index} 0 g{index} dc {current:.6e}",
-            f"XR{index} g{index} g{index} 0 0 sky130_fd_pr__nfet_01v8 w={w_um:.4f} l={l_um:.4f}",
-            f"XM{index} d{index} g{index} 0 0 sky130_fd_pr__nfet_01v8 w={w_um:.4f} l={l_um:.4f}",
+            f"XR{index} g{index} g{index} 0 0 {NFET} w={w_um:.4f} l={l_um:.4f}",
+            f"XM{index} d{index} g{index} 0 0 {NFET} w={w_um:.4f} l={l_um:.4f}",
             f"V{index} d{index} 0 dc {vds:.4f}",
         ]
     lines += [".control", "op"]
     for index in range(len(devices)):
-        probe = f"@m.xm{index}.{DEVICE}"
+        probe = tech.probe(f"xm{index}", tech.NFET)
         lines += [f"let gmid_{index} = {probe}[gm] / {probe}[id]"]
         lines += [f"echo gmid_{index} = $&gmid_{index}",
                   f"echo vdsat_{index} = $&{probe}[vdsat]",
@@ -102,18 +98,18 @@ def headroom_deck(library, process, temp, current, sizes, vcm, supplies):
     lines = [f"* DAC unit headroom at {process} {temp} C",
              f".lib {library} {process}", f".temp {temp}",
              f"Iref 0 g dc {current:.6e}",
-             f"XR g g 0 0 sky130_fd_pr__nfet_01v8 w={w_um:.4f} l={l_um:.4f}"]
+             f"XR g g 0 0 {NFET} w={w_um:.4f} l={l_um:.4f}"]
     for index, vdd in enumerate(supplies):
         lines += [
-            f"XS{index} sw{index} g 0 0 sky130_fd_pr__nfet_01v8 w={w_um:.4f} l={l_um:.4f}",
-            f"XP{index} out{index} on{index} sw{index} 0 sky130_fd_pr__nfet_01v8 "
+            f"XS{index} sw{index} g 0 0 {NFET} w={w_um:.4f} l={l_um:.4f}",
+            f"XP{index} out{index} on{index} sw{index} 0 {NFET} "
             f"w={sizes['switch_w_um']:.4f} l={sizes['switch_l_um']:.4f}",
             f"Vout{index} out{index} 0 dc {vcm:.4f}",
             f"Von{index} on{index} 0 dc {vdd:.4f}",
         ]
     lines += [".control", "op"]
     for index in range(len(supplies)):
-        probe = f"@m.xs{index}.{DEVICE}"
+        probe = tech.probe(f"xs{index}", tech.NFET)
         lines += [f"echo vsw_{index} = $&v(sw{index})",
                   f"echo vdsat_{index} = $&{probe}[vdsat]",
                   f"let iout_{index} = -i(vout{index})",
@@ -171,7 +167,7 @@ def size_dac(design, work, log=print):
     for attempt in range(4):
         length = solve_length(gm_over_id, mismatch, ratio, dac.subunits, dac.sigma_target_pct)
         l_um = snap_up(length)
-        subunit_w_um = max(0.42, snap_up(ratio * l_um / dac.subunits))
+        subunit_w_um = max(tech.NFET_W_MIN_UM, snap_up(ratio * l_um / dac.subunits))
         final = [(subunit_w_um * dac.subunits, l_um, vds)]
         typical, hot = _parallel([
             (characterise_deck(library, "tt", 27, unit, final), work / f"dac_check_tt_{attempt}", keys),

@@ -3,14 +3,9 @@
 import math
 from dataclasses import asdict, dataclass, field, replace
 
-from leida import jobs
+from leida import jobs, tech
 from leida.sizing import gmid
-
-PFET_LVT = "pfet_01v8_lvt"
-PFET = "pfet_01v8"
-NFET = "nfet_01v8"
-MIM_CAP_F_PER_UM2 = 2e-15
-GRID_UM = 0.01
+from leida.tech import MIM_CAP_F_PER_UM2, NFET, PFET, PFET_LVT, snap_up
 
 
 class OpampSizingError(RuntimeError):
@@ -92,24 +87,20 @@ class Choices:
     sense_cap_f: float = 0.1e-12
 
 
-def snap(value):
-    return round(math.ceil(round(value / GRID_UM, 6)) * GRID_UM, 4)
-
-
 def width_for(table, current, l_um, gm_id):
     """Width that carries current at gm/ID in a 5 um reference table."""
-    return snap(current / table.lookup("id_w", l_um, gm_id))
+    return snap_up(current / table.lookup("id_w", l_um, gm_id))
 
 
-def xhigh_po_length(ohms, w_um=0.35, sheet=2000.0):
+def xhigh_po_length(ohms, w_um=tech.XHIGH_WIDTH_UM, sheet=tech.XHIGH_SHEET_OHM):
     """Body length of a res_xhigh_po for a resistance, from the model's effective width."""
     weff = w_um - 0.056 - 0.0672 * max(0.69 - w_um, 0.0)
-    return snap(ohms * weff / sheet + 0.0592)
+    return snap_up(ohms * weff / sheet + 0.0592)
 
 
-def generic_po_length(ohms, w_um=0.5, sheet=48.2):
+def generic_po_length(ohms, w_um=0.5, sheet=tech.GENERIC_PO_SHEET_OHM):
     """Length of a plain poly resistor, which has no heads and so reaches a few hundred ohms."""
-    return snap(max(ohms * w_um / sheet, 1.0))
+    return snap_up(max(ohms * w_um / sheet, 1.0))
 
 
 def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=None, log=print):
@@ -150,7 +141,7 @@ def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=N
     w_load = width_for(hot[NFET], half, choices.l_load_um, choices.gmid_load)
     w_second = width_for(hot[NFET], second, choices.l_second_um, choices.gmid_second)
     w_cmfb = width_for(hot[PFET_LVT], cmfb / 2, choices.l_cmfb_um, choices.gmid_cmfb)
-    w_mirror = max(0.42, snap(w_load * (cmfb / 2) / half))
+    w_mirror = max(tech.NFET_W_MIN_UM, snap_up(w_load * (cmfb / 2) / half))
 
     def pair(names, model, drains, gates, source, body, width, length):
         return [Device(name, model, drain, gate, source, body, width, length)
@@ -158,7 +149,7 @@ def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=N
 
     devices = [
         Device("MB", PFET, "ibias", "ibias", "vdd", "vdd", w_bias, choices.l_source_um),
-        Device("MT", PFET, "tail", "ibias", "vdd", "vdd", snap(w_bias * ratio_tail), choices.l_source_um),
+        Device("MT", PFET, "tail", "ibias", "vdd", "vdd", snap_up(w_bias * ratio_tail), choices.l_source_um),
     ]
     devices += pair(("M1", "M2"), PFET_LVT, ("d1", "d2"), ("inp", "inn"), "tail", "tail", w_input,
                     choices.l_input_um)
@@ -166,8 +157,8 @@ def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=N
     devices += pair(("M5", "M6"), NFET, ("outp", "outn"), ("d1", "d2"), "vss", "vss", w_second,
                     choices.l_second_um)
     devices += pair(("M7", "M8"), PFET, ("outp", "outn"), ("ibias", "ibias"), "vdd", "vdd",
-                    snap(w_bias * ratio_second), choices.l_source_um)
-    devices.append(Device("MCT", PFET, "ctail", "ibias", "vdd", "vdd", snap(w_bias * cmfb / ibias),
+                    snap_up(w_bias * ratio_second), choices.l_source_um)
+    devices.append(Device("MCT", PFET, "ctail", "ibias", "vdd", "vdd", snap_up(w_bias * cmfb / ibias),
                           choices.l_source_um))
     devices += pair(("M9", "M10"), PFET_LVT, ("cmfb", "cdump"), ("cms", "vcm"), "ctail", "ctail", w_cmfb,
                     choices.l_cmfb_um)
@@ -180,17 +171,17 @@ def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=N
 
     # Draw the compensation and sense network from kit passives
     rz = choices.rz_factor / gm2
-    side = snap(math.sqrt(cc / MIM_CAP_F_PER_UM2))
+    side = snap_up(math.sqrt(cc / MIM_CAP_F_PER_UM2))
     sense = choices.sense_ratio * load["load_resistor_ohm"]
     passives = []
     for tag, (first, top) in (("1", ("d1", "outp")), ("2", ("d2", "outn"))):
-        passives.append(Passive(f"RZ{tag}", "res_generic_po", first, f"z{tag}", "", 0.5, generic_po_length(rz)))
-        passives.append(Passive(f"CC{tag}", "cap_mim_m3_1", f"z{tag}", top, "", side, side))
-    passives.append(Passive("RS1", "res_xhigh_po", "outp", "cms", "vss", 0.35, xhigh_po_length(sense)))
-    passives.append(Passive("RS2", "res_xhigh_po", "outn", "cms", "vss", 0.35, xhigh_po_length(sense)))
-    sense_side = snap(math.sqrt(choices.sense_cap_f / MIM_CAP_F_PER_UM2))
-    passives.append(Passive("CS1", "cap_mim_m3_1", "cms", "outp", "", sense_side, sense_side))
-    passives.append(Passive("CS2", "cap_mim_m3_1", "cms", "outn", "", sense_side, sense_side))
+        passives.append(Passive(f"RZ{tag}", tech.RES_GENERIC, first, f"z{tag}", "", 0.5, generic_po_length(rz)))
+        passives.append(Passive(f"CC{tag}", tech.MIM_CAP, f"z{tag}", top, "", side, side))
+    passives.append(Passive("RS1", tech.RES_XHIGH, "outp", "cms", "vss", tech.XHIGH_WIDTH_UM, xhigh_po_length(sense)))
+    passives.append(Passive("RS2", tech.RES_XHIGH, "outn", "cms", "vss", tech.XHIGH_WIDTH_UM, xhigh_po_length(sense)))
+    sense_side = snap_up(math.sqrt(choices.sense_cap_f / MIM_CAP_F_PER_UM2))
+    passives.append(Passive("CS1", tech.MIM_CAP, "cms", "outp", "", sense_side, sense_side))
+    passives.append(Passive("CS2", tech.MIM_CAP, "cms", "outn", "", sense_side, sense_side))
     zero = 1 / (2 * math.pi * sense * choices.sense_cap_f)
     log(f"opamp: {choices.sense_cap_f * 1e15:.0f} fF across each sense resistor puts a zero at "
         f"{zero / 1e6:.1f} MHz in the CMFB loop, ahead of the pole at the load gates")
@@ -219,17 +210,16 @@ def loopgain_figures(amplifier, design, point, folder):
     """Run the loopgain and CMFB benches on the schematic at one corner."""
     from leida import spice
     from leida.benches import break_cmfb, cmfb_deck, loopgain_deck
-    from leida.netlist.writer import opamp_text
+    from leida.netlist.writer import schematic
 
     process, rc, temp = point
-    header = spice.corner_header(design.kit_path, process, rc, rc, temp, design.supply.vdd_min)
-    netlist = opamp_text(amplifier, "sizing")
+    header = tech.corner_header(design.kit_path, process, rc, rc, temp, design.supply.vdd_min)
+    netlist = schematic("opamp", amplifier, "sizing")
     figures = {}
     for name, bench, body, expect in (
             ("loopgain", loopgain_deck, netlist, ["dc_gain_db", "ugf_mhz", "pm_deg"]),
             ("cmfb", cmfb_deck, break_cmfb(netlist), ["cmfb_pm_deg"])):
-        lines = bench(amplifier, design.frontend.vcm_v, "sizing").splitlines()
-        deck = "\n".join([lines[0], header, body] + lines[1:])
+        deck = tech.with_header(bench(amplifier, design.frontend.vcm_v, "sizing"), header, body)
         figures.update(spice.run(deck, f"{folder}_{name}", expect=expect))
     return figures
 
@@ -281,7 +271,7 @@ def decide(results, target, choices, ugf_floor):
     """The next change of the sizing, most binding first, or None when every target holds."""
     worst = summary(results)
     if worst["gain"] < target.dc_gain_target_db:
-        changed = replace(choices, l_input_um=snap(choices.l_input_um * 1.25), l_second_um=snap(choices.l_second_um * 1.1))
+        changed = replace(choices, l_input_um=snap_up(choices.l_input_um * 1.25), l_second_um=snap_up(choices.l_second_um * 1.1))
         return changed, (f"gain {worst['gain']:.2f} dB under {target.dc_gain_target_db:g} dB, so the input pair and "
                          f"second stage get longer (L {changed.l_input_um} and {changed.l_second_um} um)")
     if worst["ugf"] < ugf_floor:

@@ -1,0 +1,93 @@
+# Leaf cell procedures
+
+# Read the parameter file that LEIDA wrote for this cell
+proc leaf_read_params {names} {
+    if {![info exists ::env(LEAF_PARAMS)]} {
+        error "LEAF_PARAMS is not set"
+    }
+    uplevel #0 [list source $::env(LEAF_PARAMS)]
+    foreach name [concat cell $names] {
+        if {![info exists ::$name]} {
+            error "$::env(LEAF_PARAMS): $name is not set"
+        }
+    }
+}
+
+# Open the cell empty
+proc leaf_open {} {
+    global cell
+
+    # Create the cell before loading it, because load would read a copy that an earlier build left in the folder
+    cellname create $cell
+    load $cell -silent
+}
+
+# Paint a layer over a box given in microns
+proc leaf_paint {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Label a port on metal
+proc leaf_port {name layer x1 y1 x2 y2 index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port $name make $index
+}
+
+# Place one kit device with its centre at (x, y)
+proc leaf_device {generator instance x y params} {
+    box 0um 0um 0um 0um
+    magic::gencell $generator $instance {*}$params
+    select cell $instance
+    set bounds [box values]
+    set scale [cif scale out]
+    set centre_x [expr {([lindex $bounds 0] + [lindex $bounds 2]) * $scale / 2.0}]
+    set centre_y [expr {([lindex $bounds 1] + [lindex $bounds 3]) * $scale / 2.0}]
+    move [expr {$x - $centre_x}]um [expr {$y - $centre_y}]um
+    select clear
+}
+
+# Write the cell and its devices as .mag and GDS
+proc leaf_write {} {
+    global cell
+    select top cell
+
+    # Pin every timestamp to 1, because Magic stamps each saved cell with the time and treats 0 as unset
+    set names [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+    foreach name $names {
+        cellname timestamp $name 1
+    }
+    writeall force {*}$names
+    gds write $cell.gds
+}
+
+# Report and fail on DRC errors in the finished leaf
+proc leaf_drc {} {
+    global cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc list count total]
+    puts "leaf $cell: $count DRC errors in Magic's full rules"
+    if {$count > 0} {
+        puts [drc listall why]
+        return -code error "leaf $cell has DRC errors"
+    }
+}
+
+# Run a leaf's drawing script, then check and write the cell
+proc leaf_build {names body} {
+    if {[catch {
+        leaf_read_params $names
+        leaf_open
+        uplevel #0 $body
+        leaf_drc
+        leaf_write
+    } message]} {
+        puts stderr "leaf: $message"
+        exit 1
+    }
+    quit -noprompt
+}

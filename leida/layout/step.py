@@ -1,0 +1,60 @@
+"""Layout step."""
+
+import shutil
+
+from leida import cells
+from leida.cells import CellError
+from leida.layout.compiler import pattern_table, place
+from leida.layout.leaves import build_leaves
+from leida.layout.tiler import Tiler, read_leaf
+
+
+def drawn(sizes):
+    """Every drawn cell that the sizes hold, with its part of them."""
+    return [(cell, part) for cell, part in cells.present(sizes) if cell.drawn]
+
+
+def leaves_of(sizes):
+    """The leaves of every drawn cell, each once."""
+    leaves = {}
+    for cell, part in drawn(sizes):
+        for leaf in cell.leaves(part):
+            if leaf.name in leaves and leaves[leaf.name] != leaf:
+                raise CellError(f"leaf {leaf.name} of {cell.name} is drawn elsewhere with other parameters")
+            leaves[leaf.name] = leaf
+    return list(leaves.values())
+
+
+def build(sizes, design, outputs, source, log=print):
+    """Draw the leaves, tile every array and write each drawn cell's GDS and datasheet."""
+    paths = build_leaves(leaves_of(sizes), design.kit_path, outputs.leaf, source, log)
+    outputs.gds.mkdir(parents=True, exist_ok=True)
+    written = {}
+    for cell, part in drawn(sizes):
+        target = outputs.gds / f"{cell.name}.gds"
+
+        # Copy a single-leaf cell as drawn
+        if cell.placement is None:
+            names = [leaf.name for leaf in cell.leaves(part)]
+            if names != [cell.name]:
+                raise CellError(f"{cell.name} has no placement, so it must be one leaf named {cell.name}, "
+                                f"not {', '.join(names)}")
+            shutil.copyfile(paths[cell.name], target)
+            log(f"layout: wrote {outputs.shown(target)}")
+            written[cell.name] = target
+            continue
+
+        # Tile an array
+        placement = place(cell, part)
+        tiler = Tiler(placement, {name: read_leaf(paths[name], name) for name in placement.leaves()}).build()
+        log(f"layout: wrote {outputs.shown(tiler.write(target))}")
+        written[cell.name] = target
+        for row in pattern_table(placement):
+            log(f"layout: {cell.name} pattern {row}")
+
+        # Record what the tiling gave
+        if cell.datasheet is not None:
+            sheet = outputs.datasheet(cell.name)
+            sheet.write_text(cell.datasheet(part, placement, tiler, design.name))
+            log(f"layout: wrote {outputs.shown(sheet)}")
+    return written

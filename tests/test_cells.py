@@ -1,0 +1,221 @@
+"""Cell registry tests."""
+
+import ast
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from tests import conftest
+
+from leida import cells, tech
+from leida.cells import Cell, CellError, Leaf
+from leida.layout import step as layout_step
+from leida.netlist import writer
+from leida.outputs import Outputs
+from leida.sizing.sizes import Sizes
+from tests.test_netlist import proving_sizes
+from tests.test_opamp import bench_sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+CONFIG = tomllib.loads((ROOT / "signoff/frontend.toml").read_text())
+NAMES = [cell.name for cell in cells.every()]
+
+
+def every_sizes():
+    return Sizes(design="proving", dac=proving_sizes().dac, opamp=bench_sizes())
+
+
+def labels(path, cell_name):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell_name)
+    assert top is not None, f"{path} has no cell {cell_name}"
+    return {shape.text_string for index in layout.layer_indexes() for shape in top.shapes(index).each()
+            if shape.is_text()}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    outputs = Outputs(folder)
+    sizes = every_sizes()
+    print(f"writing every registered cell into {folder}")
+    writer.write_all(sizes, outputs.netlist, "tests")
+    layout_step.build(sizes, SimpleNamespace(name="proving", kit_path=conftest.KIT), outputs, "tests", log=print)
+    return outputs
+
+
+# Every registered cell
+
+@pytest.mark.parametrize("name", NAMES)
+def test_schematic_ports_are_the_cell_ports(built, name):
+    cell = cells.get(name)
+    part = cell.part(every_sizes())
+    text = (built.netlist / f"{name}.spice").read_text()
+    header = next(line for line in text.splitlines() if line.startswith(f".subckt {name} "))
+    print(header)
+    assert tuple(header.split()[2:]) == tuple(cell.ports(part))
+    for include in cell.includes:
+        assert (built.netlist / f"{include}.spice").is_file()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_drawn_cell_has_its_ports_labelled(built, name):
+    cell = cells.get(name)
+    part = cell.part(every_sizes())
+    gds = built.gds / f"{name}.gds"
+    if not cell.drawn:
+        print(f"{name} is not drawn yet")
+        assert not gds.exists()
+        return
+    found = labels(gds, name)
+    print(f"{name}: {sorted(found)}")
+    assert found == set(cell.ports(part))
+    for leaf in cell.leaves(part):
+        assert Path(leaf.generator).is_file()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_signoff_configuration_knows_the_cell(name):
+    library = CONFIG["library"]["cells"]
+    undrawn = {entry["name"] for entry in CONFIG.get("cell", []) if entry.get("layout") == ""}
+    if cells.get(name).drawn:
+        assert name in library and name not in undrawn
+    else:
+        assert name in undrawn and name not in library
+
+
+def test_registering_a_name_twice_fails():
+    with pytest.raises(CellError, match="twice"):
+        cells.register(cells.get("dac_unit"))
+
+
+def test_unknown_cell_is_named():
+    with pytest.raises(CellError, match="nokit_cell"):
+        cells.get("nokit_cell")
+
+
+def test_cells_absent_from_the_sizes_are_skipped():
+    present = [cell.name for cell, _ in cells.present(proving_sizes())]
+    print(present)
+    assert "opamp" not in present and "dac_array" in present
+
+
+def test_leaf_drawn_twice_with_other_parameters_fails():
+    dac = proving_sizes().dac
+    clash = Cell(name="clash", part=lambda sizes: sizes.dac, ports=lambda part: ("vss",),
+                 title=lambda part: "clash", schematic=lambda part, placement: [],
+                 leaves=lambda part: [Leaf("dac_dummy", CASES / "throwaway_resistor.tcl", {"length": 1.0})])
+    cells.register(clash)
+    try:
+        with pytest.raises(CellError, match="dac_dummy"):
+            layout_step.leaves_of(Sizes(design="proving", dac=dac))
+    finally:
+        cells.unregister("clash")
+
+
+# A cell added through the registry alone
+
+def throwaway_schematic(dac, placement):
+    return [".subckt throwaway_resistor a b vss",
+            f"XR a b vss {tech.model(tech.RES_XHIGH)} w={tech.XHIGH_WIDTH_UM} l={dac.source_l_um:g}",
+            ".ends throwaway_resistor"]
+
+
+THROWAWAY = Cell(
+    name="throwaway_resistor",
+    part=lambda sizes: sizes.dac,
+    ports=lambda dac: ("a", "b", "vss"),
+    title=lambda dac: "throwaway_resistor: one res_xhigh_po",
+    schematic=throwaway_schematic,
+    leaves=lambda dac: [Leaf("throwaway_resistor", CASES / "throwaway_resistor.tcl",
+                             {"device": tech.magic_device("res_xhigh_po_0p35"), "length": dac.source_l_um})],
+)
+
+
+def test_throwaway_cell_builds_its_netlist_and_gds(tmp_path):
+    sizes = proving_sizes()
+    outputs = Outputs(tmp_path)
+    cells.register(THROWAWAY)
+    try:
+        written = writer.write_all(sizes, outputs.netlist, "tests")
+        drawn = layout_step.build(sizes, SimpleNamespace(name="proving", kit_path=conftest.KIT), outputs, "tests",
+                                  log=print)
+    finally:
+        cells.unregister("throwaway_resistor")
+    assert "throwaway_resistor" not in [cell.name for cell in cells.every()]
+
+    # Check the netlist and the layout of the new cell
+    netlist = (outputs.netlist / "throwaway_resistor.spice").read_text()
+    print(netlist)
+    assert outputs.netlist / "throwaway_resistor.spice" in written
+    assert f"l={sizes.dac.source_l_um:g}" in netlist
+    gds = drawn["throwaway_resistor"]
+    assert labels(gds, "throwaway_resistor") == {"a", "b", "vss"}
+    layout = db.Layout()
+    layout.read(str(gds))
+    marker = layout.find_layer(*tech.POLY_RES)
+    assert marker is not None
+    resistor = db.Region(layout.cell("throwaway_resistor").begin_shapes_rec(marker)).bbox()
+    print(f"res_xhigh_po body {resistor.height() * layout.dbu:.3f} um long")
+    assert resistor.height() * layout.dbu == pytest.approx(sizes.dac.source_l_um, abs=0.005)
+
+
+# Layers of the flow
+
+FLOW = {"leida.cli", "leida.report", "leida.system.step", "leida.sizing.step", "leida.netlist.step",
+        "leida.layout.step"}
+
+
+def imports(path):
+    tree = ast.parse(path.read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            names |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            names.add(node.module)
+            names |= {f"{node.module}.{alias.name}" for alias in node.names}
+    return names
+
+
+@pytest.mark.parametrize("package", ["layout", "netlist", "cells", "sizing", "system"])
+def test_no_module_imports_back_up_the_flow(package):
+    for path in sorted((ROOT / "leida" / package).glob("*.py")):
+        module = f"leida.{package}.{path.stem}"
+        allowed = {"leida.report"} if module == "leida.system.step" else set()
+        found = {name for name in imports(path) if name in FLOW - allowed - {module}}
+        print(f"{module}: {sorted(found) or 'no step, report or command-line import'}")
+        assert not found, f"{module} imports {', '.join(sorted(found))}"
+
+
+def test_leaf_parameter_that_is_not_one_tcl_word_fails(tmp_path):
+    from leida.layout.leaves import LeafError, write_parameters
+
+    for value in ("two words", "{brace", "$variable", ""):
+        with pytest.raises(LeafError, match="plain Tcl word"):
+            write_parameters("leaf", {"device": value}, tmp_path, "tests")
+    path = write_parameters("leaf", {"device": "sky130::sky130_fd_pr__nfet_01v8", "w": 1.0}, tmp_path, "tests")
+    print(path.read_text())
+    assert path.read_text().splitlines()[2:] == ["set device sky130::sky130_fd_pr__nfet_01v8", "set w 1.0000"]
+
+
+def test_leaf_missing_a_parameter_fails(tmp_path):
+    from leida.layout.leaves import LeafError, build_leaves
+
+    leaf = Leaf("throwaway_resistor", CASES / "throwaway_resistor.tcl",
+                {"device": tech.magic_device("res_xhigh_po_0p35")})
+    with pytest.raises(LeafError, match="length is not set"):
+        build_leaves([leaf], conftest.KIT, tmp_path, "tests", log=print)
+
+
+def test_leaf_with_a_missing_generator_fails(tmp_path):
+    from leida.layout.leaves import LeafError, build_leaves
+
+    leaf = Leaf("nothing", CASES / "no_such_leaf.tcl", {"length": 1.0})
+    with pytest.raises(LeafError, match="generator .*no_such_leaf.tcl missing"):
+        build_leaves([leaf], conftest.KIT, tmp_path, "tests", log=print)
