@@ -202,6 +202,13 @@ LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB f
 
 ``make bench`` ran the loop at 20,000 to 37,000 clocks per second on one thread in two back-to-back runs on this machine on 2026-12-20 (2^14 clocks in 0.44 to 0.84 s), with ideal and with finite-gain integrators alike. The spread between the two runs shows that the figure is a benchmark only, never a bound.
 
+Opamp targets
+~~~~~~~~~~~~~
+
+``leida system`` also sets the DC gain and UGF targets of the opamp sizing, so you don't give them in the design file, and a file that still has ``opamp.ugf_target_hz`` or ``opamp.dc_gain_target_db`` is refused as an unknown key. Once H_inf is chosen, the step runs every tuned column with ideal integrators at the three amplitudes around the nominal peak and compares them with the study's runs of the 55 dB, 100 MHz opamp. At the column where that opamp loses the most peak SNDR, it bisects the DC gain from 20 to 100 dB with the UGF held at 32 times the clock, then the UGF from 0.5 to 32 times the clock with the DC gain held at 100 dB, in at most 40 loop runs with the study's seed. A figure passes when the loop loses under 0.5 dB of peak SNDR against the opamp at the top of both ranges, which stands in for ideal integrators. Each target is the larger of the loop's need and the specification row (55 dB and 100 MHz), plus 2 dB on the DC gain and times 1.15 on the UGF. ``loop.json`` keeps them under ``opamp_targets``, and ``leida.sizing.targets.opamp_targets`` reads them back for the sizing.
+
+In the proving case (``LEIDA_JOBS=3 leida system designs/proving.toml`` on this machine, 2026-12-20, 39 loop runs), the 55 dB, 100 MHz opamp loses 0.90 dB at x1.445 tuned and at most 0.04 dB in the other tuned columns, so the search runs there. The loop needs 30 dB and 61.7 MHz, both under the rows, so the targets are 57 dB and 115 MHz. Note that the 0.90 dB lies within the scatter of a single 2^14-clock record. The ideal loop's peak SNDR moves by 0.8 dB when RC moves by 0.4 %, and at x1.445 tuned a 100 dB, 640 MHz opamp already reads 0.71 dB under the ideal integrators. That is why the probes are held against that opamp, and why you should take a need close to a row as approximate.
+
 First-integrator opamp
 ----------------------
 

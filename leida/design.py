@@ -90,10 +90,8 @@ class System:
 
 @dataclass(frozen=True)
 class Opamp:
-    ugf_target_hz: float
     pm_low_deg: float
     pm_high_deg: float
-    dc_gain_target_db: float
     ibias_a: float
     load_resistor_ohm: float
     load_cap_f: float
@@ -354,14 +352,12 @@ def load_design(path) -> Design:
         sndr_peak_min_db=table.number("sndr_peak_min_db", above=0),
     )
 
-    # Check the opamp targets and load
+    # Check the opamp's phase-margin window and load
     table = tables["opamp"]
     pm_low = table.number("pm_low_deg", above=0, below=90)
     opamp = Opamp(
-        ugf_target_hz=table.number("ugf_target_hz", above=0),
         pm_low_deg=pm_low,
         pm_high_deg=table.number("pm_high_deg", above=pm_low, below=90),
-        dc_gain_target_db=table.number("dc_gain_target_db", above=0),
         ibias_a=table.number("ibias_a", above=0, at_most=1e-3),
         load_resistor_ohm=table.number("load_resistor_ohm", above=0),
         load_cap_f=table.number("load_cap_f", at_least=0, below=1e-9),

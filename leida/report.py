@@ -22,6 +22,33 @@ def study_cell(cell, floor_db):
     return text if cell["stable"] else f"{text} (stable only to {cell['stable_to_dbfs']:g} dBFS)"
 
 
+def opamp_rows(targets):
+    """Table rows of the opamp's needs, found by bisection on the loop, and of its sizing targets."""
+    search, gain, ugf = targets["search"], targets["dc_gain"], targets["ugf"]
+    column, near = targets["column"], search["near_ideal_opamp"]
+    amplitudes = ", ".join(f"{dbfs:g}" for dbfs in search["amplitudes_dbfs"])
+    losses = ", ".join(f"{name} {'unstable' if loss is None else f'{loss:.2f} dB'}"
+                       for name, loss in search["study_opamp_loss_db"].items())
+    opamp = f"a {near['dc_gain_db']:g} dB, {near['ugf_hz'] / 1e6:g} MHz opamp"
+    loss = f"under {search['loss_limit_db']:g} dB of peak SNDR lost against {opamp}"
+    gain_base = max(gain["requirement_db"], gain["row_db"])
+    ugf_base = max(ugf["requirement_hz"], ugf["row_hz"])
+    return [
+        f"| Peak SNDR lost by the study's opamp against ideal integrators, {amplitudes} dBFS | {losses} | "
+        "simulated |",
+        f"| Peak SNDR at {column}, {amplitudes} dBFS | {search['ideal_peak_db'][column]:.2f} dB with ideal "
+        f"integrators, {near['peak_db']:.2f} dB with {opamp} | simulated |",
+        f"| Opamp DC gain the loop needs at {column} (UGF held at {search['dc_gain_held_ugf_hz'] / 1e6:g} MHz) | "
+        f"{gain['requirement_db']:.2f} dB, {loss} | simulated |",
+        f"| Opamp UGF the loop needs at {column} (DC gain held at {search['ugf_held_dc_gain_db']:g} dB) | "
+        f"{ugf['requirement_hz'] / 1e6:.1f} MHz, {loss} | simulated |",
+        f"| Opamp DC gain target for sizing | {gain['target_db']:.2f} dB: {gain_base:.2f} dB "
+        f"({gain['target_source']}) plus {gain['margin_db']:g} dB | computed |",
+        f"| Opamp UGF target for sizing | {ugf['target_hz'] / 1e6:.1f} MHz: {ugf_base / 1e6:.1f} MHz "
+        f"({ugf['target_source']}) times {ugf['margin']:g} | computed |",
+    ]
+
+
 def system_section(system, candidates, chosen, record, folder, command):
     """Write the plots and return the markdown of the system section."""
     folder = Path(folder)
@@ -107,6 +134,7 @@ def system_section(system, candidates, chosen, record, folder, command):
         "| ngspice |",
         f"| Peak SNDR at nominal RC | {nominal['sndr_peak_db']:.1f} dB at {nominal['at_dbfs']:g} dBFS | simulated |",
         f"| Peak SNDR with ideal integrators, no noise | {record['sndr_ideal_peak_db']:.1f} dB | simulated |",
+        *opamp_rows(record["opamp_targets"]),
         "",
         "### RC-spread study", "",
         "Peak SNDR in dB over the amplitude list up to each candidate's maximum stable amplitude. All three "

@@ -13,6 +13,7 @@ from leida import cli
 from leida.design import load_design
 from leida.outputs import Outputs
 from leida.sizing.step import StepError, integrator_cap
+from leida.sizing.targets import from_needs
 
 STEPS = ["check", "realize", "system", "size", "netlist", "layout", "run", "bench"]
 
@@ -171,6 +172,13 @@ class FakeDesigner:
 
     def choose(self, candidates):
         return self.chosen
+
+    def opamp_targets(self, chosen):
+        targets = from_needs(30.0, 60e6, "x1.445 tuned")
+        targets["search"] = {"amplitudes_dbfs": [-2.0, -1.5, -1.0], "study_opamp_loss_db": {"x1.445 tuned": 0.9},
+                             "ideal_peak_db": {"x1.445 tuned": 74.8}, "runs": 39, "runs_max": 40,
+                             "near_ideal_opamp": {"dc_gain_db": 100.0, "ugf_hz": 640e6, "peak_db": 74.1}}
+        return targets
 
     def record(self, chosen):
         return {"design": self.name, "sndr_ideal_peak_db": 73.0}

@@ -403,3 +403,12 @@ def test_rc_span_given_as_input_is_refused(tmp_path, key):
     path = write_variant(tmp_path)
     path.write_text(path.read_text().replace("[system]\n", f"[system]\n{key} = 1.0\n"))
     expect_error(path, f"system.{key}")
+
+
+@pytest.mark.parametrize("key, value", [("ugf_target_hz", "115e6"), ("dc_gain_target_db", "57")])
+def test_opamp_target_given_as_input_is_refused(tmp_path, key, value):
+    # The targets come from the loop study, so the design file no longer sets them
+    path = write_variant(tmp_path)
+    path.write_text(path.read_text().replace("[opamp]\n", f"[opamp]\n{key} = {value}\n"))
+    error = expect_error(path, f"opamp.{key}")
+    assert str(error) == f"opamp.{key}: unknown key"

@@ -7,6 +7,7 @@ from tests import conftest
 
 from leida import kit, report, spice
 from leida.design import load_design
+from leida.sizing.targets import from_needs
 from leida.system.synthesis import SystemDesign
 
 KIT = conftest.KIT
@@ -76,8 +77,14 @@ def test_report_names_the_source(proving, tmp_path):
     cell = {"stable": True, "sndr_peak_db": 60.0, "at_dbfs": -3.0, "stable_to_dbfs": -3.0,
             "sndr": [60.0], "amplitudes": [-3.0], "bitstreams": [sine]}
     candidate.cells = {name: dict(cell, rc=rc) for name, rc, _ in proving.columns()}
+    targets = from_needs(30.0, 61.7e6, "x1.445 tuned")
+    targets["search"] = {"amplitudes_dbfs": [-2.0, -1.5, -1.0], "loss_limit_db": 0.5,
+                         "study_opamp_loss_db": {"x1.445 tuned": 0.9, "tuned, 85 C": None},
+                         "dc_gain_held_ugf_hz": 640e6, "ugf_held_dc_gain_db": 100.0,
+                         "ideal_peak_db": {"x1.445 tuned": 74.77, "tuned, 85 C": 74.31},
+                         "near_ideal_opamp": {"dc_gain_db": 100.0, "ugf_hz": 640e6, "peak_db": 74.06}}
     record = {"phase1": {"dynamic_range_db": 80.0, "enob": 13.0}, "ntf": {"infinity_norm": 2.0, "at_fs": 0.5},
-              "sndr_ideal_peak_db": 70.0}
+              "sndr_ideal_peak_db": 70.0, "opamp_targets": targets}
     text = report.system_section(proving, [candidate], candidate, record, tmp_path, "leida system test")
 
     assert "model card" not in text
@@ -85,6 +92,12 @@ def test_report_names_the_source(proving, tmp_path):
     assert "x0.924 at 85 C, x1.110 at -40 C (res_xhigh_po in the kit's ngspice library) | ngspice |" in text
     assert "| R drift in the combined library of the sign-off header | x0.9998 at 85 C, x0.9999 at -40 C |" in text
     assert "| H_inf | x0.683 untuned | x1 | x1.445 untuned | x0.683 tuned | x1.445 tuned |" in text
+    assert "ideal integrators, -2, -1.5, -1 dBFS | x1.445 tuned 0.90 dB, tuned, 85 C unstable | simulated |" in text
+    assert "| 74.77 dB with ideal integrators, 74.06 dB with a 100 dB, 640 MHz opamp | simulated |" in text
+    assert ("| Opamp UGF the loop needs at x1.445 tuned (DC gain held at 100 dB) | 61.7 MHz, under 0.5 dB of peak "
+            "SNDR lost against a 100 dB, 640 MHz opamp | simulated |") in text
+    assert "| Opamp DC gain target for sizing | 57.00 dB: 55.00 dB (specification row) plus 2 dB | computed |" in text
+    assert "| Opamp UGF target for sizing | 115.0 MHz: 100.0 MHz (specification row) times 1.15 | computed |" in text
     print("report rows name the ngspice runs")
 
 

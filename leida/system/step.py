@@ -1,6 +1,7 @@
 """System step."""
 
 from leida.report import system_section
+from leida.sizing.targets import target_lines
 from leida.system.synthesis import SystemDesign, write_record
 
 
@@ -29,7 +30,23 @@ def run(design, outputs, source, log=print):
     chosen = designer.choose(candidates)
     log(f"system: chose H_inf {chosen.h_inf:g}, k0 {chosen.loop_filter.k0:+.6f}, peak SNDR "
         f"{chosen.cells['x1']['sndr_peak_db']:.1f} dB at nominal RC")
+
+    # Find what the chosen loop needs of its opamps and set the sizing targets
+    targets = designer.opamp_targets(chosen)
+    search = targets["search"]
+    log(f"system: loss of the study's opamp against ideal integrators at "
+        f"{', '.join(f'{dbfs:g}' for dbfs in search['amplitudes_dbfs'])} dBFS: "
+        + ", ".join(f"{name} {'unstable' if loss is None else f'{loss:.2f} dB'}"
+                    for name, loss in search["study_opamp_loss_db"].items())
+        + f"; the search runs at {targets['column']}, where the loss is largest")
+    near, ideal = search["near_ideal_opamp"], search["ideal_peak_db"][targets["column"]]
+    log(f"system: at {targets['column']} the ideal integrators peak at {ideal:.2f} dB and a {near['dc_gain_db']:g} dB, "
+        f"{near['ugf_hz'] / 1e6:g} MHz opamp at {near['peak_db']:.2f} dB; every probe is held against that opamp")
+    for line in target_lines(targets):
+        log(f"system: {line}")
+    log(f"system: the opamp search took {search['runs']} loop runs of at most {search['runs_max']}")
     record = designer.record(chosen)
+    record["opamp_targets"] = targets
     log(f"system: peak SNDR {record['sndr_ideal_peak_db']:.1f} dB with ideal integrators and no noise")
     log(f"system: wrote {outputs.shown(write_record(record, outputs.loop))}")
 

@@ -2,13 +2,14 @@
 
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from leida import jobs, kit
-from leida.system import loopfilter, ntf as ntf_module
+from leida.sizing.targets import from_needs
+from leida.system import loopfilter, needs, ntf as ntf_module
 from leida.system.loop import LoopSetup, Opamp, simulate
 from leida.system.resolution import dynamic_range
 from leida.system.scaling import AMPLITUDES_DBFS, amplitude, scale, stable_reach, tuning_for
@@ -17,6 +18,12 @@ from leida.system.spectrum import band_signal_bin, sndr
 SAMPLES = 2**14
 SEED = 1
 SNDR_MARGIN_DB = 1.0
+
+# Opamp search: loop runs in all, amplitudes a probe, and the brackets of DC gain and UGF
+NEED_RUNS_MAX = 40
+NEED_AMPLITUDES = 3
+DC_GAIN_BRACKET_DB = (20.0, 100.0)
+UGF_BRACKET_CLOCKS = (0.5, 32.0)
 
 
 @dataclass
@@ -211,6 +218,94 @@ class SystemDesign:
         values = [(run[1], dbfs) for run, dbfs in zip(runs, amplitudes) if run[0]]
         return max(values) if values else (None, None)
 
+    def opamp_targets(self, chosen):
+        """Opamp DC gain and UGF that each keep the chosen loop's peak SNDR within the loss limit."""
+        clock = self.design.loop.clock_hz
+        clip = tuple([self.swing] * self.design.loop.order)
+        amplitudes = needs.amplitudes_around(AMPLITUDES_DBFS, chosen.cells["x1"]["at_dbfs"], chosen.max_stable_dbfs,
+                                             NEED_AMPLITUDES)
+        columns = {name: rc for name, rc, tuned in self.columns() if tuned}
+        steps = (NEED_RUNS_MAX - (len(columns) + 1) * len(amplitudes)) // (2 * len(amplitudes))
+        if steps < 1:
+            raise needs.NeedError(f"{NEED_RUNS_MAX} loop runs leave no bisection step over {len(columns)} tuned "
+                                  f"columns at {len(amplitudes)} amplitudes")
+
+        def runs_at(rc, opamp):
+            setup = replace(self.setup(chosen.scaled, rc, clip), opamp=opamp)
+            return [(setup, dbfs, self.signal_bin, False) for dbfs in amplitudes]
+
+        def stable_values(results):
+            return [run[1] if run[0] else None for run in results]
+
+        # Run every tuned column with ideal integrators, where the study already ran its own opamp
+        results = iter(run_all([run for rc in columns.values() for run in runs_at(rc, None)]))
+        count = len(columns) * len(amplitudes)
+        references, losses = {}, {}
+        for name in columns:
+            ideal = [value for value in stable_values(next(results) for _ in amplitudes) if value is not None]
+            if not ideal:
+                raise needs.NeedError(f"{name}: the loop with ideal integrators is unstable at "
+                                      f"{', '.join(f'{dbfs:g}' for dbfs in amplitudes)} dBFS")
+            references[name] = max(ideal)
+            cell = chosen.cells[name]
+            losses[name] = needs.loss_db(references[name],
+                                         [cell["sndr"][cell["amplitudes"].index(dbfs)] for dbfs in amplitudes])
+        column = needs.worst_column(losses)
+        peaks = {}
+
+        def peak(dc_gain_db, ugf_hz):
+            nonlocal count
+            key = (dc_gain_db, ugf_hz)
+            if key not in peaks:
+                if count + len(amplitudes) > NEED_RUNS_MAX:
+                    raise needs.NeedError(f"the opamp search would pass {NEED_RUNS_MAX} loop runs")
+                values = stable_values(run_all(runs_at(columns[column], Opamp.from_figures(*key, clock))))
+                count += len(amplitudes)
+                peaks[key] = max((value for value in values if value is not None), default=None)
+                self.log(f"system: opamp of {dc_gain_db:.2f} dB and {ugf_hz / 1e6:.1f} MHz at {column}: "
+                         + ("unstable at every amplitude" if peaks[key] is None else
+                            f"peak SNDR {peaks[key]:.2f} dB"))
+            return peaks[key]
+
+        # Hold each probe against a near-ideal opamp, the top of both brackets, rather than the ideal runs
+        # The column is picked where the ideal runs read highest against the study's opamp, so their own scatter
+        # is at its worst there: the peak SNDR of one 2^14-clock record moves by 0.8 dB when RC moves by 0.4 %.
+        # The near-ideal opamp differs from every probe in one figure only.
+        dc_gain_top = DC_GAIN_BRACKET_DB[1]
+        ugf_low, ugf_top = (ratio * clock for ratio in UGF_BRACKET_CLOCKS)
+        near_ideal = peak(dc_gain_top, ugf_top)
+        try:
+            scatter = needs.check_scatter(references[column], near_ideal,
+                                          f"a {dc_gain_top:g} dB, {ugf_top / 1e6:g} MHz opamp")
+        except needs.NeedError as error:
+            raise needs.NeedError(f"{column}: {error}") from None
+
+        # Search each figure with the other held at the top of its bracket
+        dc_gain, dc_gain_probes = needs.bisect_need(
+            lambda value: needs.loss_db(near_ideal, [peak(value, ugf_top)]), *DC_GAIN_BRACKET_DB, steps,
+            describe=lambda value: f"{value:g} dB with the UGF held at {ugf_top / 1e6:g} MHz at {column}")
+        ugf, ugf_probes = needs.bisect_need(
+            lambda value: needs.loss_db(near_ideal, [peak(dc_gain_top, value)]), ugf_low, ugf_top, steps,
+            geometric=True,
+            describe=lambda value: f"{value / 1e6:g} MHz with the DC gain held at {dc_gain_top:g} dB at {column}")
+
+        targets = from_needs(dc_gain, ugf, column)
+        targets["search"] = {
+            "loss_limit_db": needs.LOSS_LIMIT_DB, "amplitudes_dbfs": amplitudes, "samples": SAMPLES, "seed": SEED,
+            "runs": count, "runs_max": NEED_RUNS_MAX, "column_rc": columns[column],
+            "study_opamp": {"dc_gain_db": self.design.system.opamp_dc_gain_db,
+                            "ugf_hz": self.design.system.opamp_ugf_hz},
+            "study_opamp_loss_db": {name: _finite(loss) for name, loss in losses.items()},
+            "ideal_peak_db": references,
+            "near_ideal_opamp": {"dc_gain_db": dc_gain_top, "ugf_hz": ugf_top, "peak_db": near_ideal,
+                                 "loss_db": scatter},
+            "dc_gain_bracket_db": list(DC_GAIN_BRACKET_DB), "dc_gain_held_ugf_hz": ugf_top,
+            "dc_gain_probes": [[value, _finite(loss)] for value, loss in dc_gain_probes],
+            "ugf_bracket_hz": [ugf_low, ugf_top], "ugf_held_dc_gain_db": dc_gain_top,
+            "ugf_probes": [[value, _finite(loss)] for value, loss in ugf_probes],
+        }
+        return targets
+
     def choose(self, candidates):
         feasible = [candidate for candidate in candidates if candidate.feasible]
         if not feasible:
@@ -247,6 +342,11 @@ class SystemDesign:
             "sndr_nominal_peak_db": chosen.cells["x1"]["sndr_peak_db"],
             "sndr_ideal_peak_db": self.ideal_peak(chosen)[0],
         }
+
+
+def _finite(value):
+    """A loss for the record, None when no run was stable."""
+    return value if math.isfinite(value) else None
 
 
 def write_record(record, path):
