@@ -9,8 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from leida import spice, tech  # noqa: E402
 from leida.benches import BreakError, break_cmfb  # noqa: E402
 
-FIGURES = ("cmfb_dc_gain_db", "cmfb_ugf_mhz", "cmfb_pm_deg")
-DECK = Path(__file__).resolve().parent / "cmfb.sp"
+FIGURES = ("cmfb_ugf_mhz", "cmfb_pm_deg")
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "cmfb.sp"
+DAC = (ROOT / "netlist" / "dac_unit.spice", ROOT / "netlist" / "dac_array.spice")
 
 
 def main():
@@ -21,7 +23,7 @@ def main():
     except KeyError as missing:
         print(f"cmfb: {missing} is not set", file=sys.stderr)
         return 1
-    for path in (header, netlist, DECK):
+    for path in (header, netlist, DECK) + DAC:
         if not path.is_file():
             print(f"cmfb: {path} missing", file=sys.stderr)
             return 1
@@ -31,15 +33,17 @@ def main():
         print(f"cmfb: {error}", file=sys.stderr)
         return 1
 
-    # Assemble and run the deck on one thread
-    deck = tech.with_header(DECK.read_text(), f".include {header}", broken)
+    # Assemble and run the deck on one thread, with the DAC array as its committed schematic
+    dac = DAC[0].read_text() + DAC[1].read_text().replace(".include dac_unit.spice", "")
+    deck = tech.with_header(DECK.read_text(), f".include {header}", broken, dac)
     try:
-        figures = spice.run(deck, folder / "cmfb", expect=FIGURES)
+        figures = spice.run(deck, folder / "cmfb", expect=FIGURES, repeated=True)
     except spice.SpiceError as error:
         print(f"cmfb: {error}", file=sys.stderr)
         return 1
     for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
+        for value in figures[name]:
+            print(f"{name} = {value:.6g}")
     return 0
 
 if __name__ == "__main__":

@@ -285,3 +285,43 @@ Before the next cell is drawn, the code was checked for the places a new cell wo
      - low
      - Whole words throughout, with the shared procedures in ``layout/leaf/leaf_common.tcl``.
      - ``tests/test_repeatable.py`` and the byte-identical leaf GDS
+
+Review of the opamp in its integrator
+-------------------------------------
+
+The opamp of the first landing met its rows on a bench that closed the loop through ideal sources. Measured in the first integrator as it will be built, it fell short, and it drew twice its current budget. The findings below, and findings R6 and R10 of the review of the revised plan, are covered by the in-circuit benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - With a feedback factor of 1 and no load on the pair's gates, the bench reads 109.5 MHz at ff_rc_high 85 C where the real integrator gives 98.9 MHz. Each input device's gate holds about 0.45 pF at ff 85 C.
+     - high
+     - ``loopgain`` runs the opamp inside the first integrator: input resistors, the bank at codes 0 and 31, the DAC array, the next stage's resistor and load, and the pair's own gates. The sizing counts each input device's gate capacitance (gm over fT from the tables) in the feedback factor, and verifies every pass on the same bench.
+     - ``tests/test_opamp.py``: ``test_code_31_has_the_larger_feedback_factor``, ``test_cmfb_bench_runs_in_the_integrator``, ``test_probe_agrees_with_lc_break``; ``signoff run`` over the 15 points (109.9 MHz at worst)
+   * - O2
+     - At 0.9 V differential the DC loop gain falls from 61.65 to 55.4 dB at ff_rc_high 85 C, and the input common mode 30 mV under vcm costs another 1.4 dB.
+     - high
+     - ``loopgain`` also prints the gain with the outputs 0.45 V either side of vcm and with the input common mode 30 mV above and below vcm, which two project rows hold at 55 dB. The sizing raises the second stage's gm/ID (lower VDSAT) while the gain at swing is short, because longer input devices load the virtual ground.
+     - ``opamp_swing_gain`` and ``opamp_common_mode_gain`` in ``signoff run`` (65.2 and 70.4 dB at worst); ``tests/test_opamp.py``: ``test_swing_gain_raises_the_second_stage_gm_id_until_its_limit``
+   * - O3
+     - The opamp and CMFB draw 0.997 to 1.033 mA against the 0.5 mA budget. A nulling resistor of 202 ohm sits far below (1 + CL/Cc)/gm2, so the sizing bought phase margin with second-stage current.
+     - medium
+     - Rz is (1 + CL/Cc)/gm2, which puts the Miller zero on the second pole, and the sizing trades phase margin above the band's floor for second-stage current. A constant-gm bias cell replaces the ideal 10 uA.
+     - ``tests/test_opamp.py``: ``test_nulling_resistor_by_hand``; ``tests/test_bias.py``; ``supply`` in ``signoff run``: 0.395 mA at tt, 27 C, and up to 0.555 mA at ff_rc_low, 85 C, so the budget is held at tt and missed by up to 11 % at low RC and 85 C
+   * - R6
+     - Off tuning units whose virtual-ground plate is tied to vcm hang up to 4.4 pF on each output at code 0 and pull the second pole from about 290 to 92 MHz.
+     - high
+     - An off unit's virtual-ground plate is switched to the output, so both plates move together. The bench models every unit with its switches and runs at codes 0 and 31.
+     - ``tests/test_opamp.py``: ``test_off_units_tied_to_vcm_load_the_output``, which shows the phase margin falling when the plates are tied to vcm instead; ``loopgain`` at codes 0 and 31 in ``signoff run``
+   * - R10
+     - A 1 GOhm resistor across the bank gives a DC loop gain near 0.02 and leaves the outputs at a rail.
+     - medium
+     - A behavioural source drives each virtual ground through an inductor, which closes the loop at DC only. It integrates the differential error, holds the input common mode, and corners at 1e-5 Hz with the input resistor.
+     - ``tests/test_opamp.py``: ``test_servo_corner_moves_no_figure`` (every row figure the same with the corner ten times higher)

@@ -212,7 +212,7 @@ In the proving case (``LEIDA_JOBS=3 leida system designs/proving.toml`` on this 
 First-integrator opamp
 ----------------------
 
-The first integrator's opamp is a fully differential two-stage Miller opamp. A pfet_01v8_lvt input pair sits in its own n-well, tied to its source, and drives NMOS loads. NMOS common-source second stages with PMOS current-source loads follow, each with a MIM Miller capacitor and a poly nulling resistor. A continuous-time CMFB senses the outputs through res_xhigh_po resistors and sets the gates of the first-stage loads. The opamp is judged on its schematic until it is drawn.
+The first integrator's opamp is a fully differential two-stage Miller opamp. A pfet_01v8_lvt input pair sits in its own n-well, tied to its source, and drives NMOS loads. NMOS common-source second stages with PMOS current-source loads follow, each with a MIM Miller capacitor and a poly nulling resistor. A continuous-time CMFB senses the outputs through res_xhigh_po resistors and sets the gates of the first-stage loads. A constant-gm bias cell inside the opamp sets every current, so the opamp needs no bias pin. The opamp is judged on its schematic until it is drawn.
 
 .. list-table:: Ports of ``opamp``
    :header-rows: 1
@@ -229,47 +229,82 @@ The first integrator's opamp is a fully differential two-stage Miller opamp. A p
    * - ``vcm``
      - input
      - common-mode reference (0.65 V)
-   * - ``ibias``
-     - input
-     - bias current drawn out of the pin (10 uA) through the PMOS mirror diode
    * - ``vdd``, ``vss``
      - supply
      - 1.62 V to 1.98 V
 
-Sizing
-~~~~~~
+Bias cell
+~~~~~~~~~
 
-``leida size`` sizes the opamp by gm/ID from the tables in ``data/gmid/``, which ``data/gmid/generate.py`` makes from ngspice sweeps of the four device types at tt, ss and ff and -40, 27 and 85 C. gm, unity-gain frequency and phase margin are sized at ss, 85 C, and the current sources at ss, -40 C for headroom. The load is the integrator's: the next stage's 20 kOhm and 1 pF on each output, and the integrating bank in series with the virtual ground (0.3 pF). The bank is 4.592 pF, from R C = Ts / c1 with c1 = 0.5444 of the scaled loop and R = 20 kOhm.
+The bias cell is a beta multiplier whose reference device (MBP1) has the input pair's type, length and current density, so gm1 follows the core's gm at every inversion level. Its wide device (MBP2, eight times MBP1, in its own n-well) has a res_xhigh_po (RB) in its source, and an NMOS mirror forces equal currents in both branches. The core's gm is then set by RB alone, about 1.9 / RB. An output device copies the core current into the opamp's PMOS mirror diode MB, 10 uA at tt, 27 C. A start-up branch (MBS1 to MBS3) pulls the core out of its zero-current state and turns itself off once the core runs.
 
-The first pass places the second pole at 2.2 times the target UGF of 115 MHz, sets Cc to 0.4 of the load and takes gm1 from the UGF. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 3.5 mm of gate width. ``leida size`` then runs the ``loopgain`` and ``cmfb`` benches on the schematic at ss and ff, -40 and 85 C, with high and low RC, and at tt, 27 C. It changes one choice a pass, most binding first, until the DC gain is at least 57 dB, the UGF at least 104.5 MHz, the worst phase margin between 58 and 68 degrees and the CMFB phase margin at least 50 degrees. Every choice is printed with its reason.
+Within one corner, gm1 moves by at most 3 % from -40 to 85 C, against 20 % or more with a fixed current. Across the corners, gm1 still spreads 1.33 to 1 with the resistor's own corners, because the kit pairs the high resistor with the high capacitor. ``tests/test_bias.py`` runs the 15 points and the start-up transient (supply ramped from 0 to 1.62 V in 1 us). The current settles within 1 % of its operating point in 2.0 us at ss_rc_high, -40 C and in 1.0 us at ff_rc_low, 85 C. Without the start-up branch the core stays at zero current at ss_rc_high, -40 C.
 
-.. list-table:: Opamp of the proving case (``leida size designs/proving.toml`` inside ``make run``, 2026-12-20, six passes)
+Note that the combined library of the sign-off header holds res_xhigh_po flat over temperature, so the bias current's temperature drift at sign-off is smaller than in the kit's ngspice library.
+
+Targets and sizing
+~~~~~~~~~~~~~~~~~~
+
+``leida size`` takes the opamp's DC gain and UGF targets from ``loop.json`` (see System design), 57 dB and 115 MHz for the proving case, and the phase-margin band of 58 to 68 degrees from the design file. It sizes the opamp by gm/ID from the tables in ``data/gmid/``, which ``data/gmid/generate.py`` makes from ngspice sweeps of the four device types at tt, ss and ff and -40, 27 and 85 C. gm, unity-gain frequency and phase margin are sized at ss, 85 C, and the current sources at ss, -40 C for headroom.
+
+The first pass sizes for the bank at code 0, where the feedback factor is smallest. It counts each input device's gate capacitance (gm over fT from the tables) at the virtual ground with 0.3 pF of DAC, switch and wiring capacitance, and solves the loop of gm1, gate capacitance and feedback factor. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 5 mm of gate width. The second stage runs at gm/ID 15, which keeps its VDSAT low enough for the outputs to swing 0.45 V either side of vcm. The nulling resistor is (1 + CL/Cc) / gm2, which puts the Miller zero on the second pole.
+
+Each pass then runs the ``loopgain`` and ``cmfb`` benches on the schematic at ss and ff, -40 and 85 C, with high and low RC, and at tt, 27 C. It changes one choice a pass, most binding first, until every gain is at least 57 dB (at swing, the second stage's gm/ID rises first), the UGF at least 104.5 MHz, the worst phase margin between 58 and 68 degrees and the CMFB phase margin at least 50 degrees. While the worst phase margin stays 2 degrees or more over the band's floor, the sizing then moves the second pole in by 0.75 a pass, up to three passes, to save second-stage current, and keeps the last sizing that held. Every choice is printed with its reason.
+
+Benches
+~~~~~~~
+
+The benches run the opamp inside the first integrator as it will be built. On each side, a res_xhigh_po input resistor (20 kOhm) and the DAC array's output drive the virtual ground, and the integrating bank closes the loop from the output. The bank is a fixed MIM capacitor and five binary-weighted MIM units, each with an nfet_01v8_lvt switch to the virtual ground and one to the output, so an off unit's two plates move together and it loads neither node. The next stage's 20 kOhm and 1 pF load each output. The decks instantiate ``dac_array``, so sign-off uses the extracted array.
+
+Each bench idealises what is not built yet, and says so in the deck: the next stage's virtual ground is the ``vcm`` source, the DAC reference is a current source into its own mirror, and current sources return the DAC's common-mode current to the virtual grounds. Because the bank gives the stage no DC feedback, a behavioural source drives each virtual ground through an inductor. It feeds back a twentieth of the differential output error and holds the input common mode, and its corner lies at 1e-5 Hz. The servo aims past the wanted swing by what that gain leaves at 55 dB, so the swing point is never read below 0.9 V. Every operating point starts from the outputs at vcm (``.nodeset``), because the opamp also has a latched state with its outputs at ground and its CMFB off, which a start from zero can reach. Whether the whole integrator leaves that state after a supply ramp is not simulated yet, because the start-up transient of ``tests/test_bias.py`` covers the bias cell alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Setup
+     - Figures
+   * - ``loopgain``
+     - A differential Middlebrook double-injection probe between each output pin and its load. Two copies of the integrator share the deck, one with voltage and one with current injection. The deck runs at bank codes 0 and 31, then at code 0 with the outputs 0.45 V either side of vcm (both signs) and with the input common mode 30 mV above and below vcm.
+     - ``ugf_mhz`` and ``pm_deg`` (codes 0 and 31); ``dc_gain_db`` (codes 0 and 31), ``swing_gain_db``, ``cm_gain_db``; ``open_gain_db`` and ``feedback_db``
+   * - ``cmfb``
+     - ``benches/cmfb.py`` copies the opamp netlist as ``opamp_cmfb`` with the gates of the first-stage loads moved to a net of their own, and probes the common-mode loop there at codes 0 and 31. It includes the DAC array as its committed schematic, because a command bench gets only the opamp's netlist.
+     - ``cmfb_ugf_mhz``, ``cmfb_pm_deg``
+   * - ``supply``
+     - Operating point of the integrator at code 0
+     - ``idd_ma`` of the opamp with its bias cell
+
+The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_db``), loaded by the integrator, times the bank's feedback factor at the unity-gain frequency (``feedback_db``). The loop gain that the probe reads at 1 kHz is no use here, because the bank's impedance there is far above the input resistor's. A margin is read from the phase wrapped into -180 to 180 degrees at the crossing. The CMFB loop opened at the load gates has a right-half-plane pole at some corners, from the common-mode path through the bank and the input pair, so its phase rises from DC before it crosses. The closed loop is stable there, and the wrapped phase gives its margin.
+
+``tests/test_opamp.py`` moves the servo's corner tenfold and finds every row figure the same, ties the off units' plates to vcm instead and finds the phase margin falling (77.0 to 55.7 degrees at tt, 27 C for its first-pass sizing), and checks that code 31 has the larger feedback factor. It also breaks the loop at the outputs with an inductor and a capacitor, while each output pin keeps a replica of its load, and the LC break agrees with the probe within 1.1 % and 1.3 degrees (117.4 MHz and 78.3 degrees against 116.1 MHz and 77.0 degrees). Without the replica, the opamp drives nothing at the break and the LC break read 131.5 MHz and 100.9 degrees.
+
+.. list-table:: Opamp of the proving case (``leida run designs/proving.toml`` inside ``make run``, 2026-12-20, five passes)
    :header-rows: 1
 
    * - Device
      - Type
      - W x L (um)
-     - Current
+     - Current by design
    * - M1, M2 (input pair)
      - pfet_01v8_lvt
-     - 139.98 x 1
-     - 42.1 uA each
+     - 214.58 x 1
+     - 64.5 uA each
    * - MT (tail)
      - pfet_01v8
-     - 52.17 x 1
-     - 84.1 uA
+     - 79.97 x 1
+     - 129 uA
    * - M3, M4 (first-stage loads)
      - nfet_01v8
-     - 12.03 x 1
-     - 42.1 uA each
-   * - M5, M6 (second stage)
+     - 18.44 x 1
+     - 64.5 uA each
+   * - M5, M6 (second stage, gm/ID 15)
      - nfet_01v8
-     - 95.23 x 0.4
-     - 494 uA each
+     - 49.87 x 0.4
+     - 118 uA each
    * - M7, M8 (second-stage loads)
      - pfet_01v8
-     - 306.17 x 1
-     - 494 uA each
+     - 72.98 x 1
+     - 118 uA each
    * - MB (bias diode)
      - pfet_01v8
      - 6.2 x 1
@@ -282,14 +317,30 @@ The first pass places the second pole at 2.2 times the target UGF of 115 MHz, se
      - nfet_01v8
      - 5.72 x 1
      - 20 uA each
+   * - MBP1, MBP2 (bias core, K = 8)
+     - pfet_01v8_lvt
+     - 38.87 x 1, 310.96 x 1
+     - 10 uA each
+   * - MBN1, MBN2, MBO (bias mirror and output)
+     - nfet_01v8
+     - 3.03 x 2
+     - 10 uA each
+   * - MBS1, MBS2, MBS3 (start-up)
+     - pfet_01v8, nfet_01v8
+     - 0.42 x 20, 3.03 x 2, 1 x 0.5
+     - 0.35 uA bleed
+   * - RB (bias resistor)
+     - res_xhigh_po
+     - 0.35 x 1.83
+     - 13.27 kOhm
    * - CC1, CC2 (Miller)
      - cap_mim_m3_1
-     - 16.02 x 16.02
-     - 0.51 pF
+     - 18.83 x 18.83
+     - 0.709 pF
    * - RZ1, RZ2 (nulling)
      - res_generic_po
-     - 0.5 x 2.11
-     - 203 ohm
+     - 0.5 x 20.57
+     - 1982 ohm
    * - RS1, RS2 and CS1, CS2 (CM sense)
      - res_xhigh_po, cap_mim_m3_1
      - 0.35 x 27.18, 7.08 x 7.08
@@ -297,50 +348,162 @@ The first pass places the second pole at 2.2 times the target UGF of 115 MHz, se
 
 The sense capacitors put a zero at 8 MHz in the CMFB loop. Without them, and with 2 um load transistors, the CMFB phase margin was only 15 to 22 degrees, because the gates of the first-stage loads form a pole near 23 MHz.
 
-Benches
-~~~~~~~
-
-.. list-table::
+.. list-table:: Bank and input resistor of the benches (same run)
    :header-rows: 1
 
-   * - Bench
-     - Setup
-     - Figures
-   * - ``loopgain``
-     - Opamp in unity differential feedback (ideal sources set the inputs from the outputs, with the input common mode at ``vcm``), each output loaded as in the integrator. A differential Middlebrook double-injection probe sits between each output pin and its load. Two copies of the setup share the deck, one with voltage and one with current injection, so a single AC run gives the loop gain.
-     - ``dc_gain_db`` (at 1 kHz), ``ugf_mhz``, ``pm_deg``
-   * - ``cmfb``
-     - ``benches/cmfb.py`` copies the opamp netlist as ``opamp_cmfb`` with the gates of the first-stage loads moved to a net of their own, and probes the common-mode loop there.
-     - ``cmfb_pm_deg``, ``cmfb_ugf_mhz``, ``cmfb_dc_gain_db``
-   * - ``supply``
-     - Operating point of the ``loopgain`` setup
-     - ``idd_ma`` of the opamp with its bias
+   * - Part
+     - Value
+     - Drawn as
+   * - Fixed capacitor
+     - 3.169 pF (0.69 of 4.592 pF)
+     - cap_mim_m3_1, 39.81 x 39.81 um
+   * - Units, LSB first
+     - 115.5, 231.1, 462.2, 924.4 and 1848.7 fF
+     - cap_mim_m3_1, 7.61 to 30.41 um square
+   * - Switches, LSB first
+     - pole at least 5 x 115 MHz with 3983 ohm um at ss, 85 C
+     - nfet_01v8_lvt, 1.67, 3.33, 6.66, 13.31 and 26.61 x 0.15 um
+   * - Input resistor
+     - 20 kOhm
+     - res_xhigh_po, 0.35 x 2.78 um
 
-``tests/test_opamp.py`` proves the probe against an LC loop break on the same circuit (1e9 H and 1e9 F), and the two agreed to the printed digits. It also breaks the CMFB loop at the sense network instead, where the loop gain must be the same (65.8 against 67.1 degrees when written), and compares the first sizing pass's predicted UGF and phase margin with the bench at ss, 85 C (115 MHz and 67 degrees predicted, 97 MHz and 63 degrees on the bench).
-
-.. list-table:: Opamp rows on the schematic (``signoff run signoff/frontend.toml -v`` on this machine, 2026-12-20, 15 points)
+.. list-table:: Opamp in the first integrator at each point, worst of bank codes 0 and 31 (``signoff run signoff/frontend.toml -v`` on the schematic, this machine, 2026-12-20)
    :header-rows: 1
 
-   * - Row
-     - Worst value
-     - Where
-   * - DC loop gain, at least 55 dB
-     - 61.55 dB
-     - ff_rc_low, 85 C
-   * - Unity-gain frequency, at least 100 MHz
-     - 109.5 MHz
-     - ff_rc_high, 85 C
-   * - Phase margin, at least 55 degrees
-     - 59.2 degrees
-     - ff_rc_low, 85 C
-   * - CMFB phase margin, at least 45 degrees (project row)
-     - 60.7 degrees
-     - ss_rc_low, -40 C
-   * - Supply current with bias (stretch row, opamp alone)
-     - 1.03 mA
-     - ss_rc_high, 85 C
+   * - Point
+     - DC gain (dB)
+     - At swing (dB)
+     - Off vcm (dB)
+     - UGF (MHz)
+     - PM (deg)
+     - CMFB PM (deg)
+     - Current (mA)
+   * - tt, -40 C
+     - 70.9
+     - 69.9
+     - 73.3
+     - 130.0
+     - 69.8
+     - 64.1
+     - 0.318
+   * - tt, 27 C
+     - 70.0
+     - 67.8
+     - 72.4
+     - 135.6
+     - 67.8
+     - 66.8
+     - 0.395
+   * - tt, 85 C
+     - 68.9
+     - 65.9
+     - 71.6
+     - 137.3
+     - 65.5
+     - 68.2
+     - 0.449
+   * - ss rc high, -40 C
+     - 70.9
+     - 70.0
+     - 73.1
+     - 115.9
+     - 75.5
+     - 68.9
+     - 0.267
+   * - ss rc high, 27 C
+     - 70.2
+     - 68.1
+     - 72.4
+     - 123.5
+     - 72.7
+     - 72.1
+     - 0.331
+   * - ss rc high, 85 C
+     - 69.5
+     - 66.5
+     - 71.7
+     - 126.2
+     - 69.6
+     - 73.5
+     - 0.375
+   * - ss rc low, -40 C
+     - 71.5
+     - 70.6
+     - 74.2
+     - 157.9
+     - 65.0
+     - 55.9
+     - 0.368
+   * - ss rc low, 27 C
+     - 70.6
+     - 68.4
+     - 73.3
+     - 163.6
+     - 62.6
+     - 59.8
+     - 0.460
+   * - ss rc low, 85 C
+     - 69.7
+     - 66.4
+     - 72.5
+     - 164.4
+     - 60.1
+     - 61.4
+     - 0.524
+   * - ff rc high, -40 C
+     - 70.3
+     - 69.2
+     - 72.4
+     - 109.9
+     - 74.5
+     - 70.3
+     - 0.280
+   * - ff rc high, 27 C
+     - 69.2
+     - 67.1
+     - 71.4
+     - 115.7
+     - 72.8
+     - 72.9
+     - 0.348
+   * - ff rc high, 85 C
+     - 67.8
+     - 65.2
+     - 70.4
+     - 117.0
+     - 70.6
+     - 74.5
+     - 0.396
+   * - ff rc low, -40 C
+     - 70.8
+     - 69.7
+     - 73.4
+     - 152.2
+     - 63.4
+     - 59.4
+     - 0.389
+   * - ff rc low, 27 C
+     - 69.5
+     - 67.3
+     - 72.3
+     - 156.1
+     - 61.7
+     - 62.1
+     - 0.486
+   * - ff rc low, 85 C
+     - 68.0
+     - 65.2
+     - 71.3
+     - 155.4
+     - 60.1
+     - 64.2
+     - 0.555
 
-Note that the opamp takes about 1 mA, twice its 0.5 mA share of the front end's current budget, because the sizing raises gm2 until the worst phase margin reaches 58 degrees. The stretch row of 1.5 mA for the front end still holds with the DAC's 0.1 mA.
+Every row holds at every point, so the opamp rows stay on ``signoff/pending`` only because the opamp is not drawn yet. The DC loop gain is least at ff_rc_high, 85 C (67.8 dB), the gain at swing at ff_rc_low, 85 C (65.2 dB), the UGF at ff_rc_high, -40 C (109.9 MHz), the phase margin at ff_rc_low, 85 C (60.1 degrees) and the CMFB phase margin at ss_rc_low, -40 C (55.9 degrees).
+
+The sizing's own prediction for the final sizing is 131.4 MHz and 72.6 degrees, at ss, 85 C with the bank at code 0. The bench on the same schematic at nominal RC gives 149.8 MHz and 69.6 degrees at ss, 85 C, and 139.2 MHz and 70.1 degrees at ff, 85 C (runs of ``loopgain_figures`` on this machine, 2026-12-20). The phase margin is within 3 degrees, but the UGF is 14 % over the prediction at ss, because the constant-gm bias raises the pair's current at ss, 85 C above the value that the tables assume. For the first pass of ``tests/test_opamp.py`` the prediction is within 2.3 % and 5.2 degrees at ss, 85 C and within 1.1 % and 3.6 degrees at ff, 85 C, so the case at ss stays a listed miss.
+
+The opamp with its bias cell draws 0.395 mA at tt, 27 C, under the architecture's 0.5 mA share, and 0.267 to 0.555 mA over the 15 points. It exceeds the share only at low RC and 85 C (0.524 mA at ss, 0.555 mA at ff), because the constant-gm bias raises every current where the resistor is low and the devices are hot. The first sizing that held took 0.77 mA by design; each of three passes then moved the second pole in by 0.75 while the worst phase margin stayed within 2 degrees of the band's floor, which took the second stage from 279 to 118 uA a side. The phase margin barely moved (62.3 to 59.8 degrees at the worst point), because the nulling resistor follows 1/gm2 and keeps the zero on the second pole.
 
 Main feedback DAC
 -----------------

@@ -1,5 +1,6 @@
 """Bench decks written from the sizes."""
 
+import math
 import re
 from pathlib import Path
 
@@ -45,142 +46,246 @@ def write_benches(sizes, vcm_v, folder, source):
     path = folder / "dac_mc.sp"
     path.write_text(dac_mc_deck(sizes, vcm_v, source))
     written = [path]
-    if sizes.opamp is not None:
-        for name, text in (("loopgain.sp", loopgain_deck(sizes.opamp, vcm_v, source)),
-                           ("cmfb.sp", cmfb_deck(sizes.opamp, vcm_v, source)),
-                           ("supply.sp", supply_deck(sizes.opamp, vcm_v, source))):
+    if sizes.opamp is not None and sizes.bank is not None:
+        for name, text in (("loopgain.sp", loopgain_deck(sizes, vcm_v, source)),
+                           ("cmfb.sp", cmfb_deck(sizes, vcm_v, source)),
+                           ("supply.sp", supply_deck(sizes, vcm_v, source))):
             path = folder / name
             path.write_text(text)
             written.append(path)
     return written
 
 
-def opamp_load_lines(side, node, opamp_sizes):
-    """Integrator load: next-stage resistor and capacitance, the bank into the virtual ground."""
-    return [
-        f"Rl{side} {node} vcm {opamp_sizes.load_resistor_ohm:g}",
-        f"Cl{side} {node} 0 {opamp_sizes.load_cap_f:.4g}",
-        f"Ci{side} {node} x{side} {opamp_sizes.integrator_cap_f:.4g}",
-        f"Rx{side} x{side} vcm {opamp_sizes.load_resistor_ohm:g}",
-        f"Cx{side} x{side} 0 {opamp_sizes.virtual_ground_cap_f:.4g}",
-    ]
+# First integrator as it will be built
+
+SERVO_HZ = 1e-5
+
+# The servo moves the virtual grounds by a twentieth of the output error, so it can't drive the input pair into a
+# latched state, and it aims past the wanted swing by what that leaves at the lowest allowed gain (55 dB)
+SERVO_GAIN = 0.05
+SWING_OVERDRIVE = 1 + 1 / (10 ** (55 / 20) * SERVO_GAIN)
+THERMOMETER_ON = 4
 
 
-def _copy(lines, tag):
-    """Suffix every node and element of a bench block so that two copies can share a deck."""
-    copied = []
-    for line in lines:
-        fields = line.split()
-        if not fields or line.startswith("*"):
-            copied.append(line)
-            continue
-        name, rest = fields[0], fields[1:]
-        nodes = []
-        for field in rest:
-            if field in ("0", "vdd", "vcm", "dc", "ac", "opamp", "opamp_cmfb") or "=" in field or \
-                    field[0].isdigit() or field.startswith("{"):
-                nodes.append(field)
-            else:
-                nodes.append(f"{field}_{tag}")
-        copied.append(" ".join([f"{name}{tag}"] + nodes))
-    return copied
+def bit(code_param, index):
+    return f"(floor({code_param}/{2**index}) - 2*floor({code_param}/{2**(index + 1)}))"
 
 
-LOOP_GAIN_CONTROL = [
-    ".control",
-    "op",
-    "ac dec 40 1k 10G",
-    "* Middlebrook: voltage ratio from copy v, current ratio from copy i",
-    "let tv = (1 - ({a})) / ({a})",
-    "let ti = ({d}) / (1 - ({d}))",
-    "let t = (tv * ti - 1) / (tv + ti + 2)",
-    "let tdb = db(t)",
-    "let tph = 180 + 180 / pi * cph(t)",
-    "meas ac gain find tdb at=1e3",
-    "meas ac crossing when tdb=0 fall=1",
-    "meas ac margin find tph when tdb=0 fall=1",
-    "let ugf = crossing / 1e6",
-    "echo {prefix}dc_gain_db = $&gain",
-    "echo {prefix}ugf_mhz = $&ugf",
-    "echo {prefix}pm_deg = $&margin",
-    ".endc",
-    ".end",
-    "",
-]
+class Integrator:
+    """One copy of the first integrator around the opamp, every node suffixed by the copy's tag.
+
+    The opamp's outputs reach their loads through the probe sources that each bench adds between
+    outX_TAG and lX_TAG. The bench idealises three things, each named here: the next stage's virtual
+    ground is the vcm source, the DAC reference is a current source into its own mirror, and the
+    common-mode return of the DAC current is a pair of current sources. Because the bank gives the
+    stage no DC feedback, a behavioural source drives each virtual ground through an inductor, which
+    closes the loop at DC only. It integrates the differential output error into the virtual grounds
+    and holds their common mode, a servo whose corner (servo_hz) sits with the input resistor far
+    under the band.
+    """
+
+    def __init__(self, sizes, vcm_v):
+        from leida import cells
+        self.sizes = sizes
+        self.vcm_v = vcm_v
+        self.ports = cells.get("opamp").ports(sizes.opamp)
+
+    def node(self, name, tag):
+        return f"{name}_{tag}"
+
+    def shared(self):
+        """Sources that every copy shares: the thermometer code, the bank's switch gates and the inputs."""
+        dac, bank = self.sizes.dac, self.sizes.bank
+        lines = ["* Thermometer code with units 0 to 3 on the p side, and the bank's switch gates",
+                 ".param code=0 vdiff=0 cmoff=0 servo_hz=" + f"{SERVO_HZ:g}"]
+        for unit in range(dac.units):
+            on = unit < min(THERMOMETER_ON, dac.units)
+            lines.append(f"Vd{unit} d{unit} 0 {{{'vdd' if on else '0'}}}")
+            lines.append(f"Vdb{unit} db{unit} 0 {{{'0' if on else 'vdd'}}}")
+        for index in range(bank.bits):
+            lines.append(f"Von{index} gon{index} 0 {{vdd*{bit('code', index)}}}")
+            lines.append(f"Voff{index} goff{index} 0 {{vdd*(1-{bit('code', index)})}}")
+        lines.append("Vin vin 0 {vcm_in}")
+        return lines
+
+    def side(self, tag, load, ground, source_in):
+        """The load, bank and input resistor of one side: output load node, virtual ground, input."""
+        opamp, bank = self.sizes.opamp, self.sizes.bank
+        mim = tech.model(tech.MIM_CAP)
+        switch = tech.model(bank.switch_model)
+        name = load.split("_")[0]
+        lines = [
+            f"RL{name}{tag} {load} vcm {opamp.load_resistor_ohm:g}",
+            f"CL{name}{tag} {load} 0 {opamp.load_cap_f:.4g}",
+            f"XRI{name}{tag} {source_in} {ground} 0 {tech.model(tech.RES_XHIGH)} "
+            f"w={bank.input_resistor_w_um:g} l={bank.input_resistor_l_um:g}",
+            f"XCF{name}{tag} {ground} {load} {mim} w={bank.fixed_side_um:g} l={bank.fixed_side_um:g}",
+        ]
+        for index, (side, width) in enumerate(zip(bank.unit_side_um, bank.switch_w_um)):
+            plate = f"u{name}{index}_{tag}"
+            lines += [
+                f"XCU{name}{index}{tag} {plate} {load} {mim} w={side:g} l={side:g}",
+                f"XSN{name}{index}{tag} {plate} gon{index} {ground} 0 {switch} w={width:g} l={bank.switch_l_um:g}",
+                f"XSF{name}{index}{tag} {plate} goff{index} {load} 0 {switch} w={width:g} l={bank.switch_l_um:g}",
+            ]
+        return lines
+
+    def copy(self, tag, cell="opamp", extra=()):
+        dac, opamp = self.sizes.dac, self.sizes.opamp
+        n = lambda name: self.node(name, tag)
+        nodes = {"inp": n("vgp"), "inn": n("vgn"), "outp": n("outp"), "outn": n("outn"), "vcm": "vcm",
+                 "ibias": n("ibias"), "vdd": "vdd", "vss": "0"}
+        ports = [nodes[port] for port in self.ports] + [n(name) for name in extra]
+        lines = [f"* Copy {tag}", f"Xdut{tag} " + " ".join(ports) + f" {cell}"]
+        if "ibias" in self.ports:
+            lines.append(f"Ib{tag} {n('ibias')} 0 {opamp.ibias_a:.4g}")
+
+        # Integrator of each side
+        lines += self.side(tag, n("lp"), n("vgn"), "vin")
+        lines += self.side(tag, n("ln"), n("vgp"), "vin")
+
+        # DAC array on the virtual grounds, biased by its own mirror
+        ports = [f"d{unit}" for unit in range(dac.units)] + [f"db{unit}" for unit in range(dac.units)]
+        lines.append(f"Xdac{tag} " + " ".join(ports) + f" {n('vgn')} {n('vgp')} {n('vbias')} 0 dac_array")
+        lines.append(f"Iref{tag} 0 {n('vbias')} {dac.unit_current_a:.6e}")
+        for part in range(dac.subunits):
+            lines.append(f"XR{part}{tag} {n('vbias')} {n('vbias')} 0 0 {tech.model(tech.NFET)} "
+                         f"w={dac.subunit_w_um:g} l={dac.source_l_um:g}")
+
+        # Return the DAC's current to each virtual ground, as the common-mode return sources will
+        on = min(THERMOMETER_ON, dac.units)
+        lines += [f"Irp{tag} 0 {n('vgn')} {on * dac.unit_current_a:.6e}",
+                  f"Irn{tag} 0 {n('vgp')} {(dac.units - on) * dac.unit_current_a:.6e}"]
+
+        # Close the loop at DC only, through an inductor into each virtual ground from a source that holds the
+        # input common mode and feeds back a small part of the differential error alone, so neither the output
+        # common mode nor a large error can latch the input pair through the DC path
+        henry = self.sizes.bank.input_resistor_ohm / (2 * math.pi)
+        error = f"{SERVO_GAIN / 2:g}*(v({n('lp')})-v({n('ln')})-{SWING_OVERDRIVE:.6g}*vdiff)"
+        for side, ground, sign in (("p", n("vgn"), "+"), ("n", n("vgp"), "-")):
+            lines += [f"Bs{side}{tag} {n('s' + side)} 0 V={{v(vcm)+cmoff{sign}{error}}}",
+                      f"Ls{side}{tag} {n('s' + side)} {ground} {{{henry:.6g}/servo_hz}}"]
 
 
-def feedback_block(dut, amplifier):
-    """The opamp in unity differential feedback with the integrator's load on each output."""
-    block = [dut]
-    block += opamp_load_lines("p", "lp", amplifier) + opamp_load_lines("n", "ln", amplifier)
-    return block + ["Efp inn vcm lp ln 0.5", "Efn inp vcm ln lp 0.5"]
+        # Start the operating point with the outputs at vcm, because the opamp also has a latched state with its
+        # outputs at ground and its CMFB off
+        start = " ".join(f"v({n(name)})={self.vcm_v:g}" for name in ("outp", "outn", "lp", "ln"))
+        lines.append(f".nodeset {start}")
+        return lines
 
 
-def double_injection_deck(title, source, amplifier, vcm_v, block, voltage, current, ratios, prefix):
-    """Two copies of a setup in one deck, one with the probe's voltage source driven and one
-    with its current source, so that a single AC run gives both injections."""
+def double_injection(title, source, sizes, vcm_v, voltage, current, analyses, cell="opamp", extra=()):
+    """Two copies of the integrator in one deck, one probed by voltage and one by current."""
+    integrator = Integrator(sizes, vcm_v)
     lines = [title, f"* Generated by leida.benches from {source}; do not edit", "",
-             "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {vcm_v:g}", "",
-             "* Voltage injection", f"Ib ibias_v 0 {amplifier.ibias_a:.4g}"] + voltage + _copy(block, "v")
-    lines += ["", "* Current injection", f"Ibi ibias_i 0 {amplifier.ibias_a:.4g}"] + current + _copy(block, "i")
-    lines += [""] + [line.format(a=ratios[0], d=ratios[1], prefix=prefix) for line in LOOP_GAIN_CONTROL]
+             "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {vcm_v:g}", f".param vcm_in={vcm_v:g}"]
+    lines += integrator.shared() + [""]
+    lines += ["* Voltage injection"] + voltage + integrator.copy("v", cell, extra) + [""]
+    lines += ["* Current injection"] + current + integrator.copy("i", cell, extra)
+    lines += ["", ".control"] + analyses + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def loopgain_deck(amplifier, vcm_v, source):
-    """Loop gain of the opamp in unity differential feedback, probed between each output pin and its load."""
-    return double_injection_deck(
-        "* loopgain: opamp loop gain by a differential Middlebrook double-injection probe", source, amplifier,
-        vcm_v, feedback_block("Xdut inp inn outp outn vcm ibias vdd 0 opamp", amplifier),
-        ["Vp lp_v outp_v dc 0 ac 1", "Vn ln_v outn_v dc 0 ac -1"],
-        ["Vpi lp_i outp_i dc 0", "Vni ln_i outn_i dc 0", "Ipi 0 lp_i dc 0 ac 1", "Ini 0 ln_i dc 0 ac -1"],
-        ("(v(lp_v) - v(ln_v)) / 2", "(i(vpi) - i(vni)) / 2"), "")
+DIFFERENTIAL_VOLTAGE = ["Vp lp_v outp_v dc 0 ac 1", "Vn ln_v outn_v dc 0 ac -1"]
+DIFFERENTIAL_CURRENT = ["Vpi lp_i outp_i dc 0", "Vni ln_i outn_i dc 0", "Ipi 0 lp_i dc 0 ac 1", "Ini 0 ln_i dc 0 ac -1"]
 
 
-def cmfb_deck(amplifier, vcm_v, source):
-    """Loop gain of the CMFB loop, broken at the gates of the first-stage loads.
+def middlebrook(voltage, current, prefix):
+    """Loop gain from the two injections, its crossing and margin.
+
+    The margin is read from the phase wrapped into -180 to 180 degrees at the crossing, so a crossing
+    phase beyond -180 degrees reads as a negative margin. Unwrapping would fail the other way, because
+    the CMFB loop opened at the load gates has a right-half-plane pole at some corners (the common-mode
+    path through the bank and the input pair), and its phase rises from DC before it crosses.
+    """
+    return [
+        "ac dec 20 1k 10G",
+        f"let tv = (1 - ({voltage})) / ({voltage})",
+        f"let ti = ({current}) / (1 - ({current}))",
+        "let t = (tv * ti - 1) / (tv + ti + 2)",
+        "let tdb = db(t)",
+        "let tph = 180 + 180 / pi * ph(t)",
+        "meas ac crossing when tdb=0 fall=1",
+        "meas ac margin find tph when tdb=0 fall=1",
+        "if margin > 180",
+        "let margin = margin - 360",
+        "end",
+        "let ugf = crossing / 1e6",
+        f"echo {prefix}ugf_mhz = $&ugf",
+        f"echo {prefix}pm_deg = $&margin",
+    ]
+
+
+# The opamp's own gain between its pins, and the bank's feedback factor at the crossing
+DIFFERENTIAL = ("(v(lp_v) - v(ln_v)) / 2", "(i(vpi) - i(vni)) / 2")
+OPEN_LOOP = [
+    "let open = (v(outp_v) - v(outn_v)) / (v(vgp_v) - v(vgn_v))",
+    "let feedback = (v(vgp_v) - v(vgn_v)) / (v(lp_v) - v(ln_v))",
+    "let opendb = db(open)",
+    "let feedbackdb = db(feedback)",
+    "meas ac open_gain find opendb at=1e3",
+]
+
+
+def loopgain_deck(sizes, vcm_v, source):
+    """Loop gain of the opamp in the first integrator, at bank codes 0 and 31, at swing and off vcm."""
+    top = 2**sizes.bank.bits - 1
+    analyses = ["* Bank at code 0, the smallest feedback factor"]
+    analyses += ["op"] + middlebrook(*DIFFERENTIAL, "") + OPEN_LOOP + [
+        "meas ac feedback_gain find feedbackdb when tdb=0 fall=1",
+        "let dc_loop = open_gain + feedback_gain",
+        "echo dc_gain_db = $&dc_loop",
+        "echo open_gain_db = $&open_gain",
+        "echo feedback_db = $&feedback_gain",
+    ]
+    analyses += [f"* Bank at code {top}, the largest feedback factor", f"alterparam code={top}", "reset"]
+    analyses += ["op"] + middlebrook(*DIFFERENTIAL, "") + OPEN_LOOP + [
+        "meas ac feedback_gain find feedbackdb when tdb=0 fall=1",
+        "let dc_loop = open_gain + feedback_gain",
+        "echo dc_gain_db = $&dc_loop",
+        "echo open_gain_db = $&open_gain",
+        "echo feedback_db = $&feedback_gain",
+        "alterparam code=0",
+    ]
+    for name, parameter, values in (("swing", "vdiff", (0.9, -0.9)), ("cm", "cmoff", (0.03, -0.03))):
+        for value in values:
+            analyses += [f"* {name} at {parameter} {value:+g} V", f"alterparam {parameter}={value:g}", "reset", "op"]
+            analyses += middlebrook(*DIFFERENTIAL, f"{name}_") + OPEN_LOOP + [
+                "meas ac feedback_gain find feedbackdb when tdb=0 fall=1",
+                "let dc_loop = open_gain + feedback_gain",
+                f"echo {name}_gain_db = $&dc_loop",
+            ]
+        analyses.append(f"alterparam {parameter}=0")
+    return double_injection("* loopgain: opamp loop gain in the first integrator, Middlebrook double injection",
+                            source, sizes, vcm_v, DIFFERENTIAL_VOLTAGE, DIFFERENTIAL_CURRENT, analyses)
+
+
+def cmfb_deck(sizes, vcm_v, source):
+    """Loop gain of the CMFB loop in the first integrator, broken at the gates of the first-stage loads.
 
     benches/cmfb.py puts the header and a copy of the opamp named opamp_cmfb, whose
     extra ports are the two sides of the break, ahead of this deck.
     """
-    return double_injection_deck(
-        "* cmfb: common-mode feedback loop gain by a Middlebrook double-injection probe", source, amplifier,
-        vcm_v, feedback_block("Xdut inp inn lp ln vcm ibias vdd 0 cmfb cmfb_break opamp_cmfb", amplifier),
-        ["Vq cmfb_break_v cmfb_v dc 0 ac 1"],
-        ["Vqi cmfb_break_i cmfb_i dc 0", "Iqi 0 cmfb_break_i dc 0 ac 1"],
-        ("v(cmfb_break_v)", "i(vqi)"), "cmfb_")
+    top = 2**sizes.bank.bits - 1
+    analyses = ["op"] + middlebrook("v(cmfb_break_v)", "i(vqi)", "cmfb_")
+    analyses += [f"alterparam code={top}", "reset", "op"] + middlebrook("v(cmfb_break_v)", "i(vqi)", "cmfb_")
+    outputs = lambda tag: [f"Vop{tag} lp_{tag} outp_{tag} 0", f"Von{tag} ln_{tag} outn_{tag} 0"]
+    return double_injection("* cmfb: CMFB loop gain in the first integrator, Middlebrook double injection",
+                            source, sizes, vcm_v, ["Vq cmfb_break_v cmfb_v dc 0 ac 1"] + outputs("v"),
+                            ["Vqi cmfb_break_i cmfb_i dc 0", "Iqi 0 cmfb_break_i dc 0 ac 1"] + outputs("i"),
+                            analyses, cell="opamp_cmfb", extra=("cmfb", "cmfb_break"))
 
 
-def supply_deck(amplifier, vcm_v, source):
-    """Supply current of the opamp with its bias, at its operating point in the loopgain setup."""
-    lines = [
-        "* supply: opamp supply current with its bias",
-        f"* Generated by leida.benches from {source}; do not edit",
-        "",
-        "Vdd vdd 0 {vdd}",
-        f"Vcm vcm 0 {vcm_v:g}",
-        f"Ib ibias 0 {amplifier.ibias_a:.4g}",
-        "Xdut inp inn outp outn vcm ibias vdd 0 opamp",
-        "",
-        "* Integrator load of each side",
-    ]
-    lines += opamp_load_lines("p", "outp", amplifier) + opamp_load_lines("n", "outn", amplifier)
-    lines += [
-        "",
-        "* Unity differential feedback with the inputs at vcm",
-        "Efp inn vcm outp outn 0.5",
-        "Efn inp vcm outn outp 0.5",
-        "",
-        ".control",
-        "op",
-        "let idd = -i(vdd) * 1e3",
-        "let vout_cm = (v(outp) + v(outn)) / 2",
-        "echo idd_ma = $&idd",
-        "echo output_cm_v = $&vout_cm",
-        ".endc",
-        ".end",
-        "",
-    ]
+def supply_deck(sizes, vcm_v, source):
+    """Supply current of the opamp with its bias, at its operating point in the first integrator."""
+    integrator = Integrator(sizes, vcm_v)
+    lines = ["* supply: opamp supply current with its bias in the first integrator",
+             f"* Generated by leida.benches from {source}; do not edit", "",
+             "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {vcm_v:g}", f".param vcm_in={vcm_v:g}"]
+    lines += integrator.shared() + [""] + integrator.copy("s")
+    lines += ["Vps lp_s outp_s 0", "Vns ln_s outn_s 0", "", ".control", "op",
+              "let idd = -i(vdd) * 1e3", "let vout_cm = (v(outp_s) + v(outn_s)) / 2",
+              "echo idd_ma = $&idd", "echo output_cm_v = $&vout_cm", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

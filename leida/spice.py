@@ -40,8 +40,11 @@ class SpiceError(RuntimeError):
     pass
 
 
-def check_log(log, expect=()):
-    """Return the figures of a batch log, or raise SpiceError on an error it did not recover from."""
+def check_log(log, expect=(), repeated=False):
+    """Return the figures of a batch log, or raise SpiceError on an error it did not recover from.
+
+    A figure printed more than once keeps its last value, or every value in order when repeated is set.
+    """
     pending = []
     for line in log.splitlines():
         if TITLE.match(line):
@@ -57,10 +60,12 @@ def check_log(log, expect=()):
 
     # Collect the printed figures
     figures = {}
+    every = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
+            every.setdefault(match.group(1), []).append(float(match.group(2)))
     for name in expect:
         prefix = re.compile(rf"^\s*{re.escape(name)}\s*=")
         garbled = [line for line in log.splitlines() if prefix.match(line) and not FIGURE.match(line)]
@@ -69,10 +74,10 @@ def check_log(log, expect=()):
     missing = [name for name in expect if name not in figures]
     if missing:
         raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
-    return figures
+    return every if repeated else figures
 
 
-def run(deck, folder, expect=()):
+def run(deck, folder, expect=(), repeated=False):
     """Run one deck in batch mode on one thread and return its printed figures."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
@@ -91,7 +96,7 @@ def run(deck, folder, expect=()):
             raise SpiceError(f"{folder}: ngspice failed (exit {result.returncode}), {error}") from None
         raise SpiceError(f"ngspice failed in {folder} (exit {result.returncode})")
     try:
-        return check_log(log, expect)
+        return check_log(log, expect, repeated)
     except SpiceError as error:
         raise SpiceError(f"{folder}: {error}") from None
 

@@ -12,6 +12,7 @@ from tests import conftest
 from leida import tech
 from leida.sizing import bias
 from leida.sizing.bias import BiasChoices, BiasError
+from leida.design import load_design
 from leida.sizing.gmid import GmidError
 from leida.sizing.opamp import Device
 
@@ -21,14 +22,14 @@ INSTANCE = re.compile(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) w=(\
 
 
 def committed_opamp():
-    """The committed opamp schematic's transistors and the bias current of its benches."""
+    """The committed opamp schematic's own transistors, without its bias cell, and the design's bias current."""
     devices = []
     for line in (ROOT / "netlist/opamp.spice").read_text().splitlines():
         match = INSTANCE.match(line)
-        if match and match[1].startswith("M"):
+        if match and match[1].startswith("M") and not (match[1].startswith("MB") and match[1] != "MB"):
             devices.append(Device(match[1], match[6], match[2], match[3], match[4], match[5], float(match[7]),
                                   float(match[8])))
-    ibias = float(re.search(r"^Ib ibias_v 0 (\S+)", (ROOT / "benches/loopgain.sp").read_text(), re.M).group(1))
+    ibias = load_design(ROOT / "designs/proving.toml").opamp.ibias_a
     return type("Opamp", (), {"ibias_a": ibias, "devices": tuple(devices)})()
 
 

@@ -19,8 +19,10 @@ STEPS = ["check", "realize", "system", "size", "netlist", "layout", "run", "benc
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# A loop record that holds only the scaled first coefficient, 0.5 of the input into the first state
-LOOP_RECORD = '{"scaling": {"abcd": [[1.0, 0.0, 0.0, 0.5, -0.5]]}}\n'
+# A loop record that holds only what the sizing reads: the scaled first coefficient (0.5 of the input into the
+# first state), the tuning range and the opamp targets
+LOOP_RECORD = ('{"scaling": {"abcd": [[1.0, 0.0, 0.0, 0.5, -0.5]]}, "tuning": {"low": 0.69, "high": 1.47, "bits": 5}, '
+               '"opamp_targets": {"dc_gain": {"target_db": 57.0}, "ugf": {"target_hz": 115e6}}}\n')
 
 
 def run_cli(tmp_path, text, step="size"):

@@ -146,3 +146,13 @@ def test_live_error_run(tmp_path, name, message):
     with pytest.raises(spice.SpiceError, match=message) as error:
         spice.run(spice_logs.DECKS[name], tmp_path / "run", expect=["va"])
     print(f"{name}: {error.value}")
+
+
+def test_repeated_figures_keep_every_value():
+    log = "dc_gain_db = 61.5\nugf_mhz = 101\ndc_gain_db = 58.25\n"
+    assert spice.check_log(log, ["dc_gain_db"])["dc_gain_db"] == 58.25
+    every = spice.check_log(log, ["dc_gain_db", "ugf_mhz"], repeated=True)
+    print(every)
+    assert every == {"dc_gain_db": [61.5, 58.25], "ugf_mhz": [101.0]}
+    with pytest.raises(spice.SpiceError, match="no value"):
+        spice.check_log(log, ["pm_deg"], repeated=True)

@@ -4,7 +4,7 @@ from leida import tech
 from leida.cells import Cell, register
 from leida.netlist.format import instance
 
-PORTS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd", "vss")
+PORTS = ("inp", "inn", "outp", "outn", "vcm", "vdd", "vss")
 
 
 def schematic(amplifier, placement):
@@ -25,6 +25,6 @@ register(Cell(
     name="opamp",
     part=lambda sizes: sizes.opamp,
     ports=lambda amplifier: PORTS,
-    title=lambda amplifier: "opamp: fully differential two-stage Miller opamp with CMFB",
+    title=lambda amplifier: "opamp: fully differential two-stage Miller opamp with CMFB and constant-gm bias",
     schematic=schematic,
 ))

@@ -73,7 +73,7 @@ class Choices:
     p2_ratio: float = 2.2
     gmid_input: float = 12.0
     gmid_load: float = 10.0
-    gmid_second: float = 12.0
+    gmid_second: float = 15.0
     gmid_source: float = 10.0
     gmid_cmfb: float = 10.0
     l_input_um: float = 1.0
@@ -81,7 +81,7 @@ class Choices:
     l_second_um: float = 0.4
     l_source_um: float = 1.0
     l_cmfb_um: float = 0.5
-    rz_factor: float = 1.2
+    rz_factor: float = 1.0
     cmfb_ratio: float = 4.0
     sense_ratio: float = 10.0
     sense_cap_f: float = 0.1e-12
@@ -103,27 +103,63 @@ def generic_po_length(ohms, w_um=0.5, sheet=tech.GENERIC_PO_SHEET_OHM):
     return snap_up(max(ohms * w_um / sheet, 1.0))
 
 
+def nulling_resistor(gm2, cc, c_load, factor=1.0):
+    """Rz that moves the Miller zero onto the second pole: (1 + CL / Cc) / gm2."""
+    if gm2 <= 0 or cc <= 0 or c_load < 0:
+        raise OpampSizingError("gm2 and Cc must be positive and the load not negative")
+    return factor * (1 + c_load / cc) / gm2
+
+
+def predict(gm1, gm2, cc, rz, feedback, c_first, c_second):
+    """Unity-gain frequency and phase margin of the loop from the two-stage model with its nulling resistor.
+
+    c_first is the capacitance at the first-stage output, c_second the second stage's load.
+    """
+    ugf = gm1 * feedback / (2 * math.pi * cc)
+    p2 = gm2 * cc / (2 * math.pi * (c_first * c_second + cc * (c_first + c_second)))
+    p3 = 1 / (2 * math.pi * rz * c_first) if rz > 0 else math.inf
+    difference = rz - 1 / gm2
+    zero = 1 / (2 * math.pi * cc * difference) if difference != 0 else math.inf
+    lead = math.degrees(math.atan(ugf / zero)) if difference > 0 else -math.degrees(math.atan(ugf / abs(zero)))
+    margin = 90 - math.degrees(math.atan(ugf / p2)) - math.degrees(math.atan(ugf / p3)) + lead
+    return ugf, margin
+
+
 def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=None, log=print):
     """First sizing pass from the gm/ID tables: currents, widths, Cc and Rz."""
     hot = {name: gmid.load(name, *corner_hot, folder=folder) for name in (PFET_LVT, PFET, NFET)}
     cold = {name: gmid.load(name, *corner_cold, folder=folder) for name in (PFET_LVT, PFET, NFET)}
     ugf = choices.ugf_target_hz
     c_int = load["integrator_cap_f"]
-    c_x = load["virtual_ground_cap_f"]
-    feedback = c_int / (c_int + c_x)
-    c_load = load["load_cap_f"] + c_int * c_x / (c_int + c_x)
+    c_fixed = load["virtual_ground_cap_f"]
+    ft_input = hot[PFET_LVT].lookup("ft_hz", choices.l_input_um, choices.gmid_input)
+    ft_second = hot[NFET].lookup("ft_hz", choices.l_second_um, choices.gmid_second)
 
-    # Place the second pole for the phase margin at the hot, slow corner
-    gm2 = 2 * math.pi * choices.p2_ratio * ugf * c_load * 1.3
+    # Solve the loop of gm1, the pair's gate capacitance and the feedback factor
+    c_gate = 0.0
+    for _ in range(50):
+        c_x = c_fixed + c_gate
+        feedback = c_int / (c_int + c_x)
+        c_load = load["load_cap_f"] + c_int * c_x / (c_int + c_x)
+
+        # Place the second pole for the phase margin at the hot, slow corner
+        gm2 = 2 * math.pi * choices.p2_ratio * ugf * c_load * 1.3
+
+        # Set Cc against the load, then gm1 for the unity-gain frequency
+        cc = choices.cc_ratio * c_load
+        gm1 = 2 * math.pi * ugf * cc / feedback
+        settled = gm1 / (2 * math.pi * ft_input)
+        if abs(settled - c_gate) < 1e-18:
+            break
+        c_gate = settled
     second = gm2 / choices.gmid_second
+    half = gm1 / choices.gmid_input
+    log(f"opamp: the virtual ground holds {c_fixed * 1e12:.2f} pF of DAC, switch and wiring capacitance and "
+        f"{c_gate * 1e12:.3f} pF of each input device's gate (fT {ft_input / 1e9:.2f} GHz), so the feedback "
+        f"factor is {feedback:.3f} into a {c_int * 1e12:.3f} pF bank")
     log(f"opamp: second stage gm {gm2 * 1e3:.2f} mS puts p2 at {choices.p2_ratio:.3g} x {ugf / 1e6:.0f} MHz "
         f"into {c_load * 1e12:.2f} pF (load plus 30 % for the stage's own capacitance)")
     log(f"opamp: second stage at gm/ID {choices.gmid_second:g} takes {second * 1e6:.1f} uA a side")
-
-    # Set Cc against the load, then gm1 for the unity-gain frequency
-    cc = choices.cc_ratio * c_load
-    gm1 = 2 * math.pi * ugf * cc / feedback
-    half = gm1 / choices.gmid_input
     log(f"opamp: Cc {cc * 1e12:.3f} pF ({choices.cc_ratio} of the load), gm1 {gm1 * 1e3:.3f} mS for "
         f"{ugf / 1e6:.0f} MHz with feedback factor {feedback:.3f}")
     density = hot[PFET_LVT].lookup("id_w", choices.l_input_um, 18.0)
@@ -169,8 +205,11 @@ def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=N
     log(f"opamp: CMFB pair at gm/ID {choices.gmid_cmfb:g} with {cmfb * 1e6:g} uA, diode loads scaled "
         f"{(cmfb / 2) / half:.3f} of the first-stage loads so the CMFB sets their current")
 
+    # Put the Miller zero on the second pole
+    c_first = gm2 / (2 * math.pi * ft_second)
+    rz = nulling_resistor(gm2, cc, c_load, choices.rz_factor)
+
     # Draw the compensation and sense network from kit passives
-    rz = choices.rz_factor / gm2
     side = snap_up(math.sqrt(cc / MIM_CAP_F_PER_UM2))
     sense = choices.sense_ratio * load["load_resistor_ohm"]
     passives = []
@@ -185,14 +224,11 @@ def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=N
     zero = 1 / (2 * math.pi * sense * choices.sense_cap_f)
     log(f"opamp: {choices.sense_cap_f * 1e15:.0f} fF across each sense resistor puts a zero at "
         f"{zero / 1e6:.1f} MHz in the CMFB loop, ahead of the pole at the load gates")
-    log(f"opamp: Rz {rz:.0f} ohm ({choices.rz_factor} / gm2) moves the Miller zero past p2, "
+    log(f"opamp: Rz {rz:.0f} ohm ({choices.rz_factor:g} x (1 + CL/Cc) / gm2) puts the Miller zero on p2, "
         f"Cc drawn {side} x {side} um, sense resistors {sense / 1e3:.0f} kOhm ({choices.sense_ratio:g} x the load)")
 
     # Predict the unity-gain frequency and phase margin
-    predicted_ugf = gm1 * feedback / (2 * math.pi * cc)
-    p2 = gm2 / (2 * math.pi * c_load * 1.3)
-    miller_zero = 1 / (2 * math.pi * cc * (rz - 1 / gm2))
-    predicted_pm = 90 - math.degrees(math.atan(predicted_ugf / p2)) + math.degrees(math.atan(predicted_ugf / miller_zero))
+    predicted_ugf, predicted_pm = predict(gm1, gm2, cc, rz, feedback, c_first, c_load)
 
     return OpampSizes(
         ibias_a=ibias, tail_a=2 * half, second_stage_a=second, cmfb_a=cmfb, gm1_s=gm1, gm2_s=gm2,
@@ -202,46 +238,90 @@ def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=N
 
 
 CMFB_PM_TARGET_DEG = 50.0
+GMID_SECOND_MAX = 20.0
+CURRENT_MARGIN_DEG = 2.0
+CURRENT_PASSES = 3
+CURRENT_STEP = 0.75
+
+# The architecture's share of the front end's current for opamp, CMFB and bias
+CURRENT_BUDGET_A = 0.5e-3
 VERIFY_POINTS = [(process, rc, temp) for process in ("ss", "ff") for rc in ("high", "low") for temp in (-40, 85)]
 VERIFY_POINTS.append(("tt", "nom", 27))
 
 
-def loopgain_figures(amplifier, design, point, folder):
-    """Run the loopgain and CMFB benches on the schematic at one corner."""
+LOOPGAIN_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg", "swing_gain_db", "cm_gain_db")
+CMFB_FIGURES = ("cmfb_pm_deg",)
+
+
+def loopgain_figures(sizes, design, point, folder):
+    """Run the loopgain and cmfb benches on the schematic at one corner, worst value of each figure."""
     from leida import spice
     from leida.benches import break_cmfb, cmfb_deck, loopgain_deck
     from leida.netlist.writer import schematic
 
     process, rc, temp = point
     header = tech.corner_header(design.kit_path, process, rc, rc, temp, design.supply.vdd_min)
-    netlist = schematic("opamp", amplifier, "sizing")
+    opamp = schematic("opamp", sizes.opamp, "sizing")
+    unit = schematic("dac_unit", sizes.dac, "sizing")
+    array = schematic("dac_array", sizes.dac, "sizing").replace(".include dac_unit.spice", "")
     figures = {}
-    for name, bench, body, expect in (
-            ("loopgain", loopgain_deck, netlist, ["dc_gain_db", "ugf_mhz", "pm_deg"]),
-            ("cmfb", cmfb_deck, break_cmfb(netlist), ["cmfb_pm_deg"])):
-        deck = tech.with_header(bench(amplifier, design.frontend.vcm_v, "sizing"), header, body)
-        figures.update(spice.run(deck, f"{folder}_{name}", expect=expect))
+    for name, bench, cell, expect in (("loopgain", loopgain_deck, opamp, LOOPGAIN_FIGURES),
+                                      ("cmfb", cmfb_deck, break_cmfb(opamp), CMFB_FIGURES)):
+        deck = tech.with_header(bench(sizes, design.frontend.vcm_v, "sizing"), header, cell, unit, array)
+        values = spice.run(deck, f"{folder}_{name}", expect=expect, repeated=True)
+        figures.update({figure: min(values[figure]) for figure in expect})
     return figures
 
 
-def size_opamp(design, integrator_cap_f, work, log=print, folder=None):
-    """Size from the tables, then adjust on the loopgain bench until every target holds."""
-    target = design.opamp
-    load = {"ibias_a": target.ibias_a, "load_resistor_ohm": target.load_resistor_ohm,
-            "load_cap_f": target.load_cap_f, "integrator_cap_f": integrator_cap_f,
-            "virtual_ground_cap_f": target.virtual_ground_cap_f}
+def with_bias(amplifier, design, work, log=print, folder=None):
+    """The opamp with its constant-gm bias cell in place of an outside bias current."""
+    from leida.sizing.bias import size_bias
+
+    bias = size_bias(amplifier, design.kit_path, work, log=log, folder=folder)
+    log(f"opamp: the bias cell sinks {bias.ibias_a * 1e6:.3f} uA from MB at tt 27 C through a "
+        f"{bias.resistor_ohm / 1e3:.2f} kOhm res_xhigh_po (K = {bias.width_ratio:g})")
+    return replace(amplifier, devices=amplifier.devices + tuple(bias.devices),
+                   passives=amplifier.passives + tuple(bias.passives))
+
+
+@dataclass(frozen=True)
+class Target:
+    """The targets of the verification loop: gain and UGF from the loop, the phase-margin band from the design."""
+    dc_gain_target_db: float
+    ugf_target_hz: float
+    pm_low_deg: float
+    pm_high_deg: float
+
+
+def size_opamp(design, dac, bank, targets, work, log=print, folder=None):
+    """Size from the tables, then adjust on the in-circuit benches until every target holds."""
+    from leida.sizing.sizes import Sizes
+
+    target = Target(dc_gain_target_db=targets.dc_gain_target_db, ugf_target_hz=targets.ugf_target_hz,
+                    pm_low_deg=design.opamp.pm_low_deg, pm_high_deg=design.opamp.pm_high_deg)
+    inputs = design.opamp
+    smallest = bank.capacitance(0)
+    load = {"ibias_a": inputs.ibias_a, "load_resistor_ohm": inputs.load_resistor_ohm,
+            "load_cap_f": inputs.load_cap_f, "integrator_cap_f": smallest,
+            "virtual_ground_cap_f": inputs.virtual_ground_cap_f}
     choices = Choices(ugf_target_hz=target.ugf_target_hz)
-    log(f"opamp: integrator bank {integrator_cap_f * 1e12:.3f} pF into a {target.virtual_ground_cap_f * 1e12:g} pF "
-        f"virtual ground, next stage {target.load_resistor_ohm / 1e3:g} kOhm and {target.load_cap_f * 1e12:g} pF")
+    log(f"opamp: bank from {smallest * 1e12:.3f} pF (code 0) to {bank.capacitance(2**bank.bits - 1) * 1e12:.3f} pF, "
+        f"{inputs.virtual_ground_cap_f * 1e12:g} pF of DAC, switches and wiring at the virtual ground besides "
+        f"the input pair, next stage {inputs.load_resistor_ohm / 1e3:g} kOhm and {inputs.load_cap_f * 1e12:g} pF")
     ugf_floor = target.ugf_target_hz / 1.1
 
+    best = None
+    saving = 0
     for attempt in range(10):
-        amplifier = size(load, choices, folder=folder, log=log)
-        runs = [(amplifier, design, point, f"{work}/opamp_{attempt}_{'_'.join(map(str, point))}")
+        amplifier = with_bias(size(load, choices, folder=folder, log=log), design, f"{work}/bias_{attempt}", log,
+                              folder)
+        sizes = Sizes(design=design.name, dac=dac, opamp=amplifier, bank=bank)
+        runs = [(sizes, design, point, f"{work}/opamp_{attempt}_{'_'.join(map(str, point))}")
                 for point in VERIFY_POINTS]
         results = jobs.thread_map(lambda job: loopgain_figures(*job), runs)
         for point, figures in zip(VERIFY_POINTS, results):
-            log(f"opamp: pass {attempt + 1} {' '.join(map(str, point)):>13}: gain {figures['dc_gain_db']:.2f} dB, "
+            log(f"opamp: pass {attempt + 1} {' '.join(map(str, point)):>13}: gain {figures['dc_gain_db']:.2f} dB "
+                f"({figures['swing_gain_db']:.2f} at swing, {figures['cm_gain_db']:.2f} off vcm), "
                 f"UGF {figures['ugf_mhz']:.1f} MHz, PM {figures['pm_deg']:.1f} deg, "
                 f"CMFB PM {figures['cmfb_pm_deg']:.1f} deg")
         step = decide(results, target, choices, ugf_floor)
@@ -249,17 +329,43 @@ def size_opamp(design, integrator_cap_f, work, log=print, folder=None):
             worst = summary(results)
             log(f"opamp: every point holds: gain at least {worst['gain']:.2f} dB, UGF at least "
                 f"{worst['ugf'] / 1e6:.1f} MHz, PM {worst['pm_low']:.1f} to {worst['pm_high']:.1f} deg, "
-                f"CMFB PM at least {worst['cmfb']:.1f} deg")
-            return amplifier, dict(zip(VERIFY_POINTS, results))
+                f"CMFB PM at least {worst['cmfb']:.1f} deg, second stage {amplifier.second_stage_a * 1e6:.0f} uA a side")
+            best = (amplifier, dict(zip(VERIFY_POINTS, results)))
+
+            # Trade phase margin above the band's floor for second-stage current
+            estimate = current_estimate(amplifier)
+            log(f"opamp: about {estimate * 1e3:.3f} mA at tt 27 C with the bias cell, against a "
+                f"{CURRENT_BUDGET_A * 1e3:g} mA budget")
+            if worst["pm_low"] - target.pm_low_deg < CURRENT_MARGIN_DEG or saving >= CURRENT_PASSES \
+                    or estimate <= CURRENT_BUDGET_A:
+                return best
+            saving += 1
+            choices = replace(choices, p2_ratio=choices.p2_ratio * CURRENT_STEP)
+            log(f"opamp: worst PM {worst['pm_low']:.1f} deg leaves room over {target.pm_low_deg:g} deg, so p2 moves "
+                f"in ({CURRENT_STEP:g} x gm2) to save second-stage current")
+            continue
+        if best is not None:
+            log(f"opamp: the saving broke a target ({step[1].split(',')[0]}), so the last sizing that held stands")
+            return best
         choices, reason = step
         log(f"opamp: {reason}")
+    if best is not None:
+        return best
     raise OpampSizingError(f"no sizing met the targets in {attempt + 1} passes")
+
+
+def current_estimate(amplifier, bias_branches=3):
+    """Supply current by design: both second stages, the tail, the CMFB, the bias diode and the bias cell's branches."""
+    return (2 * amplifier.second_stage_a + amplifier.tail_a + amplifier.cmfb_a
+            + (1 + bias_branches) * amplifier.ibias_a)
 
 
 def summary(results):
     """Worst figures over the verification points."""
     return {
-        "gain": min(figures["dc_gain_db"] for figures in results),
+        "gain": min(min(figures[name] for name in ("dc_gain_db", "swing_gain_db", "cm_gain_db"))
+                    for figures in results),
+        "swing": min(figures["swing_gain_db"] for figures in results),
         "ugf": min(figures["ugf_mhz"] for figures in results) * 1e6,
         "pm_low": min(figures["pm_deg"] for figures in results),
         "pm_high": max(figures["pm_deg"] for figures in results),
@@ -270,10 +376,15 @@ def summary(results):
 def decide(results, target, choices, ugf_floor):
     """The next change of the sizing, most binding first, or None when every target holds."""
     worst = summary(results)
+    if worst["swing"] < target.dc_gain_target_db and choices.gmid_second < GMID_SECOND_MAX:
+        changed = replace(choices, gmid_second=min(choices.gmid_second + 1.5, GMID_SECOND_MAX))
+        return changed, (f"gain at swing {worst['swing']:.2f} dB under {target.dc_gain_target_db:g} dB, so the second "
+                         f"stage runs at gm/ID {changed.gmid_second:g} for a lower VDSAT at the output extremes")
     if worst["gain"] < target.dc_gain_target_db:
-        changed = replace(choices, l_input_um=snap_up(choices.l_input_um * 1.25), l_second_um=snap_up(choices.l_second_um * 1.1))
-        return changed, (f"gain {worst['gain']:.2f} dB under {target.dc_gain_target_db:g} dB, so the input pair and "
-                         f"second stage get longer (L {changed.l_input_um} and {changed.l_second_um} um)")
+        changed = replace(choices, l_second_um=snap_up(choices.l_second_um * 1.15), l_load_um=snap_up(choices.l_load_um * 1.15))
+        return changed, (f"gain {worst['gain']:.2f} dB under {target.dc_gain_target_db:g} dB, so the second stage and the "
+                         f"first-stage loads get longer (L {changed.l_second_um} and {changed.l_load_um} um), while the "
+                         "input pair keeps its length because its gate loads the virtual ground")
     if worst["ugf"] < ugf_floor:
         changed = replace(choices, ugf_target_hz=choices.ugf_target_hz * ugf_floor / worst["ugf"] * 1.02)
         return changed, f"UGF {worst['ugf'] / 1e6:.1f} MHz under {ugf_floor / 1e6:.0f} MHz, so gm1 is raised"

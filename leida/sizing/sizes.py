@@ -4,6 +4,7 @@ import json
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from leida.sizing.bank import BankSizes
 from leida.sizing.dac import DacSizes
 from leida.sizing.opamp import OpampSizes
 
@@ -13,6 +14,7 @@ class Sizes:
     design: str
     dac: DacSizes
     opamp: OpampSizes | None = None
+    bank: BankSizes | None = None
 
     def write(self, path):
         path = Path(path)
@@ -26,4 +28,5 @@ class Sizes:
             raise FileNotFoundError(f"{path}: no sizes, run the sizing first")
         record = json.loads(path.read_text())
         opamp = OpampSizes.from_dict(record["opamp"]) if record.get("opamp") else None
-        return cls(design=record["design"], dac=DacSizes(**record["dac"]), opamp=opamp)
+        bank = BankSizes.from_dict(record["bank"]) if record.get("bank") else None
+        return cls(design=record["design"], dac=DacSizes(**record["dac"]), opamp=opamp, bank=bank)

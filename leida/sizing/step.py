@@ -2,9 +2,11 @@
 
 import json
 
+from leida.sizing.bank import size_bank
 from leida.sizing.dac import size_dac
 from leida.sizing.opamp import size_opamp
 from leida.sizing.sizes import Sizes
+from leida.sizing.targets import opamp_targets
 
 
 class StepError(RuntimeError):
@@ -32,9 +34,17 @@ def size(design, outputs, source, log=print):
     """Size the DAC and the opamp and write the sizes."""
     log(f"size: {source}")
     cap = integrator_cap(design, outputs, source, log)
+    record = json.loads(outputs.loop.read_text())
+    tuning = record.get("tuning")
+    if not isinstance(tuning, dict) or not {"low", "high", "bits"} <= set(tuning):
+        raise StepError(f"{outputs.shown(outputs.loop)}: no tuning range, write it again with leida system {source}")
+    targets = opamp_targets(record)
+    log(f"size: opamp targets {targets.dc_gain_target_db:g} dB and {targets.ugf_target_hz / 1e6:g} MHz "
+        f"from {outputs.shown(outputs.loop)}")
     dac = size_dac(design, outputs.sizing, log)
-    amplifier, _ = size_opamp(design, cap, outputs.sizing, log)
-    sizes = Sizes(design=design.name, dac=dac, opamp=amplifier)
+    bank = size_bank(design, tuning, cap, targets.ugf_target_hz, outputs.sizing, log)
+    amplifier, _ = size_opamp(design, dac, bank, targets, outputs.sizing, log)
+    sizes = Sizes(design=design.name, dac=dac, opamp=amplifier, bank=bank)
     sizes.write(outputs.sizes)
     log(f"size: wrote {outputs.shown(outputs.sizes)}")
     return sizes

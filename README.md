@@ -2,7 +2,7 @@
 
 LEIDA (loop-filter estimation, integrator and DAC assembly) sizes continuous-time sigma-delta front ends on the SKY130 PDK. It writes the SPICE of every cell with its own netlister and the GDS with its own Magic leaf generators, compiler and tiler. It proves itself on the first stage of a third-order, 3-bit feedforward modulator (20 MHz clock, OSR 16), which the sign-off command `signoff` judges.
 
-LEIDA synthesizes the proving case's loop, and the main feedback DAC of its first stage is sized, drawn and signed off. The first integrator's opamp is sized and meets its rows on the schematic; its layout, the input resistors and the capacitor tuning banks follow. `signoff/pending` lists every open item.
+LEIDA synthesizes the proving case's loop, and the main feedback DAC of its first stage is sized, drawn and signed off. The first integrator's opamp, with its constant-gm bias cell, is sized and meets its rows on the schematic inside the first integrator as it will be built; its layout, and the drawn input resistors and capacitor tuning banks, follow. `signoff/pending` lists every open item.
 
 ## Commands
 
