@@ -289,3 +289,16 @@ def test_prediction_against_the_bench(integrator, process, tmp_path):
           f"{amplifier.predicted_pm_deg:.1f} deg, bench {figures['ugf_mhz'][0]:.1f} MHz and {figures['pm_deg'][0]:.1f} deg")
     assert figures["ugf_mhz"][0] * 1e6 == pytest.approx(amplifier.predicted_ugf_hz, rel=0.10)
     assert figures["pm_deg"][0] == pytest.approx(amplifier.predicted_pm_deg, abs=5.0)
+
+
+def test_nulling_resistor_from_the_formula_has_the_best_margin(integrator, tmp_path):
+    # Halving Rz leaves p2 uncancelled, doubling it drops the zero under p2 and lifts a shelf through the crossing
+    margins = {}
+    for factor in (0.5, 1.0, 2.0):
+        opamp = re.sub(r"^(XRZ\d .* l=)(\S+)$", lambda match: f"{match[1]}{float(match[2]) * factor:.4f}",
+                       schematic("opamp", integrator.opamp, "test"), flags=re.M)
+        figures = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / f"rz_{factor:g}",
+                        ("pm_deg", "ugf_mhz"), opamp=opamp)
+        margins[factor] = figures["pm_deg"][0]
+        print(f"Rz x{factor:g}: {figures['ugf_mhz'][0]:.1f} MHz, {figures['pm_deg'][0]:.1f} deg at code 0, tt 27 C")
+    assert margins[1.0] > margins[0.5] and margins[1.0] > margins[2.0]
