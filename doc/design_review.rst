@@ -314,7 +314,7 @@ The opamp of the first landing met its rows on a bench that closed the loop thro
      - The opamp and CMFB draw 0.997 to 1.033 mA against the 0.5 mA budget. A nulling resistor of 202 ohm sits far below (1 + CL/Cc)/gm2, so the sizing bought phase margin with second-stage current.
      - medium
      - Rz is (1 + CL/Cc)/gm2, which puts the Miller zero on the second pole, and the sizing trades phase margin above the band's floor for second-stage current. A constant-gm bias cell replaces the ideal 10 uA.
-     - ``tests/test_opamp.py``: ``test_nulling_resistor_by_hand``, ``test_nulling_resistor_from_the_formula_has_the_best_margin`` (77.0 degrees at the formula's Rz against 66.0 at half and 72.9 at twice, tt 27 C); ``tests/test_bias.py``; ``supply`` in ``signoff run``: 0.395 mA at tt, 27 C, and up to 0.555 mA at ff_rc_low, 85 C, so the budget is held at tt and missed by up to 11 % at low RC and 85 C
+     - ``tests/test_opamp.py``: ``test_integrator_starts_up_from_a_supply_ramp``, ``test_nulling_resistor_by_hand``, ``test_nulling_resistor_from_the_formula_has_the_best_margin`` (77.0 degrees at the formula's Rz against 66.0 at half and 72.9 at twice, tt 27 C); ``tests/test_bias.py``; ``supply`` in ``signoff run``: 0.395 mA at tt, 27 C, and up to 0.555 mA at ff_rc_low, 85 C, so the budget is held at tt and missed by up to 11 % at low RC and 85 C
    * - R6
      - Off tuning units whose virtual-ground plate is tied to vcm hang up to 4.4 pF on each output at code 0 and pull the second pole from about 290 to 92 MHz.
      - high

@@ -116,7 +116,7 @@ System design
 ``leida system`` runs Phases 1 to 4 of the flow and the RC-spread study, and picks H_inf for you.
 
 1. Phase 1 evaluates the dynamic-range estimate of eq. (3.1) of the thesis (chapter 3, opening) in the log domain, and ENOB by eq. (2.5).
-2. Phase 2 places the NTF zeros at the Legendre nodes of the band, which minimise the in-band noise, and places the poles on a maximally flat high-pass family so that |NTF| at fs/2 equals H_inf. A 1-bit design above 1.5 is refused by Lee's rule (thesis section 3.1.3).
+2. Phase 2 places the NTF zeros at the Legendre nodes of the band, which minimise the in-band noise, and places the poles on a maximally flat high-pass family so that the NTF's magnitude at fs/2 equals H_inf. A 1-bit design above 1.5 is refused by Lee's rule (thesis section 3.1.3).
 3. Phase 3 realizes a CIFF loop filter by impulse-invariant equivalence (thesis section 3.1.1) with an NRZ pulse from 0.5 Ts to 1.5 Ts. The third-order filter can't reach the first sample with that delay, so a direct path k0 with the same delayed pulse feeds the quantizer. Every run holds the sampled CT pulse response to the DT loop filter 1 - 1/NTF over 64 samples, to 1e-9 of its peak, and stops with an error when it misses.
 4. Phase 4 scales each state so that its largest peak equals 70 % of the swing (0.9 V differential) over the amplitude list up to the maximum stable amplitude and over the tuned RC spread. The scaling keeps the NTF, which the pulse-response check confirms.
 
@@ -256,7 +256,7 @@ Benches
 
 The benches run the opamp inside the first integrator as it will be built. On each side, a res_xhigh_po input resistor (20 kOhm) and the DAC array's output drive the virtual ground, and the integrating bank closes the loop from the output. The bank is a fixed MIM capacitor and five binary-weighted MIM units, each with an nfet_01v8_lvt switch to the virtual ground and one to the output, so an off unit's two plates move together and it loads neither node. The next stage's 20 kOhm and 1 pF load each output. The decks instantiate ``dac_array``, so sign-off uses the extracted array.
 
-Each bench idealises what is not built yet, and says so in the deck: the next stage's virtual ground is the ``vcm`` source, the DAC reference is a current source into its own mirror, and current sources return the DAC's common-mode current to the virtual grounds. Because the bank gives the stage no DC feedback, a behavioural source drives each virtual ground through an inductor. It feeds back a twentieth of the differential output error and holds the input common mode, and its corner lies at 1e-5 Hz. The servo aims past the wanted swing by what that gain leaves at 55 dB, so the swing point is never read below 0.9 V. Every operating point starts from the outputs at vcm (``.nodeset``), because the opamp also has a latched state with its outputs at ground and its CMFB off, which a start from zero can reach. Whether the whole integrator leaves that state after a supply ramp is not simulated yet, because the start-up transient of ``tests/test_bias.py`` covers the bias cell alone.
+Each bench idealises what is not built yet, and says so in the deck: the next stage's virtual ground is the ``vcm`` source, the DAC reference is a current source into its own mirror, and current sources return the DAC's common-mode current to the virtual grounds. Because the bank gives the stage no DC feedback, a behavioural source drives each virtual ground through an inductor. It feeds back a twentieth of the differential output error and holds the input common mode, and its corner lies at 1e-5 Hz. The servo aims past the wanted swing by what that gain leaves at 55 dB, so the swing point is never read below 0.9 V. Every operating point starts from the outputs at vcm (``.nodeset``), because the opamp also has a latched state with its outputs at ground and its CMFB off, which a start from zero can reach. A real start must not reach it, and ``tests/test_opamp.py`` powers the whole integrator up from a supply ramp (0 to 1.62 V in 1 us, ``startup_deck``) at ss_rc_high, -40 C and ff_rc_low, 85 C. After 20 us the supply current and the output common mode equal those of the operating point to the printed digits (0.3935 mA and 0.6606 V, 0.8156 mA and 0.6571 V for the test's first-pass sizing).
 
 .. list-table::
    :header-rows: 1

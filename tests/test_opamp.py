@@ -9,7 +9,7 @@ import pytest
 from tests import conftest
 
 from leida import spice, tech
-from leida.benches import SERVO_HZ, BreakError, break_cmfb, cmfb_deck, loopgain_deck
+from leida.benches import SERVO_HZ, BreakError, break_cmfb, cmfb_deck, loopgain_deck, startup_deck, supply_deck
 from leida.design import load_design
 from leida.netlist.writer import schematic
 from leida.sizing import opamp as sizing
@@ -302,3 +302,18 @@ def test_nulling_resistor_from_the_formula_has_the_best_margin(integrator, tmp_p
         margins[factor] = figures["pm_deg"][0]
         print(f"Rz x{factor:g}: {figures['ugf_mhz'][0]:.1f} MHz, {figures['pm_deg'][0]:.1f} deg at code 0, tt 27 C")
     assert margins[1.0] > margins[0.5] and margins[1.0] > margins[2.0]
+
+
+@pytest.mark.parametrize("point", [("ss", "high", -40), ("ff", "low", 85)])
+def test_integrator_starts_up_from_a_supply_ramp(integrator, point, tmp_path):
+    # The operating point also has a latched solution with the outputs at ground, which a real start must avoid
+    name = "_".join(map(str, point))
+    settled = bench(integrator, supply_deck(integrator, 0.65, "test"), tmp_path / f"op_{name}",
+                    ("idd_ma", "output_cm_v"), point=point)
+    ramp = bench(integrator, startup_deck(integrator, 0.65, "test"), tmp_path / f"ramp_{name}",
+                 ("end_idd_ma", "end_output_cm_v"), point=point)
+    print(f"{name}: after the ramp {ramp['end_idd_ma'][0]:.4f} mA and output common mode "
+          f"{ramp['end_output_cm_v'][0]:.4f} V, operating point {settled['idd_ma'][0]:.4f} mA and "
+          f"{settled['output_cm_v'][0]:.4f} V")
+    assert ramp["end_idd_ma"][0] == pytest.approx(settled["idd_ma"][0], rel=0.02)
+    assert ramp["end_output_cm_v"][0] == pytest.approx(settled["output_cm_v"][0], abs=0.01)
