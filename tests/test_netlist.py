@@ -60,3 +60,11 @@ def test_array_counts_come_from_the_placement():
         print(f"{units} units of {subunits}: {subunit_lines} sub-units, {dummies} dummies")
         assert dummies == len(placement.dummies()) == (units + 2) * (subunits + 2) - units * subunits
         assert subunit_lines == units * subunits
+
+
+def test_flat_netlist_puts_the_unit_ahead_of_the_array():
+    text = writer.flat("dac_array", proving_sizes(), "test")
+    print(text[:200])
+    assert ".include" not in text
+    assert text.index(".subckt dac_unit ") < text.index(".subckt dac_array ")
+    assert text.count(".subckt dac_unit ") == 1

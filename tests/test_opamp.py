@@ -11,7 +11,7 @@ from tests import conftest
 from leida import spice, tech
 from leida.benches import SERVO_HZ, BreakError, break_cmfb, cmfb_deck, loopgain_deck, startup_deck, supply_deck
 from leida.design import load_design
-from leida.netlist.writer import schematic
+from leida.netlist.writer import flat, schematic
 from leida.sizing import opamp as sizing
 from leida.sizing.bank import size_bank
 from leida.sizing.sizes import Sizes
@@ -56,9 +56,8 @@ def bench(sizes, deck, folder, expect, point=("tt", "nom", 27), opamp=None):
     """Run a bench deck on the schematics of the sizes at one corner, every printed value kept."""
     header = tech.corner_header(KIT, point[0], point[1], point[1], point[2], 1.62)
     opamp = schematic("opamp", sizes.opamp, "test") if opamp is None else opamp
-    unit = schematic("dac_unit", sizes.dac, "test")
-    array = schematic("dac_array", sizes.dac, "test").replace(".include dac_unit.spice", "")
-    return spice.run(tech.with_header(deck, header, opamp, unit, array), folder, expect=expect, repeated=True)
+    return spice.run(tech.with_header(deck, header, opamp, flat("dac_array", sizes, "test")), folder, expect=expect,
+                     repeated=True)
 
 
 # Resistor lengths and widths

@@ -49,9 +49,10 @@ proc dac_geometry {} {
     return $geometry
 }
 
-# Draw what the unit and the dummy share
-proc dac_draw_devices {geometry} {
+# Draw what the unit and the dummy share, and return the geometry
+proc dac_draw_devices {} {
     global device source_w source_l switch_w switch_l
+    set geometry [dac_geometry]
     set half_width [dict get $geometry half_width]
     set half_length [dict get $geometry half_length]
 
@@ -104,4 +105,5 @@ proc dac_draw_devices {geometry} {
         [dict get $geometry db_pad_top]
     leaf_paint metal1 [expr {$switch_n_x - 0.145}] [expr {$switch_top + 0.16}] [expr {$switch_n_x + 0.145}] \
         [dict get $geometry db_pad_top]
+    return $geometry
 }

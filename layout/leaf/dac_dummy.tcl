@@ -3,8 +3,7 @@
 source [file join [file dirname [info script]] dac_common.tcl]
 
 leaf_build $dac_params {
-    set geometry [dac_geometry]
-    dac_draw_devices $geometry
+    set geometry [dac_draw_devices]
 
     # Tie every terminal to ground
     set half_length [dict get $geometry half_length]

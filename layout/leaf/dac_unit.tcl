@@ -3,8 +3,7 @@
 source [file join [file dirname [info script]] dac_common.tcl]
 
 leaf_build $dac_params {
-    set geometry [dac_geometry]
-    dac_draw_devices $geometry
+    set geometry [dac_draw_devices]
 
     # Label the ports
     set switch_p_x [dict get $geometry switch_p_x]

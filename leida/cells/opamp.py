@@ -1,23 +1,14 @@
 """Opamp cell."""
 
-from leida import tech
 from leida.cells import Cell, register
-from leida.netlist.format import instance
+from leida.netlist.format import elements
 
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "vdd", "vss")
 
 
 def schematic(amplifier, placement):
     """The opamp as sized, with its CMFB and compensation."""
-    lines = [".subckt opamp " + " ".join(PORTS)]
-    for device in amplifier.devices:
-        nodes = (device.drain, device.gate, device.source, device.body)
-        lines.append(instance(f"X{device.name}", nodes, tech.model(device.model), device.w_um, device.l_um))
-    for passive in amplifier.passives:
-        nodes = (passive.first, passive.second) + ((passive.body,) if passive.body else ())
-        lines.append(instance(f"X{passive.name}", nodes, tech.model(passive.model), passive.w_um, passive.l_um))
-    lines.append(".ends opamp")
-    return lines
+    return [".subckt opamp " + " ".join(PORTS)] + elements(amplifier.devices, amplifier.passives) + [".ends opamp"]
 
 
 # Judged on its schematic until it is drawn

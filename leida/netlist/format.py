@@ -1,5 +1,7 @@
 """SPICE line formatting."""
 
+from leida import tech
+
 
 def number(value):
     """A size in um with at most four decimals and no trailing zeros."""
@@ -8,3 +10,15 @@ def number(value):
 
 def instance(name, nodes, model, w_um, l_um):
     return f"{name} {' '.join(nodes)} {model} w={number(w_um)} l={number(l_um)}"
+
+
+def elements(devices, passives):
+    """Instance lines of sized kit transistors (drain, gate, source, body) and passives (two plates and a body)."""
+    lines = []
+    for device in devices:
+        nodes = (device.drain, device.gate, device.source, device.body)
+        lines.append(instance(f"X{device.name}", nodes, tech.model(device.model), device.w_um, device.l_um))
+    for passive in passives:
+        nodes = (passive.first, passive.second) + ((passive.body,) if passive.body else ())
+        lines.append(instance(f"X{passive.name}", nodes, tech.model(passive.model), passive.w_um, passive.l_um))
+    return lines

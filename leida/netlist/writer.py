@@ -20,6 +20,17 @@ def schematic(name, part, source):
     return cell_text(cells.get(name), part, source)
 
 
+def flat(name, sizes, source):
+    """A cell's netlist with the netlists it includes written ahead of it, for a deck that runs in another folder."""
+    cell = cells.get(name)
+    text = cell_text(cell, cell.part(sizes), source)
+    ahead = ""
+    for include in cell.includes:
+        ahead += flat(include, sizes, source)
+        text = text.replace(f".include {include}.spice\n", "")
+    return ahead + text
+
+
 def write_all(sizes, folder, source):
     """Write the netlist of every registered cell that the sizes hold."""
     folder = Path(folder)

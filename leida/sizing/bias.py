@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from leida import jobs, kit, spice, tech
-from leida.netlist.format import instance
+from leida.netlist.format import elements, instance
 from leida.sizing import gmid
 from leida.sizing.opamp import Device, Passive, width_for, xhigh_po_length
 from leida.tech import NFET, PFET, PFET_LVT, SIZE_GRID_UM, snap, snap_up
@@ -195,15 +195,7 @@ def without_startup(sizes):
 
 def schematic(sizes, name="bias"):
     """The cell as a subcircuit on the ports ibias, vdd and vss."""
-    lines = [f".subckt {name} " + " ".join(PORTS)]
-    for device in sizes.devices:
-        nodes = (device.drain, device.gate, device.source, device.body)
-        lines.append(instance(f"X{device.name}", nodes, tech.model(device.model), device.w_um, device.l_um))
-    for passive in sizes.passives:
-        nodes = (passive.first, passive.second) + ((passive.body,) if passive.body else ())
-        lines.append(instance(f"X{passive.name}", nodes, tech.model(passive.model), passive.w_um, passive.l_um))
-    lines.append(f".ends {name}")
-    return lines
+    return [f".subckt {name} " + " ".join(PORTS)] + elements(sizes.devices, sizes.passives) + [f".ends {name}"]
 
 
 def _inside(device, quantity):

@@ -257,17 +257,16 @@ def loopgain_figures(sizes, design, point, folder):
     """Run the loopgain and cmfb benches on the schematic at one corner, worst value of each figure."""
     from leida import spice
     from leida.benches import break_cmfb, cmfb_deck, loopgain_deck
-    from leida.netlist.writer import schematic
+    from leida.netlist.writer import flat, schematic
 
     process, rc, temp = point
     header = tech.corner_header(design.kit_path, process, rc, rc, temp, design.supply.vdd_min)
     opamp = schematic("opamp", sizes.opamp, "sizing")
-    unit = schematic("dac_unit", sizes.dac, "sizing")
-    array = schematic("dac_array", sizes.dac, "sizing").replace(".include dac_unit.spice", "")
+    dac = flat("dac_array", sizes, "sizing")
     figures = {}
     for name, bench, cell, expect in (("loopgain", loopgain_deck, opamp, LOOPGAIN_FIGURES),
                                       ("cmfb", cmfb_deck, break_cmfb(opamp), CMFB_FIGURES)):
-        deck = tech.with_header(bench(sizes, design.frontend.vcm_v, "sizing"), header, cell, unit, array)
+        deck = tech.with_header(bench(sizes, design.frontend.vcm_v, "sizing"), header, cell, dac)
         values = spice.run(deck, f"{folder}_{name}", expect=expect, repeated=True)
         figures.update({figure: min(values[figure]) for figure in expect})
     return figures
