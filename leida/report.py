@@ -31,8 +31,7 @@ def opamp_rows(targets):
                        for name, loss in search["study_opamp_loss_db"].items())
     opamp = f"a {near['dc_gain_db']:g} dB, {near['ugf_hz'] / 1e6:g} MHz opamp"
     loss = f"under {search['loss_limit_db']:g} dB of peak SNDR lost against {opamp}"
-    gain_base = max(gain["requirement_db"], gain["row_db"])
-    ugf_base = max(ugf["requirement_hz"], ugf["row_hz"])
+    gain_base, ugf_base = gain["base_db"], ugf["base_hz"]
     return [
         f"| Peak SNDR lost by the study's opamp against ideal integrators, {amplitudes} dBFS | {losses} | "
         "simulated |",

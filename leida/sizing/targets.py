@@ -37,22 +37,22 @@ def from_needs(dc_gain_db, ugf_hz, column):
     # Pick the binding figure of each pair
     gain_source = loop_source(column) if dc_gain_db > DC_GAIN_ROW_DB else ROW_SOURCE
     ugf_source = loop_source(column) if ugf_hz > UGF_ROW_HZ else ROW_SOURCE
+    gain_base, ugf_base = max(dc_gain_db, DC_GAIN_ROW_DB), max(ugf_hz, UGF_ROW_HZ)
     return {
         "column": column,
         "dc_gain": {"requirement_db": dc_gain_db, "requirement_source": loop_source(column),
                     "row_db": DC_GAIN_ROW_DB, "row_source": ROW_SOURCE, "margin_db": DC_GAIN_MARGIN_DB,
-                    "target_db": max(dc_gain_db, DC_GAIN_ROW_DB) + DC_GAIN_MARGIN_DB, "target_source": gain_source},
+                    "base_db": gain_base, "target_db": gain_base + DC_GAIN_MARGIN_DB, "target_source": gain_source},
         "ugf": {"requirement_hz": ugf_hz, "requirement_source": loop_source(column),
                 "row_hz": UGF_ROW_HZ, "row_source": ROW_SOURCE, "margin": UGF_MARGIN,
-                "target_hz": float(round(max(ugf_hz, UGF_ROW_HZ) * UGF_MARGIN)), "target_source": ugf_source},
+                "base_hz": ugf_base, "target_hz": float(round(ugf_base * UGF_MARGIN)), "target_source": ugf_source},
     }
 
 
 def target_lines(targets):
     """One line for each need, row and target of the opamp, with its source."""
     gain, ugf = targets["dc_gain"], targets["ugf"]
-    gain_base = max(gain["requirement_db"], gain["row_db"])
-    ugf_base = max(ugf["requirement_hz"], ugf["row_hz"])
+    gain_base, ugf_base = gain["base_db"], ugf["base_hz"]
     return [
         f"opamp DC gain the loop needs: {gain['requirement_db']:.2f} dB ({gain['requirement_source']})",
         f"opamp DC gain row: at least {gain['row_db']:g} dB ({gain['row_source']})",
