@@ -1,0 +1,201 @@
+# Transistor row leaf: units of one kit device side by side, wired to buses inside a guard ring
+
+source [file join [file dirname [info script]] leaf_common.tcl]
+
+set row_params {device kind w l nf pattern nets body bottom top guard}
+
+# Bus and ring geometry in um
+set bus_width 0.4
+set bus_pitch 0.8
+set bus_gap 0.7
+set ring_gap 0.9
+set via_pad_x 0.26
+set via_pad_y 0.32
+
+# Offsets of the generator's diffusion from its cell box, and of the gate contact from the diffusion top
+proc row_offsets {kind} {
+    if {$kind eq "p"} {
+        return {0.18 0.31 0.205}
+    }
+    return {0.125 0.13 0.16}
+}
+
+# Parse the net table: token/drain/gate/source entries separated by commas
+proc row_net_table {} {
+    global nets
+    set table [dict create]
+    foreach entry [split $nets ,] {
+        set fields [split $entry /]
+        if {[llength $fields] != 4} {
+            error "net entry $entry is not token/drain/gate/source"
+        }
+        dict set table [lindex $fields 0] [lrange $fields 1 3]
+    }
+    return $table
+}
+
+# A via from the ring's local interconnect up to metal2
+proc row_tap {x y} {
+    row_via $x $y
+    leaf_paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# A via from metal1 to metal2 with its metal1 landing
+proc row_via {x y} {
+    global via_pad_x via_pad_y
+    leaf_paint metal1 [expr {$x - $via_pad_x / 2}] [expr {$y - $via_pad_y / 2}] \
+        [expr {$x + $via_pad_x / 2}] [expr {$y + $via_pad_y / 2}]
+    leaf_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc row_draw {} {
+    global device kind w l nf pattern body bottom top guard
+    global bus_width bus_pitch bus_gap ring_gap
+    set table [row_net_table]
+    set units [split $pattern ,]
+    set bottom_nets [split $bottom ,]
+    set top_nets [split $top ,]
+    lassign [row_offsets $kind] off_x off_y gate_off
+    set params [list w $w l $l nf $nf guard 0 topc 1 botc 0 full_metal 1]
+
+    # Place the first unit to learn the generator's cell box
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$device unit0 {*}$params
+    select cell unit0
+    set scale [cif scale out]
+    set bounds [box values]
+    set left [expr {[lindex $bounds 0] * $scale}]
+    set base [expr {[lindex $bounds 1] * $scale}]
+    set pitch [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $scale}]
+    set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $scale}]
+    move [expr {-$left}]um [expr {-$base}]um
+    select clear
+
+    set diff_bottom $off_y
+    set diff_top [expr {$off_y + $w}]
+    set gate_bottom [expr {$diff_top + $gate_off}]
+    set gate_top [expr {$gate_bottom + 0.23}]
+    set finger_pitch [expr {$l + 0.29}]
+
+    # Bus heights, nearest the devices first
+    set bus_y [dict create]
+    set index 0
+    foreach net $bottom_nets {
+        dict set bus_y bottom,$net [expr {$diff_bottom - $bus_gap - $index * $bus_pitch - $bus_width / 2}]
+        incr index
+    }
+    set index 0
+    foreach net $top_nets {
+        dict set bus_y top,$net [expr {$gate_top + $bus_gap + $index * $bus_pitch + $bus_width / 2}]
+        incr index
+    }
+
+    set index 0
+    foreach token $units {
+        if {![dict exists $table $token]} {
+            error "unit $token has no nets"
+        }
+        lassign [dict get $table $token] drain gate source
+        set x0 [expr {$index * $pitch}]
+        if {$index > 0} {
+            box ${x0}um 0um ${x0}um 0um
+            magic::gencell sky130::$device unit$index {*}$params
+            select cell unit$index
+            set bounds [box values]
+            move [expr {$x0 - [lindex $bounds 0] * $scale}]um [expr {-[lindex $bounds 1] * $scale}]um
+            select clear
+        }
+
+        # Take each source and drain strip down to its bus
+        for {set finger 0} {$finger <= $nf} {incr finger} {
+            set net [expr {$finger % 2 ? $drain : $source}]
+            if {![dict exists $bus_y bottom,$net]} {
+                error "net $net of unit $token has no bus below"
+            }
+            set y [dict get $bus_y bottom,$net]
+            set x [expr {$x0 + $off_x + 0.145 + $finger * $finger_pitch}]
+            leaf_paint metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$diff_bottom + 0.1}]
+            row_via $x $y
+        }
+
+        # Join the gate contacts and take them up to the gate's bus
+        if {![dict exists $bus_y top,$gate]} {
+            error "gate $gate of unit $token has no bus above"
+        }
+        set first [expr {$x0 + $off_x + 0.145 + 0.28}]
+        set last [expr {$x0 + $off_x + 0.145 + $nf * $finger_pitch - 0.28}]
+        leaf_paint metal1 $first $gate_bottom $last $gate_top
+        set middle [expr {($first + $last) / 2}]
+        set y [dict get $bus_y top,$gate]
+        leaf_paint metal1 [expr {$middle - 0.13}] $gate_bottom [expr {$middle + 0.13}] [expr {$y + 0.16}]
+        row_via $middle $y
+        incr index
+    }
+    set width [expr {$index * $pitch}]
+
+    # Ring: the guard ring's contact centres sit ring_gap outside the buses
+    set low [expr {$diff_bottom - $bus_gap - ([llength $bottom_nets] - 1) * $bus_pitch - $bus_width}]
+    set high [expr {$gate_top + $bus_gap + ([llength $top_nets] - 1) * $bus_pitch + $bus_width}]
+    if {[llength $top_nets] == 0} { set high $gate_top }
+    set ring_left [expr {-$ring_gap}]
+    set ring_right [expr {$width + $ring_gap}]
+    set ring_bottom [expr {$low - $ring_gap}]
+    set ring_top [expr {$high + $ring_gap}]
+    if {$kind eq "p"} {
+        set ring_types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set ring_types {plus_diff_type psd plus_contact_type psc sub_type pwell}
+    }
+    set ring [dict merge $sky130::ruleset $ring_types {full_metal 1}]
+    set cx [expr {($ring_left + $ring_right) / 2}]
+    set cy [expr {($ring_bottom + $ring_top) / 2}]
+    box ${cx}um ${cy}um ${cx}um ${cy}um
+    sky130::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] $ring
+    # Ring the well with substrate taps on a bus of their own, before the well, because the kit's ring paints
+    # pwell over all it encloses
+    if {$guard ne "none"} {
+        set margin [expr {$kind eq "p" ? 1.4 : 1.0}]
+        set outer_left [expr {$ring_left - $margin}]
+        set outer_right [expr {$ring_right + $margin}]
+        set outer_bottom [expr {$ring_bottom - $margin}]
+        set outer_top [expr {$ring_top + $margin}]
+        set substrate [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type pwell full_metal 1}]
+        box ${cx}um ${cy}um ${cx}um ${cy}um
+        sky130::guard_ring [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}] $substrate
+        set steps [expr {max(1, int(($outer_right - $outer_left) / 4.0))}]
+        for {set step 0} {$step <= $steps} {incr step} {
+            row_tap [expr {$outer_left + 0.6 + $step * ($outer_right - $outer_left - 1.2) / $steps}] $outer_bottom
+        }
+        leaf_paint metal2 [expr {$outer_left + 0.4}] [expr {$outer_bottom - $bus_width / 2}] \
+            [expr {$outer_right - 0.4}] [expr {$outer_bottom + $bus_width / 2}]
+        leaf_port $guard metal2 [expr {$outer_left + 0.4}] [expr {$outer_bottom - $bus_width / 2}] \
+            [expr {$outer_right - 0.4}] [expr {$outer_bottom + $bus_width / 2}] 99
+    }
+
+    # Well over the devices and their ring
+    if {$kind eq "p"} {
+        leaf_paint nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
+    }
+
+    # Buses, the body's tied to the ring on the left
+    set port 1
+    set labelled {}
+    foreach side {bottom top} {
+        foreach net [set ${side}_nets] {
+            set y [dict get $bus_y $side,$net]
+            set x1 [expr {$ring_left + 0.6}]
+            if {$net eq $body} {
+                set x1 [expr {$ring_left - 0.2}]
+                row_tap $ring_left $y
+            }
+            leaf_paint metal2 $x1 [expr {$y - $bus_width / 2}] [expr {$ring_right - 0.6}] [expr {$y + $bus_width / 2}]
+            leaf_port $net metal2 [expr {$ring_left + 0.6}] [expr {$y - $bus_width / 2}] [expr {$ring_right - 0.6}] \
+                [expr {$y + $bus_width / 2}] $port
+            incr port
+        }
+    }
+}
+
+leaf_build $row_params {
+    row_draw
+}
