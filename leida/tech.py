@@ -92,6 +92,13 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
 MET3_PIN = (70, 16)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+MET4_PIN = (71, 16)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
+PIN_LAYERS = ((MET1_LABEL, MET1_PIN), (MET2_LABEL, MET2_PIN), (MET3_LABEL, MET3_PIN), (MET4_LABEL, MET4_PIN))
 PSDM = (94, 20)
 
 # Rules in um
@@ -99,9 +106,16 @@ LICON_SIZE = 0.17
 MCON_SIZE = 0.17
 VIA1_SIZE = 0.15
 VIA2_SIZE = 0.2
+VIA3_SIZE = 0.2
 VIA1_MET1_ENCLOSURE = 0.055
 PSDM_TAP_ENCLOSURE = 0.125
 TAP_WIDTH_MIN = 0.15
+
+
+# Average current limits at a junction temperature of 90 C, from the kit's standard-cell technology LEF
+EM_MA_PER_UM = {MET1: 2.8, MET2: 2.8, MET3: 6.8, MET4: 6.8}
+EM_MA_PER_CUT = {VIA1: 0.29, VIA2: 0.48, VIA3: 0.48}
+EM_SOURCE = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 
 
 # Model corners

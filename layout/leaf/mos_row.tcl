@@ -2,13 +2,14 @@
 
 source [file join [file dirname [info script]] leaf_common.tcl]
 
-set row_params {device kind w l nf pattern nets body bottom top guard}
+set row_params {device kind w l nf pattern nets body bottom top guard span}
 
 # Bus and ring geometry in um
 set bus_width 0.4
 set bus_pitch 0.8
 set bus_gap 0.7
 set ring_gap 0.9
+set unit_gap 0.2
 set via_pad_x 0.26
 set via_pad_y 0.32
 
@@ -49,8 +50,8 @@ proc row_via {x y} {
 }
 
 proc row_draw {} {
-    global device kind w l nf pattern body bottom top guard
-    global bus_width bus_pitch bus_gap ring_gap
+    global device kind w l nf pattern body bottom top guard span
+    global bus_width bus_pitch bus_gap ring_gap unit_gap
     set table [row_net_table]
     set units [split $pattern ,]
     set bottom_nets [split $bottom ,]
@@ -60,13 +61,12 @@ proc row_draw {} {
 
     # Place the first unit to learn the generator's cell box
     box 0um 0um 0um 0um
-    magic::gencell sky130::$device unit0 {*}$params
+    magic::gencell $device unit0 {*}$params
     select cell unit0
     set scale [cif scale out]
     set bounds [box values]
     set left [expr {[lindex $bounds 0] * $scale}]
     set base [expr {[lindex $bounds 1] * $scale}]
-    set pitch [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $scale}]
     set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $scale}]
     move [expr {-$left}]um [expr {-$base}]um
     select clear
@@ -76,6 +76,9 @@ proc row_draw {} {
     set gate_bottom [expr {$diff_top + $gate_off}]
     set gate_top [expr {$gate_bottom + 0.23}]
     set finger_pitch [expr {$l + 0.29}]
+
+    # Space the units by their diffusion, because the generator's cell box leaves out part of the implant
+    set pitch [expr {$nf * $finger_pitch + 0.29 + 2 * $off_x + $unit_gap}]
 
     # Bus heights, nearest the devices first
     set bus_y [dict create]
@@ -99,7 +102,7 @@ proc row_draw {} {
         set x0 [expr {$index * $pitch}]
         if {$index > 0} {
             box ${x0}um 0um ${x0}um 0um
-            magic::gencell sky130::$device unit$index {*}$params
+            magic::gencell $device unit$index {*}$params
             select cell unit$index
             set bounds [box values]
             move [expr {$x0 - [lindex $bounds 0] * $scale}]um [expr {-[lindex $bounds 1] * $scale}]um
@@ -131,7 +134,7 @@ proc row_draw {} {
         row_via $middle $y
         incr index
     }
-    set width [expr {$index * $pitch}]
+    set width [expr {max($index * $pitch, $span)}]
 
     # Ring: the guard ring's contact centres sit ring_gap outside the buses
     set low [expr {$diff_bottom - $bus_gap - ([llength $bottom_nets] - 1) * $bus_pitch - $bus_width}]
@@ -189,6 +192,11 @@ proc row_draw {} {
                 row_tap $ring_left $y
             }
             leaf_paint metal2 $x1 [expr {$y - $bus_width / 2}] [expr {$ring_right - 0.6}] [expr {$y + $bus_width / 2}]
+
+            # Leave the dummies' gate bus unlabelled, because the ring ties it to the body's bus below
+            if {$side eq "top" && $net eq $body} {
+                continue
+            }
             leaf_port $net metal2 [expr {$ring_left + 0.6}] [expr {$y - $bus_width / 2}] [expr {$ring_right - 0.6}] \
                 [expr {$y + $bus_width / 2}] $port
             incr port

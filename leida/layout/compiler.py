@@ -72,6 +72,23 @@ class Placement:
         return Counter(spot.leaf for _, _, spot in self.cells())
 
 
+@dataclass(frozen=True)
+class Floorplan:
+    """Leaves in floors, bottom floor first, each floor's leaves left to right and centred on x = 0.
+
+    pairs are nets routed as mirror images about x = 0, wide nets carry supply current on
+    doubled stubs, tracks and vias.
+    """
+    cell: str
+    floors: tuple
+    ports: tuple
+    pairs: tuple = ()
+    wide: tuple = ()
+
+    def leaves(self):
+        return [name for floor in self.floors for name in floor]
+
+
 def common_centroid_rows(units, subunits):
     """Rows of unit numbers whose every unit has its centroid at the array centre.
 
@@ -108,15 +125,20 @@ def place(cell, part):
     placement = cell.placement(part)
     if placement.cell != cell.name:
         raise PlacementError(f"{cell.name}: the placement is named {placement.cell}")
-    if not placement.grid or not placement.grid[0] or len({len(line) for line in placement.grid}) != 1:
-        raise PlacementError(f"{cell.name}: the placement grid is empty or not rectangular")
-    known = {leaf.name for leaf in cell.leaves(part)}
-    unknown = [name for name in placement.leaves() if name not in known]
-    if unknown:
-        raise PlacementError(f"{cell.name}: the placement uses leaves {', '.join(unknown)} that the cell does not draw")
     if tuple(placement.ports) != tuple(cell.ports(part)):
         raise PlacementError(f"{cell.name}: the placement's ports {' '.join(placement.ports)} differ from the "
                              f"cell's {' '.join(cell.ports(part))}")
+    known = {leaf.name for leaf in cell.leaves(part)}
+    if isinstance(placement, Floorplan):
+        unknown = [name for name in placement.leaves() if name not in known]
+        if unknown:
+            raise PlacementError(f"{cell.name}: the floors use leaves {', '.join(unknown)} that the cell does not draw")
+        return placement
+    if not placement.grid or not placement.grid[0] or len({len(line) for line in placement.grid}) != 1:
+        raise PlacementError(f"{cell.name}: the placement grid is empty or not rectangular")
+    unknown = [name for name in placement.leaves() if name not in known]
+    if unknown:
+        raise PlacementError(f"{cell.name}: the placement uses leaves {', '.join(unknown)} that the cell does not draw")
     sizes = {group: len(spots) for group, spots in placement.groups().items()}
     if len(set(sizes.values())) > 1:
         raise PlacementError(f"{cell.name}: groups of unequal size {sizes}")

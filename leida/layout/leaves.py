@@ -30,6 +30,8 @@ def write_parameters(name, values, folder, source):
             if not value or any(character.isspace() or character in "{}[]$;\\\"" for character in value):
                 raise LeafError(f"{name}: parameter {key} {value!r} is not one plain Tcl word")
             lines.append(f"set {key} {value}")
+        elif isinstance(value, int):
+            lines.append(f"set {key} {value}")
         else:
             lines.append(f"set {key} {float(value):.4f}")
     path = folder / f"{name}.params.tcl"

@@ -4,8 +4,10 @@ import shutil
 
 from leida import cells
 from leida.cells import CellError
-from leida.layout.compiler import pattern_table, place
+from leida.layout.compiler import Floorplan, pattern_table, place
 from leida.layout.leaves import build_leaves
+from leida.layout import router
+from leida.layout.render import render
 from leida.layout.tiler import Tiler, read_leaf
 
 
@@ -44,8 +46,22 @@ def build(sizes, design, outputs, source, log=print):
             written[cell.name] = target
             continue
 
-        # Tile an array
+        # Stack and route the floors of a block
         placement = place(cell, part)
+        if isinstance(placement, Floorplan):
+            routed = router.Router(placement, {name: router.read_leaf(paths[name], name)
+                                               for name in placement.leaves()}).build()
+            log(f"layout: wrote {outputs.shown(routed.write(target))}")
+            written[cell.name] = target
+            picture = render(target, target.with_suffix(".png"))
+            log(f"layout: drew {outputs.shown(picture)}")
+            if cell.datasheet is not None:
+                sheet = outputs.datasheet(cell.name)
+                sheet.write_text(cell.datasheet(part, placement, routed, design.name))
+                log(f"layout: wrote {outputs.shown(sheet)}")
+            continue
+
+        # Tile an array
         tiler = Tiler(placement, {name: read_leaf(paths[name], name) for name in placement.leaves()}).build()
         log(f"layout: wrote {outputs.shown(tiler.write(target))}")
         written[cell.name] = target

@@ -4,7 +4,7 @@ import math
 from dataclasses import asdict, dataclass, field, replace
 
 from leida import jobs, tech
-from leida.sizing import gmid
+from leida.sizing import fingers, gmid
 from leida.tech import MIM_CAP_F_PER_UM2, NFET, PFET, PFET_LVT, snap_up
 
 
@@ -22,6 +22,7 @@ class Device:
     body: str
     w_um: float
     l_um: float
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
@@ -279,8 +280,9 @@ def with_bias(amplifier, design, work, log=print, folder=None):
     bias = size_bias(amplifier, design.kit_path, work, log=log, folder=folder)
     log(f"opamp: the bias cell sinks {bias.ibias_a * 1e6:.3f} uA from MB at tt 27 C through a "
         f"{bias.resistor_ohm / 1e3:.2f} kOhm res_xhigh_po (K = {bias.width_ratio:g})")
-    return replace(amplifier, devices=amplifier.devices + tuple(bias.devices),
-                   passives=amplifier.passives + tuple(bias.passives))
+    whole = replace(amplifier, devices=amplifier.devices + tuple(bias.devices),
+                    passives=amplifier.passives + tuple(bias.passives))
+    return fingers.quantise(whole, log=log)
 
 
 @dataclass(frozen=True)

@@ -1,0 +1,380 @@
+"""Floor tiler and channel router."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from leida.tech import (MET2, MET3, MET4, MET4_LABEL, MET4_PIN, PIN_LAYERS, VIA2, VIA2_SIZE, VIA3, VIA3_SIZE,
+                        snap)
+
+# Pitches and clearances in um
+FLOOR_GAP = 2.0
+SLOT_PITCH = 0.8
+STUB_WIDTH = 0.4
+TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.8
+CHANNEL_MARGIN = 1.0
+PAD_MARGIN = 0.3
+TRUNK_CLEARANCE = 2.0
+WIDE_SLOTS = 2
+VIA_STEP = 0.4
+WIDE_CUTS = 3
+
+# Layers a leaf may carry that the tiled cell drops
+DROPPED = ((235, 4),)
+
+
+class RouterError(RuntimeError):
+    pass
+
+
+@dataclass
+class Pad:
+    net: str
+    box: db.DBox
+    up: bool
+
+
+@dataclass
+class Leaf:
+    name: str
+    layout: db.Layout
+    box: db.DBox
+    pads: list = field(default_factory=list)
+
+
+def read_leaf(path, name):
+    """Read a leaf, keep its labelled pads with the side each faces, and drop its labels."""
+    path = Path(path)
+    if not path.is_file():
+        raise RouterError(f"{path}: leaf GDS missing")
+    layout = db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise RouterError(f"{path}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    for spec in DROPPED:
+        index = layout.find_layer(*spec)
+        if index is not None:
+            for cell in layout.each_cell():
+                cell.shapes(index).clear()
+    box = top.dbbox()
+    middle = box.center().y
+    pads = []
+    found = False
+    for label_spec, pin_spec in PIN_LAYERS:
+        label = layout.find_layer(*label_spec)
+        pin = layout.find_layer(*pin_spec)
+        if label is None:
+            continue
+        boxes = [shape.dbox for shape in top.shapes(pin).each() if shape.is_box()] if pin is not None else []
+
+        # Take a repeated label's pad from the metal under it, because Magic makes a pin of the first only
+        drawn = layout.find_layer(label_spec[0], 20)
+        if drawn is not None:
+            metal = db.Region(top.shapes(drawn))
+            metal.merge()
+            boxes += [polygon.bbox().to_dtype(layout.dbu) for polygon in metal.each()]
+        for shape in top.shapes(label).each():
+            if not shape.is_text():
+                continue
+            found = True
+            text = shape.dtext
+            point = db.DPoint(text.x, text.y)
+            under = [item for item in boxes if item.contains(point)]
+            if not under:
+                raise RouterError(f"{path}: label {text.string} has no pin box or metal under it")
+            if label_spec[0] != MET2[0]:
+                raise RouterError(f"{path}: label {text.string} is not on metal2, where the router takes pads")
+            pads.append(Pad(text.string, under[0], under[0].center().y > middle))
+        top.shapes(label).clear()
+        if pin is not None:
+            top.shapes(pin).clear()
+    if not found:
+        raise RouterError(f"{path}: no port labels")
+    return Leaf(name=name, layout=layout, box=box, pads=pads)
+
+
+class Router:
+    """Stacks the floors with a routing channel under, between and over them, and wires every net.
+
+    Each pad takes a metal3 stub out to a metal4 track of its net in the channel it faces. A net
+    with tracks in more than one channel joins them on a metal3 trunk beside the floors.
+    """
+
+    def __init__(self, floorplan, leaves):
+        self.plan = floorplan
+        self.leaves = leaves
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(floorplan.cell)
+        self.copies = {}
+        self.pads = []
+        self.mirror = {}
+        for first, second in floorplan.pairs:
+            self.mirror[first] = second
+            self.mirror[second] = first
+        missing = [name for name in floorplan.leaves() if name not in leaves]
+        if missing:
+            raise RouterError(f"no leaf named {', '.join(missing)}")
+        if len(set(floorplan.leaves())) != len(floorplan.leaves()):
+            raise RouterError(f"{floorplan.cell}: a leaf is placed twice")
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, left, bottom, right, top):
+        self.top.shapes(self.layer(spec)).insert(db.DBox(left, bottom, right, top))
+
+    def is_wide(self, net):
+        return net in self.plan.wide
+
+    def leaf_cell(self, name):
+        if name not in self.copies:
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(self.leaves[name].layout.top_cell())
+            self.copies[name] = cell
+        return self.copies[name]
+
+    # Channels
+
+    def facing(self):
+        """The nets of the pads facing each channel, channel 0 under the bottom floor."""
+        channels = [[] for _ in range(len(self.plan.floors) + 1)]
+        for index, floor in enumerate(self.plan.floors):
+            for name in floor:
+                for pad in self.leaves[name].pads:
+                    channel = index + 1 if pad.up else index
+                    if pad.net not in channels[channel]:
+                        channels[channel].append(pad.net)
+        return channels
+
+    def order(self, nets):
+        """Tracks of a channel: paired nets side by side, wide nets first."""
+        ordered = []
+        for net in sorted(nets, key=lambda item: (not self.is_wide(item), nets.index(item))):
+            if net in ordered:
+                continue
+            ordered.append(net)
+            partner = self.mirror.get(net)
+            if partner in nets and partner not in ordered:
+                ordered.append(partner)
+        return ordered
+
+    def place(self):
+        """Stack channels and floors, each floor centred on x = 0."""
+        self.channel_nets = [self.order(nets) for nets in self.facing()]
+        self.track_y = []
+        y = 0.0
+        floor_origins = []
+        for index, nets in enumerate(self.channel_nets):
+            tracks = {}
+            y += CHANNEL_MARGIN
+            for net in nets:
+                levels = WIDE_SLOTS if self.is_wide(net) else 1
+                tracks[net] = snap(y + TRACK_PITCH * levels / 2)
+                y += TRACK_PITCH * levels
+            y += CHANNEL_MARGIN
+            self.track_y.append(tracks)
+            if index < len(self.plan.floors):
+                floor = self.plan.floors[index]
+                height = max(self.leaves[name].box.height() for name in floor)
+                floor_origins.append(snap(y))
+                y += height
+        self.height = y
+
+        # Put the leaves side by side and centre each floor
+        self.half_width = 0.0
+        for index, floor in enumerate(self.plan.floors):
+            widths = [self.leaves[name].box.width() for name in floor]
+            total = sum(widths) + FLOOR_GAP * (len(floor) - 1)
+            x = -total / 2
+            self.half_width = max(self.half_width, total / 2)
+            for name, width in zip(floor, widths):
+                leaf = self.leaves[name]
+                height = max(self.leaves[other].box.height() for other in floor)
+                dx = snap(x - leaf.box.left)
+                dy = snap(floor_origins[index] + (height - leaf.box.height()) / 2 - leaf.box.bottom)
+                self.top.insert(db.DCellInstArray(self.leaf_cell(name).cell_index(), db.DTrans(dx, dy)))
+                for pad in leaf.pads:
+                    channel = index + 1 if pad.up else index
+                    self.pads.append((channel, name, Pad(pad.net, pad.box.moved(db.DVector(dx, dy)), pad.up)))
+                x += width + FLOOR_GAP
+
+    # Stubs
+
+    def slots_on(self, pad, wide):
+        """Slot numbers whose stub lands fully on the pad."""
+        half = (STUB_WIDTH + (SLOT_PITCH if wide else 0.0)) / 2
+        first = int((pad.box.left + PAD_MARGIN + half) // SLOT_PITCH) - 1
+        last = int((pad.box.right - PAD_MARGIN - half) // SLOT_PITCH) + 1
+        found = []
+        for slot in range(first, last + 1):
+            x = self.slot_x(slot, wide)
+            if pad.box.left + PAD_MARGIN + half <= x <= pad.box.right - PAD_MARGIN - half:
+                found.append(slot)
+        return found
+
+    @staticmethod
+    def slot_x(slot, wide):
+        return snap(slot * SLOT_PITCH + (SLOT_PITCH / 2 if wide else 0.0))
+
+    @staticmethod
+    def taken_by(slot, wide):
+        return {slot, slot + 1} if wide else {slot}
+
+    def assign_stubs(self):
+        """Give every pad a stub slot free in its channel, mirrored for paired nets."""
+        taken = [set() for _ in self.channel_nets]
+        self.stubs = []
+        pending = list(self.pads)
+        mirrored = {id(pad) for _, _, pad in pending if pad.net in self.mirror}
+
+        def take(channel, pad, slot):
+            wide = self.is_wide(pad.net)
+            taken[channel] |= self.taken_by(slot, wide)
+            self.stubs.append((channel, pad, self.slot_x(slot, wide)))
+
+        def free(channel, slot, wide):
+            return not (self.taken_by(slot, wide) & taken[channel])
+
+        # Paired nets first, each pad with its mirror image
+        done = set()
+        for channel, name, pad in pending:
+            if id(pad) not in mirrored or id(pad) in done:
+                continue
+            partner = self.mirror[pad.net]
+            image = next((other for other_channel, other_name, other in pending
+                          if other_channel == channel and other_name == name and other.net == partner
+                          and id(other) not in done), None)
+            slots = sorted(self.slots_on(pad, False), key=lambda slot: abs(slot))
+            chosen = None
+            for slot in slots:
+                if image is not None and -slot in self.slots_on(image, False) and slot != -slot \
+                        and free(channel, slot, False) and free(channel, -slot, False):
+                    chosen = slot
+                    break
+            if chosen is None or image is None:
+                continue
+            take(channel, pad, chosen)
+            take(channel, image, -chosen)
+            done |= {id(pad), id(image)}
+
+        # Every other pad on the free slot nearest its centre
+        for channel, name, pad in pending:
+            if id(pad) in done:
+                continue
+            wide = self.is_wide(pad.net)
+            centre = pad.box.center().x
+            slots = sorted(self.slots_on(pad, wide), key=lambda slot: abs(self.slot_x(slot, wide) - centre))
+            chosen = next((slot for slot in slots if free(channel, slot, wide)), None)
+            if chosen is None:
+                raise RouterError(f"no free stub slot for {pad.net} of leaf {name} in channel {channel}")
+            take(channel, pad, chosen)
+            done.add(id(pad))
+
+    # Trunks
+
+    def assign_trunks(self):
+        """A trunk for each net with tracks in more than one channel, paired nets on opposite sides."""
+        channels_of = {}
+        for channel, pad, _ in self.stubs:
+            channels_of.setdefault(pad.net, set()).add(channel)
+        self.trunks = {}
+        right = snap(self.half_width + TRUNK_CLEARANCE)
+        left = -right
+        nets = [net for net in self.order(sorted(channels_of)) if len(channels_of[net]) > 1]
+        for net in nets:
+            if net in self.trunks:
+                continue
+            wide = self.is_wide(net)
+            step = SLOT_PITCH * (WIDE_SLOTS if wide else 1)
+            partner = self.mirror.get(net)
+            if partner in nets and partner not in self.trunks:
+                self.trunks[net] = snap(left - step / 2)
+                self.trunks[partner] = snap(right + step / 2)
+                left -= step
+                right += step
+                continue
+            self.trunks[net] = snap(right + step / 2)
+            right += step
+        self.channels_of = channels_of
+
+    # Drawing
+
+    def width(self, net):
+        return STUB_WIDTH + (SLOT_PITCH if self.is_wide(net) else 0.0)
+
+    def cuts(self, spec, size, x, y, net):
+        """One via, or a row of them across a wide net."""
+        count = WIDE_CUTS if self.is_wide(net) else 1
+        offsets = [(index - (count - 1) / 2) * VIA_STEP for index in range(count)]
+        for offset in offsets:
+            half = size / 2
+            self.box(spec, x + offset - half, y - half, x + offset + half, y + half)
+
+    def draw(self):
+        """Draw stubs, tracks, trunks and their vias, and label the ports."""
+        spans = {}
+        for channel, pad, x in self.stubs:
+            net = pad.net
+            y_pad = pad.box.center().y
+            y_track = self.track_y[channel][net]
+            half = self.width(net) / 2
+            end = 0.2
+            self.box(MET3, x - half, min(y_pad, y_track) - end, x + half, max(y_pad, y_track) + end)
+            self.cuts(VIA2, VIA2_SIZE, x, y_pad, net)
+            self.cuts(VIA3, VIA3_SIZE, x, y_track, net)
+            spans.setdefault((channel, net), []).append(x)
+
+        # Tracks reach to their trunks
+        for (channel, net), xs in spans.items():
+            if net in self.trunks:
+                xs = xs + [self.trunks[net]]
+            y = self.track_y[channel][net]
+            half = self.width(net) / 2
+            reach = 0.3 + ((WIDE_CUTS - 1) / 2 * VIA_STEP if self.is_wide(net) else 0.0)
+            self.box(MET4, min(xs) - reach, y - half, max(xs) + reach, y + half)
+            if net in self.trunks:
+                self.cuts(VIA3, VIA3_SIZE, self.trunks[net], y, net)
+        for net, x in self.trunks.items():
+            ys = [self.track_y[channel][net] for channel in self.channels_of[net]]
+            half = self.width(net) / 2
+            self.box(MET3, x - half, min(ys) - 0.3, x + half, max(ys) + 0.3)
+
+        # Label each port on its lowest track
+        nets = {net for _, net in spans}
+        for port in self.plan.ports:
+            if port not in nets:
+                raise RouterError(f"port {port} has no pad in any leaf")
+            channel = min(channel for channel, net in spans if net == port)
+            xs = spans[(channel, port)]
+            y = self.track_y[channel][port]
+            half = self.width(port) / 2
+            pin = db.DBox(min(xs) - 0.3, y - half, min(xs) + 0.7, y + half)
+            self.top.shapes(self.layer(MET4_PIN)).insert(pin)
+            self.top.shapes(self.layer(MET4_LABEL)).insert(db.DText(port, db.DTrans(pin.center().x, pin.center().y)))
+
+        # Nets with a single pad and no port are open
+        for net in nets:
+            count = sum(1 for _, pad, _ in self.stubs if pad.net == net)
+            if count < 2 and net not in self.plan.ports:
+                raise RouterError(f"net {net} reaches one pad only")
+
+    def build(self):
+        self.place()
+        self.assign_stubs()
+        self.assign_trunks()
+        self.draw()
+        return self
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
+        return path

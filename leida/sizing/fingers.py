@@ -1,0 +1,107 @@
+"""Finger plan of the opamp's transistor rows."""
+
+from dataclasses import dataclass, replace
+
+from leida.tech import SIZE_GRID_UM
+
+
+class FingerError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    """Devices drawn side by side from one finger of one width and length.
+
+    fingers is the generator's finger count of one unit. A matched row gives each device the same
+    number of units. A ratioed row sizes its first device in reference_units units and rounds
+    every other device to whole units of the same finger, so that the mirror ratios are those of
+    the unit counts.
+    """
+    name: str
+    devices: tuple
+    fingers: int
+    matched: bool
+    reference_units: int = 1
+
+
+# Rows of the opamp and its bias cell, each a transistor row of the layout
+ROWS = (
+    Row("pair", ("M1", "M2"), fingers=4, matched=True, reference_units=4),
+    Row("second", ("M5", "M6"), fingers=6, matched=True, reference_units=2),
+    Row("cmfb", ("M9", "M10"), fingers=2, matched=True, reference_units=2),
+    Row("load", ("M11", "M12", "M3", "M4"), fingers=2, matched=False, reference_units=3),
+    Row("source", ("MB", "MT", "M7", "M8", "MCT"), fingers=1, matched=False),
+    Row("bias_n", ("MBN1", "MBN2", "MBO", "MBS2"), fingers=2, matched=False),
+    Row("bias_p", ("MBP1", "MBP2"), fingers=4, matched=False),
+    Row("start_n", ("MBS3",), fingers=1, matched=True),
+    Row("start_p", ("MBS1",), fingers=1, matched=True),
+)
+
+# The largest change of a ratioed device's width that the rounding may make
+RATIO_TOLERANCE = 0.05
+
+
+def finger_width(width, count):
+    """Finger width on the size grid, so that the generator's half-width stays on the layout grid."""
+    return round(round(width / count / SIZE_GRID_UM) * SIZE_GRID_UM, 6)
+
+
+def plan_row(row, widths, lengths):
+    """The finger width and each device's unit count of one row."""
+    missing = [name for name in row.devices if name not in widths]
+    if missing:
+        raise FingerError(f"row {row.name}: no device named {', '.join(missing)}")
+    if len({lengths[name] for name in row.devices}) != 1:
+        raise FingerError(f"row {row.name}: devices of unequal length {[lengths[name] for name in row.devices]}")
+    first = row.devices[0]
+    if row.matched:
+        if len({widths[name] for name in row.devices}) != 1:
+            raise FingerError(f"row {row.name}: matched devices of unequal width")
+    finger = finger_width(widths[first], row.fingers * row.reference_units)
+    if finger <= 0:
+        raise FingerError(f"row {row.name}: {widths[first]} um is too narrow for "
+                          f"{row.fingers * row.reference_units} fingers")
+    units = {}
+    for name in row.devices:
+        count = max(1, round(widths[name] / (row.fingers * finger)))
+        change = count * row.fingers * finger / widths[name] - 1
+        if abs(change) > RATIO_TOLERANCE:
+            raise FingerError(f"row {row.name}: {name} moves {change:+.1%} when rounded to {count} units of "
+                              f"{row.fingers} x {finger} um")
+        units[name] = count
+    return finger, units
+
+
+def quantise(amplifier, log=print):
+    """The amplifier with every transistor's width a whole number of its row's fingers."""
+    widths = {device.name: device.w_um for device in amplifier.devices}
+    lengths = {device.name: device.l_um for device in amplifier.devices}
+    placed = [name for row in ROWS for name in row.devices]
+    stray = sorted(set(widths) - set(placed))
+    if stray:
+        raise FingerError(f"devices {', '.join(stray)} belong to no row")
+    drawn = {}
+    for row in ROWS:
+        finger, units = plan_row(row, widths, lengths)
+        for name, count in units.items():
+            drawn[name] = (count * row.fingers, finger)
+        log(f"opamp: row {row.name} of {finger} um fingers, "
+            + ", ".join(f"{name} {units[name] * row.fingers}" for name in row.devices))
+    devices = tuple(replace(device, w_um=round(drawn[device.name][0] * drawn[device.name][1], 6),
+                            fingers=drawn[device.name][0]) for device in amplifier.devices)
+    return replace(amplifier, devices=devices)
+
+
+def units_of(device, row):
+    """A device's unit count in its row."""
+    if device.fingers % row.fingers:
+        raise FingerError(f"{device.name} has {device.fingers} fingers, not whole units of {row.fingers}")
+    return device.fingers // row.fingers
+
+
+def row_of(name):
+    for row in ROWS:
+        if name in row.devices:
+            return row
+    raise FingerError(f"{name} belongs to no row")
