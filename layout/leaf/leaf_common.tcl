@@ -53,6 +53,12 @@ proc leaf_write {} {
     global cell
     select top cell
 
+    # Check again in the fast style, because after a full check Magic 8.3 writes GDS without the layers that it
+    # grows with bloat-all, and an xhigh resistor then loses its implant and reads back as generic poly
+    drc style drc(fast)
+    drc check
+    drc catchup
+
     # Pin every timestamp to 1, because Magic stamps each saved cell with the time and treats 0 as unset
     set names [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
     foreach name $names {

@@ -2,18 +2,7 @@
 
 source [file join [file dirname [info script]] leaf_common.tcl]
 
-# Rerun DRC in the fast style before writing, because after a full check Magic 8.3 writes GDS without the layers
-# it grows with bloat-all, the xhigh resistor's URPM among them, and the resistor reads back as generic poly
-rename leaf_write leaf_write_after_full_drc
-proc leaf_write {} {
-    select top cell
-    drc style drc(fast)
-    drc check
-    drc catchup
-    leaf_write_after_full_drc
-}
-
-set row_params {devices top bottom guard}
+set row_params {devices top bottom guard span}
 
 # Bus and ring geometry in um; device_gap keeps a neighbour's metal3 1.34 um from a MiM cap (capm.11)
 set bus_width 0.4
@@ -178,7 +167,7 @@ proc row_riser {x y bus_y} {
 }
 
 proc row_draw {} {
-    global cell top bottom guard
+    global cell top bottom guard span
     global bus_width bus_pitch bus_gap ring_gap device_gap plate_margin head_reach
     set table [row_device_table]
     set top_nets [split $top ,]
@@ -211,7 +200,7 @@ proc row_draw {} {
         set x [expr {$right + $device_gap}]
         incr index
     }
-    set width [expr {$x - $device_gap}]
+    set width [expr {max($x - $device_gap, $span)}]
 
     # Bus heights, nearest the devices first
     set bus_y [dict create]

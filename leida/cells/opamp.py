@@ -123,7 +123,7 @@ def passive_leaves(amplifier):
             "devices": ",".join(entries),
             "top": ",".join(dict.fromkeys(item.first for item in chosen)),
             "bottom": ",".join(dict.fromkeys(item.second for item in chosen)),
-            "guard": "vss"}))
+            "guard": "vss", "span": span(len({item.first for item in chosen}), len({item.second for item in chosen}))}))
     placed = {member for _, members in PASSIVE_ROWS for member in members}
     stray = sorted(set(passives) - placed)
     if stray:

@@ -262,10 +262,10 @@ class Router:
             take(channel, image, -chosen)
             done |= {id(pad), id(image)}
 
-        # Every other pad on the free slot nearest its centre
-        for channel, name, pad in pending:
-            if id(pad) in done:
-                continue
+        # Every other pad on the free slot nearest its centre, the pads with the fewest slots first
+        rest = [(channel, name, pad) for channel, name, pad in pending if id(pad) not in done]
+        rest.sort(key=lambda item: len(self.slots_on(item[2], self.is_wide(item[2].net))))
+        for channel, name, pad in rest:
             wide = self.is_wide(pad.net)
             centre = pad.box.center().x
             slots = sorted(self.slots_on(pad, wide), key=lambda slot: abs(self.slot_x(slot, wide) - centre))

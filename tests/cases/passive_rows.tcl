@@ -3,6 +3,7 @@
 # Pick the row by PASSIVE_ROW, and run with LEAF_PARAMS naming this file
 set cell $::env(PASSIVE_ROW)
 set guard vss
+set span 0
 switch -- $cell {
     compensation {
         set devices mim/18.83/18.83/z1/outp,mim/18.83/18.83/z2/outn,generic/0.5/20.57/d1/z1,generic/0.5/20.57/d2/z2
