@@ -325,3 +325,38 @@ The opamp of the first landing met its rows on a bench that closed the loop thro
      - medium
      - A behavioural source drives each virtual ground through an inductor, which closes the loop at DC only. It integrates the differential error, holds the input common mode, and corners at 1e-5 Hz with the input resistor.
      - ``tests/test_opamp.py``: ``test_servo_corner_moves_no_figure`` (every row figure the same with the corner ten times higher)
+
+Drawing the opamp
+-----------------
+
+These cases came up while the opamp was drawn and extracted for the first time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The first drawn opamp put about 100 fF of wiring on each first-stage output, mostly the drain strips beside the input pair's gates and sources, the row buses and the trunks. Its phase margin fell from 59.7 degrees on the schematic to 50.5 degrees after extraction at ss_rc_low, 85 C, below the 55-degree row. Raising gm2 did not help, because a wider second stage adds its own gate to that node.
+     - high
+     - The sizing runs its benches with the wiring capacitance of the last extraction inside the opamp (``opamp.wiring`` in the design file), and a phase margin under the band's floor raises Cc, so that Rz falls and the pole at the first-stage output moves out. The router taps each bus at the end toward its net's trunk and puts every trunk just clear of the floors beside it.
+     - ``opamp_phase_margin`` in ``signoff run`` on the extracted opamp; ``tests/test_wiring.py``; ``tests/test_opamp.py``: ``test_low_phase_margin_raises_cc_and_leaves_the_second_stage``
+   * - P2
+     - The CMFB bench refused the extracted opamp: it found the gates of 43 load fingers on ``cmfb`` where it expected two devices, some of them listed with drain and source swapped.
+     - high
+     - The break moves the gate of every NMOS finger whose gate is on ``cmfb`` and whose drain and source are not, and requires those fingers to reach exactly the two first-stage outputs.
+     - ``tests/test_opamp.py``: ``test_cmfb_break_takes_every_finger_of_an_extracted_load`` and the garbled cases; ``cmfb_phase_margin`` in ``signoff run``
+   * - P3
+     - After a full DRC check, Magic 8.3.629 writes GDS without the layers it grows with bloat-all, so an xhigh resistor loses its implant and reads back as a generic poly resistor with no body terminal.
+     - high
+     - Every leaf checks again in Magic's fast style before it writes its GDS.
+     - ``lvs`` of ``opamp`` in ``signoff run``, where RS1, RS2 and RB match as res_xhigh_po
+   * - P4
+     - Rounding the opamp's widths to whole fingers after the sizing would leave the drawn mirrors up to 7.7 % off the verified ratios, and a mirror ratio that no unit count meets stopped a sizing run.
+     - medium
+     - The widths are rounded before each verification pass, so the benches judge the drawn sizes. A ratioed row splits its reference into up to eight times as many units until every ratio rounds within 5 %, and stops with the device and its error otherwise.
+     - ``tests/test_fingers.py``

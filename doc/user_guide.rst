@@ -3,7 +3,7 @@ LEIDA user guide
 
 LEIDA turns a handful of system inputs into a sized, netlisted and drawn continuous-time sigma-delta front end on SKY130. You describe the modulator in a design file, run one command, and get the sizes, the SPICE of every cell and the GDS of every drawn block under ``build/``. The sign-off command ``signoff`` then judges the drawn cells against the specification.
 
-Today LEIDA synthesizes the loop of the proving case, sizes, draws and signs off its main feedback DAC, sizes the first integrator's opamp and holds its schematic to the opamp rows, and writes a sizing report with the system study. The opamp is not drawn yet, the passives of the first integrator are not built yet, and ``signoff/pending`` lists each open row, bench and fault.
+Today LEIDA synthesizes the loop of the proving case, sizes, draws and signs off its main feedback DAC and the first integrator's opamp, and writes a sizing report with the system study. The passives of the first integrator and the first-stage top cell are not built yet, and ``signoff/pending`` lists each open row, bench and fault.
 
 Running the flow
 ----------------
@@ -212,7 +212,7 @@ In the proving case (``LEIDA_JOBS=3 leida system designs/proving.toml`` on this 
 First-integrator opamp
 ----------------------
 
-The first integrator's opamp is a fully differential two-stage Miller opamp. A pfet_01v8_lvt input pair sits in its own n-well, tied to its source, and drives NMOS loads. NMOS common-source second stages with PMOS current-source loads follow, each with a MIM Miller capacitor and a poly nulling resistor. A continuous-time CMFB senses the outputs through res_xhigh_po resistors and sets the gates of the first-stage loads. A constant-gm bias cell inside the opamp sets every current, so the opamp needs no bias pin. The opamp is judged on its schematic until it is drawn.
+The first integrator's opamp is a fully differential two-stage Miller opamp. A pfet_01v8_lvt input pair sits in its own n-well, tied to its source, and drives NMOS loads. NMOS common-source second stages with PMOS current-source loads follow, each with a MIM Miller capacitor and a poly nulling resistor. A continuous-time CMFB senses the outputs through res_xhigh_po resistors and sets the gates of the first-stage loads. A constant-gm bias cell inside the opamp sets every current, so the opamp needs no bias pin. Sign-off judges the extracted layout.
 
 .. list-table:: Ports of ``opamp``
    :header-rows: 1
@@ -505,6 +505,54 @@ The sizing's own prediction for the final sizing is 131.4 MHz and 72.6 degrees, 
 
 The opamp with its bias cell draws 0.395 mA at tt, 27 C, under the architecture's 0.5 mA share, and 0.267 to 0.555 mA over the 15 points. It exceeds the share only at low RC and 85 C (0.524 mA at ss, 0.555 mA at ff), because the constant-gm bias raises every current where the resistor is low and the devices are hot. The first sizing that held took 0.77 mA by design; each of three passes then moved the second pole in by 0.75 while the worst phase margin stayed within 2 degrees of the band's floor, which took the second stage from 279 to 118 uA a side. The phase margin barely moved (62.3 to 59.8 degrees at the worst point), because the nulling resistor follows 1/gm2 and keeps the zero on the second pole.
 
+Opamp layout
+~~~~~~~~~~~~
+
+The opamp is drawn from two leaf generators and stacked by a floor router. ``layout/leaf/mos_row.tcl`` draws a row of units of one kit transistor, each unit one call of the PDK's ``sky130::`` generator with the same finger width, length and orientation. Every source and drain strip runs down to a metal2 bus of its net and every unit's gate contacts run up to a bus of the gate's net, all inside the row's own ring: a p-tap ring for an NMOS row, and for a PMOS row an n-tap ring on the row's body net inside a p-tap ring on ``vss``. Dummy units at both ends tie every terminal to the body. ``layout/leaf/passive_row.tcl`` draws MIM capacitors and poly resistors side by side with their terminals on buses above and below, inside a p-tap ring. Each bus is labelled with its net, and the leaf stops with an error when Magic finds a DRC error in it.
+
+Before the sizing verifies a pass, it rounds every transistor's width to whole fingers of its row (``leida/sizing/fingers.py``), so that the benches judge the widths that are drawn. A matched row gives both devices the same units, and a mirror row sizes its reference in whole units and rounds every other device to the nearest unit, up to 5 % away. The rows of the proving case are:
+
+.. list-table:: Transistor rows
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Unit order
+   * - ``pair``
+     - M1, M2 (input pair), own n-well on ``tail``
+     - ABBA twice between dummies
+   * - ``second``
+     - M5, M6
+     - ABBA between dummies
+   * - ``load``
+     - M11, M12, M3, M4
+     - spread so that every device's centroid lies within a unit of the middle
+   * - ``source``
+     - MB, MT, M7, M8, MCT, all on ``ibias``
+     - spread
+   * - ``cmfb``
+     - M9, M10, own n-well on ``ctail``
+     - ABBA between dummies
+   * - ``bias_n``, ``bias_p``, ``start_n``, ``start_p``
+     - the bias cell and its start-up
+     - one unit each for the NMOS mirror, MBP1 and MBP2 apart because MBP2's n-well sits on its source
+
+The floors, bottom first, are the second stage, the loads, the compensation (both Rz and Cc), the input pair, the CMFB pair, the PMOS sources, the sense network, and two floors of the bias cell. Each floor is centred on the cell's vertical axis, with a routing channel under, between and over the floors. The router (``leida/layout/router.py``) gives each bus a metal3 stub out to a metal4 track of its net in the channel it faces, and joins a net's tracks in several channels on a metal3 trunk just clear of the floors beside it. The differential nets (``inp`` and ``inn``, ``d1`` and ``d2``, ``outp`` and ``outn``, ``z1`` and ``z2``) are routed as mirror images about the axis, stubs, tracks and trunks alike. ``vdd`` and ``vss`` take stubs, tracks and trunks three times as wide, with three cuts at every via. Every port is labelled on metal4 in the top cell.
+
+``leida layout`` writes ``build/NAME/opamp.md``, which lists the floors, each row's unit order and the current that each kind of wire carries against the kit's average-current limit at a junction temperature of 90 C (from the sky130_fd_sc_hd technology LEF, so it covers 85 C). It also draws the layout into ``build/NAME/gds/opamp.png`` with KLayout. You can draw any GDS the same way::
+
+   python3 -c "from leida.layout.render import render; render('build/proving/gds/opamp.gds', 'opamp.png')"
+
+Wiring back-annotation
+~~~~~~~~~~~~~~~~~~~~~~
+
+The wiring of the drawn opamp costs phase margin that the schematic does not show. The first extraction put about 100 fF on each first-stage output (finger strips beside the gates and sources, the row buses and the trunks), and the phase margin fell from 59.7 degrees on the schematic to 50.5 degrees after extraction at ss_rc_low, 85 C (``signoff run`` of the first drawn opamp, 2026-12-20). The sizing therefore runs its benches with the wiring capacitance of the last extraction inside the opamp. The design file names that file (``opamp.wiring``, ``designs/proving_opamp_wiring.spice``), and you refresh it after a layout change with::
+
+   signoff extract signoff/frontend.toml opamp
+   python3 -m leida.netlist.wiring build/extracted/opamp.spice netlist/opamp.spice designs/proving_opamp_wiring.spice
+
+Every capacitor in the file must join two nets of the schematic, or the command stops. A design without ``opamp.wiring`` is sized on the bare schematic.
+
 Main feedback DAC
 -----------------
 
@@ -701,8 +749,14 @@ Planted faults
    * - ``eld_sign_flip_synthesis``
      - ``tests/faults/eld_sign_flip_synthesis.patch``: the synthesis flips the sign of k0
      - ``leida realize``, whose pulse-response check must fail
+   * - ``opamp_cc_halved_lvs``
+     - ``tests/faults/opamp_cc_halved_drawn.patch``: the compensation leaf draws each Miller capacitor at half its area, while the sizes and the schematic keep it
+     - ``lvs``
+   * - ``opamp_cc_halved_phase_margin``
+     - ``tests/faults/opamp_cc_halved_sized.patch``: the sizes are read back with both Miller capacitors at half their area, so the schematic and the layout agree on the halved Cc of an opamp that was verified with the full one
+     - ``spec:opamp_phase_margin``
 
-Each DAC fault build remakes only the leaves and the array with ``python3 -m leida.cli layout designs/proving.toml``. ``opamp_cc_halved`` and ``eld_sign_flip`` wait for their parts and stand on ``signoff/pending``.
+Each DAC fault build remakes only the leaves and the array with ``python3 -m leida.cli layout designs/proving.toml``, and so does ``opamp_cc_halved_lvs``. ``opamp_cc_halved_phase_margin`` also rewrites the schematic before the layout, because the halved Cc must reach both. ``eld_sign_flip`` on the loop models waits for the loop bench and stands on ``signoff/pending``.
 
 Not built yet
 -------------

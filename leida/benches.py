@@ -67,8 +67,9 @@ SWING_OVERDRIVE = 1 + 1 / (10 ** (55 / 20) * SERVO_GAIN)
 THERMOMETER_ON = 4
 
 
-def bit(code_param, index):
-    return f"(floor({code_param}/{2**index}) - 2*floor({code_param}/{2**(index + 1)}))"
+def set_code(code, bits):
+    """Alter the bank's code sources to a code."""
+    return [f"alter vcode{index} dc = {(code >> index) & 1}" for index in range(bits)]
 
 
 class Integrator:
@@ -97,14 +98,19 @@ class Integrator:
         """Sources that every copy shares: the thermometer code, the bank's switch gates and the inputs."""
         dac, bank = self.sizes.dac, self.sizes.bank
         lines = ["* Thermometer code with units 0 to 3 on the p side, and the bank's switch gates",
-                 ".param code=0 vdiff=0 cmoff=0 servo_hz=" + f"{SERVO_HZ:g}"]
+                 f".param servo_hz={SERVO_HZ:g}"]
         for unit in range(dac.units):
             on = unit < min(THERMOMETER_ON, dac.units)
             lines.append(f"Vd{unit} d{unit} 0 {{{'vdd' if on else '0'}}}")
             lines.append(f"Vdb{unit} db{unit} 0 {{{'0' if on else 'vdd'}}}")
+
+        # Keep the bank code, the swing and the common-mode offset on sources, which the analyses alter without
+        # reading the deck again, because each new read of the kit's libraries takes longer than the analysis
+        lines += ["Vdiff vdiff 0 dc 0", "Vcmoff cmoff 0 dc 0"]
         for index in range(bank.bits):
-            lines.append(f"Von{index} gon{index} 0 {{vdd*{bit('code', index)}}}")
-            lines.append(f"Voff{index} goff{index} 0 {{vdd*(1-{bit('code', index)})}}")
+            lines += [f"Vcode{index} code{index} 0 dc 0",
+                      f"Bon{index} gon{index} 0 V={{vdd}}*v(code{index})",
+                      f"Boff{index} goff{index} 0 V={{vdd}}*(1-v(code{index}))"]
         lines.append("Vin vin 0 {vcm_in}")
         return lines
 
@@ -161,9 +167,9 @@ class Integrator:
         # input common mode and feeds back a small part of the differential error alone, so neither the output
         # common mode nor a large error can latch the input pair through the DC path
         henry = self.sizes.bank.input_resistor_ohm / (2 * math.pi)
-        error = f"{SERVO_GAIN / 2:g}*(v({n('lp')})-v({n('ln')})-{SWING_OVERDRIVE:.6g}*vdiff)"
+        error = f"{SERVO_GAIN / 2:g}*(v({n('lp')})-v({n('ln')})-{SWING_OVERDRIVE:.6g}*v(vdiff))"
         for side, ground, sign in (("p", n("vgn"), "+"), ("n", n("vgp"), "-")):
-            lines += [f"Bs{side}{tag} {n('s' + side)} 0 V={{v(vcm)+cmoff{sign}{error}}}",
+            lines += [f"Bs{side}{tag} {n('s' + side)} 0 V=v(vcm)+v(cmoff){sign}{error}",
                       f"Ls{side}{tag} {n('s' + side)} {ground} {{{henry:.6g}/servo_hz}}"]
 
         # Start the operating point with the outputs at vcm, because the opamp also has a latched state with its
@@ -189,7 +195,7 @@ DIFFERENTIAL_VOLTAGE = ["Vp lp_v outp_v dc 0 ac 1", "Vn ln_v outn_v dc 0 ac -1"]
 DIFFERENTIAL_CURRENT = ["Vpi lp_i outp_i dc 0", "Vni ln_i outn_i dc 0", "Ipi 0 lp_i dc 0 ac 1", "Ini 0 ln_i dc 0 ac -1"]
 
 
-def middlebrook(voltage, current, prefix):
+def middlebrook(voltage, current, prefix, points=20):
     """Loop gain from the two injections, its crossing and margin.
 
     The margin is read from the phase wrapped into -180 to 180 degrees at the crossing, so a crossing
@@ -198,7 +204,7 @@ def middlebrook(voltage, current, prefix):
     path through the bank and the input pair), and its phase rises from DC before it crosses.
     """
     return [
-        "ac dec 20 1k 10G",
+        f"ac dec {points} 1k 10G",
         f"let tv = (1 - ({voltage})) / ({voltage})",
         f"let ti = ({current}) / (1 - ({current}))",
         "let t = (tv * ti - 1) / (tv + ti + 2)",
@@ -226,9 +232,12 @@ OPEN_LOOP = [
 ]
 
 
-def differential_run(prefix, gain_name, details=()):
-    """One operating point and AC run of the differential loop, with its DC loop gain and any details."""
-    lines = ["op"] + middlebrook(*DIFFERENTIAL, prefix) + OPEN_LOOP + [
+def differential_run(prefix, gain_name, details=(), points=20):
+    """One AC run of the differential loop, with its DC loop gain and any details.
+
+    The AC analysis finds its own operating point, so a separate op before it would only repeat the work.
+    """
+    lines = middlebrook(*DIFFERENTIAL, prefix, points) + OPEN_LOOP + [
         "meas ac feedback_gain find feedbackdb when tdb=0 fall=1",
         "let dc_loop = open_gain + feedback_gain",
         f"echo {gain_name} = $&dc_loop",
@@ -236,18 +245,24 @@ def differential_run(prefix, gain_name, details=()):
     return lines + list(details)
 
 
+# Points a decade of the runs at swing and off vcm, which only read the DC loop gain and the feedback factor
+# near the crossing, where it is flat
+SHIFTED_POINTS = 5
+
+
 def loopgain_deck(sizes, vcm_v, source):
     """Loop gain of the opamp in the first integrator, at bank codes 0 and 31, at swing and off vcm."""
     top = 2**sizes.bank.bits - 1
     details = ("echo open_gain_db = $&open_gain", "echo feedback_db = $&feedback_gain")
     analyses = ["* Bank at code 0, the smallest feedback factor"] + differential_run("", "dc_gain_db", details)
-    analyses += [f"* Bank at code {top}, the largest feedback factor", f"alterparam code={top}", "reset"]
-    analyses += differential_run("", "dc_gain_db", details) + ["alterparam code=0"]
-    for name, parameter, values in (("swing", "vdiff", (0.9, -0.9)), ("cm", "cmoff", (0.03, -0.03))):
+    bits = sizes.bank.bits
+    analyses += [f"* Bank at code {top}, the largest feedback factor"] + set_code(top, bits)
+    analyses += differential_run("", "dc_gain_db", details) + set_code(0, bits)
+    for name, source, values in (("swing", "vdiff", (0.9, -0.9)), ("cm", "vcmoff", (0.03, -0.03))):
         for value in values:
-            analyses += [f"* {name} at {parameter} {value:+g} V", f"alterparam {parameter}={value:g}", "reset"]
-            analyses += differential_run(f"{name}_", f"{name}_gain_db")
-        analyses.append(f"alterparam {parameter}=0")
+            analyses += [f"* {name} at {source} {value:+g} V", f"alter {source} dc = {value:g}"]
+            analyses += differential_run(f"{name}_", f"{name}_gain_db", points=SHIFTED_POINTS)
+        analyses.append(f"alter {source} dc = 0")
     return double_injection("* loopgain: opamp loop gain in the first integrator, Middlebrook double injection",
                             source, sizes, vcm_v, DIFFERENTIAL_VOLTAGE, DIFFERENTIAL_CURRENT, analyses)
 
@@ -259,8 +274,8 @@ def cmfb_deck(sizes, vcm_v, source):
     extra ports are the two sides of the break, ahead of this deck.
     """
     top = 2**sizes.bank.bits - 1
-    analyses = ["op"] + middlebrook("v(cmfb_break_v)", "i(vqi)", "cmfb_")
-    analyses += [f"alterparam code={top}", "reset", "op"] + middlebrook("v(cmfb_break_v)", "i(vqi)", "cmfb_")
+    analyses = middlebrook("v(cmfb_break_v)", "i(vqi)", "cmfb_")
+    analyses += set_code(top, sizes.bank.bits) + middlebrook("v(cmfb_break_v)", "i(vqi)", "cmfb_")
     outputs = lambda tag: [f"Vop{tag} lp_{tag} outp_{tag} 0", f"Von{tag} ln_{tag} outn_{tag} 0"]
     return double_injection("* cmfb: CMFB loop gain in the first integrator, Middlebrook double injection",
                             source, sizes, vcm_v, ["Vq cmfb_break_v cmfb_v dc 0 ac 1"] + outputs("v"),
@@ -329,19 +344,23 @@ def break_cmfb(netlist, cell="opamp", net="cmfb"):
         else:
             body.append(line)
 
+    # Move the gate of every load finger, which an extraction may list with drain and source swapped
     moved = 0
+    outputs = set()
     broken = []
     for line in body:
         fields = line.split()
         if fields and fields[0][0] in "XxMm" and len(fields) > 5:
             model = next((field for field in fields[5:] if "nfet" in field), None)
-            if model and fields[2] == net and fields[1] != net:
+            if model and fields[2] == net and net not in (fields[1], fields[3]):
                 fields[2] = f"{net}_break"
                 moved += 1
+                outputs |= {fields[1], fields[3]} - {fields[4]}
                 line = " ".join(fields)
         broken.append(line)
-    if moved != 2:
-        raise BreakError(f"expected the gates of two first-stage loads on {net}, found {moved}")
+    if moved < 2 or len(outputs) != 2:
+        raise BreakError(f"expected load fingers with their gates on {net} on two first-stage outputs, found "
+                         f"{moved} on {', '.join(sorted(outputs)) or 'none'}")
     header = lines[start].split()
     header[1] = f"{cell}_cmfb"
     return "\n".join([" ".join(header + [net, f"{net}_break"])] + broken + [f".ends {cell}_cmfb"]) + "\n"

@@ -96,6 +96,7 @@ class Opamp:
     load_resistor_ohm: float
     load_cap_f: float
     virtual_ground_cap_f: float
+    wiring: Path | None = None
 
 
 @dataclass(frozen=True)
@@ -207,6 +208,13 @@ def _tables(document: dict) -> dict[str, _Table]:
                 raise DesignError(f"{name}.{key}: unknown key")
         tables[name] = _Table(name, values)
     return tables
+
+
+def _wiring(table: _Table, design_path: Path) -> Path:
+    wiring = design_path.parent / table.text("wiring")
+    if not wiring.is_file():
+        table.fail("wiring", f"{str(wiring)!r} does not exist")
+    return wiring
 
 
 def _kit_path(table: _Table) -> Path:
@@ -362,6 +370,7 @@ def load_design(path) -> Design:
         load_resistor_ohm=table.number("load_resistor_ohm", above=0),
         load_cap_f=table.number("load_cap_f", at_least=0, below=1e-9),
         virtual_ground_cap_f=table.number("virtual_ground_cap_f", above=0, below=1e-9),
+        wiring=_wiring(table, path) if "wiring" in table.values else None,
     )
 
     # Check the kit last, after the checks that need no file system

@@ -17,7 +17,7 @@ from leida.netlist import writer
 from leida.outputs import Outputs
 from leida.sizing.sizes import Sizes
 from tests.test_netlist import proving_sizes
-from tests.test_opamp import plain_opamp
+from tests.test_layout_opamp import proving_opamp
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -26,7 +26,7 @@ NAMES = [cell.name for cell in cells.every()]
 
 
 def every_sizes():
-    return Sizes(design="proving", dac=proving_sizes().dac, opamp=plain_opamp())
+    return Sizes(design="proving", dac=proving_sizes().dac, opamp=proving_opamp())
 
 
 def labels(path, cell_name):

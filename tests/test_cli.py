@@ -29,6 +29,7 @@ def run_cli(tmp_path, text, step="size"):
     design = tmp_path / "designs/case.toml"
     design.parent.mkdir(parents=True, exist_ok=True)
     design.write_text(text)
+    conftest.copy_beside(design)
     env = {"PYTHONPATH": str(ROOT), "PATH": os.environ["PATH"], "PDK_ROOT": str(conftest.KIT.parent)}
     return subprocess.run([sys.executable, "-m", "leida.cli", step, "designs/case.toml"],
                           cwd=tmp_path, env=env, capture_output=True, text=True)
@@ -200,6 +201,7 @@ def test_reports_of_two_designs_stay_apart(tmp_path, monkeypatch):
     for name in ("first", "second"):
         path = tmp_path / f"{name}.toml"
         path.write_text(proving().replace('name = "proving"', f'name = "{name}"'))
+        conftest.copy_beside(path)
         assert cli.main(["system", str(path)]) == 0
     for name in ("first", "second"):
         report = tmp_path / "build" / name / "report"
@@ -275,6 +277,7 @@ def test_garbled_loop_record_is_named(tmp_path):
     design = tmp_path / "designs/case.toml"
     design.parent.mkdir(parents=True)
     design.write_text(text)
+    conftest.copy_beside(design)
     with pytest.raises(StepError, match="loop.json: no scaled first coefficient.*leida system designs/case.toml"):
         integrator_cap(load_design(design), Outputs(build), "designs/case.toml")
 

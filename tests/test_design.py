@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from tests import conftest
+
 from leida import design, tech
 from leida.design import DesignError, load_design
 
@@ -45,7 +47,7 @@ def write_variant(tmp_path: Path, *changes: tuple[str, str, str | None]) -> Path
         text = edit(text, table, key, value)
     path = tmp_path / "variant.toml"
     path.write_text(text)
-    return path
+    return conftest.copy_beside(path)
 
 
 def expect_error(path: Path, field: str) -> DesignError:
@@ -162,7 +164,7 @@ def test_missing_table_is_named(tmp_path):
     text = PROVING.read_text()
     start = text.index("[frontend]")
     end = text.index("# Feedback DAC")
-    path = tmp_path / "variant.toml"
+    path = conftest.copy_beside(tmp_path / "variant.toml")
     path.write_text(text[:start] + text[end:])
     expect_error(path, "frontend")
 
@@ -183,7 +185,7 @@ def test_table_given_as_value_is_named(tmp_path):
     text = PROVING.read_text()
     start = text.index("[yield]")
     end = text.index("# Input stage")
-    path = tmp_path / "variant.toml"
+    path = conftest.copy_beside(tmp_path / "variant.toml")
     path.write_text("yield = 38\n" + text[:start] + text[end:])
     expect_error(path, "yield")
 
@@ -412,3 +414,19 @@ def test_opamp_target_given_as_input_is_refused(tmp_path, key, value):
     path.write_text(path.read_text().replace("[opamp]\n", f"[opamp]\n{key} = {value}\n"))
     error = expect_error(path, f"opamp.{key}")
     assert str(error) == f"opamp.{key}: unknown key"
+
+
+# Wiring of the drawn opamp
+
+def test_wiring_file_is_found_beside_the_design():
+    assert load_design(PROVING).opamp.wiring == PROVING.parent / "proving_opamp_wiring.spice"
+
+
+def test_missing_wiring_file_is_named(tmp_path):
+    path = write_variant(tmp_path, ("opamp", "wiring", '"absent_wiring.spice"'))
+    error = expect_error(path, "opamp.wiring")
+    assert "absent_wiring.spice" in str(error)
+
+
+def test_design_without_wiring_sizes_on_the_bare_schematic(tmp_path):
+    assert load_design(write_variant(tmp_path, ("opamp", "wiring", None))).opamp.wiring is None

@@ -29,8 +29,9 @@ def test_ratioed_row_rounds_to_whole_units_of_the_reference():
 
 
 @pytest.mark.parametrize("width, fails", [(1.04 * 12.4, False), (1.06 * 12.4, True)])
-def test_rounding_past_the_tolerance_fails(width, fails):
-    # 12.4 um is exactly two units of 6.2 um, so these are 4 % and 6 % past it
+def test_rounding_past_the_tolerance_fails(width, fails, monkeypatch):
+    # 12.4 um is exactly two units of 6.2 um, so these are 4 % and 6 % past it with the reference kept whole
+    monkeypatch.setattr(fingers, "REFERENCE_SPLITS", 1)
     row = Row("source", ("MB", "MT"), fingers=1, matched=False)
     lengths = {"MB": 1.0, "MT": 1.0}
     if fails:
@@ -84,3 +85,12 @@ def test_quantising_twice_changes_nothing(proving_amplifier):
     again = quantise(proving_amplifier, log=print)
     assert again.devices == proving_amplifier.devices
     assert isinstance(again, OpampSizes)
+
+
+def test_ratioed_row_splits_its_reference_until_the_ratio_holds():
+    # 2.8 is 7 % from three units of the reference and 4.8 % from 8 units of a third of it
+    row = Row("load", ("M11", "M3"), fingers=2, matched=False)
+    finger, units = plan_row(row, {"M11": 5.76, "M3": 5.76 * 2.8}, {"M11": 1.0, "M3": 1.0})
+    print(finger, units)
+    assert finger == pytest.approx(0.96)
+    assert units == {"M11": 3, "M3": 8}

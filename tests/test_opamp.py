@@ -117,6 +117,13 @@ def test_swing_gain_raises_the_second_stage_gm_id_until_its_limit():
     assert "longer" in reason and changed.l_second_um > top.l_second_um and changed.l_input_um == top.l_input_um
 
 
+def test_low_phase_margin_raises_cc_and_leaves_the_second_stage():
+    choices = sizing.Choices(ugf_target_hz=115e6)
+    changed, reason = sizing.decide([point(pm=57.9)], TARGET, choices, 104.5e6)
+    print(reason)
+    assert changed.cc_ratio == pytest.approx(choices.cc_ratio * 1.15) and changed.p2_ratio == choices.p2_ratio
+
+
 def test_decisions_just_inside_the_limits():
     choices = sizing.Choices(ugf_target_hz=115e6)
     assert sizing.decide([point(gain=57.0, ugf=104.5, pm=58.0, cmfb=50.0, swing=57.0, common=57.0)], TARGET, choices,
@@ -229,10 +236,22 @@ def test_cmfb_break_moves_two_gates():
     assert sum(1 for line in broken.splitlines() if line.split()[2:3] == ["cmfb_break"]) == 2
 
 
+def test_cmfb_break_takes_every_finger_of_an_extracted_load():
+    # Extraction lists each finger, and may swap a finger's drain and source
+    fingers = "\n".join([f"X{index} d1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1" for index in range(3)]
+                        + [f"X{index + 3} vss cmfb d2 vss sky130_fd_pr__nfet_01v8 w=1 l=1" for index in range(3)]
+                        + ["X6 vss cmfb cmfb vss sky130_fd_pr__nfet_01v8 w=1 l=1"])
+    broken = break_cmfb(f".subckt opamp inp inn outp outn vcm vdd vss\n{fingers}\n.ends opamp\n")
+    print(broken)
+    assert sum(1 for line in broken.splitlines() if line.split()[2:3] == ["cmfb_break"]) == 6
+    assert "X6 vss cmfb cmfb" in broken
+
+
 @pytest.mark.parametrize("damage, word", [
     (lambda text: text.replace(".subckt opamp", ".subckt other"), "no .subckt"),
     (lambda text: text.replace(".ends opamp", ""), "no .ends"),
-    (lambda text: re.sub(r"^XM4 d2 cmfb", "XM4 d2 vss", text, flags=re.M), "found 1"),
+    (lambda text: re.sub(r"^XM4 d2 cmfb", "XM4 d2 vss", text, flags=re.M), "found 1 on d1"),
+    (lambda text: re.sub(r"^XM4 d2 cmfb", "XM4 d1 cmfb", text, flags=re.M), "found 2 on d1$"),
 ])
 def test_garbled_netlist_fails_the_break(damage, word):
     with pytest.raises(BreakError, match=word):

@@ -36,6 +36,7 @@ class Cell:
     leaves: Callable | None = None
     placement: Callable | None = None
     datasheet: Callable | None = None
+    schematic_uses_placement: bool = True
 
     @property
     def drawn(self):

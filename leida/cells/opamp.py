@@ -226,4 +226,5 @@ register(Cell(
     leaves=leaves,
     placement=floorplan,
     datasheet=datasheet,
+    schematic_uses_placement=False,
 ))

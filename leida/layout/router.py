@@ -187,11 +187,13 @@ class Router:
 
         # Put the leaves side by side and centre each floor
         self.half_width = 0.0
+        self.floor_half = []
         for index, floor in enumerate(self.plan.floors):
             widths = [self.leaves[name].box.width() for name in floor]
             total = sum(widths) + FLOOR_GAP * (len(floor) - 1)
             x = -total / 2
             self.half_width = max(self.half_width, total / 2)
+            self.floor_half.append(total / 2)
             for name, width in zip(floor, widths):
                 leaf = self.leaves[name]
                 height = max(self.leaves[other].box.height() for other in floor)
@@ -225,6 +227,26 @@ class Router:
     def taken_by(slot, wide):
         return {slot, slot + 1} if wide else {slot}
 
+    def assign_sides(self):
+        """The side of each net's trunk: a net with pads facing more than one channel needs one."""
+        self.channels_of = {}
+        for channel, _, pad in self.pads:
+            self.channels_of.setdefault(pad.net, set()).add(channel)
+        self.sides = {}
+        for first, second in self.plan.pairs:
+            self.sides[first] = -1
+            self.sides[second] = 1
+        self.sides = {net: self.sides.get(net, 1) for net, channels in self.channels_of.items() if len(channels) > 1}
+
+    def preference(self, pad, wide):
+        """Slots of a pad, best first: toward the net's trunk, or nearest the pad's middle for a net without one."""
+        slots = self.slots_on(pad, wide)
+        side = self.sides.get(pad.net)
+        if side is not None:
+            return sorted(slots, key=lambda slot: -side * slot)
+        centre = pad.box.center().x
+        return sorted(slots, key=lambda slot: abs(self.slot_x(slot, wide) - centre))
+
     def assign_stubs(self):
         """Give every pad a stub slot free in its channel, mirrored for paired nets."""
         taken = [set() for _ in self.channel_nets]
@@ -249,27 +271,26 @@ class Router:
             image = next((other for other_channel, other_name, other in pending
                           if other_channel == channel and other_name == name and other.net == partner
                           and id(other) not in done), None)
-            slots = sorted(self.slots_on(pad, False), key=lambda slot: abs(slot))
+            if image is None:
+                continue
             chosen = None
-            for slot in slots:
-                if image is not None and -slot in self.slots_on(image, False) and slot != -slot \
+            for slot in self.preference(pad, False):
+                if -slot in self.slots_on(image, False) and slot != -slot \
                         and free(channel, slot, False) and free(channel, -slot, False):
                     chosen = slot
                     break
-            if chosen is None or image is None:
+            if chosen is None:
                 continue
             take(channel, pad, chosen)
             take(channel, image, -chosen)
             done |= {id(pad), id(image)}
 
-        # Every other pad on the free slot nearest its centre, the pads with the fewest slots first
+        # Every other pad on its best free slot, the pads with the fewest slots first
         rest = [(channel, name, pad) for channel, name, pad in pending if id(pad) not in done]
         rest.sort(key=lambda item: len(self.slots_on(item[2], self.is_wide(item[2].net))))
         for channel, name, pad in rest:
             wide = self.is_wide(pad.net)
-            centre = pad.box.center().x
-            slots = sorted(self.slots_on(pad, wide), key=lambda slot: abs(self.slot_x(slot, wide) - centre))
-            chosen = next((slot for slot in slots if free(channel, slot, wide)), None)
+            chosen = next((slot for slot in self.preference(pad, wide) if free(channel, slot, wide)), None)
             if chosen is None:
                 raise RouterError(f"no free stub slot for {pad.net} of leaf {name} in channel {channel}")
             take(channel, pad, chosen)
@@ -278,29 +299,33 @@ class Router:
     # Trunks
 
     def assign_trunks(self):
-        """A trunk for each net with tracks in more than one channel, paired nets on opposite sides."""
-        channels_of = {}
-        for channel, pad, _ in self.stubs:
-            channels_of.setdefault(pad.net, set()).add(channel)
+        """Put each trunk just clear of the floors beside its span, paired nets as mirror images."""
         self.trunks = {}
-        right = snap(self.half_width + TRUNK_CLEARANCE)
-        left = -right
-        nets = [net for net in self.order(sorted(channels_of)) if len(channels_of[net]) > 1]
+        placed = []
+        nets = sorted(self.sides, key=lambda net: (net not in self.mirror, self.order(sorted(self.sides)).index(net)))
         for net in nets:
             if net in self.trunks:
                 continue
-            wide = self.is_wide(net)
-            step = SLOT_PITCH * (WIDE_SLOTS if wide else 1)
             partner = self.mirror.get(net)
-            if partner in nets and partner not in self.trunks:
-                self.trunks[net] = snap(left - step / 2)
-                self.trunks[partner] = snap(right + step / 2)
-                left -= step
-                right += step
-                continue
-            self.trunks[net] = snap(right + step / 2)
-            right += step
-        self.channels_of = channels_of
+            group = [net, partner] if partner in self.sides and partner not in self.trunks else [net]
+            channels = set().union(*(self.channels_of[item] for item in group))
+            low, high = min(channels), max(channels)
+            floors = self.plan.floors[max(low - 1, 0):high + 1]
+            reach = max(self.floor_half[self.plan.floors.index(floor)] for floor in floors)
+            step = SLOT_PITCH * (WIDE_SLOTS if any(self.is_wide(item) for item in group) else 1)
+            x = snap(reach + TRUNK_CLEARANCE + step / 2)
+            while not all(self.trunk_free(placed, self.sides[item] * x, low, high, step) for item in group):
+                x = snap(x + SLOT_PITCH / 2)
+            for item in group:
+                self.trunks[item] = snap(self.sides[item] * x)
+                placed.append((self.trunks[item], low, high, step))
+
+    @staticmethod
+    def trunk_free(placed, x, low, high, step):
+        for other, other_low, other_high, other_step in placed:
+            if other_low <= high and low <= other_high and abs(other - x) < (step + other_step) / 2 - 1e-9:
+                return False
+        return True
 
     # Drawing
 
@@ -365,6 +390,7 @@ class Router:
 
     def build(self):
         self.place()
+        self.assign_sides()
         self.assign_stubs()
         self.assign_trunks()
         self.draw()

@@ -30,7 +30,7 @@ ROWS = (
     Row("pair", ("M1", "M2"), fingers=4, matched=True, reference_units=4),
     Row("second", ("M5", "M6"), fingers=6, matched=True, reference_units=2),
     Row("cmfb", ("M9", "M10"), fingers=2, matched=True, reference_units=2),
-    Row("load", ("M11", "M12", "M3", "M4"), fingers=2, matched=False, reference_units=3),
+    Row("load", ("M11", "M12", "M3", "M4"), fingers=2, matched=False),
     Row("source", ("MB", "MT", "M7", "M8", "MCT"), fingers=1, matched=False),
     Row("bias_n", ("MBN1", "MBN2", "MBO", "MBS2"), fingers=2, matched=False),
     Row("bias_p", ("MBP1", "MBP2"), fingers=4, matched=False),
@@ -40,6 +40,9 @@ ROWS = (
 
 # The largest change of a ratioed device's width that the rounding may make
 RATIO_TOLERANCE = 0.05
+
+# How many times finer than its own units a ratioed row may split its reference
+REFERENCE_SPLITS = 8
 
 
 def finger_width(width, count):
@@ -58,19 +61,25 @@ def plan_row(row, widths, lengths):
     if row.matched:
         if len({widths[name] for name in row.devices}) != 1:
             raise FingerError(f"row {row.name}: matched devices of unequal width")
-    finger = finger_width(widths[first], row.fingers * row.reference_units)
-    if finger <= 0:
-        raise FingerError(f"row {row.name}: {widths[first]} um is too narrow for "
-                          f"{row.fingers * row.reference_units} fingers")
-    units = {}
-    for name in row.devices:
-        count = max(1, round(widths[name] / (row.fingers * finger)))
-        change = count * row.fingers * finger / widths[name] - 1
-        if abs(change) > RATIO_TOLERANCE:
-            raise FingerError(f"row {row.name}: {name} moves {change:+.1%} when rounded to {count} units of "
-                              f"{row.fingers} x {finger} um")
-        units[name] = count
-    return finger, units
+    # Split the reference into more units until every ratio rounds within the tolerance
+    worst = None
+    for reference in range(row.reference_units, row.reference_units * REFERENCE_SPLITS + 1, row.reference_units):
+        finger = finger_width(widths[first], row.fingers * reference)
+        if finger <= 0:
+            break
+        units = {name: max(1, round(widths[name] / (row.fingers * finger))) for name in row.devices}
+        changes = {name: units[name] * row.fingers * finger / widths[name] - 1 for name in row.devices}
+        name = max(changes, key=lambda item: abs(changes[item]))
+        if abs(changes[name]) <= RATIO_TOLERANCE:
+            return finger, units
+        if worst is None:
+            worst = (name, changes[name], units[name], finger)
+        if row.matched:
+            break
+    name, change, count, finger = worst
+    raise FingerError(f"row {row.name}: {name} moves {change:+.1%} when rounded to {count} units of "
+                      f"{row.fingers} x {finger} um, and finer units of the reference do not bring it within "
+                      f"{RATIO_TOLERANCE:.0%}")
 
 
 def quantise(amplifier, log=print):

@@ -70,7 +70,7 @@ class OpampSizes:
 class Choices:
     """The free choices of the sizing, each with the reason printed when it is used."""
     ugf_target_hz: float
-    cc_ratio: float = 0.4
+    cc_ratio: float = 0.48
     p2_ratio: float = 2.2
     gmid_input: float = 12.0
     gmid_load: float = 10.0
@@ -79,7 +79,7 @@ class Choices:
     gmid_cmfb: float = 10.0
     l_input_um: float = 1.0
     l_load_um: float = 1.0
-    l_second_um: float = 0.4
+    l_second_um: float = 0.3
     l_source_um: float = 1.0
     l_cmfb_um: float = 0.5
     rz_factor: float = 1.0
@@ -258,11 +258,14 @@ def loopgain_figures(sizes, design, point, folder):
     """Run the loopgain and cmfb benches on the schematic at one corner, worst value of each figure."""
     from leida import spice
     from leida.benches import break_cmfb, cmfb_deck, loopgain_deck
+    from leida.netlist.wiring import annotate
     from leida.netlist.writer import flat, schematic
 
     process, rc, temp = point
     header = tech.corner_header(design.kit_path, process, rc, rc, temp, design.supply.vdd_min)
     opamp = schematic("opamp", sizes.opamp, "sizing")
+    if design.opamp.wiring is not None:
+        opamp = annotate(opamp, design.opamp.wiring)
     dac = flat("dac_array", sizes, "sizing")
     figures = {}
     for name, bench, cell, expect in (("loopgain", loopgain_deck, opamp, LOOPGAIN_FIGURES),
@@ -306,6 +309,8 @@ def size_opamp(design, dac, bank, targets, work, log=print, folder=None):
             "load_cap_f": inputs.load_cap_f, "integrator_cap_f": smallest,
             "virtual_ground_cap_f": inputs.virtual_ground_cap_f}
     choices = Choices(ugf_target_hz=target.ugf_target_hz)
+    if inputs.wiring is not None:
+        log(f"opamp: the benches carry the wiring capacitance of the drawn opamp from {inputs.wiring.name}")
     log(f"opamp: bank from {smallest * 1e12:.3f} pF (code 0) to {bank.capacitance(2**bank.bits - 1) * 1e12:.3f} pF, "
         f"{inputs.virtual_ground_cap_f * 1e12:g} pF of DAC, switches and wiring at the virtual ground besides "
         f"the input pair, next stage {inputs.load_resistor_ohm / 1e3:g} kOhm and {inputs.load_cap_f * 1e12:g} pF")
@@ -394,8 +399,10 @@ def decide(results, target, choices, ugf_floor):
         return changed, (f"CMFB PM {worst['cmfb']:.1f} deg under {CMFB_PM_TARGET_DEG:g} deg, so the CMFB current "
                          f"rises 50 % to move the pole at the load gates out")
     if worst["pm_low"] < target.pm_low_deg:
-        changed = replace(choices, p2_ratio=choices.p2_ratio * 1.15)
-        return changed, f"worst PM {worst['pm_low']:.1f} deg under {target.pm_low_deg:g} deg, so p2 moves out (gm2 up 15 %)"
+        changed = replace(choices, cc_ratio=choices.cc_ratio * 1.15)
+        return changed, (f"worst PM {worst['pm_low']:.1f} deg under {target.pm_low_deg:g} deg, so Cc rises 15 % (and gm1 "
+                         "with it), which lowers Rz and moves the pole at the first-stage output out; a wider second "
+                         "stage would add its own gate there")
     if worst["pm_low"] > target.pm_high_deg:
         changed = replace(choices, p2_ratio=choices.p2_ratio * 0.9)
         return changed, (f"worst PM {worst['pm_low']:.1f} deg over {target.pm_high_deg:g} deg wastes current, so p2 "
