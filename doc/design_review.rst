@@ -344,7 +344,7 @@ These cases came up while the opamp was drawn and extracted for the first time.
      - The first drawn opamp put about 100 fF of wiring on each first-stage output, mostly the drain strips beside the input pair's gates and sources, the row buses and the trunks. Its phase margin fell from 59.7 degrees on the schematic to 50.5 degrees after extraction at ss_rc_low, 85 C, below the 55-degree row. Raising gm2 did not help, because a wider second stage adds its own gate to that node.
      - high
      - The sizing runs its benches with the wiring capacitance of the last extraction inside the opamp (``opamp.wiring`` in the design file), and a phase margin under the band's floor raises Cc, so that Rz falls and the pole at the first-stage output moves out. The router taps each bus at the end toward its net's trunk and puts every trunk just clear of the floors beside it.
-     - ``opamp_phase_margin`` in ``signoff run`` on the extracted opamp; ``tests/test_wiring.py``; ``tests/test_opamp.py``: ``test_low_phase_margin_raises_cc_and_leaves_the_second_stage``
+     - ``opamp_phase_margin`` in ``signoff run`` on the extracted opamp (56.9 degrees at worst, ff_rc_low, 85 C, 2026-12-20); ``tests/test_wiring.py``; ``tests/test_opamp.py``: ``test_low_phase_margin_raises_cc_and_leaves_the_second_stage``. The fix costs current: 0.787 mA at tt, 27 C against the 0.5 mA share.
    * - P2
      - The CMFB bench refused the extracted opamp: it found the gates of 43 load fingers on ``cmfb`` where it expected two devices, some of them listed with drain and source swapped.
      - high
@@ -356,7 +356,17 @@ These cases came up while the opamp was drawn and extracted for the first time.
      - Every leaf checks again in Magic's fast style before it writes its GDS.
      - ``lvs`` of ``opamp`` in ``signoff run``, where RS1, RS2 and RB match as res_xhigh_po
    * - P4
+     - At one sizing pass the loop-gain bench found no crossing at -0.9 V of swing: from the outputs alone, gmin stepping settled on a false point with the outputs beyond the rails, at that sign only.
+     - medium
+     - Every run also starts the opamp's inner nodes near their levels (``cms``, ``cmfb``, ``d1``, ``d2``, ``tail``).
+     - ``tests/test_opamp.py``: ``test_swing_reads_the_same_gain_at_both_signs``; the sizing run of ``make run``
+   * - P5
      - Rounding the opamp's widths to whole fingers after the sizing would leave the drawn mirrors up to 7.7 % off the verified ratios, and a mirror ratio that no unit count meets stopped a sizing run.
      - medium
      - The widths are rounded before each verification pass, so the benches judge the drawn sizes. A ratioed row splits its reference into up to eight times as many units until every ratio rounds within 5 %, and stops with the device and its error otherwise.
      - ``tests/test_fingers.py``
+   * - P6
+     - A transistor row's supply bus was 0.4 um of metal2, 1.12 mA at the kit's average-current limit, and the source row's ``vdd`` bus carries the whole opamp's current, 1.10 mA at ff_rc_low, 85 C. The supply stubs had three cuts (1.44 mA).
+     - high
+     - A row's bus on ``vdd`` or ``vss`` is 1.2 um wide (3.36 mA), and supply stubs, tracks and trunks are 2 um wide with five cuts at every via (2.4 mA). ``build/NAME/opamp.md`` lists every kind of wire with its limit and the current it carries by design.
+     - ``tests/test_layout_opamp.py``: ``test_datasheet_currents_against_a_hand_calculation``; ``drc`` and ``lvs`` of ``opamp`` in ``signoff run``

@@ -247,9 +247,9 @@ Targets and sizing
 
 ``leida size`` takes the opamp's DC gain and UGF targets from ``loop.json`` (see System design), 57 dB and 115 MHz for the proving case, and the phase-margin band of 58 to 68 degrees from the design file. It sizes the opamp by gm/ID from the tables in ``data/gmid/``, which ``data/gmid/generate.py`` makes from ngspice sweeps of the four device types at tt, ss and ff and -40, 27 and 85 C. gm, unity-gain frequency and phase margin are sized at ss, 85 C, and the current sources at ss, -40 C for headroom.
 
-The first pass sizes for the bank at code 0, where the feedback factor is smallest. It counts each input device's gate capacitance (gm over fT from the tables) at the virtual ground with 0.3 pF of DAC, switch and wiring capacitance, and solves the loop of gm1, gate capacitance and feedback factor. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 5 mm of gate width. The second stage runs at gm/ID 15, which keeps its VDSAT low enough for the outputs to swing 0.45 V either side of vcm. The nulling resistor is (1 + CL/Cc) / gm2, which puts the Miller zero on the second pole.
+The first pass sizes for the bank at code 0, where the feedback factor is smallest. It counts each input device's gate capacitance (gm over fT from the tables) at the virtual ground with 0.3 pF of DAC, switch and wiring capacitance, and solves the loop of gm1, gate capacitance and feedback factor. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 5 mm of gate width. The second stage runs at gm/ID 15 and L 0.3 um, which keeps its VDSAT low enough for the outputs to swing 0.45 V either side of vcm and its gate small at the first-stage output. Cc starts at 0.48 of the load. The nulling resistor is (1 + CL/Cc) / gm2, which puts the Miller zero on the second pole. Every transistor's width is then rounded to whole fingers of its layout row (see Opamp layout).
 
-Each pass then runs the ``loopgain`` and ``cmfb`` benches on the schematic at ss and ff, -40 and 85 C, with high and low RC, and at tt, 27 C. It changes one choice a pass, most binding first, until every gain is at least 57 dB (at swing, the second stage's gm/ID rises first), the UGF at least 104.5 MHz, the worst phase margin between 58 and 68 degrees and the CMFB phase margin at least 50 degrees. While the worst phase margin stays 2 degrees or more over the band's floor, the sizing then moves the second pole in by 0.75 a pass, up to three passes, to save second-stage current, and keeps the last sizing that held. Every choice is printed with its reason.
+Each pass then runs the ``loopgain`` and ``cmfb`` benches on the schematic, with the wiring capacitance of the drawn opamp inside it (see Wiring back-annotation), at ss and ff, -40 and 85 C, with high and low RC, and at tt, 27 C. It changes one choice a pass, most binding first, until every gain is at least 57 dB (at swing, the second stage's gm/ID rises first), the UGF at least 104.5 MHz, the CMFB phase margin at least 50 degrees and the worst phase margin between 58 and 68 degrees. A phase margin under the floor raises Cc by 15 % (gm1 follows for the UGF), because that lowers Rz and moves the pole at the first-stage output out, where a wider second stage would add its own gate. While the worst phase margin stays 2 degrees or more over the band's floor, the sizing then moves the second pole in by 0.75 a pass, up to three passes, to save second-stage current, and keeps the last sizing that held. Every choice is printed with its reason.
 
 Benches
 ~~~~~~~
@@ -265,7 +265,7 @@ Each bench idealises what is not built yet, and says so in the deck: the next st
      - Setup
      - Figures
    * - ``loopgain``
-     - A differential Middlebrook double-injection probe between each output pin and its load. Two copies of the integrator share the deck, one with voltage and one with current injection. The deck runs at bank codes 0 and 31, then at code 0 with the outputs 0.45 V either side of vcm (both signs) and with the input common mode 30 mV above and below vcm.
+     - A differential Middlebrook double-injection probe between each output pin and its load. Two copies of the integrator share the deck, one with voltage and one with current injection. The deck runs at bank codes 0 and 31, then at code 0 with the outputs 0.45 V either side of vcm (both signs) and with the input common mode 30 mV above and below vcm. The code, the swing and the common-mode offset sit on voltage sources that the analyses change with ``alter``, so the deck is read once. No run has a separate operating point before its AC analysis, which finds its own, and the swing and offset runs sample 5 points a decade, since they read only the gain at 1 kHz and the flat feedback factor near the crossing. Dropping the separate operating point took one run on the extracted opamp at tt, 27 C from 108 s to 63 s on this machine (2026-12-20) with the same figures to the printed digits, and the coarser sampling moved the swing gain there by under 0.001 dB. Every run starts from the outputs and the opamp's inner nodes near their levels (``.nodeset``), because from the outputs alone the solver settled on a false point at one sign of the swing for one sizing pass.
      - ``ugf_mhz`` and ``pm_deg`` (codes 0 and 31); ``dc_gain_db`` (codes 0 and 31), ``swing_gain_db``, ``cm_gain_db``; ``open_gain_db`` and ``feedback_db``
    * - ``cmfb``
      - ``benches/cmfb.py`` copies the opamp netlist as ``opamp_cmfb`` with the gates of the first-stage loads moved to a net of their own, and probes the common-mode loop there at codes 0 and 31. It includes the DAC array as its committed schematic, because a command bench gets only the opamp's netlist.
@@ -278,7 +278,7 @@ The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_
 
 ``tests/test_opamp.py`` moves the servo's corner tenfold and finds every row figure the same, ties the off units' plates to vcm instead and finds the phase margin falling (77.0 to 55.7 degrees at tt, 27 C for its first-pass sizing), and checks that code 31 has the larger feedback factor. It also breaks the loop at the outputs with an inductor and a capacitor, while each output pin keeps a replica of its load, and the LC break agrees with the probe within 1.1 % and 1.3 degrees (117.4 MHz and 78.3 degrees against 116.1 MHz and 77.0 degrees). Without the replica, the opamp drives nothing at the break and the LC break read 131.5 MHz and 100.9 degrees.
 
-.. list-table:: Opamp of the proving case (``leida run designs/proving.toml`` inside ``make run``, 2026-12-20, five passes)
+.. list-table:: Opamp of the proving case (``leida run designs/proving.toml`` inside ``make run``, 2026-12-20, five passes, widths in whole fingers of their rows)
    :header-rows: 1
 
    * - Device
@@ -287,47 +287,47 @@ The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_
      - Current by design
    * - M1, M2 (input pair)
      - pfet_01v8_lvt
-     - 214.58 x 1
-     - 64.5 uA each
+     - 329.12 x 1
+     - 98.9 uA each
    * - MT (tail)
      - pfet_01v8
-     - 79.97 x 1
-     - 129 uA
+     - 124 x 1
+     - 198 uA
    * - M3, M4 (first-stage loads)
      - nfet_01v8
-     - 18.44 x 1
-     - 64.5 uA each
+     - 28.98 x 1
+     - 98.9 uA each
    * - M5, M6 (second stage, gm/ID 15)
      - nfet_01v8
-     - 49.87 x 0.4
-     - 118 uA each
+     - 75.84 x 0.3
+     - 245 uA each
    * - M7, M8 (second-stage loads)
      - pfet_01v8
-     - 72.98 x 1
-     - 118 uA each
+     - 148.8 x 1
+     - 245 uA each
    * - MB (bias diode)
      - pfet_01v8
      - 6.2 x 1
      - 10 uA
    * - MCT, M9, M10 (CMFB tail and pair)
      - pfet_01v8, pfet_01v8_lvt
-     - 24.8 x 1, 18.6 x 0.5
-     - 40 uA
+     - 55.8 x 1, 41.84 x 0.5
+     - 90 uA
    * - M11, M12 (CMFB diodes)
      - nfet_01v8
-     - 5.72 x 1
-     - 20 uA each
+     - 12.88 x 1
+     - 45 uA each
    * - MBP1, MBP2 (bias core, K = 8)
      - pfet_01v8_lvt
-     - 38.87 x 1, 310.96 x 1
+     - 39.04 x 1, 312.32 x 1
      - 10 uA each
    * - MBN1, MBN2, MBO (bias mirror and output)
      - nfet_01v8
-     - 3.03 x 2
+     - 3.04 x 2
      - 10 uA each
    * - MBS1, MBS2, MBS3 (start-up)
      - pfet_01v8, nfet_01v8
-     - 0.42 x 20, 3.03 x 2, 1 x 0.5
+     - 0.42 x 20, 3.04 x 2, 1 x 0.5
      - 0.35 uA bleed
    * - RB (bias resistor)
      - res_xhigh_po
@@ -335,12 +335,12 @@ The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_
      - 13.27 kOhm
    * - CC1, CC2 (Miller)
      - cap_mim_m3_1
-     - 18.83 x 18.83
-     - 0.709 pF
+     - 21.77 x 21.77
+     - 0.947 pF
    * - RZ1, RZ2 (nulling)
      - res_generic_po
-     - 0.5 x 20.57
-     - 1982 ohm
+     - 0.5 x 8.71
+     - 839 ohm
    * - RS1, RS2 and CS1, CS2 (CM sense)
      - res_xhigh_po, cap_mim_m3_1
      - 0.35 x 27.18, 7.08 x 7.08
@@ -367,7 +367,7 @@ The sense capacitors put a zero at 8 MHz in the CMFB loop. Without them, and wit
      - 20 kOhm
      - res_xhigh_po, 0.35 x 2.78 um
 
-.. list-table:: Opamp in the first integrator at each point, worst of bank codes 0 and 31 (``signoff run signoff/frontend.toml -v`` on the schematic, this machine, 2026-12-20)
+.. list-table:: Opamp in the first integrator at each point, worst of bank codes 0 and 31 (``signoff run signoff/frontend.toml -v`` on the extracted opamp, this machine, 2026-12-20)
    :header-rows: 1
 
    * - Point
@@ -379,131 +379,131 @@ The sense capacitors put a zero at 8 MHz in the CMFB loop. Without them, and wit
      - CMFB PM (deg)
      - Current (mA)
    * - tt, -40 C
-     - 70.9
-     - 69.9
-     - 73.3
-     - 130.0
-     - 69.8
-     - 64.1
-     - 0.318
+     - 67.5
+     - 63.5
+     - 67.5
+     - 141.3
+     - 66.1
+     - 59.0
+     - 0.644
    * - tt, 27 C
-     - 70.0
-     - 67.8
-     - 72.4
-     - 135.6
-     - 67.8
-     - 66.8
-     - 0.395
+     - 66.3
+     - 61.2
+     - 66.3
+     - 139.4
+     - 64.4
+     - 60.1
+     - 0.787
    * - tt, 85 C
-     - 68.9
-     - 65.9
-     - 71.6
-     - 137.3
-     - 65.5
-     - 68.2
-     - 0.449
+     - 64.8
+     - 58.9
+     - 64.9
+     - 136.9
+     - 62.5
+     - 60.8
+     - 0.887
    * - ss rc high, -40 C
-     - 70.9
-     - 70.0
-     - 73.1
-     - 115.9
-     - 75.5
-     - 68.9
-     - 0.267
-   * - ss rc high, 27 C
-     - 70.2
-     - 68.1
-     - 72.4
-     - 123.5
-     - 72.7
-     - 72.1
-     - 0.331
-   * - ss rc high, 85 C
-     - 69.5
-     - 66.5
-     - 71.7
-     - 126.2
-     - 69.6
-     - 73.5
-     - 0.375
-   * - ss rc low, -40 C
-     - 71.5
-     - 70.6
-     - 74.2
-     - 157.9
-     - 65.0
-     - 55.9
-     - 0.368
-   * - ss rc low, 27 C
-     - 70.6
-     - 68.4
-     - 73.3
-     - 163.6
-     - 62.6
-     - 59.8
-     - 0.460
-   * - ss rc low, 85 C
-     - 69.7
-     - 66.4
-     - 72.5
-     - 164.4
-     - 60.1
-     - 61.4
-     - 0.524
-   * - ff rc high, -40 C
-     - 70.3
-     - 69.2
-     - 72.4
-     - 109.9
-     - 74.5
-     - 70.3
-     - 0.280
-   * - ff rc high, 27 C
-     - 69.2
-     - 67.1
-     - 71.4
-     - 115.7
-     - 72.8
-     - 72.9
-     - 0.348
-   * - ff rc high, 85 C
-     - 67.8
-     - 65.2
-     - 70.4
-     - 117.0
-     - 70.6
-     - 74.5
-     - 0.396
-   * - ff rc low, -40 C
-     - 70.8
-     - 69.7
-     - 73.4
-     - 152.2
-     - 63.4
-     - 59.4
-     - 0.389
-   * - ff rc low, 27 C
-     - 69.5
-     - 67.3
-     - 72.3
-     - 156.1
-     - 61.7
-     - 62.1
-     - 0.486
-   * - ff rc low, 85 C
      - 68.0
-     - 65.2
-     - 71.3
-     - 155.4
+     - 64.1
+     - 68.0
+     - 122.9
+     - 72.1
+     - 62.8
+     - 0.540
+   * - ss rc high, 27 C
+     - 67.0
+     - 62.1
+     - 67.0
+     - 122.7
+     - 70.2
+     - 64.6
+     - 0.656
+   * - ss rc high, 85 C
+     - 66.0
      - 60.1
-     - 64.2
-     - 0.555
+     - 66.0
+     - 121.6
+     - 67.9
+     - 65.2
+     - 0.737
+   * - ss rc low, -40 C
+     - 68.0
+     - 63.9
+     - 68.2
+     - 166.8
+     - 61.3
+     - 50.5
+     - 0.733
+   * - ss rc low, 27 C
+     - 66.8
+     - 61.4
+     - 67.0
+     - 165.0
+     - 59.1
+     - 53.2
+     - 0.902
+   * - ss rc low, 85 C
+     - 65.5
+     - 59.1
+     - 65.9
+     - 161.2
+     - 57.1
+     - 54.1
+     - 1.019
+   * - ff rc high, -40 C
+     - 66.9
+     - 63.1
+     - 66.8
+     - 122.2
+     - 71.0
+     - 64.8
+     - 0.578
+   * - ff rc high, 27 C
+     - 65.5
+     - 60.7
+     - 65.3
+     - 120.5
+     - 69.6
+     - 65.9
+     - 0.704
+   * - ff rc high, 85 C
+     - 63.5
+     - 58.3
+     - 63.5
+     - 118.2
+     - 67.9
+     - 66.8
+     - 0.792
+   * - ff rc low, -40 C
+     - 66.8
+     - 62.8
+     - 66.9
+     - 166.4
+     - 60.0
+     - 54.9
+     - 0.791
+   * - ff rc low, 27 C
+     - 65.1
+     - 59.9
+     - 65.2
+     - 162.8
+     - 58.3
+     - 56.1
+     - 0.972
+   * - ff rc low, 85 C
+     - 62.8
+     - 57.3
+     - 63.5
+     - 157.9
+     - 56.9
+     - 57.6
+     - 1.100
 
-Every row holds at every point, so the opamp rows stay on ``signoff/pending`` only because the opamp is not drawn yet. The DC loop gain is least at ff_rc_high, 85 C (67.8 dB), the gain at swing at ff_rc_low, 85 C (65.2 dB), the UGF at ff_rc_high, -40 C (109.9 MHz), the phase margin at ff_rc_low, 85 C (60.1 degrees) and the CMFB phase margin at ss_rc_low, -40 C (55.9 degrees).
+Every row holds at every point on the extracted opamp, so the opamp rows have left ``signoff/pending``. The DC loop gain, the gain at swing and the gain off vcm are least at ff_rc_low, 85 C (62.8, 57.3 and 63.5 dB), the UGF at ff_rc_high, 85 C (118.2 MHz), the phase margin at ff_rc_low, 85 C (56.9 degrees) and the CMFB phase margin at ss_rc_low, -40 C (50.5 degrees).
 
-The sizing's own prediction for the final sizing is 131.4 MHz and 72.6 degrees, at ss, 85 C with the bank at code 0. The bench on the same schematic at nominal RC gives 149.8 MHz and 69.6 degrees at ss, 85 C, and 139.2 MHz and 70.1 degrees at ff, 85 C (runs of ``loopgain_figures`` on this machine, 2026-12-20). The phase margin is within 3 degrees, but the UGF is 14 % over the prediction at ss, because the constant-gm bias raises the pair's current at ss, 85 C above the value that the tables assume. For the first pass of ``tests/test_opamp.py`` the prediction is within 2.3 % and 5.2 degrees at ss, 85 C and within 1.1 % and 3.6 degrees at ff, 85 C, so the case at ss stays a listed miss.
+The sizing's own two-stage prediction for the final sizing is 138.1 MHz and 79.0 degrees at ss, 85 C with the bank at code 0. It counts neither the wiring nor the pole at the first-stage output that the wiring moves in, so it reads the phase margin far too high, and the sizing trusts only its benches. For the first-pass sizing of ``tests/test_opamp.py``, on the bare schematic, the prediction is within 5.0 % and 1.2 degrees of the bench at ss, 85 C (115.0 MHz and 80.4 degrees against 120.7 MHz and 81.6 degrees) and within 1.0 % and 0.8 degrees at ff, 85 C. The case at ss was a listed miss until the second stage got shorter and Cc larger, and it now passes.
 
-The opamp with its bias cell draws 0.395 mA at tt, 27 C, under the architecture's 0.5 mA share, and 0.267 to 0.555 mA over the 15 points. It exceeds the share only at low RC and 85 C (0.524 mA at ss, 0.555 mA at ff), because the constant-gm bias raises every current where the resistor is low and the devices are hot. The first sizing that held took 0.77 mA by design; each of three passes then moved the second pole in by 0.75 while the worst phase margin stayed within 2 degrees of the band's floor, which took the second stage from 279 to 118 uA a side. The phase margin barely moved (62.3 to 59.8 degrees at the worst point), because the nulling resistor follows 1/gm2 and keeps the zero on the second pole.
+The opamp with its bias cell draws 0.787 mA at tt, 27 C and 0.540 to 1.100 mA over the 15 points (``supply`` on the extracted opamp, same run), so it misses the architecture's 0.5 mA share at every point. The wiring of the drawn opamp is what costs the current. With it in the benches, the first pass read a UGF of 88.8 MHz and the sizing raised gm1, and twice the CMFB phase margin was short (33.0 and 43.9 degrees), so the CMFB current rose to 90 uA. The pass that held took 0.98 mA by design, and the first saving pass (the second pole moved in by 0.75) brought the second stage from 327 to 245 uA a side, after which the worst phase margin (58.5 degrees) left no room for another.
 
 Opamp layout
 ~~~~~~~~~~~~
@@ -539,7 +539,7 @@ Before the sizing verifies a pass, it rounds every transistor's width to whole f
 
 The floors, bottom first, are the second stage, the loads, the compensation (both Rz and Cc), the input pair, the CMFB pair, the PMOS sources, the sense network, and two floors of the bias cell. Each floor is centred on the cell's vertical axis, with a routing channel under, between and over the floors. The router (``leida/layout/router.py``) gives each bus a metal3 stub out to a metal4 track of its net in the channel it faces, and joins a net's tracks in several channels on a metal3 trunk just clear of the floors beside it. The differential nets (``inp`` and ``inn``, ``d1`` and ``d2``, ``outp`` and ``outn``, ``z1`` and ``z2``) are routed as mirror images about the axis, stubs, tracks and trunks alike. ``vdd`` and ``vss`` take stubs, tracks and trunks three times as wide, with three cuts at every via. Every port is labelled on metal4 in the top cell.
 
-``leida layout`` writes ``build/NAME/opamp.md``, which lists the floors, each row's unit order and the current that each kind of wire carries against the kit's average-current limit at a junction temperature of 90 C (from the sky130_fd_sc_hd technology LEF, so it covers 85 C). It also draws the layout into ``build/NAME/gds/opamp.png`` with KLayout. You can draw any GDS the same way::
+The drawn opamp of the proving case is 189.62 x 290.51 um (55087 um², ``build/proving/opamp.md`` of the run of 2026-12-20, and ``opamp.area_um2`` in ``signoff run``). Most of it is channels and the long mirror rows, and a denser floor plan is left for later. ``leida layout`` writes ``build/NAME/opamp.md``, which lists the floors, each row's unit order and the current that each kind of wire carries against the kit's average-current limit at a junction temperature of 90 C (from the sky130_fd_sc_hd technology LEF, so it covers 85 C). It also draws the layout into ``build/NAME/gds/opamp.png`` with KLayout. You can draw any GDS the same way::
 
    python3 -c "from leida.layout.render import render; render('build/proving/gds/opamp.gds', 'opamp.png')"
 
@@ -551,7 +551,11 @@ The wiring of the drawn opamp costs phase margin that the schematic does not sho
    signoff extract signoff/frontend.toml opamp
    python3 -m leida.netlist.wiring build/extracted/opamp.spice netlist/opamp.spice designs/proving_opamp_wiring.spice
 
-Every capacitor in the file must join two nets of the schematic, or the command stops. A design without ``opamp.wiring`` is sized on the bare schematic.
+Every capacitor in the file must join two nets of the schematic, or the command stops. A design without ``opamp.wiring`` is sized on the bare schematic. The committed file comes from the layout one sizing earlier, so it lags the drawn opamp by one round; the table below compares the two.
+
+``python3 -m leida.parasitics designs/proving_opamp_wiring.spice doc/opamp_parasitics.rst`` runs the opamp's benches at every point on the schematic and on the extracted layout with ``signoff sim``, and writes the comparison at the extracted layout's worst point of each row, with the wiring capacitance at the first-stage outputs, the outputs and the inputs against the file that the sizing used. It reads ``build/extracted/opamp.spice``, which ``signoff extract signoff/frontend.toml opamp`` writes.
+
+.. include:: opamp_parasitics.rst
 
 Main feedback DAC
 -----------------
@@ -689,9 +693,9 @@ Every cell of the library is one entry of the cell registry (``leida/cells/``). 
      - common centroid inside a ring of dummies
      - yes
    * - ``opamp``
-     - none
-     - none
-     - no, judged on its schematic
+     - transistor rows from ``layout/leaf/mos_row.tcl`` and passive rows from ``layout/leaf/passive_row.tcl``
+     - floors routed by ``leida/layout/router.py``
+     - yes
 
 To add a cell, you write its leaf Tcl in ``layout/leaf/`` and register a ``Cell`` in a module of ``leida/cells/``. A leaf script sources ``layout/leaf/leaf_common.tcl`` and hands ``leaf_build`` the names of the parameters it needs and the body that draws it. ``leaf_build`` reads the parameter file, opens the cell, runs the body, fails on any error in Magic's full DRC rules and writes the ``.mag`` and GDS. The kit device to place is a parameter (for example ``sky130::sky130_fd_pr__nfet_01v8``), so no leaf script names a device. ``tests/test_cells.py`` registers a throw-away cell, a single res_xhigh_po drawn by ``tests/cases/throwaway_resistor.tcl``, and builds its netlist and GDS with no other change.
 
@@ -710,23 +714,27 @@ Sign-off results
    * - Check
      - Result
    * - DRC (KLayout deck and Magic full rules)
-     - ``dac_unit`` and ``dac_array`` clean
+     - ``dac_unit``, ``dac_array`` and ``opamp`` clean
    * - LVS
-     - ``dac_unit``: 3 devices and 6 ports match; ``dac_array``: 162 devices and 18 ports match
+     - ``dac_unit``: 3 devices and 6 ports match; ``dac_array``: 162 devices and 18 ports match; ``opamp``: 32 devices and 7 ports match
    * - Extraction
-     - 7.3 fF of wiring in ``dac_unit``, 743 fF in ``dac_array``
+     - 7.3 fF of wiring in ``dac_unit``, 743 fF in ``dac_array``, 2171 fF in ``opamp``
+   * - Opamp rows on the extracted opamp
+     - DC gain at least 62.8 dB, at swing 57.3 dB, off vcm 63.5 dB (limits 55 dB); UGF at least 118.2 MHz (100 MHz); phase margin at least 56.9 degrees (55); CMFB phase margin at least 50.5 degrees (45)
+   * - ``frontend_current`` (stretch)
+     - 0.540 to 1.100 mA, the opamp alone (limit 1.5 mA)
    * - ``dac_unit_sigma``
      - 0.262 % over 40 samples (limit 0.5 %)
    * - ``dac_max_unit_error``
      - 0.976 % at most, in sample 10 (limit 2 %)
    * - Area (bounding box)
-     - ``dac_unit`` 61.7 um², ``dac_array`` 5875 um² with its buses
+     - ``dac_unit`` 61.7 um², ``dac_array`` 5875 um² with its buses, ``opamp`` 55087 um²
    * - Faults
-     - all four entries caught
+     - all six entries caught; with Cc halved in both views the phase margin fell to 27.3 degrees at ff_rc_low, 85 C
 
 Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` on this machine (2026-12-20) gave 0.328 %, which is the computed 0.348 % within the sampling error, so the 0.262 % of 40 samples is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value (0.320 % against 0.348 % in the run of 2026-12-20).
 
-The run ends ``SIGNOFF OPEN``, because the opamp and loop rows have no bench yet.
+The run ends ``SIGNOFF OPEN``, because the loop rows have no bench yet. ``frontend_area`` is not measured until the first stage is drawn whole.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -763,9 +771,9 @@ Not built yet
 
 The following parts of the specification are not built yet. Those that the locked pending list names stand on ``signoff/pending``, and the others are listed here:
 
-- The opamp's layout, the input resistors, the capacitor tuning banks and the first-stage top cell.
+- The input resistors, the capacitor tuning banks, the common-mode return sources and the first-stage top cell.
 - The DAC bias mirror that turns ``iref`` into ``vbias`` (the bench models it with kit devices).
 - The ``noise``, ``transient``, ``loop`` and ``loop_spice`` benches.
 - The sizing report beyond the system design: ``build/NAME/report/report.md`` marks each loop figure as computed, simulated or taken from ngspice runs, but it does not list the opamp and DAC sizes yet.
-- The faults ``opamp_cc_halved`` and ``eld_sign_flip``.
+- The ``eld_sign_flip`` entries on the loop models.
 - The brown-out monitor, the full-loop layout and the clock-jitter model.

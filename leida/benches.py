@@ -67,6 +67,12 @@ SWING_OVERDRIVE = 1 + 1 / (10 ** (55 / 20) * SERVO_GAIN)
 THERMOMETER_ON = 4
 
 
+# Starting guesses of the opamp's inner nodes: the first-stage outputs and the CMFB node a VGS above ground
+# sit about this far over vcm, and the tail a VSG under the lowest supply
+INNER_OFFSET_V = 0.05
+TAIL_START_V = 1.15
+
+
 def set_code(code, bits):
     """Alter the bank's code sources to a code."""
     return [f"alter vcode{index} dc = {(code >> index) & 1}" for index in range(bits)]
@@ -105,7 +111,7 @@ class Integrator:
             lines.append(f"Vdb{unit} db{unit} 0 {{{'0' if on else 'vdd'}}}")
 
         # Keep the bank code, the swing and the common-mode offset on sources, which the analyses alter without
-        # reading the deck again, because each new read of the kit's libraries takes longer than the analysis
+        # reading the deck again
         lines += ["Vdiff vdiff 0 dc 0", "Vcmoff cmoff 0 dc 0"]
         for index in range(bank.bits):
             lines += [f"Vcode{index} code{index} 0 dc 0",
@@ -176,6 +182,12 @@ class Integrator:
         # outputs at ground and its CMFB off
         start = " ".join(f"v({n(name)})={self.vcm_v:g}" for name in ("outp", "outn", "lp", "ln"))
         lines.append(f".nodeset {start}")
+
+        # Start the opamp's own high-impedance nodes near their levels too, because from the outputs alone
+        # gmin stepping can settle on a false point at one sign of the swing
+        inner = {"cms": self.vcm_v, "cmfb": self.vcm_v + INNER_OFFSET_V, "d1": self.vcm_v + INNER_OFFSET_V,
+                 "d2": self.vcm_v + INNER_OFFSET_V, "tail": TAIL_START_V}
+        lines.append(".nodeset " + " ".join(f"v(xdut{tag}.{name})={value:g}" for name, value in inner.items()))
         return lines
 
 

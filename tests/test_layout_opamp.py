@@ -115,9 +115,9 @@ def test_datasheet_currents_against_a_hand_calculation(built):
     supply = (2 * amplifier.second_stage_a + amplifier.tail_a + amplifier.cmfb_a + 4 * amplifier.ibias_a) * 1e3
     assert current_estimate(amplifier) * 1e3 == pytest.approx(supply)
 
-    # A 0.4 um metal2 bus carries 2.8 mA/um, and three via2 cuts 0.48 mA each
-    bus = re.search(r"\| bus in a leaf \| 0.4 \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \|", text)
-    assert bus and float(bus.group(1)) == pytest.approx(1.12) and float(bus.group(2)) == pytest.approx(supply, abs=1e-3)
-    assert float(bus.group(3)) == pytest.approx(1.12 / supply, abs=0.05)
-    vias = re.search(r"\| supply vias onto a stub or track \| 3 cuts \| ([\d.]+) \|", text)
-    assert vias and float(vias.group(1)) == pytest.approx(1.44)
+    # A 1.2 um metal2 supply bus carries 2.8 mA/um, and five via2 cuts 0.48 mA each
+    bus = re.search(r"\| supply bus in a leaf \| 1.2 \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \|", text)
+    assert bus and float(bus.group(1)) == pytest.approx(3.36) and float(bus.group(2)) == pytest.approx(supply, abs=1e-3)
+    assert float(bus.group(3)) == pytest.approx(3.36 / supply, abs=0.05)
+    vias = re.search(r"\| supply vias onto a stub or track \| 5 cuts \| ([\d.]+) \|", text)
+    assert vias and float(vias.group(1)) == pytest.approx(2.4)

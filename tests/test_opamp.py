@@ -176,6 +176,21 @@ def test_off_units_tied_to_vcm_load_the_output(integrator, tmp_path):
     assert wrong["pm_deg"][0] < right["pm_deg"][0] - 5
 
 
+def test_decks_alter_sources_and_read_the_deck_once(integrator):
+    for deck in (loopgain_deck(integrator, 0.65, "test"), cmfb_deck(integrator, 0.65, "test")):
+        controls = deck[deck.index(".control"):]
+        assert "alterparam" not in controls and "reset" not in controls
+        assert "alter vcode4 dc = 1" in controls
+        assert ".nodeset v(xdutv.cms)=0.65" in deck and ".nodeset v(xduti.cms)=0.65" in deck
+
+
+def test_swing_reads_the_same_gain_at_both_signs(integrator, tmp_path):
+    figures = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / "swing", ("swing_gain_db",))
+    plus, minus = figures["swing_gain_db"]
+    print(f"gain at swing {plus:.3f} dB at +0.9 V and {minus:.3f} dB at -0.9 V")
+    assert plus == pytest.approx(minus, abs=0.5)
+
+
 def test_code_31_has_the_larger_feedback_factor(integrator, tmp_path):
     figures = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / "codes", ("feedback_db",))
     low, high = figures["feedback_db"]
@@ -293,12 +308,7 @@ def test_cmfb_command_fails_without_its_inputs(tmp_path):
 
 # Prediction against the bench
 
-@pytest.mark.parametrize("process", [
-    pytest.param("ss", marks=pytest.mark.xfail(strict=False, reason=(
-        "listed miss: at ss 85 C the model's phase margin reads about 5 degrees under the bench, because it "
-        "puts the second stage's whole gate capacitance at the first-stage output"))),
-    "ff",
-])
+@pytest.mark.parametrize("process", ["ss", "ff"])
 def test_prediction_against_the_bench(integrator, process, tmp_path):
     figures = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / process, ("ugf_mhz", "pm_deg"),
                     point=(process, "nom", 85))

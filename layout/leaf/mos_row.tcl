@@ -2,11 +2,12 @@
 
 source [file join [file dirname [info script]] leaf_common.tcl]
 
-set row_params {device kind w l nf pattern nets body bottom top guard span}
+set row_params {device kind w l nf pattern nets body bottom top guard span wide}
 
 # Bus and ring geometry in um
 set bus_width 0.4
 set bus_pitch 0.8
+set wide_width 1.2
 set bus_gap 0.7
 set ring_gap 0.9
 set unit_gap 0.2
@@ -51,7 +52,7 @@ proc row_via {x y} {
 
 proc row_draw {} {
     global device kind w l nf pattern body bottom top guard span
-    global bus_width bus_pitch bus_gap ring_gap unit_gap
+    global bus_width bus_pitch bus_gap ring_gap unit_gap wide_width wide
     set table [row_net_table]
     set units [split $pattern ,]
     set bottom_nets [split $bottom ,]
@@ -81,17 +82,25 @@ proc row_draw {} {
     set pitch [expr {$nf * $finger_pitch + 0.29 + 2 * $off_x + $unit_gap}]
 
     # Bus heights, nearest the devices first
+    # Bus heights, nearest the devices first, a supply net's bus wide for its current
     set bus_y [dict create]
-    set index 0
+    set bus_w [dict create]
+    set edge [expr {$diff_bottom - $bus_gap}]
     foreach net $bottom_nets {
-        dict set bus_y bottom,$net [expr {$diff_bottom - $bus_gap - $index * $bus_pitch - $bus_width / 2}]
-        incr index
+        set width [expr {$net in [split $wide ,] ? $wide_width : $bus_width}]
+        dict set bus_w bottom,$net $width
+        dict set bus_y bottom,$net [expr {$edge - $width / 2}]
+        set edge [expr {$edge - $width - ($bus_pitch - $bus_width)}]
     }
-    set index 0
+    set low [expr {$edge + ($bus_pitch - $bus_width)}]
+    set edge [expr {$gate_top + $bus_gap}]
     foreach net $top_nets {
-        dict set bus_y top,$net [expr {$gate_top + $bus_gap + $index * $bus_pitch + $bus_width / 2}]
-        incr index
+        set width [expr {$net in [split $wide ,] ? $wide_width : $bus_width}]
+        dict set bus_w top,$net $width
+        dict set bus_y top,$net [expr {$edge + $width / 2}]
+        set edge [expr {$edge + $width + ($bus_pitch - $bus_width)}]
     }
+    set high [expr {$edge - ($bus_pitch - $bus_width)}]
 
     set index 0
     foreach token $units {
@@ -137,8 +146,6 @@ proc row_draw {} {
     set width [expr {max($index * $pitch, $span)}]
 
     # Ring: the guard ring's contact centres sit ring_gap outside the buses
-    set low [expr {$diff_bottom - $bus_gap - ([llength $bottom_nets] - 1) * $bus_pitch - $bus_width}]
-    set high [expr {$gate_top + $bus_gap + ([llength $top_nets] - 1) * $bus_pitch + $bus_width}]
     if {[llength $top_nets] == 0} { set high $gate_top }
     set ring_left [expr {-$ring_gap}]
     set ring_right [expr {$width + $ring_gap}]
@@ -186,19 +193,20 @@ proc row_draw {} {
     foreach side {bottom top} {
         foreach net [set ${side}_nets] {
             set y [dict get $bus_y $side,$net]
+            set width [dict get $bus_w $side,$net]
             set x1 [expr {$ring_left + 0.6}]
             if {$net eq $body} {
                 set x1 [expr {$ring_left - 0.2}]
                 row_tap $ring_left $y
             }
-            leaf_paint metal2 $x1 [expr {$y - $bus_width / 2}] [expr {$ring_right - 0.6}] [expr {$y + $bus_width / 2}]
+            leaf_paint metal2 $x1 [expr {$y - $width / 2}] [expr {$ring_right - 0.6}] [expr {$y + $width / 2}]
 
             # Leave the dummies' gate bus unlabelled, because the ring ties it to the body's bus below
             if {$side eq "top" && $net eq $body} {
                 continue
             }
-            leaf_port $net metal2 [expr {$ring_left + 0.6}] [expr {$y - $bus_width / 2}] [expr {$ring_right - 0.6}] \
-                [expr {$y + $bus_width / 2}] $port
+            leaf_port $net metal2 [expr {$ring_left + 0.6}] [expr {$y - $width / 2}] [expr {$ring_right - 0.6}] \
+                [expr {$y + $width / 2}] $port
             incr port
         }
     }

@@ -5,7 +5,7 @@ from string import ascii_uppercase
 from leida import tech
 from leida.cells import LEAF_FOLDER, Cell, CellError, Leaf, register
 from leida.layout.compiler import Floorplan
-from leida.layout.router import SLOT_PITCH, STUB_WIDTH, WIDE_CUTS
+from leida.layout.router import SLOT_PITCH, STUB_WIDTH, WIDE_CUTS, WIDE_SLOTS
 from leida.netlist.format import elements
 from leida.sizing.fingers import ROWS, row_of, units_of
 from leida.sizing.opamp import current_estimate
@@ -36,6 +36,10 @@ FLOORS = (
     ("bias_n", "start_n", "bias_resistor", "start_p"),
     ("bias_p_vdd", "bias_p_br"),
 )
+
+# Bus widths of layout/leaf/mos_row.tcl in um, a supply's wide for its current
+BUS_WIDTH = 0.4
+SUPPLY_BUS_WIDTH = 1.2
 
 # Nets routed as mirror images
 PAIRS = (("inp", "inn"), ("d1", "d2"), ("outp", "outn"), ("z1", "z2"))
@@ -105,7 +109,7 @@ def row_leaves(amplifier):
                 "w": round(first.w_um / first.fingers, 6), "l": first.l_um, "nf": row.fingers,
                 "pattern": ",".join(pattern), "nets": ",".join(nets), "body": body,
                 "bottom": ",".join(bottom), "top": ",".join(top), "guard": "vss" if kind == "p" else "none",
-                "span": span(len(bottom), len(top))}))
+                "span": span(len(bottom), len(top)), "wide": ",".join(WIDE)}))
     return leaves
 
 
@@ -196,10 +200,11 @@ def datasheet(amplifier, plan, routed, design_name):
     wires = [
         ("source or drain strip in a leaf", tech.MET1, 0.23, 1, strip),
         ("via from a strip to its bus", tech.VIA1, None, 1, strip),
-        ("bus in a leaf", tech.MET2, 0.4, 1, supply),
+        ("signal bus in a leaf", tech.MET2, BUS_WIDTH, 1, signal),
+        ("supply bus in a leaf", tech.MET2, SUPPLY_BUS_WIDTH, 1, supply),
         ("signal stub, track or trunk", tech.MET3, STUB_WIDTH, 1, signal),
         ("signal via onto a stub or track", tech.VIA2, None, 1, signal),
-        ("supply stub, track or trunk", tech.MET3, STUB_WIDTH + SLOT_PITCH, 1, supply),
+        ("supply stub, track or trunk", tech.MET3, STUB_WIDTH + SLOT_PITCH * (WIDE_SLOTS - 1), 1, supply),
         ("supply vias onto a stub or track", tech.VIA2, None, WIDE_CUTS, supply),
     ]
     lines += ["", f"Limits are the kit's average-current figures at a junction temperature of 90 C ({tech.EM_SOURCE}). "

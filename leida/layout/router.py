@@ -17,9 +17,9 @@ TRACK_PITCH = 0.8
 CHANNEL_MARGIN = 1.0
 PAD_MARGIN = 0.3
 TRUNK_CLEARANCE = 2.0
-WIDE_SLOTS = 2
+WIDE_SLOTS = 3
 VIA_STEP = 0.4
-WIDE_CUTS = 3
+WIDE_CUTS = 5
 
 # Layers a leaf may carry that the tiled cell drops
 DROPPED = ((235, 4),)
@@ -209,7 +209,7 @@ class Router:
 
     def slots_on(self, pad, wide):
         """Slot numbers whose stub lands fully on the pad."""
-        half = (STUB_WIDTH + (SLOT_PITCH if wide else 0.0)) / 2
+        half = (STUB_WIDTH + (SLOT_PITCH * (WIDE_SLOTS - 1) if wide else 0.0)) / 2
         first = int((pad.box.left + PAD_MARGIN + half) // SLOT_PITCH) - 1
         last = int((pad.box.right - PAD_MARGIN - half) // SLOT_PITCH) + 1
         found = []
@@ -221,11 +221,11 @@ class Router:
 
     @staticmethod
     def slot_x(slot, wide):
-        return snap(slot * SLOT_PITCH + (SLOT_PITCH / 2 if wide else 0.0))
+        return snap(slot * SLOT_PITCH + (SLOT_PITCH * (WIDE_SLOTS - 1) / 2 if wide else 0.0))
 
     @staticmethod
     def taken_by(slot, wide):
-        return {slot, slot + 1} if wide else {slot}
+        return set(range(slot, slot + WIDE_SLOTS)) if wide else {slot}
 
     def assign_sides(self):
         """The side of each net's trunk: a net with pads facing more than one channel needs one."""
@@ -330,7 +330,7 @@ class Router:
     # Drawing
 
     def width(self, net):
-        return STUB_WIDTH + (SLOT_PITCH if self.is_wide(net) else 0.0)
+        return STUB_WIDTH + (SLOT_PITCH * (WIDE_SLOTS - 1) if self.is_wide(net) else 0.0)
 
     def cuts(self, spec, size, x, y, net):
         """One via, or a row of them across a wide net."""

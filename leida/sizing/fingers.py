@@ -50,8 +50,8 @@ def finger_width(width, count):
     return round(round(width / count / SIZE_GRID_UM) * SIZE_GRID_UM, 6)
 
 
-def plan_row(row, widths, lengths):
-    """The finger width and each device's unit count of one row."""
+def plan_row(row, widths, lengths, counts=None):
+    """The finger width and each device's unit count of one row, kept as it is where it already holds."""
     missing = [name for name in row.devices if name not in widths]
     if missing:
         raise FingerError(f"row {row.name}: no device named {', '.join(missing)}")
@@ -61,6 +61,12 @@ def plan_row(row, widths, lengths):
     if row.matched:
         if len({widths[name] for name in row.devices}) != 1:
             raise FingerError(f"row {row.name}: matched devices of unequal width")
+
+    # Keep a plan whose devices are already whole units of one finger
+    if counts is not None and all(counts.get(name, 0) > 0 and counts[name] % row.fingers == 0 for name in row.devices):
+        finger = finger_width(widths[first], counts[first])
+        if all(abs(counts[name] * finger - widths[name]) < 1e-6 for name in row.devices):
+            return finger, {name: counts[name] // row.fingers for name in row.devices}
     # Split the reference into more units until every ratio rounds within the tolerance
     worst = None
     for reference in range(row.reference_units, row.reference_units * REFERENCE_SPLITS + 1, row.reference_units):
@@ -86,13 +92,14 @@ def quantise(amplifier, log=print):
     """The amplifier with every transistor's width a whole number of its row's fingers."""
     widths = {device.name: device.w_um for device in amplifier.devices}
     lengths = {device.name: device.l_um for device in amplifier.devices}
+    counts = {device.name: device.fingers for device in amplifier.devices}
     placed = [name for row in ROWS for name in row.devices]
     stray = sorted(set(widths) - set(placed))
     if stray:
         raise FingerError(f"devices {', '.join(stray)} belong to no row")
     drawn = {}
     for row in ROWS:
-        finger, units = plan_row(row, widths, lengths)
+        finger, units = plan_row(row, widths, lengths, counts)
         for name, count in units.items():
             drawn[name] = (count * row.fingers, finger)
         log(f"opamp: row {row.name} of {finger} um fingers, "

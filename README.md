@@ -2,7 +2,7 @@
 
 LEIDA (loop-filter estimation, integrator and DAC assembly) sizes continuous-time sigma-delta front ends on the SKY130 PDK. It writes the SPICE of every cell with its own netlister and the GDS with its own Magic leaf generators, compiler and tiler. It proves itself on the first stage of a third-order, 3-bit feedforward modulator (20 MHz clock, OSR 16), which the sign-off command `signoff` judges.
 
-LEIDA synthesizes the proving case's loop, and the main feedback DAC of its first stage is sized, drawn and signed off. The first integrator's opamp, with its constant-gm bias cell, is sized and meets its rows on the schematic inside the first integrator as it will be built; its layout, and the drawn input resistors and capacitor tuning banks, follow. `signoff/pending` lists every open item.
+LEIDA synthesizes the proving case's loop, and the main feedback DAC of its first stage and the first integrator's opamp, with its constant-gm bias cell, are sized, drawn and signed off. The opamp meets its rows after extraction inside the first integrator as it will be built. The drawn input resistors, capacitor tuning banks and the first-stage top cell follow. `signoff/pending` lists every open item.
 
 ## Commands
 
@@ -10,7 +10,7 @@ You need two commands, both run from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make run` | Sizes the proving case in `designs/proving.toml`, and writes its loop record, sizing report, netlists, bench decks, leaf cells and DAC array under `build/proving/` |
+| `make run` | Sizes the proving case in `designs/proving.toml`, and writes its loop record, sizing report, netlists, bench decks, leaf cells, DAC array and opamp (GDS, picture and datasheet) under `build/proving/` |
 | `make test` | Runs the tests |
 
 Both commands first create `.venv/` and install the Python packages into it (NumPy, Matplotlib, KLayout's Python module, pytest and mpmath, from PyPI). `make signoff` runs `signoff run signoff/frontend.toml` on what `make run` built. `make views` copies the built netlists and bench decks over the committed ones after you change the sizing, because sign-off holds the committed views equal to the built ones. `LEIDA_JOBS=N` caps the workers of every pool.
@@ -24,7 +24,7 @@ The project needs these tools on `PATH`, with the sky130A PDK under `$PDK_ROOT` 
 | `signoff` | Sign-off: DRC, LVS, extraction, the benches over corners and Monte Carlo, the planted faults. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. |
 | Magic | Leaf cells from the PDK's device generators |
 | ngspice | Device sweeps inside the sizing, and the test benches |
-| KLayout (Python module) | Tiler and guard-ring check |
+| KLayout (Python module) | Tiler, router, layout pictures and guard-ring check |
 | Python 3.11 | LEIDA itself |
 
 `.ci/run` checks for these tools, runs `make test` and `make run`, runs `signoff run signoff/frontend.toml` on the fresh build, and prints `signoff/pending`.
@@ -44,4 +44,4 @@ The project needs these tools on `PATH`, with the sky130A PDK under `$PDK_ROOT` 
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted faults |
 | `doc/` | User guide and design-review table |
 
-See `doc/user_guide.rst` for the flow and the DAC, and `doc/design_review.rst` for the review findings and what covers each.
+See `doc/user_guide.rst` for the flow, the opamp and the DAC, and `doc/design_review.rst` for the review findings and what covers each.
