@@ -196,7 +196,7 @@ def test_one_bit_dac_sizes_on_the_kit(tmp_path):
                      ("order = 3", "order = 2"), ("h_inf = [1.5, 1.75, 2.0, 2.25, 2.5]", "h_inf = [1.25, 1.5]")):
         assert old in text
         text = text.replace(old, new)
-    path = tmp_path / "onebit.toml"
+    path = conftest.copy_beside(tmp_path / "onebit.toml")
     path.write_text(text)
     sizes = dac.size_dac(load_design(path), tmp_path / "work", log=print)
 
