@@ -361,7 +361,7 @@ These cases came up while the opamp was drawn and extracted for the first time.
      - Every run also starts the opamp's inner nodes near their levels (``cms``, ``cmfb``, ``d1``, ``d2``, ``tail``).
      - ``tests/test_opamp.py``: ``test_swing_reads_the_same_gain_at_both_signs``; the sizing run of ``make run``
    * - P5
-     - Rounding the opamp's widths to whole fingers after the sizing would leave the drawn mirrors up to 7.7 % off the verified ratios, and a mirror ratio that no unit count meets stopped a sizing run.
+     - Rounding the opamp's widths to whole fingers after the sizing would leave the drawn mirrors up to 7.7 % off the ratios that the sizing's benches judged, and a mirror ratio that no unit count meets stopped a sizing run.
      - medium
      - The widths are rounded before each verification pass, so the benches judge the drawn sizes. A ratioed row splits its reference into up to eight times as many units until every ratio rounds within 5 %, and stops with the device and its error otherwise.
      - ``tests/test_fingers.py``

@@ -761,7 +761,7 @@ Planted faults
      - ``tests/faults/opamp_cc_halved_drawn.patch``: the compensation leaf draws each Miller capacitor at half its area, while the sizes and the schematic keep it
      - ``lvs``
    * - ``opamp_cc_halved_phase_margin``
-     - ``tests/faults/opamp_cc_halved_sized.patch``: the sizes are read back with both Miller capacitors at half their area, so the schematic and the layout agree on the halved Cc of an opamp that was verified with the full one
+     - ``tests/faults/opamp_cc_halved_sized.patch``: the sizes are read back with both Miller capacitors at half their area, so the schematic and the layout agree on the halved Cc of an opamp that was sized with the full one
      - ``spec:opamp_phase_margin``
 
 Each DAC fault build remakes only the leaves and the array with ``python3 -m leida.cli layout designs/proving.toml``, and so does ``opamp_cc_halved_lvs``. ``opamp_cc_halved_phase_margin`` also rewrites the schematic before the layout, because the halved Cc must reach both. ``eld_sign_flip`` on the loop models waits for the loop bench and stands on ``signoff/pending``.
