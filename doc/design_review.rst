@@ -370,3 +370,8 @@ These cases came up while the opamp was drawn and extracted for the first time.
      - high
      - A row's bus on ``vdd`` or ``vss`` is 1.2 um wide (3.36 mA), and supply stubs, tracks and trunks are 2 um wide with five cuts at every via (2.4 mA). ``build/NAME/opamp.md`` lists every kind of wire with its limit and the current it carries by design.
      - ``tests/test_layout_opamp.py``: ``test_datasheet_currents_against_a_hand_calculation``; ``drc`` and ``lvs`` of ``opamp`` in ``signoff run``
+   * - P7
+     - Magic's ``port NAME make INDEX`` numbers ports in the order they are made and ignores the index, so a second pin of a net given that index by hand joined another net's port in a transistor row (ibias on vdd's index), and the leaf wrote the second bus without a pin.
+     - medium
+     - ``leaf_port_again`` in ``layout/leaf/leaf_common.tcl`` reads the net's index from Magic before it makes the second pin, and both row generators use it. The router takes pads from pin boxes only.
+     - ``tests/test_router.py``: ``test_label_without_metal_under_it_fails``; ``lvs`` of ``opamp`` in ``signoff run``

@@ -53,7 +53,7 @@ def test_label_without_metal_under_it_fails(tmp_path):
     top.shapes(layout.layer(*MET1)).insert(db.DBox(0, -2, 10, 2))
     top.shapes(layout.layer(*MET2_LABEL)).insert(db.DText("lost", db.DTrans(50.0, 50.0)))
     layout.write(str(path))
-    with pytest.raises(RouterError, match="lost has no pin box or metal"):
+    with pytest.raises(RouterError, match="lost has no pin box"):
         read_leaf(path, "leaf")
 
 

@@ -35,6 +35,64 @@ proc leaf_port {name layer x1 y1 x2 y2 index} {
     port $name make $index
 }
 
+# Label another piece of a net as a second pin of its port, with the index that Magic gave the port, because
+# "port NAME make INDEX" numbers ports in the order made whatever index it is given
+proc leaf_port_again {name layer x1 y1 x2 y2} {
+    set index [port $name index]
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+
+    # Select the new label before making it a port, because "port NAME make" finds the net's first label again
+    select clear
+    select area label
+    port make $index
+    select clear
+}
+
+# Format a length in um on the 5 nm grid
+proc leaf_um {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# A via from metal1 to metal2 at (x, y), with a metal1 landing long enough for the via's end enclosure
+proc leaf_via {x y} {
+    leaf_paint metal1 [leaf_um [expr {$x - 0.13}]] [leaf_um [expr {$y - 0.16}]] [leaf_um [expr {$x + 0.13}]] \
+        [leaf_um [expr {$y + 0.16}]]
+    leaf_paint via1 [leaf_um [expr {$x - 0.13}]] [leaf_um [expr {$y - 0.13}]] [leaf_um [expr {$x + 0.13}]] \
+        [leaf_um [expr {$y + 0.13}]]
+}
+
+# A via from a ring's local interconnect up to metal2
+proc leaf_tap {x y} {
+    leaf_via $x $y
+    leaf_paint mcon [leaf_um [expr {$x - 0.085}]] [leaf_um [expr {$y - 0.085}]] [leaf_um [expr {$x + 0.085}]] \
+        [leaf_um [expr {$y + 0.085}]]
+}
+
+# Tie a ring's bottom side to a metal2 bus under it every 4 um or so, and return the bus box
+proc leaf_ring_bus {left right bottom width} {
+    set steps [expr {max(1, int(($right - $left) / 4.0))}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        leaf_tap [leaf_um [expr {$left + 0.6 + $step * ($right - $left - 1.2) / $steps}]] $bottom
+    }
+    set bus [list [expr {$left + 0.4}] [expr {$bottom - $width / 2}] [expr {$right - 0.4}] [expr {$bottom + $width / 2}]]
+    leaf_paint metal2 {*}$bus
+    return $bus
+}
+
+# Paint a metal2 bus across a ring, tied to the ring on the left when it carries the ring's net, and return the
+# box that its label covers
+proc leaf_bus {y width ring_left ring_right tied} {
+    set left [expr {$ring_left + 0.6}]
+    if {$tied} {
+        leaf_tap $ring_left $y
+        leaf_paint metal2 [expr {$ring_left - 0.2}] [expr {$y - $width / 2}] $left [expr {$y + $width / 2}]
+    }
+    set bus [list $left [expr {$y - $width / 2}] [expr {$ring_right - 0.6}] [expr {$y + $width / 2}]]
+    leaf_paint metal2 {*}$bus
+    return $bus
+}
+
 # Place one kit device with its centre at (x, y)
 proc leaf_device {generator instance x y params} {
     box 0um 0um 0um 0um

@@ -2,17 +2,13 @@
 
 source [file join [file dirname [info script]] leaf_common.tcl]
 
-set row_params {device kind w l nf pattern nets body bottom top guard span wide}
+set row_params {device kind w l nf pattern nets body bottom top guard span wide bus_width wide_width}
 
 # Bus and ring geometry in um
-set bus_width 0.4
 set bus_pitch 0.8
-set wide_width 1.2
 set bus_gap 0.7
 set ring_gap 0.9
 set unit_gap 0.2
-set via_pad_x 0.26
-set via_pad_y 0.32
 
 # Offsets of the generator's diffusion from its cell box, and of the gate contact from the diffusion top
 proc row_offsets {kind} {
@@ -36,23 +32,9 @@ proc row_net_table {} {
     return $table
 }
 
-# A via from the ring's local interconnect up to metal2
-proc row_tap {x y} {
-    row_via $x $y
-    leaf_paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# A via from metal1 to metal2 with its metal1 landing
-proc row_via {x y} {
-    global via_pad_x via_pad_y
-    leaf_paint metal1 [expr {$x - $via_pad_x / 2}] [expr {$y - $via_pad_y / 2}] \
-        [expr {$x + $via_pad_x / 2}] [expr {$y + $via_pad_y / 2}]
-    leaf_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 proc row_draw {} {
-    global device kind w l nf pattern body bottom top guard span
-    global bus_width bus_pitch bus_gap ring_gap unit_gap wide_width wide
+    global device kind w l nf pattern body bottom top guard span bus_width wide_width
+    global bus_pitch bus_gap ring_gap unit_gap wide
     set table [row_net_table]
     set units [split $pattern ,]
     set bottom_nets [split $bottom ,]
@@ -127,7 +109,7 @@ proc row_draw {} {
             set y [dict get $bus_y bottom,$net]
             set x [expr {$x0 + $off_x + 0.145 + $finger * $finger_pitch}]
             leaf_paint metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$diff_bottom + 0.1}]
-            row_via $x $y
+            leaf_via $x $y
         }
 
         # Join the gate contacts and take them up to the gate's bus
@@ -140,7 +122,7 @@ proc row_draw {} {
         set middle [expr {($first + $last) / 2}]
         set y [dict get $bus_y top,$gate]
         leaf_paint metal1 [expr {$middle - 0.13}] $gate_bottom [expr {$middle + 0.13}] [expr {$y + 0.16}]
-        row_via $middle $y
+        leaf_via $middle $y
         incr index
     }
     set width [expr {max($index * $pitch, $span)}]
@@ -161,6 +143,8 @@ proc row_draw {} {
     set cy [expr {($ring_bottom + $ring_top) / 2}]
     box ${cx}um ${cy}um ${cx}um ${cy}um
     sky130::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] $ring
+    set ports [dict create]
+
     # Ring the well with substrate taps on a bus of their own, before the well, because the kit's ring paints
     # pwell over all it encloses
     if {$guard ne "none"} {
@@ -172,14 +156,9 @@ proc row_draw {} {
         set substrate [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type pwell full_metal 1}]
         box ${cx}um ${cy}um ${cx}um ${cy}um
         sky130::guard_ring [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}] $substrate
-        set steps [expr {max(1, int(($outer_right - $outer_left) / 4.0))}]
-        for {set step 0} {$step <= $steps} {incr step} {
-            row_tap [expr {$outer_left + 0.6 + $step * ($outer_right - $outer_left - 1.2) / $steps}] $outer_bottom
-        }
-        leaf_paint metal2 [expr {$outer_left + 0.4}] [expr {$outer_bottom - $bus_width / 2}] \
-            [expr {$outer_right - 0.4}] [expr {$outer_bottom + $bus_width / 2}]
-        leaf_port $guard metal2 [expr {$outer_left + 0.4}] [expr {$outer_bottom - $bus_width / 2}] \
-            [expr {$outer_right - 0.4}] [expr {$outer_bottom + $bus_width / 2}] 99
+        set bus [leaf_ring_bus $outer_left $outer_right $outer_bottom $bus_width]
+        leaf_port $guard metal2 {*}$bus 99
+        dict set ports $guard 99
     }
 
     # Well over the devices and their ring
@@ -187,27 +166,24 @@ proc row_draw {} {
         leaf_paint nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
     }
 
-    # Buses, the body's tied to the ring on the left
+    # Buses, the body's tied to the ring on the left, a net on both sides keeping one port
     set port 1
-    set labelled {}
     foreach side {bottom top} {
         foreach net [set ${side}_nets] {
-            set y [dict get $bus_y $side,$net]
-            set width [dict get $bus_w $side,$net]
-            set x1 [expr {$ring_left + 0.6}]
-            if {$net eq $body} {
-                set x1 [expr {$ring_left - 0.2}]
-                row_tap $ring_left $y
-            }
-            leaf_paint metal2 $x1 [expr {$y - $width / 2}] [expr {$ring_right - 0.6}] [expr {$y + $width / 2}]
+            set bus [leaf_bus [dict get $bus_y $side,$net] [dict get $bus_w $side,$net] $ring_left $ring_right \
+                [expr {$net eq $body}]]
 
             # Leave the dummies' gate bus unlabelled, because the ring ties it to the body's bus below
             if {$side eq "top" && $net eq $body} {
                 continue
             }
-            leaf_port $net metal2 [expr {$ring_left + 0.6}] [expr {$y - $width / 2}] [expr {$ring_right - 0.6}] \
-                [expr {$y + $width / 2}] $port
-            incr port
+            if {[dict exists $ports $net]} {
+                leaf_port_again $net metal2 {*}$bus
+            } else {
+                dict set ports $net $port
+                leaf_port $net metal2 {*}$bus $port
+                incr port
+            }
         }
     }
 }

@@ -11,7 +11,6 @@ set bus_gap 0.7
 set ring_gap 0.9
 set device_gap 1.2
 set riser_width 0.26
-set via_pad_x 0.26
 set via_pad_y 0.32
 
 # Kit offsets in um: the bottom plate beyond a MiM cap, a riser's start beyond a resistor's body
@@ -74,33 +73,15 @@ proc row_kit_device {kind w l} {
     }
 }
 
-# Format a length in um on the 5 nm grid
-proc row_um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
 # Paint a layer over a box given by its centre line x, half width and two heights
 proc row_strip {layer x half y1 y2} {
-    leaf_paint $layer [row_um [expr {$x - $half}]] [row_um [expr {min($y1, $y2)}]] \
-        [row_um [expr {$x + $half}]] [row_um [expr {max($y1, $y2)}]]
+    leaf_paint $layer [leaf_um [expr {$x - $half}]] [leaf_um [expr {min($y1, $y2)}]] \
+        [leaf_um [expr {$x + $half}]] [leaf_um [expr {max($y1, $y2)}]]
 }
 
 # Paint a square contact of the given size centred at (x, y)
 proc row_square {layer x y size} {
     row_strip $layer $x [expr {$size / 2.0}] [expr {$y - $size / 2.0}] [expr {$y + $size / 2.0}]
-}
-
-# A via from metal1 to metal2 with its metal1 landing
-proc row_via {x y} {
-    global via_pad_x via_pad_y
-    row_strip metal1 $x [expr {$via_pad_x / 2}] [expr {$y - $via_pad_y / 2}] [expr {$y + $via_pad_y / 2}]
-    row_square via1 $x $y 0.26
-}
-
-# A via from the ring's local interconnect up to metal2
-proc row_tap {x y} {
-    row_via $x $y
-    row_square mcon $x $y 0.17
 }
 
 # Place one kit device with its box's left edge at x and its middle on y = 0, and return its box in um
@@ -134,7 +115,7 @@ proc row_mim_leads {x l} {
     row_strip metal3 $x 0.25 [expr {$via3_y - 0.25}] [expr {$via2_y + 0.25}]
     row_square via2 $x $via2_y 0.28
     row_strip metal2 $x 0.25 [expr {$via2_y - 0.25}] [expr {$top_via1_y + 0.25}]
-    row_via $x $top_via1_y
+    leaf_via $x $top_via1_y
 
     # Reach the bottom plate on metal3 below the cap
     set via2_y [expr {-$edge - $plate_margin - 0.5}]
@@ -142,20 +123,8 @@ proc row_mim_leads {x l} {
     row_strip metal3 $x 0.25 [expr {-$edge}] [expr {$via2_y - 0.25}]
     row_square via2 $x $via2_y 0.28
     row_strip metal2 $x 0.25 [expr {$via2_y + 0.25}] [expr {$bottom_via1_y - 0.25}]
-    row_via $x $bottom_via1_y
+    leaf_via $x $bottom_via1_y
     return [list $top_via1_y $bottom_via1_y [expr {$top_via1_y + 0.25}] [expr {$bottom_via1_y - 0.25}]]
-}
-
-# Label another bus of a net as a second pin of its port
-proc row_port_again {name x1 y1 x2 y2 index} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c metal2
-
-    # Select the new label before making it a port, because "port NAME make" finds the net's first label again
-    select clear
-    select area label
-    port make $index
-    select clear
 }
 
 # Run a metal1 riser from a lead to its bus
@@ -163,7 +132,7 @@ proc row_riser {x y bus_y} {
     global riser_width via_pad_y
     set end [expr {$bus_y > $y ? $bus_y + $via_pad_y / 2 : $bus_y - $via_pad_y / 2}]
     row_strip metal1 $x [expr {$riser_width / 2}] $y $end
-    row_via $x $bus_y
+    leaf_via $x $bus_y
 }
 
 proc row_draw {} {
@@ -206,12 +175,12 @@ proc row_draw {} {
     set bus_y [dict create]
     set index 0
     foreach net $bottom_nets {
-        dict set bus_y bottom,$net [row_um [expr {$low - $bus_gap - $index * $bus_pitch - $bus_width / 2}]]
+        dict set bus_y bottom,$net [leaf_um [expr {$low - $bus_gap - $index * $bus_pitch - $bus_width / 2}]]
         incr index
     }
     set index 0
     foreach net $top_nets {
-        dict set bus_y top,$net [row_um [expr {$high + $bus_gap + $index * $bus_pitch + $bus_width / 2}]]
+        dict set bus_y top,$net [leaf_um [expr {$high + $bus_gap + $index * $bus_pitch + $bus_width / 2}]]
         incr index
     }
 
@@ -223,45 +192,31 @@ proc row_draw {} {
     }
 
     # Ring: the guard ring's contact centres sit ring_gap outside the devices and the buses
-    set ring_left [row_um [expr {-$ring_gap}]]
-    set ring_right [row_um [expr {$width + $ring_gap}]]
-    set ring_bottom [row_um [expr {$low - $bus_gap - [llength $bottom_nets] * $bus_pitch + $bus_pitch - $bus_width \
+    set ring_left [leaf_um [expr {-$ring_gap}]]
+    set ring_right [leaf_um [expr {$width + $ring_gap}]]
+    set ring_bottom [leaf_um [expr {$low - $bus_gap - [llength $bottom_nets] * $bus_pitch + $bus_pitch - $bus_width \
         - $ring_gap}]]
-    set ring_top [row_um [expr {$high + $bus_gap + [llength $top_nets] * $bus_pitch - $bus_pitch + $bus_width \
+    set ring_top [leaf_um [expr {$high + $bus_gap + [llength $top_nets] * $bus_pitch - $bus_pitch + $bus_width \
         + $ring_gap}]]
     set ring [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type pwell full_metal 1}]
-    set cx [row_um [expr {($ring_left + $ring_right) / 2}]]
-    set cy [row_um [expr {($ring_bottom + $ring_top) / 2}]]
+    set cx [leaf_um [expr {($ring_left + $ring_right) / 2}]]
+    set cy [leaf_um [expr {($ring_bottom + $ring_top) / 2}]]
     box ${cx}um ${cy}um ${cx}um ${cy}um
     sky130::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] $ring
     puts "leaf $cell: [llength $table] devices, [llength $bottom_nets] buses below, [llength $top_nets] above,\
         ring [format %.2f [expr {$ring_right - $ring_left}]] x [format %.2f [expr {$ring_top - $ring_bottom}]] um"
 
     # Tie the ring to the guard bus along its bottom side
-    set steps [expr {max(1, int(($ring_right - $ring_left) / 4.0))}]
-    for {set step 0} {$step <= $steps} {incr step} {
-        row_tap [row_um [expr {$ring_left + 0.6 + $step * ($ring_right - $ring_left - 1.2) / $steps}]] $ring_bottom
-    }
-    set guard_bus [list [expr {$ring_left + 0.4}] [expr {$ring_bottom - $bus_width / 2}] [expr {$ring_right - 0.4}] \
-        [expr {$ring_bottom + $bus_width / 2}]]
-    leaf_paint metal2 {*}$guard_bus
+    set guard_bus [leaf_ring_bus $ring_left $ring_right $ring_bottom $bus_width]
 
     # Buses, a net on both sides keeping one port; a bus of the guard net is tied to the ring on the left
     set ports [dict create]
     set port 1
     foreach side {bottom top} {
         foreach net [set ${side}_nets] {
-            set y [dict get $bus_y $side,$net]
-            set x1 [expr {$ring_left + 0.6}]
-            if {$net eq $guard} {
-                set x1 [expr {$ring_left - 0.2}]
-                row_tap $ring_left $y
-            }
-            leaf_paint metal2 $x1 [expr {$y - $bus_width / 2}] [expr {$ring_right - 0.6}] [expr {$y + $bus_width / 2}]
-            set bus [list [expr {$ring_left + 0.6}] [expr {$y - $bus_width / 2}] [expr {$ring_right - 0.6}] \
-                [expr {$y + $bus_width / 2}]]
+            set bus [leaf_bus [dict get $bus_y $side,$net] $bus_width $ring_left $ring_right [expr {$net eq $guard}]]
             if {[dict exists $ports $net]} {
-                row_port_again $net {*}$bus [dict get $ports $net]
+                leaf_port_again $net metal2 {*}$bus
             } else {
                 dict set ports $net $port
                 leaf_port $net metal2 {*}$bus $port
@@ -270,7 +225,7 @@ proc row_draw {} {
         }
     }
     if {[dict exists $ports $guard]} {
-        row_port_again $guard {*}$guard_bus [dict get $ports $guard]
+        leaf_port_again $guard metal2 {*}$guard_bus
     } else {
         leaf_port $guard metal2 {*}$guard_bus $port
     }

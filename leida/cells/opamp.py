@@ -37,7 +37,7 @@ FLOORS = (
     ("bias_p_vdd", "bias_p_br"),
 )
 
-# Bus widths of layout/leaf/mos_row.tcl in um, a supply's wide for its current
+# Bus widths of the transistor rows in um, a supply's wide for its current
 BUS_WIDTH = 0.4
 SUPPLY_BUS_WIDTH = 1.2
 
@@ -109,7 +109,8 @@ def row_leaves(amplifier):
                 "w": round(first.w_um / first.fingers, 6), "l": first.l_um, "nf": row.fingers,
                 "pattern": ",".join(pattern), "nets": ",".join(nets), "body": body,
                 "bottom": ",".join(bottom), "top": ",".join(top), "guard": "vss" if kind == "p" else "none",
-                "span": span(len(bottom), len(top)), "wide": ",".join(WIDE)}))
+                "span": span(len(bottom), len(top)), "wide": ",".join(WIDE), "bus_width": BUS_WIDTH,
+                "wide_width": SUPPLY_BUS_WIDTH}))
     return leaves
 
 
@@ -182,13 +183,10 @@ def datasheet(amplifier, plan, routed, design_name):
         lines.append(f"| {index} | {', '.join(floor)} |")
 
     # Unit patterns
-    names = {}
     lines += ["", "| Leaf | Fingers of a unit | Finger width (um) | Units, left to right (D is a dummy) |",
               "|---|---|---|---|"]
     for leaf in row_leaves(amplifier):
         parameters = leaf.parameters
-        tokens = {entry.split("/")[0]: entry for entry in parameters["nets"].split(",")}
-        names.update(tokens)
         lines.append(f"| {leaf.name} | {parameters['nf']} | {parameters['w']:g} | {parameters['pattern'].replace(',', ' ')} |")
 
     # Wires against the kit's current limits

@@ -76,8 +76,8 @@ class Placement:
 class Floorplan:
     """Leaves in floors, bottom floor first, each floor's leaves left to right and centred on x = 0.
 
-    pairs are nets routed as mirror images about x = 0, wide nets carry supply current on
-    doubled stubs, tracks and vias.
+    pairs are nets routed as mirror images about x = 0, and wide nets carry supply current on
+    wide stubs, tracks and trunks with a row of cuts at every via.
     """
     cell: str
     floors: tuple

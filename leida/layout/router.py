@@ -1,18 +1,17 @@
 """Floor tiler and channel router."""
 
-from dataclasses import dataclass, field
-from pathlib import Path
+from dataclasses import dataclass
 
 import klayout.db as db
 
-from leida.tech import (MET2, MET3, MET4, MET4_LABEL, MET4_PIN, PIN_LAYERS, VIA2, VIA2_SIZE, VIA3, VIA3_SIZE,
+from leida.layout.canvas import Canvas, CanvasError, Leaf, open_leaf, take_labels
+from leida.tech import (MET2_LABEL, MET3, MET4, MET4_LABEL, MET4_PIN, PIN_LAYERS, VIA2, VIA2_SIZE, VIA3, VIA3_SIZE,
                         snap)
 
 # Pitches and clearances in um
 FLOOR_GAP = 2.0
 SLOT_PITCH = 0.8
 STUB_WIDTH = 0.4
-TRACK_WIDTH = 0.4
 TRACK_PITCH = 0.8
 CHANNEL_MARGIN = 1.0
 PAD_MARGIN = 0.3
@@ -25,7 +24,7 @@ WIDE_CUTS = 5
 DROPPED = ((235, 4),)
 
 
-class RouterError(RuntimeError):
+class RouterError(CanvasError):
     pass
 
 
@@ -36,25 +35,9 @@ class Pad:
     up: bool
 
 
-@dataclass
-class Leaf:
-    name: str
-    layout: db.Layout
-    box: db.DBox
-    pads: list = field(default_factory=list)
-
-
 def read_leaf(path, name):
     """Read a leaf, keep its labelled pads with the side each faces, and drop its labels."""
-    path = Path(path)
-    if not path.is_file():
-        raise RouterError(f"{path}: leaf GDS missing")
-    layout = db.Layout()
-    layout.read(str(path))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RouterError(f"{path}: expected one top cell, found {len(tops)}")
-    top = tops[0]
+    layout, top = open_leaf(path, RouterError)
     for spec in DROPPED:
         index = layout.find_layer(*spec)
         if index is not None:
@@ -63,41 +46,17 @@ def read_leaf(path, name):
     box = top.dbbox()
     middle = box.center().y
     pads = []
-    found = False
     for label_spec, pin_spec in PIN_LAYERS:
-        label = layout.find_layer(*label_spec)
-        pin = layout.find_layer(*pin_spec)
-        if label is None:
-            continue
-        boxes = [shape.dbox for shape in top.shapes(pin).each() if shape.is_box()] if pin is not None else []
-
-        # Take a repeated label's pad from the metal under it, because Magic makes a pin of the first only
-        drawn = layout.find_layer(label_spec[0], 20)
-        if drawn is not None:
-            metal = db.Region(top.shapes(drawn))
-            metal.merge()
-            boxes += [polygon.bbox().to_dtype(layout.dbu) for polygon in metal.each()]
-        for shape in top.shapes(label).each():
-            if not shape.is_text():
-                continue
-            found = True
-            text = shape.dtext
-            point = db.DPoint(text.x, text.y)
-            under = [item for item in boxes if item.contains(point)]
-            if not under:
-                raise RouterError(f"{path}: label {text.string} has no pin box or metal under it")
-            if label_spec[0] != MET2[0]:
-                raise RouterError(f"{path}: label {text.string} is not on metal2, where the router takes pads")
-            pads.append(Pad(text.string, under[0], under[0].center().y > middle))
-        top.shapes(label).clear()
-        if pin is not None:
-            top.shapes(pin).clear()
-    if not found:
+        for net, pad in take_labels(path, layout, top, label_spec, pin_spec, RouterError):
+            if label_spec != MET2_LABEL:
+                raise RouterError(f"{path}: label {net} is not on metal2, where the router takes pads")
+            pads.append(Pad(net, pad, pad.center().y > middle))
+    if not pads:
         raise RouterError(f"{path}: no port labels")
     return Leaf(name=name, layout=layout, box=box, pads=pads)
 
 
-class Router:
+class Router(Canvas):
     """Stacks the floors with a routing channel under, between and over them, and wires every net.
 
     Each pad takes a metal3 stub out to a metal4 track of its net in the channel it faces. A net
@@ -105,12 +64,8 @@ class Router:
     """
 
     def __init__(self, floorplan, leaves):
+        super().__init__(floorplan.cell, leaves)
         self.plan = floorplan
-        self.leaves = leaves
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(floorplan.cell)
-        self.copies = {}
         self.pads = []
         self.mirror = {}
         for first, second in floorplan.pairs:
@@ -122,21 +77,8 @@ class Router:
         if len(set(floorplan.leaves())) != len(floorplan.leaves()):
             raise RouterError(f"{floorplan.cell}: a leaf is placed twice")
 
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def box(self, spec, left, bottom, right, top):
-        self.top.shapes(self.layer(spec)).insert(db.DBox(left, bottom, right, top))
-
     def is_wide(self, net):
         return net in self.plan.wide
-
-    def leaf_cell(self, name):
-        if name not in self.copies:
-            cell = self.layout.create_cell(name)
-            cell.copy_tree(self.leaves[name].layout.top_cell())
-            self.copies[name] = cell
-        return self.copies[name]
 
     # Channels
 
@@ -166,6 +108,7 @@ class Router:
     def place(self):
         """Stack channels and floors, each floor centred on x = 0."""
         self.channel_nets = [self.order(nets) for nets in self.facing()]
+        heights = [max(self.leaves[name].box.height() for name in floor) for floor in self.plan.floors]
         self.track_y = []
         y = 0.0
         floor_origins = []
@@ -179,10 +122,8 @@ class Router:
             y += CHANNEL_MARGIN
             self.track_y.append(tracks)
             if index < len(self.plan.floors):
-                floor = self.plan.floors[index]
-                height = max(self.leaves[name].box.height() for name in floor)
                 floor_origins.append(snap(y))
-                y += height
+                y += heights[index]
         self.height = y
 
         # Put the leaves side by side and centre each floor
@@ -196,9 +137,8 @@ class Router:
             self.floor_half.append(total / 2)
             for name, width in zip(floor, widths):
                 leaf = self.leaves[name]
-                height = max(self.leaves[other].box.height() for other in floor)
                 dx = snap(x - leaf.box.left)
-                dy = snap(floor_origins[index] + (height - leaf.box.height()) / 2 - leaf.box.bottom)
+                dy = snap(floor_origins[index] + (heights[index] - leaf.box.height()) / 2 - leaf.box.bottom)
                 self.top.insert(db.DCellInstArray(self.leaf_cell(name).cell_index(), db.DTrans(dx, dy)))
                 for pad in leaf.pads:
                     channel = index + 1 if pad.up else index
@@ -302,7 +242,7 @@ class Router:
         """Put each trunk just clear of the floors beside its span, paired nets as mirror images."""
         self.trunks = {}
         placed = []
-        nets = sorted(self.sides, key=lambda net: (net not in self.mirror, self.order(sorted(self.sides)).index(net)))
+        nets = sorted(self.order(sorted(self.sides)), key=lambda net: net not in self.mirror)
         for net in nets:
             if net in self.trunks:
                 continue
@@ -395,12 +335,3 @@ class Router:
         self.assign_trunks()
         self.draw()
         return self
-
-    def write(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        self.layout.write(str(path), options)
-        return path

@@ -46,31 +46,24 @@ def build(sizes, design, outputs, source, log=print):
             written[cell.name] = target
             continue
 
-        # Stack and route the floors of a block
+        # Stack and route the floors of a block, or tile an array
         placement = place(cell, part)
         if isinstance(placement, Floorplan):
-            routed = router.Router(placement, {name: router.read_leaf(paths[name], name)
-                                               for name in placement.leaves()}).build()
-            log(f"layout: wrote {outputs.shown(routed.write(target))}")
-            written[cell.name] = target
-            picture = render(target, target.with_suffix(".png"))
-            log(f"layout: drew {outputs.shown(picture)}")
-            if cell.datasheet is not None:
-                sheet = outputs.datasheet(cell.name)
-                sheet.write_text(cell.datasheet(part, placement, routed, design.name))
-                log(f"layout: wrote {outputs.shown(sheet)}")
-            continue
-
-        # Tile an array
-        tiler = Tiler(placement, {name: read_leaf(paths[name], name) for name in placement.leaves()}).build()
-        log(f"layout: wrote {outputs.shown(tiler.write(target))}")
+            drawing = router.Router(placement, {name: router.read_leaf(paths[name], name)
+                                                for name in placement.leaves()}).build()
+        else:
+            drawing = Tiler(placement, {name: read_leaf(paths[name], name) for name in placement.leaves()}).build()
+        log(f"layout: wrote {outputs.shown(drawing.write(target))}")
         written[cell.name] = target
-        for row in pattern_table(placement):
-            log(f"layout: {cell.name} pattern {row}")
+        if isinstance(placement, Floorplan):
+            log(f"layout: drew {outputs.shown(render(target, target.with_suffix('.png')))}")
+        else:
+            for row in pattern_table(placement):
+                log(f"layout: {cell.name} pattern {row}")
 
-        # Record what the tiling gave
+        # Record what the drawing gave
         if cell.datasheet is not None:
             sheet = outputs.datasheet(cell.name)
-            sheet.write_text(cell.datasheet(part, placement, tiler, design.name))
+            sheet.write_text(cell.datasheet(part, placement, drawing, design.name))
             log(f"layout: wrote {outputs.shown(sheet)}")
     return written

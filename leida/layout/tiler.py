@@ -1,10 +1,8 @@
 """Array tiler."""
 
-from dataclasses import dataclass, field
-from pathlib import Path
-
 import klayout.db as db
 
+from leida.layout.canvas import Canvas, CanvasError, Leaf, open_leaf, take_labels
 from leida.layout.compiler import centroid_errors
 from leida.tech import (LI, LICON, LICON_SIZE, MCON, MCON_SIZE, MET1, MET1_LABEL, MET1_PIN, MET2, MET3, MET3_LABEL,
                         MET3_PIN, PSDM, PSDM_TAP_ENCLOSURE, TAP, VIA1, VIA1_MET1_ENCLOSURE, VIA1_SIZE, VIA2, VIA2_SIZE,
@@ -24,62 +22,26 @@ PAD_MARGIN = 0.13
 SIDE_STEP = 0.05
 
 
-class TilerError(RuntimeError):
+class TilerError(CanvasError):
     pass
-
-
-@dataclass
-class Leaf:
-    name: str
-    layout: db.Layout
-    box: db.DBox
-    pads: dict = field(default_factory=dict)
 
 
 def read_leaf(path, name):
     """Read a leaf, keep its pads and drop its labels."""
-    path = Path(path)
-    if not path.is_file():
-        raise TilerError(f"{path}: leaf GDS missing")
-    layout = db.Layout()
-    layout.read(str(path))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise TilerError(f"{path}: expected one top cell, found {len(tops)}")
-    top = tops[0]
-    label = layout.find_layer(*MET1_LABEL)
-    pin = layout.find_layer(*MET1_PIN)
-    if label is None or pin is None:
+    layout, top = open_leaf(path, TilerError)
+    labels = take_labels(path, layout, top, MET1_LABEL, MET1_PIN, TilerError)
+    if not labels:
         raise TilerError(f"{path}: no port labels on metal1")
-
-    # Pair each label with the pin box under it
-    boxes = [shape.dbox for shape in top.shapes(pin).each() if shape.is_box()]
-    pads = {}
-    for shape in top.shapes(label).each():
-        if not shape.is_text():
-            continue
-        text = shape.dtext
-        point = db.DPoint(text.x, text.y)
-        under = [box for box in boxes if box.contains(point)]
-        if not under:
-            raise TilerError(f"{path}: label {text.string} has no pin box under it")
-        pads[text.string] = under[0]
-    top.shapes(label).clear()
-    top.shapes(pin).clear()
-    return Leaf(name=name, layout=layout, box=top.dbbox(), pads=pads)
+    return Leaf(name=name, layout=layout, box=top.dbbox(), pads=dict(labels))
 
 
-class Tiler:
+class Tiler(Canvas):
     """Tiles a placement's leaves on a grid, wires every column to its buses and rings the array."""
 
     def __init__(self, placement, leaves):
+        super().__init__(placement.cell, leaves)
         self.placement = placement
         self.routing = placement.routing
-        self.leaves = leaves
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(placement.cell)
-        self.copies = {}
         self.origins = {}
         self.tracks = {}
         if self.routing is None:
@@ -88,12 +50,6 @@ class Tiler:
         if missing:
             raise TilerError(f"no leaf named {', '.join(missing)}")
 
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def box(self, spec, left, bottom, right, top):
-        self.top.shapes(self.layer(spec)).insert(db.DBox(left, bottom, right, top))
-
     def square(self, spec, x, y, size):
         half = size / 2.0
         self.box(spec, x - half, y - half, x + half, y + half)
@@ -101,13 +57,6 @@ class Tiler:
     def label(self, spec_label, spec_pin, name, box):
         self.top.shapes(self.layer(spec_pin)).insert(box)
         self.top.shapes(self.layer(spec_label)).insert(db.DText(name, db.DTrans(box.center().x, box.center().y)))
-
-    def leaf_cell(self, name):
-        if name not in self.copies:
-            cell = self.layout.create_cell(name)
-            cell.copy_tree(self.leaves[name].layout.top_cell())
-            self.copies[name] = cell
-        return self.copies[name]
 
     def spot_leaf(self, row, column):
         return self.leaves[self.placement.grid[row][column].leaf]
@@ -309,12 +258,3 @@ class Tiler:
         self.ring()
         self.wire()
         return self
-
-    def write(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        self.layout.write(str(path), options)
-        return path
