@@ -1,10 +1,10 @@
 """Bench decks written from the sizes."""
 
 import math
-import re
 from pathlib import Path
 
 from leida import cells, tech
+from leida.netlist.format import subcircuit
 
 NFET = tech.model(tech.NFET)
 
@@ -338,23 +338,7 @@ class BreakError(ValueError):
 
 def break_cmfb(netlist, cell="opamp", net="cmfb"):
     """Copy the cell as opamp_cmfb with the first-stage load gates moved to a net of their own."""
-    lines = netlist.splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{cell}\s", line, re.IGNORECASE)), None)
-    if start is None:
-        raise BreakError(f"no .subckt {cell} in the netlist")
-    end = next((index for index in range(start, len(lines)) if re.match(r"\s*\.ends", lines[index], re.IGNORECASE)),
-               None)
-    if end is None:
-        raise BreakError(f".subckt {cell} has no .ends")
-
-    # Join continuation lines so that every device is one line
-    body = []
-    for line in lines[start + 1:end]:
-        if line.startswith("+") and body:
-            body[-1] += " " + line[1:].strip()
-        else:
-            body.append(line)
+    header, body = subcircuit(netlist, cell, BreakError)
 
     # Move the gate of every load finger, which an extraction may list with drain and source swapped
     moved = 0
@@ -373,6 +357,6 @@ def break_cmfb(netlist, cell="opamp", net="cmfb"):
     if moved < 2 or len(outputs) != 2:
         raise BreakError(f"expected load fingers with their gates on {net} on two first-stage outputs, found "
                          f"{moved} on {', '.join(sorted(outputs)) or 'none'}")
-    header = lines[start].split()
+    header = header.split()
     header[1] = f"{cell}_cmfb"
     return "\n".join([" ".join(header + [net, f"{net}_break"])] + broken + [f".ends {cell}_cmfb"]) + "\n"

@@ -1,5 +1,7 @@
 """SPICE line formatting."""
 
+import re
+
 from leida import tech
 
 
@@ -22,3 +24,21 @@ def elements(devices, passives):
         nodes = (passive.first, passive.second) + ((passive.body,) if passive.body else ())
         lines.append(instance(f"X{passive.name}", nodes, tech.model(passive.model), passive.w_um, passive.l_um))
     return lines
+
+
+def subcircuit(text, cell, error=ValueError):
+    """The header line of one subcircuit and its body, with continuation lines joined so that every element is one line."""
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{cell}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise error(f"no .subckt {cell} in the netlist")
+    body = []
+    for line in lines[start + 1:]:
+        if re.match(r"\s*\.ends", line, re.IGNORECASE):
+            return lines[start], body
+        if line.startswith("+") and body:
+            body[-1] += " " + line[1:].strip()
+        else:
+            body.append(line)
+    raise error(f".subckt {cell} has no .ends")

@@ -4,27 +4,11 @@ import re
 import sys
 from pathlib import Path
 
+from leida.netlist.format import subcircuit
+
 
 class WiringError(ValueError):
     pass
-
-
-def subcircuit(text, cell):
-    """The lines of one subcircuit, continuation lines joined."""
-    lines = text.splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{cell}\s", line, re.IGNORECASE)), None)
-    if start is None:
-        raise WiringError(f"no .subckt {cell}")
-    body = []
-    for line in lines[start + 1:]:
-        if re.match(r"\s*\.ends", line, re.IGNORECASE):
-            return lines[start], body
-        if line.startswith("+") and body:
-            body[-1] += " " + line[1:].strip()
-        else:
-            body.append(line)
-    raise WiringError(f".subckt {cell} has no .ends")
 
 
 def nets_of(header, body):
@@ -41,8 +25,8 @@ def nets_of(header, body):
 
 def extract(extracted, schematic, cell="opamp"):
     """The wiring capacitors of an extracted cell, each between two nets of the schematic."""
-    _, body = subcircuit(extracted, cell)
-    header, elements = subcircuit(schematic, cell)
+    _, body = subcircuit(extracted, cell, WiringError)
+    header, elements = subcircuit(schematic, cell, WiringError)
     known = nets_of(header, elements)
     capacitors = []
     for line in body:
