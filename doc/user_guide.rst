@@ -247,7 +247,7 @@ Targets and sizing
 
 ``leida size`` takes the opamp's DC gain and UGF targets from ``loop.json`` (see System design), 57 dB and 115 MHz for the proving case, and the phase-margin band of 58 to 68 degrees from the design file. It sizes the opamp by gm/ID from the tables in ``data/gmid/``, which ``data/gmid/generate.py`` makes from ngspice sweeps of the four device types at tt, ss and ff and -40, 27 and 85 C. gm, unity-gain frequency and phase margin are sized at ss, 85 C, and the current sources at ss, -40 C for headroom.
 
-The first pass sizes for the bank at code 0, where the feedback factor is smallest. It counts each input device's gate capacitance (gm over fT from the tables) at the virtual ground with 0.3 pF of DAC, switch and wiring capacitance, and solves the loop of gm1, gate capacitance and feedback factor. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 5 mm of gate width. The second stage runs at gm/ID 15 and L 0.3 um, which keeps its VDSAT low enough for the outputs to swing 0.45 V either side of vcm and its gate small at the first-stage output. Cc starts at 0.48 of the load. The nulling resistor is (1 + CL/Cc) / gm2, which puts the Miller zero on the second pole. Every transistor's width is then rounded to whole fingers of its layout row (see Opamp layout).
+The first pass sizes for the bank at code 0, where the feedback factor is smallest. It counts each input device's gate capacitance (gm over fT from the tables) at the virtual ground with 0.3 pF of DAC, switch and wiring capacitance, and solves the loop of gm1, gate capacitance and feedback factor. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 5.8 mm of gate width at the first pass (``make run``, 2026-12-20). The second stage runs at gm/ID 15 and L 0.3 um, which keeps its VDSAT low enough for the outputs to swing 0.45 V either side of vcm and its gate small at the first-stage output. Cc starts at 0.48 of the load. The nulling resistor is (1 + CL/Cc) / gm2, which puts the Miller zero on the second pole. Every transistor's width is then rounded to whole fingers of its layout row (see Opamp layout).
 
 Each pass then runs the ``loopgain`` and ``cmfb`` benches on the schematic, with the wiring capacitance of the drawn opamp inside it (see Wiring back-annotation), at ss and ff, -40 and 85 C, with high and low RC, and at tt, 27 C. It changes one choice a pass, most binding first, until every gain is at least 57 dB (at swing, the second stage's gm/ID rises first), the UGF at least 104.5 MHz, the CMFB phase margin at least 50 degrees and the worst phase margin between 58 and 68 degrees. A phase margin under the floor raises Cc by 15 % (gm1 follows for the UGF), because that lowers Rz and moves the pole at the first-stage output out, where a wider second stage would add its own gate. While the worst phase margin stays 2 degrees or more over the band's floor, the sizing then moves the second pole in by 0.75 a pass, up to three passes, to save second-stage current, and keeps the last sizing that held. Every choice is printed with its reason.
 
