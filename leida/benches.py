@@ -1,9 +1,11 @@
 """Bench decks written from the sizes."""
 
 import math
+import os
+from dataclasses import dataclass
 from pathlib import Path
 
-from leida import cells, tech
+from leida import cells, kit, spice, tech
 from leida.netlist.format import subcircuit
 
 NFET = tech.model(tech.NFET)
@@ -49,11 +51,143 @@ def write_benches(sizes, vcm_v, folder, source):
     if sizes.opamp is not None and sizes.bank is not None:
         for name, text in (("loopgain.sp", loopgain_deck(sizes, vcm_v, source)),
                            ("cmfb.sp", cmfb_deck(sizes, vcm_v, source)),
-                           ("supply.sp", supply_deck(sizes, vcm_v, source))):
+                           ("supply.sp", supply_deck(sizes, vcm_v, source)),
+                           ("mismatch.sp", mismatch_deck(sizes, vcm_v, source))):
             path = folder / name
             path.write_text(text)
             written.append(path)
     return written
+
+
+# DAC reference mirror
+
+@dataclass(frozen=True)
+class ReferenceFilter:
+    """The DAC mirror's gate line behind a MOS resistor and a MIM capacitor, with a bypass for power-up.
+
+    The resistor is a stack of long pfet_01v8_lvt in weak inversion with no voltage across it. A
+    replica diode (MX) a stack of long nfet_01v8 biases with some 50 nA holds its gate a VSG under the
+    diode, which keeps it between about 1.2 and 6.5 GOhm over the corners, a corner of 2 to 15 Hz with
+    the capacitor. The bypass shorts the resistor while the stage powers up, because the gate line
+    would take one to three seconds to charge through it.
+    """
+    sink_count: int = 8
+    sink_w_um: float = 0.42
+    sink_l_um: float = 15.0
+    replica_w_um: float = 12.0
+    replica_l_um: float = 0.5
+    resistor_count: int = 4
+    resistor_w_um: float = 0.42
+    resistor_l_um: float = 15.0
+    cap_side_um: float = 70.5
+    bypass_w_um: float = 0.42
+    bypass_l_um: float = 0.35
+
+
+REFERENCE_FILTER = ReferenceFilter()
+START_NET = "dac_start"
+
+
+def reference_mirror(dac, diode, gate, suffix="", filtered=True, part=REFERENCE_FILTER):
+    """The reference diode of one unit's sub-units on node diode, and its filter onto the array's gate line.
+
+    START_NET low closes the bypass. Without the filter the diode drives the gate line itself, and with no
+    gate line the diode stands alone.
+    """
+    nfet, pfet = tech.model(tech.NFET), tech.model(tech.PFET_LVT)
+    lines = [f"XR{index}{suffix} {diode} {diode} 0 0 {nfet} w={dac.subunit_w_um:g} l={dac.source_l_um:g}"
+             for index in range(dac.subunits)]
+    if gate is None:
+        return lines
+    if not filtered:
+        return lines + [f"Vline{suffix} {gate} {diode} 0"]
+    control = f"fgate{suffix}"
+
+    # Bias the resistor's gate a diode's VSG under the reference
+    sinks = [control] + [f"fk{index}{suffix}" for index in range(1, part.sink_count)] + ["0"]
+    lines += [f"XFK{index}{suffix} {sinks[index]} {diode} {sinks[index + 1]} 0 {nfet} w={part.sink_w_um:g} "
+              f"l={part.sink_l_um:g}" for index in range(part.sink_count)]
+    lines.append(f"XFX{suffix} {control} {control} {diode} {diode} {pfet} w={part.replica_w_um:g} "
+                 f"l={part.replica_l_um:g}")
+
+    # Draw the resistor, its capacitor and the bypass
+    stack = [diode] + [f"fr{index}{suffix}" for index in range(1, part.resistor_count)] + [gate]
+    lines += [f"XFR{index}{suffix} {stack[index + 1]} {control} {stack[index]} {diode} {pfet} "
+              f"w={part.resistor_w_um:g} l={part.resistor_l_um:g}" for index in range(part.resistor_count)]
+    lines += [f"XFC{suffix} {gate} 0 {tech.model(tech.MIM_CAP)} w={part.cap_side_um:g} l={part.cap_side_um:g}",
+              f"XFS{suffix} {gate} {START_NET} {diode} {diode} {pfet} w={part.bypass_w_um:g} l={part.bypass_l_um:g}"]
+    return lines
+
+
+def filter_resistance(suffix="", part=REFERENCE_FILTER):
+    """The filter resistor at the operating point, as an ngspice expression of its devices' gds."""
+    probe = lambda index: tech.probe(f"xfr{index}{suffix}", tech.PFET_LVT)
+    return " + ".join(f"1 / {probe(index)}[gds]" for index in range(part.resistor_count))
+
+
+NOISE_FLOOR_HZ = 1e3
+NOISE_POINTS = 200
+
+
+def reference_noise_deck(sizes, code, band_hz, vcm_v, source, filtered=False, units_alone=False,
+                         points=NOISE_POINTS):
+    """Input-referred noise of the DAC array with its reference mirror at one code, from 1 kHz to the band edge.
+
+    Both outputs sit at vcm, and the differential output current is referred to the input through the
+    input resistor. The mirror drives the gate line either directly or through the reference filter. With
+    units_alone set, the array's gates hang on a noiseless source set to that line's own voltage instead, so
+    only the units make noise. The reference current itself is a noiseless copy of V_ref / R_ref. ngspice's
+    noise integral depends on the point density (a code-4 run read 60.6 uV at 20 points a decade and
+    62.7 uV at 200), so the deck takes 200.
+
+    The kit's MOS model gives the filter's resistor stack only about two thirds of its 4kT/R at zero
+    drain-source voltage, so the deck adds a full 4kT/R across the stack on top of it and errs high.
+    """
+    dac, bank = sizes.dac, sizes.bank
+    if not 0 <= code <= dac.units:
+        raise ValueError(f"code {code} outside 0 to {dac.units}")
+    resistor = bank.input_resistor_ohm
+    gate = "gsrc" if units_alone else "vbias"
+    lines = [f"* reference_noise: DAC array and its reference at code {code}, "
+             f"{'filtered' if filtered else 'direct'} gate line{', units alone' if units_alone else ''}",
+             f"* Generated by leida.benches from {source}; do not edit", "",
+             "Vdd vdd 0 {vdd}", f"Vstart {START_NET} 0 {{vdd}}"]
+    for unit in range(dac.units):
+        on = unit < code
+        lines += [f"Vd{unit} d{unit} 0 {{{'vdd' if on else '0'}}}", f"Vdb{unit} db{unit} 0 {{{'0' if on else 'vdd'}}}"]
+    ports = [f"d{unit}" for unit in range(dac.units)] + [f"db{unit}" for unit in range(dac.units)]
+    lines += ["* Outputs held at vcm, the differential current referred through the input resistor",
+              f"Vp xp 0 {vcm_v:g}", f"Vn xn 0 {vcm_v:g}", "Vsp iop xp 0", "Vsn ion xn 0",
+              f"Hp hp 0 Vsp {resistor:g}", f"Hn out hp Vsn {-resistor:g}",
+              "Vnoise nz 0 dc 0 ac 1", "Rnoise nz 0 1",
+              "Xdac " + " ".join(ports) + f" iop ion {gate} 0 dac_array",
+              "* Reference: V_ref across R_ref into the diode",
+              f"Vref nref 0 {dac.unit_current_a * resistor:.6g}",
+              f"XRref nref 0 0 {tech.model(tech.RES_XHIGH)} w={bank.input_resistor_w_um:g} l={bank.input_resistor_l_um:g}",
+              "Bref 0 dref I=-i(vref)"]
+    lines += reference_mirror(dac, "dref", "vbias", filtered=filtered)
+    control = ["op"]
+    if units_alone:
+        lines.append("Vgate gsrc 0 dc 0")
+        control += ["let line = v(vbias)", "alter vgate dc = $&line"]
+    if filtered:
+        lines += ["Vpad pad 0 0", "Rpad pad 0 1e9", "Fpad dref vbias Vpad 1"]
+        control += [f"let stack = {filter_resistance()}", "alter rpad = $&stack",
+                    "let offset = (v(vbias) - v(dref)) * 1e6", "let gohm = stack / 1e9",
+                    "echo filter_offset_uv = $&offset", "echo filter_gohm = $&gohm"]
+    control += [f"noise v(out) vnoise dec {points} {NOISE_FLOOR_HZ:g} {band_hz:g}",
+                "let total = onoise_total * 1e6", "echo noise_uv_rms = $&total"]
+    return "\n".join(lines + ["", ".control"] + control + [".endc", ".end", ""])
+
+
+def reference_share(total_uv, units_uv):
+    """The reference's share of a total, in quadrature over the units' own noise."""
+    for name, value in (("total", total_uv), ("units", units_uv)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"{name} noise {value!r} uV is not a finite figure of at least 0")
+    if units_uv > total_uv * 1.0001:
+        raise ValueError(f"the units alone ({units_uv:.3f} uV) make more noise than the whole ({total_uv:.3f} uV)")
+    return math.sqrt(max(total_uv**2 - units_uv**2, 0.0))
 
 
 # First integrator as it will be built
@@ -68,9 +202,8 @@ THERMOMETER_ON = 4
 
 
 # Starting guesses of the opamp's inner nodes: the first-stage outputs and the CMFB node a VGS above ground
-# sit about this far over vcm, and the tail a VSG under the lowest supply
+# sit about this far over vcm
 INNER_OFFSET_V = 0.05
-TAIL_START_V = 1.15
 
 
 def set_code(code, bits):
@@ -83,8 +216,10 @@ class Integrator:
 
     The opamp's outputs reach their loads through the probe sources that each bench adds between
     outX_TAG and lX_TAG. The bench idealises three things, each named here: the next stage's virtual
-    ground is the vcm source, the DAC reference is a current source into its own mirror, and the
-    common-mode return of the DAC current is a pair of current sources. Because the bank gives the
+    ground is the vcm source, the DAC reference is a behavioural copy of V_ref / R_ref into its own
+    mirror, and the common-mode return of the DAC current is a pair of behavioural sources that follow
+    the same reference. R_ref is a res_xhigh_po drawn like the input resistor, so the reference follows
+    the resistor's corner and drift and the DAC's full scale stays put. Because the bank gives the
     stage no DC feedback, a behavioural source drives each virtual ground through an inductor, which
     closes the loop at DC only. It integrates the differential output error into the virtual grounds
     and holds their common mode, a servo whose corner (servo_hz) sits with the input resistor far
@@ -117,7 +252,8 @@ class Integrator:
             lines += [f"Vcode{index} code{index} 0 dc 0",
                       f"Bon{index} gon{index} 0 V={{vdd}}*v(code{index})",
                       f"Boff{index} goff{index} 0 V={{vdd}}*(1-v(code{index}))"]
-        lines.append("Vin vin 0 {vcm_in}")
+        lines += ["Vin vin 0 {vcm_in}", "* The DAC reference filter's bypass, open once the stage runs",
+                  f"Vstart {START_NET} 0 {{vdd}}"]
         return lines
 
     def side(self, tag, load, ground, source_in):
@@ -142,6 +278,17 @@ class Integrator:
             ]
         return lines
 
+    def reference(self, tag):
+        """V_ref across R_ref, its current copied into the reference diode, and the filtered gate line."""
+        bank, dac = self.sizes.bank, self.sizes.dac
+        vref = dac.unit_current_a * bank.input_resistor_ohm
+        diode = self.node("dref", tag)
+        lines = [f"Vref{tag} {self.node('nref', tag)} 0 {vref:.6g}",
+                 f"XRref{tag} {self.node('nref', tag)} 0 0 {tech.model(tech.RES_XHIGH)} "
+                 f"w={bank.input_resistor_w_um:g} l={bank.input_resistor_l_um:g}",
+                 f"Bref{tag} 0 {diode} I=-i(vref{tag})"]
+        return lines + reference_mirror(dac, diode, self.node("vbias", tag), tag)
+
     def copy(self, tag, cell="opamp", extra=()):
         dac, opamp = self.sizes.dac, self.sizes.opamp
         n = lambda name: self.node(name, tag)
@@ -159,15 +306,13 @@ class Integrator:
         # DAC array on the virtual grounds, biased by its own mirror
         ports = [f"d{unit}" for unit in range(dac.units)] + [f"db{unit}" for unit in range(dac.units)]
         lines.append(f"Xdac{tag} " + " ".join(ports) + f" {n('vgn')} {n('vgp')} {n('vbias')} 0 dac_array")
-        lines.append(f"Iref{tag} 0 {n('vbias')} {dac.unit_current_a:.6e}")
-        for part in range(dac.subunits):
-            lines.append(f"XR{part}{tag} {n('vbias')} {n('vbias')} 0 0 {tech.model(tech.NFET)} "
-                         f"w={dac.subunit_w_um:g} l={dac.source_l_um:g}")
+        lines += self.reference(tag)
 
         # Return the DAC's current to each virtual ground, as the common-mode return sources will
         on = min(THERMOMETER_ON, dac.units)
-        lines += [f"Irp{tag} 0 {n('vgn')} {on * dac.unit_current_a:.6e}",
-                  f"Irn{tag} 0 {n('vgp')} {(dac.units - on) * dac.unit_current_a:.6e}"]
+        reference = f"i(vref{tag})"
+        lines += [f"Brp{tag} 0 {n('vgn')} I=-{on}*{reference}",
+                  f"Brn{tag} 0 {n('vgp')} I=-{dac.units - on}*{reference}"]
 
         # Close the loop at DC only, through an inductor into each virtual ground from a source that holds the
         # input common mode and feeds back a small part of the differential error alone, so neither the output
@@ -184,9 +329,11 @@ class Integrator:
         lines.append(f".nodeset {start}")
 
         # Start the opamp's own high-impedance nodes near their levels too, because from the outputs alone
-        # gmin stepping can settle on a false point at one sign of the swing
+        # gmin stepping can settle on a false point at one sign of the swing. The tail has no start: it sits a
+        # VSG of the input pair over vcm, which moves by a third of a volt over the corners, and a start away
+        # from it fails the first Newton solve and leaves the operating point to gmin stepping, several times slower
         inner = {"cms": self.vcm_v, "cmfb": self.vcm_v + INNER_OFFSET_V, "d1": self.vcm_v + INNER_OFFSET_V,
-                 "d2": self.vcm_v + INNER_OFFSET_V, "tail": TAIL_START_V}
+                 "d2": self.vcm_v + INNER_OFFSET_V}
         lines.append(".nodeset " + " ".join(f"v(xdut{tag}.{name})={value:g}" for name, value in inner.items()))
         return lines
 
@@ -207,7 +354,7 @@ DIFFERENTIAL_VOLTAGE = ["Vp lp_v outp_v dc 0 ac 1", "Vn ln_v outn_v dc 0 ac -1"]
 DIFFERENTIAL_CURRENT = ["Vpi lp_i outp_i dc 0", "Vni ln_i outn_i dc 0", "Ipi 0 lp_i dc 0 ac 1", "Ini 0 ln_i dc 0 ac -1"]
 
 
-def middlebrook(voltage, current, prefix, points=20):
+def middlebrook(voltage, current, prefix, points=20, analyse=True):
     """Loop gain from the two injections, its crossing and margin.
 
     The margin is read from the phase wrapped into -180 to 180 degrees at the crossing, so a crossing
@@ -215,8 +362,7 @@ def middlebrook(voltage, current, prefix, points=20):
     the CMFB loop opened at the load gates has a right-half-plane pole at some corners (the common-mode
     path through the bank and the input pair), and its phase rises from DC before it crosses.
     """
-    return [
-        f"ac dec {points} 1k 10G",
+    return [f"ac dec {points} 1k 10G"] * analyse + [
         f"let tv = (1 - ({voltage})) / ({voltage})",
         f"let ti = ({current}) / (1 - ({current}))",
         "let t = (tv * ti - 1) / (tv + ti + 2)",
@@ -270,11 +416,11 @@ def loopgain_deck(sizes, vcm_v, source):
     bits = sizes.bank.bits
     analyses += [f"* Bank at code {top}, the largest feedback factor"] + set_code(top, bits)
     analyses += differential_run("", "dc_gain_db", details) + set_code(0, bits)
-    for name, source, values in (("swing", "vdiff", (0.9, -0.9)), ("cm", "vcmoff", (0.03, -0.03))):
+    for name, offset, values in (("swing", "vdiff", (0.9, -0.9)), ("cm", "vcmoff", (0.03, -0.03))):
         for value in values:
-            analyses += [f"* {name} at {source} {value:+g} V", f"alter {source} dc = {value:g}"]
+            analyses += [f"* {name} at {offset} {value:+g} V", f"alter {offset} dc = {value:g}"]
             analyses += differential_run(f"{name}_", f"{name}_gain_db", points=SHIFTED_POINTS)
-        analyses.append(f"alter {source} dc = 0")
+        analyses.append(f"alter {offset} dc = 0")
     return double_injection("* loopgain: opamp loop gain in the first integrator, Middlebrook double injection",
                             source, sizes, vcm_v, DIFFERENTIAL_VOLTAGE, DIFFERENTIAL_CURRENT, analyses)
 
@@ -303,14 +449,59 @@ def single_copy(title, source, sizes, vcm_v, supply):
     return lines + integrator.shared() + [""] + integrator.copy("s") + ["Vps lp_s outp_s 0", "Vns ln_s outn_s 0", ""]
 
 
-def startup_deck(sizes, vcm_v, source, ramp_s=1e-6, stop_s=20e-6):
+def mismatch_deck(sizes, vcm_v, source):
+    """Loop gain of one copy of the integrator, both injections in turn, at bank codes 0 and 31.
+
+    A mismatch sample draws every device of a deck afresh, so the two copies of the double-injection
+    deck would be two different opamps. Here one copy carries both probes, and the voltage and the
+    current injection run one after the other, so both see the same sample.
+    """
+    integrator = Integrator(sizes, vcm_v)
+    top = 2**sizes.bank.bits - 1
+    lines = ["* mismatch: opamp loop gain in one copy of the first integrator, both injections in turn",
+             f"* Generated by leida.benches from {source}; do not edit", "",
+             "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {vcm_v:g}", f".param vcm_in={vcm_v:g}"]
+    lines += integrator.shared() + [""]
+    lines += ["* Probes: a voltage source in series with each output, a current source into each load",
+              "Vp lp_s outp_s dc 0 ac 1", "Vn ln_s outn_s dc 0 ac -1",
+              "Ip 0 lp_s dc 0 ac 0", "In 0 ln_s dc 0 ac 0"]
+    lines += integrator.copy("s") + ["", ".control"]
+    runs = 0
+    for code in (0, top):
+        voltage, current = f"ac{runs + 1}", f"ac{runs + 2}"
+        runs += 2
+        lines += [f"* Bank at code {code}"] + set_code(code, sizes.bank.bits)
+        lines += ["alter vp acmag = 1", "alter vn acmag = -1", "alter ip acmag = 0", "alter in acmag = 0",
+                  "ac dec 20 1k 10G",
+                  "alter vp acmag = 0", "alter vn acmag = 0", "alter ip acmag = 1", "alter in acmag = -1",
+                  "ac dec 20 1k 10G"]
+        lines += middlebrook(f"({voltage}.v(lp_s) - {voltage}.v(ln_s)) / 2",
+                             f"({current}.i(vp) - {current}.i(vn)) / 2", "", analyse=False)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def startup_deck(sizes, vcm_v, source, ramp_s=1e-6, stop_s=20e-6, references=False):
     """The integrator powered up from zero, for comparison with its operating point in the supply bench.
 
     The servo's corner moves up to 100 kHz, so that it settles the stage within the run, and the
-    bank's switch gates and the DAC's code sit at their final levels from the start.
+    bank's switch gates and the DAC's code sit at their final levels from the start. With references
+    set, vcm, the input common mode and V_ref ramp with the supply instead of standing at their levels.
     """
     lines = single_copy("* startup: the first integrator powered up by a supply ramp", source, sizes, vcm_v,
                         f"Vdd vdd 0 pwl(0 0 {ramp_s:g} {{vdd}})")
+    # Hold the filter's bypass closed through the run, as the power-on pulse will
+    lines = [f"Vstart {START_NET} 0 0" if line.startswith("Vstart ") else line for line in lines]
+    if references:
+        ramps = {"Vcm vcm 0 ": f"Vcm vcm 0 pwl(0 0 {ramp_s:g} {vcm_v:g})",
+                 "Vin vin 0 ": f"Vin vin 0 pwl(0 0 {ramp_s:g} {{vcm_in}})",
+                 "Vrefs nref_s 0 ": None}
+        for start, ramp in ramps.items():
+            index = next((number for number, line in enumerate(lines) if line.startswith(start)), None)
+            if index is None:
+                raise ValueError(f"the start-up deck has no {start.split()[0]} source to ramp")
+            level = lines[index].split()[-1]
+            lines[index] = ramp or f"{start}pwl(0 0 {ramp_s:g} {level})"
     lines += [".control", "alterparam servo_hz=1e5", "reset", f"tran 2n {stop_s:g}",
               "let out_cm = (v(outp_s) + v(outn_s)) / 2",
               "let idd = -i(vdd) * 1e3",
@@ -360,3 +551,44 @@ def break_cmfb(netlist, cell="opamp", net="cmfb"):
     header = header.split()
     header[1] = f"{cell}_cmfb"
     return "\n".join([" ".join(header + [net, f"{net}_break"])] + broken + [f".ends {cell}_cmfb"]) + "\n"
+
+
+# Command benches
+
+class CommandError(RuntimeError):
+    pass
+
+
+COMMITTED_DAC = ("netlist/dac_unit.spice", "netlist/dac_array.spice")
+
+
+def command_inputs(root):
+    """The header, the cell's netlist and the run folder that signoff hands a command bench, and the DAC array.
+
+    A command bench gets only its own cell's netlist, so the DAC array comes from its committed schematic.
+    """
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise CommandError(f"{missing} is not set") from None
+    dac = [Path(root) / name for name in COMMITTED_DAC]
+    for path in [header, netlist] + dac:
+        if not path.is_file():
+            raise CommandError(f"{path} missing")
+    unit, array = (path.read_text() for path in dac)
+    return header, netlist.read_text(), folder, unit + array.replace(".include dac_unit.spice", "")
+
+
+def run_drifted(deck, header, cells_text, folder, expect):
+    """Run a bench deck with every res_xhigh_po drifting by the model card's coefficient."""
+    whole = tech.with_header(deck, f".include {header}", *cells_text)
+    whole, _ = kit.with_drift(whole, tech.kit_path())
+    return spice.run(whole, folder, expect=expect, repeated=True)
+
+
+def print_figures(figures, names):
+    for name in names:
+        for value in figures[name]:
+            print(f"{name} = {value:.6g}")

@@ -13,7 +13,11 @@ PASSIVE_COLUMNS = ("library", "corner", "section", "temp_c", "r_ohm", "c_f")
 SECTIONS = {
     "ngspice": {"typical": "tt", "low": "ll", "high": "hh"},
     "combined": {"typical": "nom", "low": "low", "high": "high"},
+    "drifted": {"typical": "nom", "low": "low", "high": "high"},
 }
+
+# The combined library with the model card's drift on every res_xhigh_po body, which the design follows
+DESIGN_LIBRARY = "drifted"
 CORNERS = ("typical", "low", "high")
 REFERENCE_TEMP_C = 27.0
 
@@ -69,8 +73,104 @@ def nfet_mismatch(kit_path):
     return Mismatch(avt, factor)
 
 
+# res_xhigh_po with its body's temperature coefficient
+DRIFT_SUFFIX = "_drift"
+XHIGH = tech.model(tech.RES_XHIGH)
+XHIGH_NAME = re.compile(rf"(?<!\w)({XHIGH}(?:_\dp\d+)?)(?!\w)")
+
+
+def _subcircuit(text, name, source):
+    """The lines of one .subckt of a model file, from its header to its .ends."""
+    start = re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.M | re.I)
+    if not start:
+        raise KitError(f"{source}: no subcircuit {name}")
+    end = re.compile(rf"^\.ends\s+{re.escape(name)}\s*$", re.M | re.I).search(text, start.end())
+    if not end:
+        raise KitError(f"{source}: subcircuit {name} has no .ends")
+    return text[start.start():end.end()].splitlines()
+
+
+def _drifted_body(lines, source):
+    """The core subcircuit with the body model's coefficient moved onto the body instance.
+
+    The body's value depends on its own voltage, so ngspice makes it a behavioural resistor and drops the
+    coefficient of its model card, while it keeps one given on the instance. Measured against 27 C, the
+    simulator's nominal temperature, so every 27 C value stays as it was.
+    """
+    card = next((line for line in lines if re.match(r"^\.model\s+resbody\s", line, re.I)), None)
+    if card is None:
+        raise KitError(f"{source}: {XHIGH} has no .model resbody card")
+    terms = {}
+    for name in ("tc1", "tc2"):
+        match = re.search(rf"\b{name}\s*=\s*(\{{[^}}]*\}}|[^\s{{}}]+)", card)
+        if not match:
+            raise KitError(f"{source}: the resbody card gives no {name}")
+        terms[name] = match.group(1)
+
+    # Find the body instance and the continuation lines that end it
+    first = next((index for index, line in enumerate(lines) if re.match(r"^rbody\s+\S+\s+\S+\s+resbody\s", line, re.I)),
+                 None)
+    if first is None:
+        raise KitError(f"{source}: {XHIGH} has no rbody instance on the resbody model")
+    last = first
+    while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+        last += 1
+    drifted = list(lines)
+    drifted[last] = f"{lines[last].rstrip()} tc1={terms['tc1']} tc2={terms['tc2']}"
+    return drifted
+
+
+def drifted_resistor(kit_path):
+    """Subcircuits of res_xhigh_po and of its width wrappers, renamed, whose bodies drift as the model card says."""
+    kit_path = Path(kit_path)
+    models = kit_path / tech.RESISTOR_MODELS
+    wrappers_path = kit_path / tech.RESISTOR_WRAPPERS
+    core = _drifted_body(_subcircuit(_read(models), XHIGH, models.name), models.name)
+    text = _read(wrappers_path)
+    names = sorted(set(re.findall(rf"^\.subckt\s+({XHIGH}_\dp\d+)\s", text, re.M | re.I)))
+    if not names:
+        raise KitError(f"{wrappers_path.name}: no width wrappers of {XHIGH}")
+    lines = core
+    for name in names:
+        lines += _subcircuit(text, name, wrappers_path.name)
+    return "\n".join(XHIGH_NAME.sub(lambda match: match.group(1) + DRIFT_SUFFIX, line) for line in lines) + "\n"
+
+
+def with_drift(deck, kit_path, required=True):
+    """The deck with every res_xhigh_po instance on the drifted copy, and how many it moved.
+
+    The copy is defined just ahead of the deck's .end. A deck with no .end is refused, and so is one with
+    no such instance unless required is off, because a drift that reaches nothing is then a mistake in
+    the bench.
+    """
+    lines = deck.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise KitError("the deck has no .end line to put the drifted resistor ahead of")
+    moved = 0
+    rewritten = []
+    for line in lines:
+        if line.lstrip().startswith("*"):
+            rewritten.append(line)
+            continue
+        line, count = XHIGH_NAME.subn(lambda match: match.group(1) + DRIFT_SUFFIX, line)
+        moved += count
+        rewritten.append(line)
+    if not moved:
+        if required:
+            raise KitError(f"the deck holds no {XHIGH} instance to drift")
+        return deck, 0
+    end = ends[-1]
+    rewritten[end:end] = drifted_resistor(kit_path).splitlines()
+    return "\n".join(rewritten) + "\n", moved
+
+
 class Passives:
-    """res_xhigh_po and cap_mim_m3_1 values from ngspice runs, by library, corner and temperature."""
+    """res_xhigh_po and cap_mim_m3_1 values from ngspice runs, by library, corner and temperature.
+
+    The libraries are the kit's ngspice library, its combined library as the sign-off header includes it,
+    and the combined library with the drift of the model card on every res_xhigh_po body (with_drift).
+    """
 
     def __init__(self, path, values):
         self.path = Path(path)
@@ -80,7 +180,7 @@ class Passives:
     def temperatures(self):
         return tuple(sorted({temp for _, _, temp in self._values}))
 
-    def values(self, corner, temp_c, library="ngspice"):
+    def values(self, corner, temp_c, library=DESIGN_LIBRARY):
         """Resistance in ohm and capacitance in F of one run."""
         if library not in SECTIONS:
             raise KitError(f"{self.path.name}: no library {library!r}, choose from {', '.join(SECTIONS)}")
@@ -92,14 +192,14 @@ class Passives:
                            + ", ".join(f"{temp:g}" for temp in self.temperatures) + " C")
         return self._values[key]
 
-    def resistor_ratio(self, corner, temp_c, library="ngspice"):
+    def resistor_ratio(self, corner, temp_c, library=DESIGN_LIBRARY):
         """Resistance against the typical corner at 27 C of the same library."""
         return self.values(corner, temp_c, library)[0] / self.values("typical", REFERENCE_TEMP_C, library)[0]
 
-    def capacitor_ratio(self, corner, temp_c, library="ngspice"):
+    def capacitor_ratio(self, corner, temp_c, library=DESIGN_LIBRARY):
         return self.values(corner, temp_c, library)[1] / self.values("typical", REFERENCE_TEMP_C, library)[1]
 
-    def drift(self, temp_c, calibration_c, library="ngspice"):
+    def drift(self, temp_c, calibration_c, library=DESIGN_LIBRARY):
         """Typical resistance at temp_c against its value at the calibration temperature."""
         reference = self.resistor_ratio("typical", calibration_c, library)
         return self.resistor_ratio("typical", temp_c, library) / reference
@@ -113,13 +213,13 @@ class Passives:
         temps = [temp for temp in self.temperatures if temp_min_c <= temp <= temp_max_c]
         return [(corner, temp) for corner in CORNERS for temp in temps]
 
-    def rc_span(self, temp_min_c, temp_max_c, library="ngspice"):
+    def rc_span(self, temp_min_c, temp_max_c, library=DESIGN_LIBRARY):
         """Smallest and largest RC against typical, with R and C taken at the same corner."""
         products = [self.resistor_ratio(corner, temp, library) * self.capacitor_ratio(corner, temp, library)
                     for corner, temp in self.span_points(temp_min_c, temp_max_c)]
         return min(products), max(products)
 
-    def lowest_resistor(self, temp_min_c, temp_max_c, library="ngspice"):
+    def lowest_resistor(self, temp_min_c, temp_max_c, library=DESIGN_LIBRARY):
         """Smallest resistance ratio with its corner and temperature."""
         return min((self.resistor_ratio(corner, temp, library), corner, temp)
                    for corner, temp in self.span_points(temp_min_c, temp_max_c))

@@ -121,13 +121,14 @@ def system_section(system, candidates, chosen, record, folder, command):
         f"| State scale factors | {', '.join(f'{value:.4f}' for value in chosen.factors)} | simulated |",
         f"| Maximum stable amplitude | {chosen.max_stable_dbfs:g} dBFS | simulated |",
         f"| RC over the R and C corners, {design.system.temp_min_c:g} to {design.system.temp_max_c:g} C | "
-        f"x{system.span_low:.3f} to x{system.span_high:.3f} of typical (kit's ngspice library) | ngspice |",
+        f"x{system.span_low:.3f} to x{system.span_high:.3f} of typical (res_xhigh_po with the model card's "
+        "coefficient) | ngspice |",
         f"| Tuning bank | {system.tuning.low:.2f} to {system.tuning.high:.2f} of nominal C, "
         f"{system.tuning.bits} bits, step {system.tuning.step:.4f} | computed |",
         f"| Largest residual after tuning | {100 * system.residual_max:.2f} % | computed |",
         f"| R drift after calibration at {design.system.calibration_temp_c:g} C | "
         f"x{system.drift_hot:.3f} at {design.system.temp_max_c:g} C, x{system.drift_cold:.3f} at "
-        f"{design.system.temp_min_c:g} C (res_xhigh_po in the kit's ngspice library) | ngspice |",
+        f"{design.system.temp_min_c:g} C (res_xhigh_po with the model card's coefficient) | ngspice |",
         f"| R drift in the combined library of the sign-off header | x{system.signoff_drift_hot:.4f} at "
         f"{design.system.temp_max_c:g} C, x{system.signoff_drift_cold:.4f} at {design.system.temp_min_c:g} C "
         "| ngspice |",
@@ -141,10 +142,14 @@ def system_section(system, candidates, chosen, record, folder, command):
         "keep the code set at the calibration temperature while R drifts.", "",
         "| H_inf | " + " | ".join(names) + " | verdict |", "|---" * (len(names) + 2) + "|",
     ]
+    unstable = min((candidate.h_inf for candidate in candidates if getattr(candidate, "unstable", False)),
+                   default=None)
     for candidate in candidates:
         cells = [study_cell(candidate.cells[name], design.system.sndr_min_db) if name in candidate.cells
                  else "not run" for name in names]
         verdict = "chosen" if candidate is chosen else ("meets the floor" if candidate.feasible else candidate.why)
+        if candidate is not chosen and candidate.feasible and unstable is not None and candidate.h_inf > unstable:
+            verdict = f"meets the floor, but lies above the unstable H_inf {unstable:g}"
         lines.append(f"| {candidate.h_inf:g} | " + " | ".join(cells) + f" | {verdict} |")
     lines += ["", "![NTF](ntf.png)", "", "![Output spectrum](psd.png)", "", "![SNDR against amplitude](sndr.png)", ""]
     return "\n".join(lines)

@@ -10,6 +10,8 @@ DEFAULT_KIT = "sky130A"
 COMBINED_LIBRARY = "libs.tech/combined/sky130.lib.spice"
 NGSPICE_LIBRARY = "libs.tech/ngspice/sky130.lib.spice"
 CONTINUOUS_MODELS = "libs.tech/combined/continuous"
+RESISTOR_MODELS = "libs.tech/combined/continuous/models_resistors.spice"
+RESISTOR_WRAPPERS = "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
 
 
 def pdk_root():
@@ -32,6 +34,7 @@ NFET_LVT = "nfet_01v8_lvt"
 PFET = "pfet_01v8"
 PFET_LVT = "pfet_01v8_lvt"
 RES_XHIGH = "res_xhigh_po"
+RES_HIGH = "res_high_po"
 RES_GENERIC = "res_generic_po"
 MIM_CAP = "cap_mim_m3_1"
 
@@ -55,6 +58,8 @@ def magic_device(device):
 MIM_CAP_F_PER_UM2 = 2e-15
 XHIGH_SHEET_OHM = 2000.0
 XHIGH_WIDTH_UM = 0.35
+HIGH_SHEET_OHM = 325.0
+HIGH_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 GENERIC_PO_SHEET_OHM = 48.2
 SWITCH_L_MIN_UM = 0.15
 NFET_W_MIN_UM = 0.42

@@ -97,13 +97,14 @@ def test_sizing_chain_by_hand(monkeypatch, mismatch):
     sizes = dac.size_dac(design, "unused", log=print)
 
     assert sizes.unit_current_a == pytest.approx(1 / 140e3)
-    # Lowest res_xhigh_po: ll at 85 C, 57751.2 / 73543.97 = 0.785261, so 7.142857 uA / 0.785261 = 9.09616 uA
-    assert sizes.largest_current_a == pytest.approx(9.09616e-6, rel=1e-5)
+    # Lowest res_xhigh_po with the model card's drift: low at 85 C, 54669.64 / 73524.77 = 0.743554, so
+    # 7.142857 uA / 0.743554 = 9.60637 uA
+    assert sizes.largest_current_a == pytest.approx(9.60637e-6, rel=1e-5)
 
-    # Headroom references: low corner at each temperature, 69400.89 / 73543.97 = 0.943665 at -40 C
+    # Headroom references: low corner at each temperature, 72936.52 / 73524.77 = 0.991999 at -40 C
     for process in ("ss", "ff"):
-        assert reference_current(calls[f"dac_headroom_{process}_85"]) == pytest.approx(9.09616e-6, rel=1e-5)
-        assert reference_current(calls[f"dac_headroom_{process}_-40"]) == pytest.approx(7.56927e-6, rel=1e-5)
+        assert reference_current(calls[f"dac_headroom_{process}_85"]) == pytest.approx(9.60637e-6, rel=1e-5)
+        assert reference_current(calls[f"dac_headroom_{process}_-40"]) == pytest.approx(7.20047e-6, rel=1e-5)
     assert sizes.source_ratio == pytest.approx(0.475)
 
     # Hand: L from sigma = 5 * A_VT * factor / sqrt(W L), W = 0.475 L

@@ -2,6 +2,8 @@
 
 from dataclasses import replace
 
+import pytest
+
 from leida.cells.dac import array_placement
 from leida.netlist import writer
 from leida.sizing.dac import DacSizes
@@ -68,3 +70,35 @@ def test_flat_netlist_puts_the_unit_ahead_of_the_array():
     assert ".include" not in text
     assert text.index(".subckt dac_unit ") < text.index(".subckt dac_array ")
     assert text.count(".subckt dac_unit ") == 1
+
+
+# Fingered devices
+
+def test_fingered_device_is_written_as_its_fingers():
+    from leida.netlist.format import elements
+    from leida.sizing.opamp import Device
+    lines = elements([Device("MT", "pfet_01v8", "tail", "ibias", "vdd", "vdd", 124.0, 1.0, 20),
+                      Device("MB", "pfet_01v8", "ibias", "ibias", "vdd", "vdd", 6.2, 1.0, 1)], [])
+    assert lines == ["XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6.2 l=1 m=20",
+                     "XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6.2 l=1"]
+
+
+def test_one_wide_device_takes_another_model_bin_than_its_fingers(tmp_path):
+    # A 124 um PMOS source mirrored from a 6.2 um diode: written as one device it carries about 8 % less
+    from leida import spice, tech
+    from tests import conftest
+    header = tech.corner_header(str(conftest.KIT), "ff", "low", "low", 85, 1.62)
+    pfet = tech.model(tech.PFET)
+    lines = ["* mirror written three ways", header, "Vdd vdd 0 1.62", "Ib g 0 10u",
+             f"XMB g g vdd vdd {pfet} w=6.2 l=1",
+             "Vw w 0 0.65", f"XW w g vdd vdd {pfet} w=124 l=1",
+             "Vm m 0 0.65", f"XM m g vdd vdd {pfet} w=6.2 l=1 m=20",
+             "Vf f 0 0.65"]
+    lines += [f"XF{index} f g vdd vdd {pfet} w=6.2 l=1" for index in range(20)]
+    lines += [".control", "op", "let wide = i(vw) * 1e6", "let times = i(vm) * 1e6", "let fingers = i(vf) * 1e6",
+              "echo wide_ua = $&wide", "echo times_ua = $&times", "echo fingers_ua = $&fingers", ".endc", ".end", ""]
+    figures = spice.run("\n".join(lines), tmp_path / "mirror", expect=("wide_ua", "times_ua", "fingers_ua"))
+    print(f"ff_rc_low 85 C: one 124 um device {figures['wide_ua']:.2f} uA, m=20 {figures['times_ua']:.2f} uA, "
+          f"20 fingers {figures['fingers_ua']:.2f} uA")
+    assert figures["times_ua"] == pytest.approx(figures["fingers_ua"], rel=1e-6)
+    assert figures["wide_ua"] < 0.95 * figures["fingers_ua"]

@@ -8,8 +8,9 @@ import pytest
 
 from tests import conftest
 
-from leida import spice, tech
-from leida.benches import SERVO_HZ, BreakError, break_cmfb, cmfb_deck, loopgain_deck, startup_deck, supply_deck
+from leida import kit, spice, tech
+from leida.benches import (SERVO_HZ, BreakError, break_cmfb, cmfb_deck, loopgain_deck, mismatch_deck, startup_deck,
+                           supply_deck)
 from leida.design import load_design
 from leida.netlist.writer import flat, schematic
 from leida.sizing import opamp as sizing
@@ -52,12 +53,17 @@ def integrator(design, tmp_path_factory):
     return Sizes(design="proving", dac=proving_sizes().dac, opamp=amplifier, bank=bank)
 
 
-def bench(sizes, deck, folder, expect, point=("tt", "nom", 27), opamp=None):
-    """Run a bench deck on the schematics of the sizes at one corner, every printed value kept."""
+def bench(sizes, deck, folder, expect, point=("tt", "nom", 27), opamp=None, drifted=False):
+    """Run a bench deck on the schematics of the sizes at one corner, every printed value kept.
+
+    With drifted set, every res_xhigh_po moves by the model card's coefficient.
+    """
     header = tech.corner_header(KIT, point[0], point[1], point[1], point[2], 1.62)
     opamp = schematic("opamp", sizes.opamp, "test") if opamp is None else opamp
-    return spice.run(tech.with_header(deck, header, opamp, flat("dac_array", sizes, "test")), folder, expect=expect,
-                     repeated=True)
+    deck = tech.with_header(deck, header, opamp, flat("dac_array", sizes, "test"))
+    if drifted:
+        deck, _ = kit.with_drift(deck, KIT)
+    return spice.run(deck, folder, expect=expect, repeated=True)
 
 
 # Resistor lengths and widths
@@ -293,17 +299,77 @@ def test_netlist_has_every_device():
     assert "XCC1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16" in text
 
 
-def test_cmfb_command_fails_without_its_inputs(tmp_path):
+@pytest.mark.parametrize("command", ["cmfb", "drift", "mismatch"])
+def test_command_fails_without_its_inputs(command, tmp_path):
     import os
     import subprocess
     import sys
+    script = str(ROOT / f"benches/{command}.py")
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "benches/cmfb.py")], env=env, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
     assert result.returncode == 1 and "is not set" in result.stderr
     env.update(SIGNOFF_HEADER=str(tmp_path / "none.spice"), SIGNOFF_NETLIST=str(tmp_path / "none.spice"),
                SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(ROOT / "benches/cmfb.py")], env=env, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
     assert result.returncode == 1 and "missing" in result.stderr
+
+    # Fail on a netlist that ngspice cannot run
+    header = tmp_path / "header.spice"
+    header.write_text(tech.corner_header(KIT, "tt", "nom", "nom", 27, 1.62) + "\n")
+    netlist = tmp_path / "opamp.spice"
+    netlist.write_text(".subckt opamp inp inn outp outn vcm vdd vss\nXM1 outp inp vss vss nokit_fet w=1 l=1\n"
+                       ".ends opamp\n")
+    env.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+    print(f"{command}: {result.stderr.strip()[:200]}")
+    assert result.returncode == 1 and f"{command}:" in result.stderr
+
+
+# One copy for mismatch
+
+def test_single_copy_agrees_with_the_probe(integrator, tmp_path):
+    figures = ("ugf_mhz", "pm_deg")
+    probe = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / "probe", figures)
+    single = bench(integrator, mismatch_deck(integrator, 0.65, "test"), tmp_path / "single", figures)
+    for name in figures:
+        print(f"{name}: two copies {probe[name][:2]}, one copy with the injections in turn {single[name]}")
+        assert single[name] == pytest.approx(probe[name][:2], rel=1e-4)
+
+
+def test_two_copies_draw_different_mismatch(integrator, tmp_path):
+    # Each copy of the double-injection deck is its own sample, so its two opamps differ
+    deck = loopgain_deck(integrator, 0.65, "test")
+    deck = deck[:deck.index(".control")] + "\n".join([
+        ".control", "op", "let offset_v = (v(vgp_v) - v(vgn_v)) * 1e3", "let offset_i = (v(vgp_i) - v(vgn_i)) * 1e3",
+        "echo offset_v_mv = $&offset_v", "echo offset_i_mv = $&offset_i", ".endc", ".end", ""])
+    header = tech.corner_header(KIT, "tt", "nom", "nom", 27, 1.62).replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")
+    text = tech.with_header(deck, header, ".option seed=3", schematic("opamp", integrator.opamp, "test"),
+                            flat("dac_array", integrator, "test"))
+    figures = spice.run(text, tmp_path / "copies", expect=("offset_v_mv", "offset_i_mv"))
+    print(f"virtual-ground offset, seed 3: {figures['offset_v_mv']:.3f} mV in the voltage copy, "
+          f"{figures['offset_i_mv']:.3f} mV in the current copy")
+    assert abs(figures["offset_v_mv"] - figures["offset_i_mv"]) > 0.1
+    assert mismatch_deck(integrator, 0.65, "test").count(" opamp\n") == 1
+
+
+# The DAC reference
+
+def test_reference_follows_its_resistor(integrator, tmp_path):
+    # iref = V_ref / R_ref, and R_ref is drawn like the input resistor: against tt 27 C it moves as the table's unit
+    deck = supply_deck(integrator, 0.65, "test").replace(
+        "echo idd_ma = $&idd", "let iref = -i(vrefs) * 1e6\necho iref_ua = $&iref\necho idd_ma = $&idd")
+    corners = {"nom": "typical", "low": "low", "high": "high"}
+    table = kit.passives()
+    currents = {}
+    for point in (("tt", "nom", 27), ("ss", "low", 85), ("ff", "high", -40)):
+        figures = bench(integrator, deck, tmp_path / "_".join(map(str, point)), ("iref_ua",), point=point, drifted=True)
+        currents[point] = figures["iref_ua"][0]
+    typical = currents[("tt", "nom", 27)]
+    for point, current in currents.items():
+        ratio = table.resistor_ratio(corners[point[1]], point[2])
+        print(f"{point}: iref {current:.4f} uA, x{current / typical:.4f} of tt 27 C against 1 / {ratio:.4f} = "
+              f"x{1 / ratio:.4f}")
+        assert current / typical == pytest.approx(1 / ratio, rel=0.01)
 
 
 # Prediction against the bench
@@ -330,6 +396,42 @@ def test_nulling_resistor_from_the_formula_has_the_best_margin(integrator, tmp_p
         margins[factor] = figures["pm_deg"][0]
         print(f"Rz x{factor:g}: {figures['ugf_mhz'][0]:.1f} MHz, {figures['pm_deg'][0]:.1f} deg at code 0, tt 27 C")
     assert margins[1.0] > margins[0.5] and margins[1.0] > margins[2.0]
+
+
+def final_sizes():
+    """The proving case's final opamp, bank and DAC, as the case file holds them."""
+    import json
+    from leida.sizing.bank import BankSizes
+    from leida.sizing.dac import DacSizes
+    record = json.loads((ROOT / "tests/cases/proving_opamp.json").read_text())
+    return Sizes(design="proving", dac=DacSizes(**record["dac"]), opamp=sizing.OpampSizes.from_dict(record["opamp"]),
+                 bank=BankSizes.from_dict(record["bank"]))
+
+
+@pytest.mark.parametrize("point", [("ss", "high", -40), ("ff", "low", 85)])
+@pytest.mark.parametrize("references", [False, True], ids=["references_standing", "references_ramped"])
+def test_final_integrator_starts_up_from_a_supply_ramp(point, references, tmp_path):
+    # vcm, the input common mode and V_ref come up with the supply when they ramp
+    sizes = final_sizes()
+    name = "_".join(map(str, point))
+    settled = bench(sizes, supply_deck(sizes, 0.65, "test"), tmp_path / f"op_{name}", ("idd_ma", "output_cm_v"),
+                    point=point, drifted=True)
+    ramp = bench(sizes, startup_deck(sizes, 0.65, "test", references=references), tmp_path / f"ramp_{name}",
+                 ("end_idd_ma", "end_output_cm_v"), point=point, drifted=True)
+    print(f"{name}, references {'ramped' if references else 'standing'}: after the ramp {ramp['end_idd_ma'][0]:.4f} mA "
+          f"and output common mode {ramp['end_output_cm_v'][0]:.4f} V, operating point {settled['idd_ma'][0]:.4f} mA "
+          f"and {settled['output_cm_v'][0]:.4f} V")
+    assert ramp["end_idd_ma"][0] == pytest.approx(settled["idd_ma"][0], rel=0.02)
+    assert ramp["end_output_cm_v"][0] == pytest.approx(settled["output_cm_v"][0], abs=0.01)
+
+
+def test_references_ramp_in_the_start_up_deck():
+    sizes = final_sizes()
+    deck = startup_deck(sizes, 0.65, "test", references=True)
+    assert "Vcm vcm 0 pwl(0 0 1e-06 0.65)" in deck
+    assert "Vin vin 0 pwl(0 0 1e-06 {vcm_in})" in deck
+    assert re.search(r"^Vrefs nref_s 0 pwl\(0 0 1e-06 [\d.]+\)$", deck, re.M)
+    assert "pwl" not in startup_deck(sizes, 0.65, "test").split("Vdd vdd 0 ")[1].split("\n", 1)[1]
 
 
 @pytest.mark.parametrize("point", [("ss", "high", -40), ("ff", "low", 85)])

@@ -25,13 +25,14 @@ def proving():
 
 
 def write_table(path, resistance, capacitance=None):
-    """A table with the given ngspice values; the combined library is held at typical."""
+    """A table with the given values in the library that the design follows; the others are held at typical."""
     lines = ["# test table", ",".join(kit.PASSIVE_COLUMNS)]
     for library, sections in kit.SECTIONS.items():
         for corner in kit.CORNERS:
             for temp in TEMPS:
-                ohm = resistance.get((corner, temp), 1000.0) if library == "ngspice" else 1000.0
-                farad = (capacitance or {}).get(corner, 1e-12) if library == "ngspice" else 1e-12
+                chosen = library == kit.DESIGN_LIBRARY
+                ohm = resistance.get((corner, temp), 1000.0) if chosen else 1000.0
+                farad = (capacitance or {}).get(corner, 1e-12) if chosen else 1e-12
                 lines.append(f"{library},{corner},{sections[corner]},{temp},{ohm},{farad}")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -40,23 +41,24 @@ def write_table(path, resistance, capacitance=None):
 # Derived figures of the proving case
 
 def test_drift_by_hand(proving):
-    # tt, ngspice library: 67943 / 73544 = 0.92384 at 85 C and 81648 / 73544 = 1.11019 at -40 C
-    assert proving.drift_hot == pytest.approx(0.92384, abs=1e-3)
-    assert proving.drift_cold == pytest.approx(1.11019, abs=1e-3)
+    # tt, model card's coefficient on the body: 63673.4 / 73524.8 = 0.86601 at 85 C, 86537.9 / 73524.8 = 1.17699
+    # at -40 C; the card alone gives 0.86582 and 1.17761, and the heads drift less
+    assert proving.drift_hot == pytest.approx(0.86601, abs=1e-3)
+    assert proving.drift_cold == pytest.approx(1.17699, abs=1e-3)
     print(f"drift x{proving.drift_hot:.4f} at 85 C, x{proving.drift_cold:.4f} at -40 C")
 
 
 def test_rc_span_and_tuning_by_hand(proving):
-    # Lowest: ll at 85 C, 57751.2 / 73543.97 * 179.7322 / 206.5823 = 0.785261 * 0.870025 = 0.683198
-    # Highest: hh at -40 C, 93895.32 / 73543.97 * 233.8667 / 206.5823 = 1.276722 * 1.132076 = 1.445347
-    assert proving.span_low == pytest.approx(0.683198, abs=1e-5)
-    assert proving.span_high == pytest.approx(1.445347, abs=1e-5)
+    # Lowest: low at 85 C, 54669.64 / 73524.77 * 179.9634 / 206.045 = 0.743554 * 0.873418 = 0.649433
+    # Highest: high at -40 C, 100360.4 / 73524.77 * 234.0609 / 206.045 = 1.364987 * 1.135970 = 1.550586
+    assert proving.span_low == pytest.approx(0.649433, abs=1e-5)
+    assert proving.span_high == pytest.approx(1.550586, abs=1e-5)
 
-    # Bank: floor(100 / 1.445347) / 100 = 0.69 and ceil(100 / 0.683198) / 100 = 1.47
-    assert (proving.tuning.low, proving.tuning.high) == (0.69, 1.47)
+    # Bank: floor(100 / 1.550586) / 100 = 0.64 and ceil(100 / 0.649433) / 100 = 1.54
+    assert (proving.tuning.low, proving.tuning.high) == (0.64, 1.54)
     names = [name for name, _, _ in proving.columns()]
-    assert names[:5] == ["x0.683 untuned", "x1", "x1.445 untuned", "x0.683 tuned", "x1.445 tuned"]
-    print(f"RC x{proving.span_low:.4f} to x{proving.span_high:.4f}, bank 0.69 to 1.47")
+    assert names[:5] == ["x0.649 untuned", "x1", "x1.551 untuned", "x0.649 tuned", "x1.551 tuned"]
+    print(f"RC x{proving.span_low:.4f} to x{proving.span_high:.4f}, bank 0.64 to 1.54")
 
 
 def test_signoff_library_holds_resistor_flat(table, proving):
@@ -87,11 +89,11 @@ def test_report_names_the_source(proving, tmp_path):
               "sndr_ideal_peak_db": 70.0, "opamp_targets": targets}
     text = report.system_section(proving, [candidate], candidate, record, tmp_path, "leida system test")
 
-    assert "model card" not in text
-    assert "| x0.683 to x1.445 of typical (kit's ngspice library) | ngspice |" in text
-    assert "x0.924 at 85 C, x1.110 at -40 C (res_xhigh_po in the kit's ngspice library) | ngspice |" in text
+    assert "kit's ngspice library" not in text
+    assert "| x0.649 to x1.551 of typical (res_xhigh_po with the model card's coefficient) | ngspice |" in text
+    assert "x0.866 at 85 C, x1.177 at -40 C (res_xhigh_po with the model card's coefficient) | ngspice |" in text
     assert "| R drift in the combined library of the sign-off header | x0.9998 at 85 C, x0.9999 at -40 C |" in text
-    assert "| H_inf | x0.683 untuned | x1 | x1.445 untuned | x0.683 tuned | x1.445 tuned |" in text
+    assert "| H_inf | x0.649 untuned | x1 | x1.551 untuned | x0.649 tuned | x1.551 tuned |" in text
     assert "ideal integrators, -2, -1.5, -1 dBFS | x1.445 tuned 0.90 dB, tuned, 85 C unstable | simulated |" in text
     assert "| 74.77 dB with ideal integrators, 74.06 dB with a 100 dB, 640 MHz opamp | simulated |" in text
     assert ("| Opamp UGF the loop needs at x1.445 tuned (DC gain held at 100 dB) | 61.7 MHz, under 0.5 dB of peak "
@@ -122,7 +124,7 @@ def test_table_matches_live_run(table, tmp_path):
         ".endc", ".end", ""])
     print("running ngspice at tt 85 C")
     figures = spice.run(deck, tmp_path / "live", ["resistance", "capacitance"])
-    stored = table.values("typical", 85)
+    stored = table.values("typical", 85, "ngspice")
     print(f"R {figures['resistance']:.1f} ohm against {stored[0]:.1f}, "
           f"C {figures['capacitance'] * 1e15:.3f} fF against {stored[1] * 1e15:.3f}")
     assert figures["resistance"] == pytest.approx(stored[0], rel=1e-3)
@@ -175,8 +177,8 @@ def test_unstored_temperature_fails(table, temp_min, temp_max):
 @pytest.mark.parametrize("call, message", [
     (lambda table: table.resistor_ratio("slow", 27), "no corner 'slow'"),
     (lambda table: table.capacitor_ratio("typical", 27, "nokit"), "no library 'nokit'"),
-    (lambda table: table.resistor_ratio("typical", 26), "no ngspice typical row at 26 C"),
-    (lambda table: table.drift(85, 28), "no ngspice typical row at 28 C"),
+    (lambda table: table.resistor_ratio("typical", 26), "no drifted typical row at 26 C"),
+    (lambda table: table.drift(85, 28), "no drifted typical row at 28 C"),
 ])
 def test_unknown_lookup_fails(table, call, message):
     with pytest.raises(kit.KitError, match=message):
@@ -195,7 +197,7 @@ GARBLES = {
     "missing reference": (lambda lines: [line for line in lines if ",27," not in line],
                           r"rows missing for ngspice typical 27 C"),
     "truncated line": (lambda lines: lines[:-1] + [lines[-1].rsplit(",", 1)[0]],
-                       r":20: 5 fields where the header has 6"),
+                       r":30: 5 fields where the header has 6"),
     "text value": (lambda lines: replace_line(lines, "ngspice,typical,tt,85,",
                                               "ngspice,typical,tt,85,high,2.065823e-13"),
                    r"r_ohm 'high' is not a number"),
@@ -214,8 +216,8 @@ GARBLES = {
                        r"unknown corner 'fast'"),
     "wrong section": (lambda lines: [line.replace(",low,ll,", ",low,hh,") for line in lines],
                       r"ngspice low runs section 'll', not 'hh'"),
-    "repeated row": (lambda lines: lines + [lines[2]], r":21: ngspice typical at -40 C repeats"),
-    "no header": (lambda lines: lines[:1] + lines[2:], r":2: header library"),
+    "repeated row": (lambda lines: lines + [lines[3]], r":31: ngspice typical at -40 C repeats"),
+    "no header": (lambda lines: lines[:2] + lines[3:], r":3: header library"),
     "empty": (lambda lines: lines[:1], r"no header line"),
 }
 

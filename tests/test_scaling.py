@@ -141,3 +141,38 @@ def test_scale_rejects_a_wrong_factor_count():
     ntf = synthesize(3, 16, 2.0, 3)
     with pytest.raises(ValueError):
         scale(realize(ntf, 0.5), ntf, [1.0, 2.0], 4.0)
+
+
+# Choice of H_inf
+
+def candidates(pattern):
+    """Candidates from (h_inf, feasible, unstable) triples."""
+    from leida.system.synthesis import Candidate
+    return [Candidate(h_inf=h_inf, ntf=None, loop_filter=None, feasible=feasible, unstable=unstable)
+            for h_inf, feasible, unstable in pattern]
+
+
+def designer():
+    from leida.system.synthesis import SystemDesign
+    chooser = SystemDesign.__new__(SystemDesign)
+    chooser.log = print
+    return chooser
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_stops_below_the_first_unstable_candidate(order):
+    # 2.5 stays stable in its records, but 2.25 went unstable, so 2.5 sits near the edge
+    pattern = [(1.5, False, False), (1.75, True, False), (2.0, True, False), (2.25, False, True), (2.5, True, False)]
+    assert designer().choose(candidates(pattern[::order])).h_inf == 2.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_takes_the_largest_under_a_floor_miss(order):
+    # A miss of the SNDR floor, unlike instability, says nothing about the candidates above it
+    pattern = [(1.5, False, False), (1.75, True, False), (2.0, False, False), (2.25, True, False)]
+    assert designer().choose(candidates(pattern[::order])).h_inf == 2.25
+
+
+def test_choice_with_nothing_under_the_unstable_one_fails():
+    with pytest.raises(RuntimeError, match="below the smallest one that went unstable"):
+        designer().choose(candidates([(1.5, False, True), (2.0, True, False)]))

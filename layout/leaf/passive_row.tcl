@@ -35,14 +35,17 @@ proc row_device_table {} {
             error "device entry $entry is not kind/w/l/first/second"
         }
         lassign $fields kind w l first second
-        if {$kind ni {mim xhigh generic}} {
-            error "device entry $entry: kind $kind is not mim, xhigh or generic"
+        if {$kind ni {mim xhigh high generic}} {
+            error "device entry $entry: kind $kind is not mim, xhigh, high or generic"
         }
         if {![string is double -strict $w] || ![string is double -strict $l]} {
             error "device entry $entry: w and l must be numbers in um"
         }
         if {$kind eq "xhigh" && abs($w - 0.35) > 1e-6} {
             error "device entry $entry: the kit's xhigh resistor is 0.35 um wide"
+        }
+        if {$kind eq "high" && [row_width_name $w] eq ""} {
+            error "device entry $entry: the kit's high resistor is 0.35, 0.69, 1.41, 2.85 or 5.73 um wide"
         }
         if {$first ni $top_nets} {
             error "device entry $entry: first terminal $first has no bus in top ($top)"
@@ -58,6 +61,16 @@ proc row_device_table {} {
     return $table
 }
 
+# Kit name of a poly resistor width, such as 0p69, or nothing for a width the kit does not draw
+proc row_width_name {w} {
+    foreach width {0.35 0.69 1.41 2.85 5.73} {
+        if {abs($w - $width) < 1e-6} {
+            return [string map {. p} $width]
+        }
+    }
+    return ""
+}
+
 # Kit generator and parameters of one device
 proc row_kit_device {kind w l} {
     switch -- $kind {
@@ -66,6 +79,9 @@ proc row_kit_device {kind w l} {
         }
         xhigh {
             return [list sky130_fd_pr__res_xhigh_po_0p35 [list w $w l $l guard 0]]
+        }
+        high {
+            return [list sky130_fd_pr__res_high_po_[row_width_name $w] [list w $w l $l guard 0]]
         }
         generic {
             return [list sky130_fd_pr__res_generic_po [list w $w l $l guard 0]]

@@ -22,7 +22,7 @@ PASSIVE_ROWS = (
     ("sense", ("RS1", "CS1", "CS2", "RS2")),
     ("bias_resistor", ("RB",)),
 )
-PASSIVE_KINDS = {tech.MIM_CAP: "mim", tech.RES_XHIGH: "xhigh", tech.RES_GENERIC: "generic"}
+PASSIVE_KINDS = {tech.MIM_CAP: "mim", tech.RES_XHIGH: "xhigh", tech.RES_HIGH: "high", tech.RES_GENERIC: "generic"}
 
 # Floors of the layout, bottom first
 FLOORS = (

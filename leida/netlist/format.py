@@ -10,7 +10,14 @@ def number(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
-def instance(name, nodes, model, w_um, l_um):
+def instance(name, nodes, model, w_um, l_um, fingers=1):
+    """One kit instance; a device of several fingers is one finger's width times m, as the layout draws it.
+
+    The kit bins its transistor models by the width of one device, so a single device of the whole
+    width would take another bin than the drawn fingers (8 % less current in a 124 um PMOS source).
+    """
+    if fingers > 1:
+        return f"{name} {' '.join(nodes)} {model} w={number(w_um / fingers)} l={number(l_um)} m={fingers}"
     return f"{name} {' '.join(nodes)} {model} w={number(w_um)} l={number(l_um)}"
 
 
@@ -19,7 +26,8 @@ def elements(devices, passives):
     lines = []
     for device in devices:
         nodes = (device.drain, device.gate, device.source, device.body)
-        lines.append(instance(f"X{device.name}", nodes, tech.model(device.model), device.w_um, device.l_um))
+        lines.append(instance(f"X{device.name}", nodes, tech.model(device.model), device.w_um, device.l_um,
+                              device.fingers))
     for passive in passives:
         nodes = (passive.first, passive.second) + ((passive.body,) if passive.body else ())
         lines.append(instance(f"X{passive.name}", nodes, tech.model(passive.model), passive.w_um, passive.l_um))

@@ -8,7 +8,7 @@ from pathlib import Path
 from leida import jobs, kit, spice, tech
 from leida.netlist.format import elements, instance
 from leida.sizing import gmid
-from leida.sizing.opamp import Device, Passive, width_for, xhigh_po_length
+from leida.sizing.opamp import Device, Passive, high_po_length, width_for, xhigh_po_length
 from leida.tech import NFET, PFET, PFET_LVT, SIZE_GRID_UM, snap, snap_up
 
 PORTS = ("ibias", "vdd", "vss")
@@ -49,12 +49,16 @@ class BiasError(RuntimeError):
     pass
 
 
+RESISTOR_LENGTHS = {tech.RES_HIGH: high_po_length, tech.RES_XHIGH: xhigh_po_length}
+
+
 @dataclass(frozen=True)
 class BiasChoices:
     """The free choices of the bias sizing, each printed with its reason when it is used."""
     width_ratio: float = 8.0
     core_fraction: float = 1.0
-    resistor_w_um: float = tech.XHIGH_WIDTH_UM
+    resistor_model: str = tech.RES_HIGH
+    resistor_w_um: float = 0.69
     mirror_l_um: float = 2.0
     mirror_gm_id: float = 10.0
     bleed_w_um: float = 0.42
@@ -122,6 +126,8 @@ def check_choices(choices):
                  "bleed_l_um", "kick_w_um", "kick_l_um"):
         if not _positive(getattr(choices, name)):
             raise BiasError(f"bias choice {name} {getattr(choices, name)!r} is not a positive number")
+    if choices.resistor_model not in RESISTOR_LENGTHS:
+        raise BiasError(f"bias resistor {choices.resistor_model!r} is not one of {', '.join(RESISTOR_LENGTHS)}")
     if choices.width_ratio <= 1:
         raise BiasError(f"width ratio {choices.width_ratio:g} must exceed 1, or the core has no state but zero")
     if choices.core_fraction > 1:
@@ -184,7 +190,7 @@ def cell(replica, choices, core_a, reference_w_um, mirror_w_um, resistor_l_um):
         Device("MBS2", NFET, "bs", "bn", "vss", "vss", mirror_w_um, choices.mirror_l_um),
         Device("MBS3", NFET, "bp", "bs", "bn", "vss", choices.kick_w_um, choices.kick_l_um),
     )
-    passives = (Passive("RB", tech.RES_XHIGH, "vdd", "br", "vss", choices.resistor_w_um, resistor_l_um),)
+    passives = (Passive("RB", choices.resistor_model, "vdd", "br", "vss", choices.resistor_w_um, resistor_l_um),)
     return devices, passives
 
 
@@ -216,14 +222,15 @@ def operating_deck(sizes, replica):
              "", *schematic(sizes), "",
              "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {VCM_V:g}", f"Vd d 0 {FIRST_STAGE_V:g}",
              "Xbias ibias_c vdd 0 bias", "Vsense ibias_c mb_c 0", f"Ifixed mb_f 0 {replica.ibias_a:.6g}"]
+    half = tail.fingers // 2 if tail.fingers % 2 == 0 else 1
     for tag in ("c", "f"):
         lines += [
             instance(f"XMB{tag}", (f"mb_{tag}", f"mb_{tag}", "vdd", "vdd"), tech.model(diode.model), diode.w_um,
-                     diode.l_um),
+                     diode.l_um, diode.fingers),
             instance(f"XMT{tag}", (f"tail_{tag}", f"mb_{tag}", "vdd", "vdd"), tech.model(tail.model),
-                     tail.w_um / 2, tail.l_um),
+                     tail.w_um / 2, tail.l_um, half),
             instance(f"XM1{tag}", ("d", "vcm", f"tail_{tag}", f"tail_{tag}"), tech.model(first.model), first.w_um,
-                     first.l_um),
+                     first.l_um, first.fingers),
         ]
 
     # Measure the cell and both replicas
@@ -261,8 +268,10 @@ def _header(kit_path, point):
 
 
 def operating_point(sizes, replica, kit_path, point, folder):
-    """Operating figures of the cell and of the fixed-current replica at one corner point."""
-    deck = tech.with_header(operating_deck(sizes, replica), _header(kit_path, point))
+    """Operating figures of the cell and of the fixed-current replica at one corner point, any res_xhigh_po
+    drifting with the model card's coefficient."""
+    deck, _ = kit.with_drift(tech.with_header(operating_deck(sizes, replica), _header(kit_path, point)), kit_path,
+                             required=False)
     figures = spice.run(deck, folder, expect=OPERATING_FIGURES)
     figures["headroom"], figures["tightest"] = headroom(figures)
     return figures
@@ -320,7 +329,10 @@ def size_bias(amplifier, kit_path, work, choices=None, log=print, folder=None):
     log(f"bias: the tables give MBP1 gm/ID {gm_id:.2f} /V at tt 27 C, gm {gm_core * 1e6:.1f} uS; gm R lies between "
         f"{strong:.3f} (square law, 2(1 - 1/sqrt K)) and {weak:.3f} (weak inversion, ln K), so R between "
         f"{strong / gm_core / 1e3:.2f} and {weak / gm_core / 1e3:.2f} kOhm, first try {guess / 1e3:.2f} kOhm")
-    resistor_l = xhigh_po_length(guess, choices.resistor_w_um)
+    resistor_l = RESISTOR_LENGTHS[choices.resistor_model](guess, choices.resistor_w_um)
+    log(f"bias: RB is a {choices.resistor_model} {choices.resistor_w_um:g} um wide, because every gm follows 1 / RB: "
+        f"a res_xhigh_po would carry the model card's -2470 ppm/K into every gm and current, and its matching "
+        f"needs about five times the area for the same sigma")
 
     # Solve the resistor on ngspice, then match the reference density to the simulated pair
     runs = itertools.count()
@@ -347,7 +359,8 @@ def size_bias(amplifier, kit_path, work, choices=None, log=print, folder=None):
     if abs(error) > CHECK_TOLERANCE:
         raise BiasError(f"the snapped resistor gives {figures['ibias'] * 1e6:.3f} uA, {error:+.2%} off "
                         f"{replica.ibias_a * 1e6:g} uA")
-    log(f"bias: RB res_xhigh_po {choices.resistor_w_um:g} x {resistor_l:g} um is {figures['ohms'] / 1e3:.3f} kOhm "
+    log(f"bias: RB {choices.resistor_model} {choices.resistor_w_um:g} x {resistor_l:g} um is "
+        f"{figures['ohms'] / 1e3:.3f} kOhm "
         f"at tt 27 C and sinks {figures['ibias'] * 1e6:.3f} uA from ibias ({error:+.2%}); gm R of MBP1 "
         f"{figures['gm_core_r']:.3f}, gm1 {figures['gm1'] * 1e6:.1f} uS")
     log(f"bias: start-up MBS1 {choices.bleed_w_um:g} x {choices.bleed_l_um:g} um bleeds "
@@ -442,26 +455,6 @@ def characterise(sizes, amplifier, kit_path, work, log=print, points=POINTS):
             "kick_vgs_v": kick_vgs, "bleed_a": bleed}
 
 
-def drift_estimate(result, log=print, passives=None):
-    """gm1 spread if res_xhigh_po drifted over temperature as in the kit's ngspice library.
-
-    The combined library of the corner headers holds res_xhigh_po flat over temperature, so the
-    characterisation cannot show its temperature coefficient. gm1 follows 1/R, so each point's
-    gm1 is scaled by the ngspice library's drift of R from 27 C over the combined library's.
-    """
-    passives = kit.passives() if passives is None else passives
-    scaled = [figures["gm1"] * passives.drift(point[2], REFERENCE_C, "combined")
-              / passives.drift(point[2], REFERENCE_C, "ngspice")
-              for point, figures in result["points"].items()]
-    estimate = spread(scaled)
-    cold = passives.drift(min(TEMPS), REFERENCE_C, "ngspice")
-    hot = passives.drift(max(TEMPS), REFERENCE_C, "ngspice")
-    log(f"bias: res_xhigh_po is flat over temperature in the sign-off models but {cold:.3f} and {hot:.3f} of its "
-        f"27 C value at {min(TEMPS)} and {max(TEMPS)} C in the kit's ngspice library; with that drift gm1 would "
-        f"spread about {estimate:.3f}")
-    return estimate
-
-
 def startup_deck(sizes, replica):
     """The cell into the opamp's bias diode while an ideal supply ramps up from zero."""
     diode = replica.diode
@@ -470,7 +463,8 @@ def startup_deck(sizes, replica):
              "", *schematic(sizes), "",
              f"Vdd vdd 0 dc {{vdd}} pwl(0 0 {RAMP_S:g} {{vdd}})",
              "Xbias ibias vdd 0 bias", "Vsense ibias mb 0",
-             instance("XMB", ("mb", "mb", "vdd", "vdd"), tech.model(diode.model), diode.w_um, diode.l_um), "",
+             instance("XMB", ("mb", "mb", "vdd", "vdd"), tech.model(diode.model), diode.w_um, diode.l_um,
+                      diode.fingers), "",
              ".control",
              "op", "let iop = -i(vsense)", "echo op_current = $&iop",
              f"tran {STEP_S:g} {STOP_S:g} 0 {STEP_S:g}",
@@ -526,7 +520,8 @@ def startup(sizes, amplifier, kit_path, point, folder, log=print):
     end of the run, the settling time to within 1 % and whether the core stayed at zero."""
     replica = replica_of(amplifier)
     folder = Path(folder)
-    deck = tech.with_header(startup_deck(sizes, replica), _header(kit_path, point))
+    deck, _ = kit.with_drift(tech.with_header(startup_deck(sizes, replica), _header(kit_path, point)), kit_path,
+                             required=False)
     figures = spice.run(deck, folder, expect=("op_current", "end_current"))
     times, values = read_waveform(folder / WAVEFORM)
     if abs(values[-1] - figures["end_current"]) > 1e-3 * abs(figures["end_current"]) + 1e-15:

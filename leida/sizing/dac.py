@@ -137,7 +137,7 @@ def size_dac(design, work, log=print):
     log(f"dac: unit current {unit * 1e6:.3f} uA from {design.frontend.full_scale_v} V full scale "
         f"over {dac.units} units and {design.frontend.input_resistor_ohm / 1e3:g} kOhm")
     log(f"dac: largest iref {largest * 1e6:.3f} uA, res_xhigh_po at the {corner} corner and {temp:g} C "
-        f"is {lowest:.3f} of typical in ngspice runs of the kit's instance")
+        f"is {lowest:.3f} of typical with the model card's coefficient on its body")
 
     # Sweep W/L at the typical point and at the hot, slow, high-current point
     vds = design.frontend.vcm_v - 0.1

@@ -99,6 +99,13 @@ def xhigh_po_length(ohms, w_um=tech.XHIGH_WIDTH_UM, sheet=tech.XHIGH_SHEET_OHM):
     return snap_up(ohms * weff / sheet + 0.0592)
 
 
+def high_po_length(ohms, w_um, sheet=tech.HIGH_SHEET_OHM):
+    """Body length of a res_high_po for a resistance, from the model's effective width, length and head."""
+    weff = w_um - 0.001 - 0.0672 * max(0.69 - w_um, 0.0)
+    head = 345.8312 / (weff + 0.1558)
+    return snap_up((ohms - head) * weff / sheet - 0.247)
+
+
 def generic_po_length(ohms, w_um=0.5, sheet=tech.GENERIC_PO_SHEET_OHM):
     """Length of a plain poly resistor, which has no heads and so reaches a few hundred ohms."""
     return snap_up(max(ohms * w_um / sheet, 1.0))
@@ -255,8 +262,12 @@ CMFB_FIGURES = ("cmfb_pm_deg",)
 
 
 def loopgain_figures(sizes, design, point, folder):
-    """Run the loopgain and cmfb benches on the schematic at one corner, worst value of each figure."""
-    from leida import spice
+    """Run the loopgain and cmfb benches on the schematic at one corner, worst value of each figure.
+
+    Every res_xhigh_po drifts with the model card's coefficient, which the combined library drops, so the
+    bias resistor and the input resistors move with temperature as the design assumes.
+    """
+    from leida import kit, spice
     from leida.benches import break_cmfb, cmfb_deck, loopgain_deck
     from leida.netlist.wiring import annotate
     from leida.netlist.writer import flat, schematic
@@ -271,6 +282,7 @@ def loopgain_figures(sizes, design, point, folder):
     for name, bench, cell, expect in (("loopgain", loopgain_deck, opamp, LOOPGAIN_FIGURES),
                                       ("cmfb", cmfb_deck, break_cmfb(opamp), CMFB_FIGURES)):
         deck = tech.with_header(bench(sizes, design.frontend.vcm_v, "sizing"), header, cell, dac)
+        deck, _ = kit.with_drift(deck, design.kit_path)
         values = spice.run(deck, f"{folder}_{name}", expect=expect, repeated=True)
         figures.update({figure: min(values[figure]) for figure in expect})
     return figures

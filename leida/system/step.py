@@ -16,7 +16,7 @@ def run(design, outputs, source, log=print):
         f"{designer.tuning.low:.2f} to {designer.tuning.high:.2f}, largest residual "
         f"{100 * designer.residual_max:.2f} %")
     log(f"system: R drift x{designer.drift_hot:.3f} hot and x{designer.drift_cold:.3f} cold after calibration, "
-        "from ngspice runs of res_xhigh_po in the kit's ngspice library")
+        "from ngspice runs of res_xhigh_po with the model card's coefficient on its body")
     log(f"system: the combined library of the sign-off header holds res_xhigh_po at "
         f"x{designer.signoff_drift_hot:.4f} hot and x{designer.signoff_drift_cold:.4f} cold")
 

@@ -37,6 +37,7 @@ class Candidate:
     peaks: np.ndarray = None
     cells: dict = field(default_factory=dict)
     feasible: bool = False
+    unstable: bool = False
     why: str = ""
 
 
@@ -92,8 +93,8 @@ class SystemDesign:
         self.noise = system.noise_uv_rms * 1e-6 / math.sqrt(band) * units_per_volt * math.sqrt(loop.clock_hz)
 
         # Take the RC span and the drift of R after calibration from ngspice runs of the kit's instances
-        # The kit's ngspice library carries the res_xhigh_po temperature coefficient. The combined library of
-        # the sign-off header holds the resistor flat over temperature, so its drift is only reported.
+        # The design follows the model card's coefficient on the res_xhigh_po body. The combined library of the
+        # sign-off header drops it and holds the resistor flat, so that drift is only reported.
         passives = kit.passives()
         self.span_low, self.span_high = passives.rc_span(system.temp_min_c, system.temp_max_c)
         self.drift_hot = passives.drift(system.temp_max_c, system.calibration_temp_c)
@@ -157,6 +158,7 @@ class SystemDesign:
                 stable_to.append(top)
             if None in stable_to:
                 candidate.why = "unstable at -12 dBFS over the tuned spread"
+                candidate.unstable = True
                 continue
             candidate.max_stable_dbfs = min(stable_to)
             candidate.peaks = peaks
@@ -202,11 +204,13 @@ class SystemDesign:
         nominal = candidate.cells["x1"]
         if not nominal["stable"] or nominal["sndr_peak_db"] < system.sndr_peak_min_db + SNDR_MARGIN_DB:
             candidate.why = f"peak SNDR at nominal RC under {system.sndr_peak_min_db + SNDR_MARGIN_DB:g} dB"
+            candidate.unstable = not nominal["stable"]
             return
         for name, _, tuned in self.columns():
             cell = candidate.cells[name]
             if tuned and (not cell["stable"] or cell["sndr_peak_db"] < system.sndr_min_db + SNDR_MARGIN_DB):
                 candidate.why = f"{name}: {'unstable' if not cell['stable'] else 'SNDR under the floor'}"
+                candidate.unstable = not cell["stable"]
                 return
         candidate.feasible = True
 
@@ -307,9 +311,21 @@ class SystemDesign:
         return targets
 
     def choose(self, candidates):
-        feasible = [candidate for candidate in candidates if candidate.feasible]
+        """The largest H_inf that holds the floor, below the smallest one that went unstable.
+
+        A candidate above an unstable one that happens to stay stable in one record is near the edge of
+        stability, so it is not taken.
+        """
+        unstable = [candidate.h_inf for candidate in candidates if candidate.unstable]
+        ceiling = min(unstable, default=math.inf)
+        for candidate in candidates:
+            if candidate.feasible and candidate.h_inf > ceiling:
+                self.log(f"system: H_inf {candidate.h_inf:g} meets the floor, but H_inf {ceiling:g} went unstable, "
+                         "so it is not taken")
+        feasible = [candidate for candidate in candidates if candidate.feasible and candidate.h_inf < ceiling]
         if not feasible:
-            raise RuntimeError("no H_inf candidate is stable with the SNDR floor over the tuned spread")
+            raise RuntimeError("no H_inf candidate is stable with the SNDR floor over the tuned spread below the "
+                               "smallest one that went unstable")
         return max(feasible, key=lambda candidate: candidate.h_inf)
 
     def record(self, chosen):
