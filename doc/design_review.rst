@@ -44,7 +44,7 @@ First review
      - The RC product spans 0.65 to 1.55 and no fixed NTF meets 56 dB over it with all three integrators moved.
      - high
      - 5-bit capacitor tuning banks, foreground calibration in the loop bench, H_inf chosen on the residual spread.
-     - The RC-spread study of ``leida system`` over H_inf 1.5 to 2.5, untuned and tuned, at the ends of the RC span, in ``build/proving/report/report.md``. The span is now taken from ngspice runs of the kit's instances (x0.683 to x1.445, see R8), not from the premise of this case. ``tests/test_scaling.py`` holds H_inf 2 unstable or under 56 dB untuned and above 56 dB tuned at RC x0.65 and x1.55.
+     - The RC-spread study of ``leida system`` over H_inf 1.5 to 2.5, untuned and tuned, at the ends of the RC span, in ``build/proving/report/report.md``. The span is now taken from ngspice runs of the kit's instances with the model card's coefficient on the res_xhigh_po body (x0.649 to x1.551, see T1), which bears out the premise of this case. ``tests/test_scaling.py`` holds H_inf 2 unstable or under 56 dB untuned and above 56 dB tuned at RC x0.65 and x1.55.
    * - L2
      - The same gap as R2, seen from the fault list.
      - high
@@ -106,10 +106,10 @@ Second review
      - Fix
      - Covered by
    * - S1
-     - The tuning code is set at one temperature and the die then warms, beyond the residual that sets H_inf, while a loop bench that calibrates afresh at each temperature would never show it. The drift was first taken from the model card's -2470 ppm/K, which no res_xhigh_po instance uses (see R8).
+     - The tuning code is set at one temperature and the die then warms, beyond the residual that sets H_inf, while a loop bench that calibrates afresh at each temperature would never show it. The drift is the model card's -2470 ppm/K on the res_xhigh_po body (see T1).
      - high
      - The loop bench keeps each corner's 27 C code at -40 and 85 C, and H_inf and the scaling allow for the drift since calibration.
-     - ``leida system`` adds the drift since calibration at 27 C to the tuned spread that sets H_inf and the scaling (columns "tuned, 85 C" and "tuned, -40 C" of the study). With the drift of the kit's instance (x0.924 hot, x1.110 cold) that ruled out H_inf 2.5 (unstable at 85 C) and chose 2.25. The loop bench is not built yet, and the rule stands in the reasons of the ``stable_corners`` and ``sndr_corners`` pending rows.
+     - ``leida system`` adds the drift since calibration at 27 C to the tuned spread that sets H_inf and the scaling (columns "tuned, 85 C" and "tuned, -40 C" of the study). With the model card's drift (x0.866 hot, x1.177 cold, see T1) H_inf 2.25 went unstable at 85 C, and LEIDA chose 2 (see F3 below). The loop bench is not built yet, and the rule stands in the reasons of the ``stable_corners`` and ``sndr_corners`` pending rows.
    * - S2
      - A plain base-emitter threshold moves the brown-out trip point by about a quarter over temperature. A kit ``pnp_05v5`` (W0p68L0p68) at 1 uA gives 0.854, 0.743 and 0.640 V at -40, 27 and 85 C (ngspice operating points, tt), so a trip point of 1.62 V at -40 C falls to about 1.21 V at 85 C, where the opamp no longer works.
      - medium
@@ -141,10 +141,10 @@ After the first landing, the plan was revised, and a reviewer who had no part in
      - The noise bench adds a 4kTR source for each res_xhigh_po body at its simulated value and temperature.
      - Not built yet: the ``noise`` bench.
    * - R8
-     - The resistor's temperature coefficient was taken from the model card's ``resbody`` model (-2470 ppm/K), which no instance uses, so the drift after calibration (x0.866 at 85 C), the RC span, the bank and the DAC's largest reference current were all off.
+     - The resistor's temperature coefficient was taken from the model card's ``resbody`` model (-2470 ppm/K), which no instance uses, so the drift after calibration (x0.866 at 85 C), the RC span, the bank and the DAC's largest reference current were all off. This finding was wrong, and T1 below corrects it: every res_xhigh_po body carries that coefficient, and ngspice drops it.
      - high
-     - R(T) and the R and C corners come from ngspice runs of the kit's instances (``data/passives/generate.py``). The drift, the RC span, the tuning range, the scaling spread and the largest ``iref`` are derived from them.
-     - ``tests/test_passives.py``: ``test_drift_by_hand`` holds the drift to 67943 / 73544 = 0.9238 and 81648 / 73544 = 1.1102 of a 0.35 x 10 um unit. ``test_table_matches_live_run`` runs the instance in ngspice at tt, 85 C against the table, and ``test_rc_span_and_tuning_by_hand`` and ``tests/test_dac_sizing.py`` hold the span (x0.683 to x1.445) and the largest ``iref`` (9.096 uA). Note that only the kit's ngspice library applies the coefficient. The combined library, which sign-off and LEIDA's own benches use, holds res_xhigh_po flat over temperature (73519, 73525 and 73509 ohm at -40, 27 and 85 C), as ``test_signoff_library_holds_resistor_flat`` shows, so a bench run by sign-off at -40 or 85 C does not see the drift.
+     - R(T) and the R and C corners come from ngspice runs of the kit's instances (``data/passives/generate.py``). The drift, the RC span, the tuning range, the scaling spread and the largest ``iref`` are derived from them. Since T1 the runs that the design follows are those of the combined library with the model card's coefficient on the body, and the two libraries' own runs are kept beside them for comparison.
+     - ``tests/test_passives.py``: ``test_table_matches_live_run`` runs the instance of the kit's ngspice library at tt, 85 C against the table, and ``test_signoff_library_holds_resistor_flat`` shows the combined library of the sign-off header holding res_xhigh_po flat (73519, 73525 and 73509 ohm at -40, 27 and 85 C). The drift, span and largest ``iref`` that the design now follows are covered under T1.
    * - R9
      - The noise budget closes only at 27 C (68.2 uV there, about 70.5 uV at 85 C).
      - medium
@@ -375,3 +375,68 @@ These cases came up while the opamp was drawn and extracted for the first time.
      - medium
      - ``leaf_port_again`` in ``layout/leaf/leaf_common.tcl`` reads the net's index from Magic before it makes the second pin, and both row generators use it. The router takes pads from pin boxes only.
      - ``tests/test_router.py``: ``test_label_without_metal_under_it_fails``; ``lvs`` of ``opamp`` in ``signoff run``
+
+Review of the landed opamp
+--------------------------
+
+The landed opamp and DAC were measured again: one-resistor decks in both of the kit's libraries, the loopgain and supply circuits with the resistors drifted, supply-ramp start-ups, samples of the bias resistor, the DAC reference's noise and the sign-off header itself. Findings T1 to T3 come from the measurements and V1, V2 and V4 from a reviewer of the revised plan (T4 to T7, V3 and V5 are covered by later work). F1 to F4 came up while these were mended. The figures of the sign-off run are those of ``signoff run signoff/frontend.toml`` on this machine on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The sign-off header's res_xhigh_po is flat over temperature (73519, 73525 and 73509 ohm at -40, 27 and 85 C for a 0.35 x 10 um tt unit), because ngspice makes the body a behavioural resistor, whose value depends on its own voltage, and drops the coefficient of its model card. With that coefficient on RB and the input resistors, the landed opamp read about 99 MHz at ss_rc_high, -40 C, where sign-off read 122.9 MHz. This corrects R8.
+     - high
+     - ``leida.kit.with_drift`` rewrites a deck so that every res_xhigh_po instance and every width wrapper of it uses a copy of the kit's subcircuit, made at run time, with the card's coefficient on the body instance. The passive table gains the ``drifted`` library, which the synthesis and the DAC sizing follow: RC span x0.649 to x1.551, drift x1.177 cold and x0.866 hot, bank 0.64 to 1.54, H_inf 2, largest ``iref`` 9.606 uA. The sizing's benches, the bias cell's runs and the ``cmfb``, ``drift`` and ``mismatch`` command benches run through the rewrite. The ``*_drift`` rows hold the opamp's figures at -40 and 85 C, and a ``tool:`` row on ``signoff/pending`` says that the header is flat.
+     - ``tests/test_kit.py``: ``test_drift_rewrite_by_hand`` (86538 and 63673 ohm against 86577 and 63645 ohm by hand, within 0.5 %, and the 27 C value unchanged); ``tests/test_passives.py``: the drift and the span by hand; ``tests/test_dac_sizing.py``: the largest ``iref`` by hand. In the sign-off run the drift rows read at least 63.46 dB of DC gain, 60.22 dB at swing, 65.02 dB off vcm, 110.6 MHz, 57.06 degrees and 49.85 degrees of CMFB phase margin.
+   * - T2
+     - RB, 0.35 x 1.83 um of res_xhigh_po, spread 5.1 % over 30 samples, which moves every gm and current, and no corner covers it.
+     - high
+     - RB is a res_high_po 0.69 x 27.1 um, 29 times the area, whose matching coefficient is 2.06 % um against 4.64 % um (see F2 for the choice of device). The opamp's unity-gain frequency and phase margin are shown over 40 fixed-seed samples at the points where their drifted margins are thinnest, ff_rc_high, 85 C and ff_rc_low, 85 C (``*_mismatch`` rows).
+     - ``tests/test_bias.py``: ``test_bias_resistor_matches`` (40 copies in one deck: 5.37 % for the first landing's RB, 0.54 % for the drawn one, 0.52 % by hand); the mismatch rows in the sign-off run (unity-gain frequency at least 102.0 MHz, phase margin at least 55.9 degrees).
+   * - T3
+     - The double-injection deck holds two copies of the integrator, which draw independent mismatch, so it can't give a mismatch figure.
+     - medium
+     - ``benches/mismatch.sp`` holds one copy with both probes, and runs the voltage and the current injection one after the other, so both see the same sample. It reads the two-copy probe's figures exactly without mismatch, where an LC break with replica loads agreed within 1.1 % and 1.3 degrees.
+     - ``tests/test_opamp.py``: ``test_single_copy_agrees_with_the_probe`` (within 1e-4) and ``test_two_copies_draw_different_mismatch`` (the two copies' virtual-ground offsets differ at seed 3).
+   * - V1
+     - The DAC reference is common to every unit, so its noise grows with the code difference: 158.5 uV at code 7 against 22.6 uV at code 4 on the committed DAC at tt, 27 C, through 20 kOhm from 1 kHz to 625 kHz (``tests/test_reference_noise.py``).
+     - high
+     - The reference has its own 15 uV line of the noise budget at code 7 (``leida.sizing.noise``, the five lines add to 69.8 uV). The mirror's gate line runs through a MOS resistor (four pfet_01v8_lvt 0.42 x 15 um in weak inversion at no drain-source voltage, 1.25 to 6.46 GOhm at the seven points of the test) onto a 9.9 pF MIM capacitor, a corner of about 2 to 15 Hz, with a bypass that shorts the resistor while the stage powers up. The benches draw the mirror and its filter with kit devices.
+     - ``tests/test_reference_noise.py``: the code-7 share is seven times the code-4 share without the filter, and 3.5 to 11.9 uV with it at tt 27 C, the four extreme corners at 85 C, ss_rc_high -40 C and ff_rc_low -40 C, the most at ff_rc_low, 85 C. The deck adds a full 4kT/R across the MOS resistor on top of the model's own noise, so the share reads high. The stage's ``noise`` bench, which will run at codes 4 and 7, comes with the first stage.
+   * - V2
+     - The drift was applied in one bench only: the mismatch rows would sit at the flat header's thinnest point, the loop bench would get the flat header's UGF, and an ``iref`` that does not follow its R_ref puts the input 1.25 dB high against full scale at 85 C.
+     - high
+     - One rewrite serves every command bench and the sizing. The benches' reference current is a behavioural copy of V_ref across R_ref, a res_xhigh_po drawn like the input resistor, so it follows the corner and the drift, and the return sources follow it. The mismatch rows sit at the drifted thinnest points. The loop bench will use the same rewrite.
+     - ``tests/test_opamp.py``: ``test_reference_follows_its_resistor`` (``iref`` at ss_rc_low, 85 C and ff_rc_high, -40 C moves against tt, 27 C as 1 / R of the table's unit, within 0.2 %). The loop bench is not built yet, and the rule stands in the reasons of the loop rows on ``signoff/pending``.
+   * - V4
+     - The DAC current line (0.07 mA) and the resistors' 20 uV noise share at 85 C on the high-resistor corner can't both hold: the share needs R of at most about 14 kOhm, so the DAC, return sources and reference draw about 0.15 mA.
+     - medium
+     - The plan's line is 0.15 mA. The input resistor still comes from the design file (20 kOhm) until the first stage sizes it from the noise budget.
+     - Not built yet: the input resistor from the noise budget and the stage's ``supply`` figure come with the first stage.
+   * - F1
+     - After extraction the opamp drew 1.100 mA at ff_rc_low, 85 C against 1.015 mA on the schematic. The cause was not RB, which read 11.274 kOhm in both views, but the schematic: it wrote each mirror output as one device of the whole width, and the kit bins its models by the width of one device, so a 124 um PMOS source carried 8 % less current than the 6.2 um fingers that the layout draws.
+     - medium
+     - The netlister writes a transistor of several fingers as one finger's width times ``m``, so the schematic, the sizing's benches and LVS see the drawn fingers.
+     - ``tests/test_netlist.py``: ``test_one_wide_device_takes_another_model_bin_than_its_fingers`` (180.9 uA for one 124 um device against 199.2 uA for ``m=20`` and for 20 separate fingers at ff_rc_low, 85 C); ``lvs`` of ``opamp`` in the sign-off run.
+   * - F2
+     - With a res_xhigh_po RB drifting by the model card, every gm and current followed -2470 ppm/K: the opamp's unity-gain frequency spread from 107 MHz (ss_rc_high, -40 C, code 0) to 238 MHz (ss_rc_low, 85 C, code 31), the second stage's current 2.5 to 1, and no sizing reached 58 degrees of phase margin in ten passes (``make run`` of 2026-12-20). The loop gain's phase fell alike at both ends, from 96 degrees of margin at 10 MHz to about 50 at 170 MHz, so a pole near 200 MHz that no bias current moves set the margin wherever the crossing went.
+     - high
+     - RB is a res_high_po, whose +514 ppm/K the header keeps. The sizing then held every point in five passes.
+     - The sign-off run: unity-gain frequency 106.95 to 191.89 MHz and phase margin 56.8 to 77.8 degrees over the 15 points on the extracted opamp; ``tests/test_bias.py``: ``test_resistor_keeps_its_own_coefficient``.
+   * - F3
+     - With the drift, H_inf 2.25 went unstable near full scale at 85 C while 2.5 stayed stable in its records, and the largest feasible candidate, 2.5, left the opamp search 1.16 dB off the ideal integrators, so ``leida system`` stopped.
+     - medium
+     - LEIDA takes the largest feasible H_inf below the smallest one that went unstable, and the report marks the candidates above it.
+     - ``tests/test_scaling.py``: ``test_choice_stops_below_the_first_unstable_candidate`` in both orders, ``test_choice_takes_the_largest_under_a_floor_miss``.
+   * - F4
+     - The loopgain deck started the input pair's tail at 1.15 V at every corner, where it sits from 1.04 V (ff, 85 C) to 1.37 V (ss, -40 C). At ss_rc_high, -40 C the first Newton solve failed and true gmin stepping took 59 s of a 59 s run, and at one sizing pass the swing point settled on the latched state (outputs at ground, a sense node at 8e14 V).
+     - medium
+     - The tail has no starting value; the outputs and the other inner nodes keep theirs.
+     - One loopgain run on the extracted opamp took 8.2 s at ss_rc_high, -40 C against 58.4 s, with every figure within 0.009 dB, 0.07 degrees and 0.32 % (one ngspice run on one core); the sizing of ``make run`` held every pass.

@@ -36,7 +36,7 @@ The pools of ngspice, Magic and loop runs each start at most one worker a core. 
    * - ``netlist/*.spice``
      - Schematics written from ``Sizes`` by ``leida.netlist.writer``
    * - ``benches/*.sp``
-     - The bench decks (``dac_mc``, ``loopgain``, ``cmfb``, ``supply``), written from ``Sizes``
+     - The bench decks (``dac_mc``, ``loopgain``, ``cmfb``, ``supply``, ``mismatch``), written from ``Sizes``
    * - ``leaf/``
      - One Tcl parameter file, Magic cell and GDS for each leaf, and the Magic cells of the generated devices
    * - ``gds/dac_unit.gds``, ``gds/dac_array.gds``
@@ -122,63 +122,63 @@ System design
 
 The Python loop (``leida/system/loop.py``) discretizes the filter exactly between the clock and DAC edges, with the input sine as two oscillator states. Each integrator can carry a single-pole opamp, which adds its virtual-ground state. The thesis's integrator model (section 4.1.3) is not in the copy, so the model is derived in the code from KCL at the virtual ground. The loop has a 3-bit quantizer, DWA over 7 units with given unit errors (a rotating pointer over the units, so a clock costs the same at any resolution), seeded input noise, and clipping. White noise is drawn for each segment of the clock at its own length, so its in-band level does not depend on the loop delay, and flicker noise is drawn once a clock. A run counts as unstable when a state reaches its clip level or the quantizer saturates for 16 clocks in a row. The SNDR comes from a coherent 2^14-point FFT with a Hann window, signal bins k-3 to k+3 and DC bins 0 to 3 left out, over the band 0 to fs/(2 OSR).
 
-The RC product of res_xhigh_po and cap_mim_m3_1 spans 0.683 to 1.445 of typical over the R and C corners and -40 to 85 C, and no fixed NTF meets 56 dB over that span. LEIDA takes the span from ``data/passives/passives.csv``, which ``data/passives/generate.py`` makes from ngspice runs of the kit's own instances (a 0.35 x 10 um res_xhigh_po and a 10 x 10 um cap_mim_m3_1). Every integrating capacitor is therefore a 5-bit tuning bank from 0.69 to 1.47 of nominal, which leaves at most 1.79 % of residual. The code is set at 27 C and then held, so the study also moves R by the instance's own drift to 85 C (x0.924) and -40 C (x1.110). All three integrators move together, and every run uses a 55 dB, 100 MHz opamp and 70 uV rms of in-band input noise.
+The RC product of res_xhigh_po and cap_mim_m3_1 spans 0.649 to 1.551 of typical over the R and C corners and -40 to 85 C, and no fixed NTF meets 56 dB over that span. LEIDA takes the span from ``data/passives/passives.csv``, which ``data/passives/generate.py`` makes from ngspice runs of the kit's own instances (a 0.35 x 10 um res_xhigh_po and a 10 x 10 um cap_mim_m3_1). Every integrating capacitor is therefore a 5-bit tuning bank from 0.64 to 1.54 of nominal, which leaves at most 2.20 % of residual. The code is set at 27 C and then held, so the study also moves R by its drift to 85 C (x0.866) and -40 C (x1.177). All three integrators move together, and every run uses a 55 dB, 100 MHz opamp and 70 uV rms of in-band input noise.
 
-Note that only the kit's ngspice library (``libs.tech/ngspice``) applies the resistor's temperature coefficient. The combined library, which the sign-off header and LEIDA's own benches use, holds res_xhigh_po flat over temperature (73519, 73525 and 73509 ohm at -40, 27 and 85 C), so a bench run at -40 or 85 C in sign-off does not see the drift. LEIDA takes the drift from the ngspice library and prints both.
+The kit's model card gives the res_xhigh_po body a coefficient of -1.47e-3 - 5e-7 times the sheet resistance (about -2470 ppm/K at the typical corner) and 2.7e-6 /K2. The body's value depends on its own voltage, so ngspice makes it a behavioural resistor and drops the coefficient of its model card. The combined library of the sign-off header therefore holds res_xhigh_po flat over temperature (73519, 73525 and 73509 ohm at -40, 27 and 85 C for the unit above), and the kit's older ngspice library applies a smaller coefficient (x1.110 and x0.924). LEIDA designs for the model card's drift. ``leida.kit.with_drift`` rewrites a deck so that every res_xhigh_po instance, and every width wrapper of it that an extraction names, uses a copy of the kit's subcircuit with the card's coefficient on the body instance, where ngspice keeps it. The unit then reads 86538 and 63673 ohm at -40 and 85 C, and every value at 27 C stays as it was. The passive table holds three libraries (``ngspice``, ``combined`` and ``drifted``), and the design follows ``drifted``. The sizing's benches and the ``cmfb``, ``drift`` and ``mismatch`` command benches run through the rewrite.
 
 .. list-table:: RC-spread study: peak SNDR in dB (``leida system designs/proving.toml`` inside ``make run``, 2026-12-20)
    :header-rows: 1
 
    * - H_inf
-     - x0.683 untuned
+     - x0.649 untuned
      - x1
-     - x1.445 untuned
-     - x0.683 tuned
-     - x1.445 tuned
+     - x1.551 untuned
+     - x0.649 tuned
+     - x1.551 tuned
      - tuned, 85 C
      - tuned, -40 C
    * - 1.5
-     - 63.0, stable only to -0.5 dBFS
-     - 63.1
-     - 48.8
-     - 62.9
-     - 63.1
-     - 64.3
-     - 58.4
+     - 62.6, stable only to -0.5 dBFS
+     - 63.8
+     - 47.3
+     - 63.7
+     - 63.7
+     - 65.3
+     - 55.7
    * - 1.75
-     - 67.3, stable only to -2 dBFS
+     - 65.5, stable only to -4 dBFS
      - 70.0
-     - 55.9
-     - 69.3
-     - 68.9
-     - 70.5
-     - 65.6
+     - 53.3
+     - 69.6
+     - 70.1
+     - 70.3
+     - 63.5
    * - 2
      - unstable
-     - 72.2
-     - 61.0
-     - 72.2
-     - 72.2
-     - 73.3
-     - 69.7
+     - 72.0
+     - 57.5
+     - 72.0
+     - 72.4
+     - 72.9
+     - 67.9
    * - 2.25
      - unstable
-     - 73.7
-     - 62.9
-     - 74.5
      - 73.9
+     - 61.3
+     - 74.5
      - 74.6
-     - 71.6
+     - unstable near full scale
+     - 69.6
    * - 2.5
      - unstable
-     - 75.4
-     - 64.6
+     - 74.8
+     - 61.3
      - 75.2
-     - 75.1
-     - 75.5, stable only to -1 dBFS
-     - 72.0
+     - 74.3
+     - 74.4
+     - 69.7
 
-LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB floor plus 1 dB) in every tuned column and at least 61 dB at nominal RC. That is H_inf 2.25 for the proving case, because 2.5 goes unstable near full scale at 85 C. The log and the report mark every stable column whose SNDR is under the floor.
+LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB floor plus 1 dB) in every tuned column and at least 61 dB at nominal RC, below the smallest H_inf that went unstable. For the proving case that is H_inf 2. H_inf 2.25 goes unstable near full scale at 85 C, and 2.5, which happens to stay stable in its records, lies above it and so at the edge of stability. A run of the same day that still took the largest feasible candidate chose 2.5, and its opamp search stopped at tuned, -40 C, where a 100 dB, 640 MHz opamp peaked 1.16 dB off the ideal integrators. The log and the report mark every stable column whose SNDR is under the floor, and every candidate above an unstable one.
 
 .. list-table:: Loop of the proving case (same run)
    :header-rows: 1
@@ -188,17 +188,17 @@ LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB f
    * - Dynamic range of eq. (3.1), ENOB (computed)
      - 81.57 dB, 13.26 bits
    * - H_inf, infinity norm
-     - 2.25, 2.250000 at fs/2
+     - 2, 2.000000 at fs/2
    * - k0
-     - -0.657793
+     - -0.579495
    * - State scale factors (x1, x2, x3)
-     - 0.5444, 0.2686, 0.0435
+     - 0.5726, 0.2697, 0.0383
    * - Maximum stable amplitude
      - -0.5 dBFS
    * - Peak SNDR at nominal RC
-     - 73.7 dB at -1.5 dBFS
+     - 72.0 dB at -1 dBFS
    * - Peak SNDR with ideal integrators and no noise
-     - 75.4 dB
+     - 73.6 dB
 
 ``make bench`` ran the loop at 20,000 to 37,000 clocks per second on one thread in two back-to-back runs on this machine on 2026-12-20 (2^14 clocks in 0.44 to 0.84 s), with ideal and with finite-gain integrators alike. The spread between the two runs shows that the figure is a benchmark only, never a bound.
 
@@ -207,7 +207,7 @@ Opamp targets
 
 ``leida system`` also sets the DC gain and UGF targets of the opamp sizing, so you don't give them in the design file, and a file that still has ``opamp.ugf_target_hz`` or ``opamp.dc_gain_target_db`` is refused as an unknown key. Once H_inf is chosen, the step runs every tuned column with ideal integrators at the three amplitudes around the nominal peak and compares them with the study's runs of the 55 dB, 100 MHz opamp. At the column where that opamp loses the most peak SNDR, it bisects the DC gain from 20 to 100 dB with the UGF held at 32 times the clock, then the UGF from 0.5 to 32 times the clock with the DC gain held at 100 dB, in at most 40 loop runs with the study's seed. A figure passes when the loop loses under 0.5 dB of peak SNDR against the opamp at the top of both ranges, which stands in for ideal integrators. Each target is the larger of the loop's need and the specification row (55 dB and 100 MHz), plus 2 dB on the DC gain and times 1.15 on the UGF. ``loop.json`` keeps them under ``opamp_targets``, and ``leida.sizing.targets.opamp_targets`` reads them back for the sizing.
 
-In the proving case (``LEIDA_JOBS=3 leida system designs/proving.toml`` on this machine, 2026-12-20, 39 loop runs), the 55 dB, 100 MHz opamp loses 0.90 dB at x1.445 tuned and at most 0.04 dB in the other tuned columns, so the search runs there. The loop needs 30 dB and 61.7 MHz, both under the rows, so the targets are 57 dB and 115 MHz. Note that the 0.90 dB lies within the scatter of a single 2^14-clock record. The ideal loop's peak SNDR moves by 0.8 dB when RC moves by 0.4 %, and at x1.445 tuned a 100 dB, 640 MHz opamp already reads 0.71 dB under the ideal integrators. That is why the probes are held against that opamp, and why you should take a need close to a row as approximate.
+In the proving case (``leida system designs/proving.toml`` inside ``make run`` on this machine, 2026-12-20, 39 loop runs), the 55 dB, 100 MHz opamp loses 0.39 dB at x1.551 tuned and at most -0.04 dB in the other tuned columns, so the search runs there. The loop needs 40 dB and 80 MHz, both under the rows, so the targets are 57 dB and 115 MHz. Note that these losses lie within the scatter of a single 2^14-clock record. The ideal loop's peak SNDR moves by 0.8 dB when RC moves by 0.4 %, and at x1.551 tuned a 100 dB, 640 MHz opamp reads 0.09 dB over the ideal integrators. That is why the probes are held against that opamp, and why you should take a need close to a row as approximate.
 
 First-integrator opamp
 ----------------------
@@ -236,27 +236,29 @@ The first integrator's opamp is a fully differential two-stage Miller opamp. A p
 Bias cell
 ~~~~~~~~~
 
-The bias cell is a beta multiplier whose reference device (MBP1) has the input pair's type, length and current density, so gm1 follows the core's gm at every inversion level. Its wide device (MBP2, eight times MBP1, in its own n-well) has a res_xhigh_po (RB) in its source, and an NMOS mirror forces equal currents in both branches. The core's gm is then set by RB alone, about 1.9 / RB. An output device copies the core current into the opamp's PMOS mirror diode MB, 10 uA at tt, 27 C. A start-up branch (MBS1 to MBS3) pulls the core out of its zero-current state and turns itself off once the core runs.
+The bias cell is a beta multiplier whose reference device (MBP1) has the input pair's type, length and current density, so gm1 follows the core's gm at every inversion level. Its wide device (MBP2, eight times MBP1, in its own n-well) has the bias resistor RB in its source, and an NMOS mirror forces equal currents in both branches. The core's gm is then set by RB alone, about 1.9 / RB. An output device copies the core current into the opamp's PMOS mirror diode MB, 10 uA at tt, 27 C. A start-up branch (MBS1 to MBS3) pulls the core out of its zero-current state and turns itself off once the core runs.
 
-Within one corner, gm1 moves by at most 3 % from -40 to 85 C, against 20 % or more with a fixed current. Across the corners, gm1 still spreads 1.33 to 1 with the resistor's own corners, because the kit pairs the high resistor with the high capacitor. ``tests/test_bias.py`` runs the 15 points and the start-up transient (supply ramped from 0 to 1.62 V in 1 us). The current settles within 1 % of its operating point in 2.0 us at ss_rc_high, -40 C and in 1.0 us at ff_rc_low, 85 C. Without the start-up branch the core stays at zero current at ss_rc_high, -40 C.
+RB is a res_high_po, 0.69 x 27.1 um (13.3 kOhm at tt, 27 C). Every gm and current follows 1 / RB, so RB's drift, corners and mismatch move the whole opamp. A res_xhigh_po RB carried the model card's -2470 ppm/K into every gm (x0.85 at -40 C and x1.15 at 85 C against 27 C), which spread the opamp's unity-gain frequency from 107 to 238 MHz over the corner points and left no sizing with 58 degrees of phase margin in ten passes. res_high_po has a coefficient of +514 ppm/K, which the sign-off header keeps, and a matching coefficient of 2.06 % um against 4.64 % um. Over 40 fixed-seed samples the first landing's RB, a 0.35 x 1.83 um res_xhigh_po, spreads 5.37 % and the drawn RB 0.54 %, against 0.52 % by hand from the kit's coefficients (``tests/test_bias.py``, 2026-12-20).
 
-Note that the combined library of the sign-off header holds res_xhigh_po flat over temperature, so the bias current's temperature drift at sign-off is smaller than in the kit's ngspice library.
+``tests/test_bias.py`` runs the 15 points and the start-up transient (supply ramped from 0 to 1.62 V in 1 us). Within one corner, gm1 moves over temperature as 1 / RB does, within 4 %, against 20 % or more with a fixed current. Without the start-up branch the core stays at zero current at ss_rc_high, -40 C.
 
 Targets and sizing
 ~~~~~~~~~~~~~~~~~~
 
-``leida size`` takes the opamp's DC gain and UGF targets from ``loop.json`` (see System design), 57 dB and 115 MHz for the proving case, and the phase-margin band of 58 to 68 degrees from the design file. It sizes the opamp by gm/ID from the tables in ``data/gmid/``, which ``data/gmid/generate.py`` makes from ngspice sweeps of the four device types at tt, ss and ff and -40, 27 and 85 C. gm, unity-gain frequency and phase margin are sized at ss, 85 C, and the current sources at ss, -40 C for headroom.
+``leida size`` takes the opamp's DC gain and UGF targets from ``loop.json`` (see System design), 57 dB and 115 MHz for the proving case, and the phase-margin band of 58 to 68 degrees from the design file. It sizes the opamp by gm/ID from the tables in ``data/gmid/``, which ``data/gmid/generate.py`` makes from ngspice sweeps of the four device types at tt, ss and ff and -40, 27 and 85 C. The first pass sizes gm and the unity-gain frequency from the ss, 85 C tables and the current sources at ss, -40 C for headroom, and the passes that follow judge every point.
 
-The first pass sizes for the bank at code 0, where the feedback factor is smallest. It counts each input device's gate capacitance (gm over fT from the tables) at the virtual ground with 0.3 pF of DAC, switch and wiring capacitance, and solves the loop of gm1, gate capacitance and feedback factor. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 5.8 mm of gate width at the first pass (``make run``, 2026-12-20). The second stage runs at gm/ID 15 and L 0.3 um, which keeps its VDSAT low enough for the outputs to swing 0.45 V either side of vcm and its gate small at the first-stage output. Cc starts at 0.48 of the load. The nulling resistor is (1 + CL/Cc) / gm2, which puts the Miller zero on the second pole. Every transistor's width is then rounded to whole fingers of its layout row (see Opamp layout).
+The first pass sizes for the bank at code 0, where the feedback factor is smallest. It counts each input device's gate capacitance (gm over fT from the tables) at the virtual ground with 0.3 pF of DAC, switch and wiring capacitance, and solves the loop of gm1, gate capacitance and feedback factor. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 6.0 mm of gate width at the first pass (``make run``, 2026-12-20). The second stage runs at gm/ID 15 and L 0.3 um, which keeps its VDSAT low enough for the outputs to swing 0.45 V either side of vcm and its gate small at the first-stage output. Cc starts at 0.48 of the load. The nulling resistor is (1 + CL/Cc) / gm2, which puts the Miller zero on the second pole. Every transistor's width is then rounded to whole fingers of its layout row (see Opamp layout).
 
-Each pass then runs the ``loopgain`` and ``cmfb`` benches on the schematic, with the wiring capacitance of the drawn opamp inside it (see Wiring back-annotation), at ss and ff, -40 and 85 C, with high and low RC, and at tt, 27 C. It changes one choice a pass, most binding first, until every gain is at least 57 dB (at swing, the second stage's gm/ID rises first), the UGF at least 104.5 MHz, the CMFB phase margin at least 50 degrees and the worst phase margin between 58 and 68 degrees. A phase margin under the floor raises Cc by 15 % (gm1 follows for the UGF), because that lowers Rz and moves the pole at the first-stage output out, where a wider second stage would add its own gate. While the worst phase margin stays 2 degrees or more over the band's floor, the sizing then moves the second pole in by 0.75 a pass, up to three passes, to save second-stage current, and keeps the last sizing that held. Every choice is printed with its reason.
+Each pass then runs the ``loopgain`` and ``cmfb`` benches on the schematic, with the wiring capacitance of the drawn opamp inside it (see Wiring back-annotation), at ss and ff, -40 and 85 C, with high and low RC, and at tt, 27 C. Every res_xhigh_po in these runs drifts by the model card's coefficient (``leida.kit.with_drift``), so the input resistors and the CMFB's sense resistors move with temperature as the design assumes. The schematic writes every transistor of several fingers as one finger's width times ``m``, as the layout draws it, because the kit bins its models by the width of one device. It changes one choice a pass, most binding first, until every gain is at least 57 dB (at swing, the second stage's gm/ID rises first), the UGF at least 104.5 MHz, the CMFB phase margin at least 50 degrees and the worst phase margin between 58 and 68 degrees. A phase margin under the floor raises Cc by 15 % (gm1 follows for the UGF), because that lowers Rz and moves the pole at the first-stage output out, where a wider second stage would add its own gate. While the worst phase margin stays 2 degrees or more over the band's floor, the sizing then moves the second pole in by 0.75 a pass, up to three passes, to save second-stage current, and keeps the last sizing that held. Every choice is printed with its reason.
 
 Benches
 ~~~~~~~
 
 The benches run the opamp inside the first integrator as it will be built. On each side, a res_xhigh_po input resistor (20 kOhm) and the DAC array's output drive the virtual ground, and the integrating bank closes the loop from the output. The bank is a fixed MIM capacitor and five binary-weighted MIM units, each with an nfet_01v8_lvt switch to the virtual ground and one to the output, so an off unit's two plates move together and it loads neither node. The next stage's 20 kOhm and 1 pF load each output. The decks instantiate ``dac_array``, so sign-off uses the extracted array.
 
-Each bench idealises what is not built yet, and says so in the deck: the next stage's virtual ground is the ``vcm`` source, the DAC reference is a current source into its own mirror, and current sources return the DAC's common-mode current to the virtual grounds. Because the bank gives the stage no DC feedback, a behavioural source drives each virtual ground through an inductor. It feeds back a twentieth of the differential output error and holds the input common mode, and its corner lies at 1e-5 Hz. The servo aims past the wanted swing by what that gain leaves at 55 dB, so the swing point is never read below 0.9 V. Every operating point starts from the outputs at vcm (``.nodeset``), because the opamp also has a latched state with its outputs at ground and its CMFB off, which a start from zero can reach. A real start must not reach it, and ``tests/test_opamp.py`` powers the whole integrator up from a supply ramp (0 to 1.62 V in 1 us, ``startup_deck``) at ss_rc_high, -40 C and ff_rc_low, 85 C. After 20 us the supply current and the output common mode equal those of the operating point to the printed digits (0.3935 mA and 0.6606 V, 0.8156 mA and 0.6571 V for the test's first-pass sizing).
+Each bench idealises what is not built yet, and says so in the deck: the next stage's virtual ground is the ``vcm`` source, the DAC reference current is a behavioural copy of V_ref across R_ref, and behavioural sources return the DAC's common-mode current to the virtual grounds. R_ref is a res_xhigh_po drawn like the input resistor, so the reference follows the resistor's corner and drift and the DAC's full scale stays put, and the return sources follow the same reference. The reference current flows into one unit's four sub-units as a diode, whose gate line reaches the array through the reference filter (see DAC reference noise). Because the bank gives the stage no DC feedback, a behavioural source drives each virtual ground through an inductor. It feeds back a twentieth of the differential output error and holds the input common mode, and its corner lies at 1e-5 Hz. The servo aims past the wanted swing by what that gain leaves at 55 dB, so the swing point is never read below 0.9 V.
+
+Every operating point starts from the outputs at vcm and from the opamp's first-stage outputs, CMFB node and sense node near their levels (``.nodeset``), because the opamp also has a latched state with its outputs at ground and its CMFB off, which a start from zero can reach. The input pair's tail has no starting value. It sits from 1.04 V (ff, 85 C) to 1.37 V (ss, -40 C), and a fixed start of 1.15 V made the first Newton solve fail at the cold points, which left a loopgain run on the extracted opamp to true gmin stepping for 59 s where it now takes 8 s. A real start must not reach the latched state, and ``tests/test_opamp.py`` powers the whole integrator up from a supply ramp (0 to 1.62 V in 1 us, ``startup_deck``) at ss_rc_high, -40 C and ff_rc_low, 85 C, for the test's first-pass sizing and for the final sizes, with vcm, the input common mode and V_ref standing at their levels or ramping with the supply. The reference filter's bypass is closed through the run, as the power-on pulse will hold it. After 20 us the supply current and the output common mode equal those of the operating point within 2 % and 10 mV in every case.
 
 .. list-table::
    :header-rows: 1
@@ -268,11 +270,17 @@ Each bench idealises what is not built yet, and says so in the deck: the next st
      - A differential Middlebrook double-injection probe between each output pin and its load. Two copies of the integrator share the deck, one with voltage and one with current injection. The deck runs at bank codes 0 and 31, then at code 0 with the outputs 0.45 V either side of vcm (both signs) and with the input common mode 30 mV above and below vcm. The code, the swing and the common-mode offset sit on voltage sources that the analyses change with ``alter``, so the deck is read once. No run has a separate operating point before its AC analysis, which finds its own, and the swing and offset runs sample 5 points a decade, since they read only the gain at 1 kHz and the flat feedback factor near the crossing. Dropping the separate operating point took one run on the extracted opamp at tt, 27 C from 108 s to 63 s on this machine (2026-12-20) with the same figures to the printed digits, and the coarser sampling moved the swing gain there by under 0.001 dB. Every run starts from the outputs and the opamp's inner nodes near their levels (``.nodeset``), because from the outputs alone the solver settled on a false point at one sign of the swing for one sizing pass.
      - ``ugf_mhz`` and ``pm_deg`` (codes 0 and 31); ``dc_gain_db`` (codes 0 and 31), ``swing_gain_db``, ``cm_gain_db``; ``open_gain_db`` and ``feedback_db``
    * - ``cmfb``
-     - ``benches/cmfb.py`` copies the opamp netlist as ``opamp_cmfb`` with the gates of the first-stage loads moved to a net of their own, and probes the common-mode loop there at codes 0 and 31. It includes the DAC array as its committed schematic, because a command bench gets only the opamp's netlist.
+     - ``benches/cmfb.py`` copies the opamp netlist as ``opamp_cmfb`` with the gates of the first-stage loads moved to a net of their own, and probes the common-mode loop there at codes 0 and 31, through ``leida.kit.with_drift``. It includes the DAC array as its committed schematic, because a command bench gets only the opamp's netlist.
      - ``cmfb_ugf_mhz``, ``cmfb_pm_deg``
    * - ``supply``
      - Operating point of the integrator at code 0
-     - ``idd_ma`` of the opamp with its bias cell
+     - ``idd_ma`` of the opamp with its bias
+   * - ``drift``
+     - ``benches/drift.py`` runs the ``loopgain`` and ``supply`` decks on the extracted opamp through ``leida.kit.with_drift``, at -40 and 85 C. It includes the DAC array as its committed schematic.
+     - the ``loopgain`` figures and ``idd_ma``
+   * - ``mismatch``
+     - ``benches/mismatch.py`` runs ``benches/mismatch.sp``, one copy of the integrator with both probes, through the rewrite. The voltage injection and then the current injection run at code 0 and at code 31, so both see the same mismatch sample.
+     - ``ugf_mhz`` and ``pm_deg`` (codes 0 and 31) cell
 
 The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_db``), loaded by the integrator, times the bank's feedback factor at the unity-gain frequency (``feedback_db``). The loop gain that the probe reads at 1 kHz is no use here, because the bank's impedance there is far above the input resistor's. A margin is read from the phase wrapped into -180 to 180 degrees at the crossing. The CMFB loop opened at the load gates has a right-half-plane pole at some corners, from the common-mode path through the bank and the input pair, so its phase rises from DC before it crosses. The closed loop is stable there, and the wrapped phase gives its margin.
 
@@ -283,64 +291,64 @@ The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_
 
    * - Device
      - Type
-     - W x L (um)
+     - W x L (um), fingers
      - Current by design
    * - M1, M2 (input pair)
      - pfet_01v8_lvt
-     - 329.12 x 1
-     - 98.9 uA each
+     - 322.08 x 1, 16
+     - 96.8 uA each
    * - MT (tail)
      - pfet_01v8
-     - 124 x 1
-     - 198 uA
+     - 117.8 x 1, 19
+     - 194 uA
    * - M3, M4 (first-stage loads)
      - nfet_01v8
-     - 28.98 x 1
-     - 98.9 uA each
+     - 28.98 x 1, 18
+     - 96.8 uA each
    * - M5, M6 (second stage, gm/ID 15)
      - nfet_01v8
-     - 75.84 x 0.3
-     - 245 uA each
+     - 71.76 x 0.3, 12
+     - 232 uA each
    * - M7, M8 (second-stage loads)
      - pfet_01v8
-     - 148.8 x 1
-     - 245 uA each
+     - 142.6 x 1, 23
+     - 232 uA each
    * - MB (bias diode)
      - pfet_01v8
-     - 6.2 x 1
+     - 6.2 x 1, 1
      - 10 uA
    * - MCT, M9, M10 (CMFB tail and pair)
      - pfet_01v8, pfet_01v8_lvt
-     - 55.8 x 1, 41.84 x 0.5
+     - 55.8 x 1, 9 and 41.84 x 0.5, 4
      - 90 uA
    * - M11, M12 (CMFB diodes)
      - nfet_01v8
-     - 12.88 x 1
+     - 12.88 x 1, 8
      - 45 uA each
    * - MBP1, MBP2 (bias core, K = 8)
      - pfet_01v8_lvt
-     - 39.04 x 1, 312.32 x 1
+     - 39.04 x 1, 4 and 312.32 x 1, 32
      - 10 uA each
    * - MBN1, MBN2, MBO (bias mirror and output)
      - nfet_01v8
-     - 3.04 x 2
+     - 3.04 x 2, 2
      - 10 uA each
    * - MBS1, MBS2, MBS3 (start-up)
      - pfet_01v8, nfet_01v8
      - 0.42 x 20, 3.04 x 2, 1 x 0.5
      - 0.35 uA bleed
    * - RB (bias resistor)
-     - res_xhigh_po
-     - 0.35 x 1.83
-     - 13.27 kOhm
+     - res_high_po
+     - 0.69 x 27.1
+     - 13.29 kOhm
    * - CC1, CC2 (Miller)
      - cap_mim_m3_1
-     - 21.77 x 21.77
-     - 0.947 pF
+     - 21.5 x 21.5
+     - 0.924 pF
    * - RZ1, RZ2 (nulling)
      - res_generic_po
-     - 0.5 x 8.71
-     - 839 ohm
+     - 0.5 x 9.22
+     - 888 ohm
    * - RS1, RS2 and CS1, CS2 (CM sense)
      - res_xhigh_po, cap_mim_m3_1
      - 0.35 x 27.18, 7.08 x 7.08
@@ -355,14 +363,14 @@ The sense capacitors put a zero at 8 MHz in the CMFB loop. Without them, and wit
      - Value
      - Drawn as
    * - Fixed capacitor
-     - 3.169 pF (0.69 of 4.592 pF)
-     - cap_mim_m3_1, 39.81 x 39.81 um
+     - 2.794 pF (0.64 of 4.366 pF)
+     - cap_mim_m3_1, 37.38 x 37.38 um
    * - Units, LSB first
-     - 115.5, 231.1, 462.2, 924.4 and 1848.7 fF
-     - cap_mim_m3_1, 7.61 to 30.41 um square
+     - 126.8, 253.5, 507.1, 1014.1 and 2028.2 fF
+     - cap_mim_m3_1, 7.97 to 31.85 um square
    * - Switches, LSB first
      - pole at least 5 x 115 MHz with 3983 ohm um at ss, 85 C
-     - nfet_01v8_lvt, 1.67, 3.33, 6.66, 13.31 and 26.61 x 0.15 um
+     - nfet_01v8_lvt, 1.83, 3.65, 7.3, 14.6 and 29.19 x 0.15 um
    * - Input resistor
      - 20 kOhm
      - res_xhigh_po, 0.35 x 2.78 um
@@ -380,130 +388,137 @@ The sense capacitors put a zero at 8 MHz in the CMFB loop. Without them, and wit
      - Current (mA)
    * - tt, -40 C
      - 67.5
-     - 63.5
-     - 67.5
-     - 141.3
+     - 63.9
+     - 67.7
+     - 138.8
      - 66.1
-     - 59.0
-     - 0.644
+     - 58.4
+     - 0.637
    * - tt, 27 C
-     - 66.3
-     - 61.2
-     - 66.3
-     - 139.4
-     - 64.4
-     - 60.1
-     - 0.787
+     - 66.2
+     - 61.9
+     - 66.5
+     - 132.4
+     - 64.3
+     - 59.3
+     - 0.757
    * - tt, 85 C
-     - 64.8
-     - 58.9
      - 64.9
-     - 136.9
+     - 60.2
+     - 65.5
+     - 124.5
      - 62.5
-     - 60.8
-     - 0.887
+     - 59.4
+     - 0.822
    * - ss rc high, -40 C
+     - 67.9
+     - 64.3
      - 68.0
-     - 64.1
-     - 68.0
-     - 122.9
-     - 72.1
-     - 62.8
-     - 0.540
+     - 125.2
+     - 72.0
+     - 62.7
+     - 0.547
    * - ss rc high, 27 C
      - 67.0
-     - 62.1
-     - 67.0
-     - 122.7
-     - 70.2
-     - 64.6
-     - 0.656
+     - 62.5
+     - 67.1
+     - 120.8
+     - 70.0
+     - 64.1
+     - 0.648
    * - ss rc high, 85 C
      - 66.0
-     - 60.1
-     - 66.0
-     - 121.6
-     - 67.9
-     - 65.2
-     - 0.737
+     - 61.0
+     - 66.3
+     - 114.1
+     - 67.8
+     - 64.3
+     - 0.703
    * - ss rc low, -40 C
-     - 68.0
-     - 63.9
-     - 68.2
-     - 166.8
-     - 61.3
-     - 50.5
-     - 0.733
+     - 67.9
+     - 64.3
+     - 68.4
+     - 165.5
+     - 61.2
+     - 49.8
+     - 0.734
    * - ss rc low, 27 C
-     - 66.8
-     - 61.4
-     - 67.0
-     - 165.0
-     - 59.1
-     - 53.2
-     - 0.902
+     - 66.7
+     - 62.2
+     - 67.3
+     - 158.0
+     - 59.0
+     - 52.4
+     - 0.878
    * - ss rc low, 85 C
-     - 65.5
-     - 59.1
-     - 65.9
-     - 161.2
+     - 65.6
+     - 60.4
+     - 66.5
+     - 149.3
      - 57.1
-     - 54.1
-     - 1.019
+     - 52.7
+     - 0.958
    * - ff rc high, -40 C
      - 66.9
-     - 63.1
-     - 66.8
-     - 122.2
-     - 71.0
-     - 64.8
-     - 0.578
+     - 63.4
+     - 66.9
+     - 119.2
+     - 71.1
+     - 64.4
+     - 0.568
    * - ff rc high, 27 C
      - 65.5
-     - 60.7
-     - 65.3
-     - 120.5
-     - 69.6
-     - 65.9
-     - 0.704
+     - 61.3
+     - 65.5
+     - 113.6
+     - 69.5
+     - 65.1
+     - 0.673
    * - ff rc high, 85 C
-     - 63.5
-     - 58.3
-     - 63.5
-     - 118.2
-     - 67.9
-     - 66.8
-     - 0.792
+     - 63.6
+     - 59.5
+     - 64.1
+     - 107.0
+     - 68.0
+     - 65.5
+     - 0.730
    * - ff rc low, -40 C
      - 66.8
-     - 62.8
-     - 66.9
-     - 166.4
-     - 60.0
-     - 54.9
-     - 0.791
+     - 63.3
+     - 67.1
+     - 159.2
+     - 59.9
+     - 54.1
+     - 0.767
    * - ff rc low, 27 C
      - 65.1
-     - 59.9
-     - 65.2
-     - 162.8
-     - 58.3
-     - 56.1
-     - 0.972
+     - 61.0
+     - 65.7
+     - 151.3
+     - 58.2
+     - 54.9
+     - 0.915
    * - ff rc low, 85 C
-     - 62.8
-     - 57.3
-     - 63.5
-     - 157.9
-     - 56.9
-     - 57.6
-     - 1.100
+     - 63.1
+     - 59.2
+     - 64.5
+     - 141.5
+     - 56.8
+     - 55.8
+     - 0.998
 
-Every row holds at every point on the extracted opamp, so the opamp rows have left ``signoff/pending``. The DC loop gain, the gain at swing and the gain off vcm are least at ff_rc_low, 85 C (62.8, 57.3 and 63.5 dB), the UGF at ff_rc_high, 85 C (118.2 MHz), the phase margin at ff_rc_low, 85 C (56.9 degrees) and the CMFB phase margin at ss_rc_low, -40 C (50.5 degrees).
+Every row holds at every point on the extracted opamp. The DC loop gain and the gain at swing are least at ff_rc_low, 85 C (63.1 and 59.2 dB), the gain off vcm at ff_rc_high, 85 C (64.1 dB), the UGF at ff_rc_high, 85 C (107.0 MHz), the phase margin at ff_rc_low, 85 C (56.8 degrees) and the CMFB phase margin at ss_rc_low, -40 C (49.8 degrees). The sign-off header holds res_xhigh_po flat, so the ``drift`` and ``cmfb`` benches repeat the -40 and 85 C points with the input and sense resistors drifting (see Drift and mismatch).
 
-The sizing's own two-stage prediction for the final sizing is 138.1 MHz and 79.0 degrees at ss, 85 C with the bank at code 0. It counts neither the wiring nor the pole at the first-stage output that the wiring moves in, so it reads the phase margin far too high, and the sizing trusts only its benches. For the first-pass sizing of ``tests/test_opamp.py``, on the bare schematic, the prediction is within 5.0 % and 1.2 degrees of the bench at ss, 85 C (115.0 MHz and 80.4 degrees against 120.7 MHz and 81.6 degrees) and within 1.0 % and 0.8 degrees at ff, 85 C. The case at ss was a listed miss until the second stage got shorter and Cc larger, and it now passes.
+The sizing's own two-stage prediction for the final sizing is 133.9 MHz and 79.3 degrees at ss, 85 C with the bank at code 0. It counts neither the wiring nor the pole at the first-stage output that the wiring moves in, so it reads the phase margin far too high, and the sizing trusts only its benches.
 
-The opamp with its bias cell draws 0.787 mA at tt, 27 C and 0.540 to 1.100 mA over the 15 points (``supply`` on the extracted opamp, same run), so it misses the architecture's 0.5 mA share at every point. The wiring of the drawn opamp is what costs the current. With it in the benches, the first pass read a UGF of 88.8 MHz and the sizing raised gm1, and twice the CMFB phase margin was short (33.0 and 43.9 degrees), so the CMFB current rose to 90 uA. The pass that held took 0.98 mA by design, and the first saving pass (the second pole moved in by 0.75) brought the second stage from 327 to 245 uA a side, after which the worst phase margin (58.5 degrees) left no room for another.
+The opamp with its bias cell draws 0.757 mA at tt, 27 C and 0.547 to 0.998 mA over the 15 points (``supply`` on the extracted opamp, same run), so it misses the architecture's 0.5 mA share at every point. The extracted current now agrees with the schematic, because the schematic writes the drawn fingers (see the design review, F1). The wiring of the drawn opamp is what costs the current. The sizing's first pass read a UGF of 91.6 MHz at ff_rc_high, 85 C, and then the CMFB phase margin was short twice (36.2 and 43.9 degrees), so gm1 rose and the CMFB current rose to 90 uA. The pass that held took 0.94 mA by design, and the first saving pass (the second pole moved in by 0.75) brought the second stage from 309 to 232 uA a side, after which the worst phase margin (58.6 degrees) left no room for another.
+
+Drift and mismatch
+~~~~~~~~~~~~~~~~~~
+
+Two project benches stand in where the sign-off header can't judge the design. ``drift`` runs the ``loopgain`` and ``supply`` decks of the extracted opamp through ``leida.kit.with_drift`` at the -40 and 85 C points, and the ``*_drift`` rows hold its figures to the opamp rows' limits. The ``cmfb`` bench runs through the same rewrite at every point, so ``cmfb_phase_margin_drift`` reads its -40 and 85 C figures. The opamp's supply current does not move with the rewrite, because no res_xhigh_po carries its DC current.
+
+``mismatch`` runs one copy of the integrator over 40 fixed-seed samples at the points where the drifted margins are thinnest: ff_rc_high, 85 C for the unity-gain frequency and ff_rc_low, 85 C for the phase margin. With a res_xhigh_po RB the unity-gain frequency was least at ss_rc_high, -40 C. RB is now a res_high_po, whose positive coefficient lowers gm1 when hot, so the least moved to ff_rc_high, 85 C.
 
 Opamp layout
 ~~~~~~~~~~~~
@@ -539,7 +554,7 @@ Before the sizing verifies a pass, it rounds every transistor's width to whole f
 
 The floors, bottom first, are the second stage, the loads, the compensation (both Rz and Cc), the input pair, the CMFB pair, the PMOS sources, the sense network, and two floors of the bias cell. Each floor is centred on the cell's vertical axis, with a routing channel under, between and over the floors. The router (``leida/layout/router.py``) gives each bus a metal3 stub out to a metal4 track of its net in the channel it faces, and joins a net's tracks in several channels on a metal3 trunk just clear of the floors beside it. The differential nets (``inp`` and ``inn``, ``d1`` and ``d2``, ``outp`` and ``outn``, ``z1`` and ``z2``) are routed as mirror images about the axis, stubs, tracks and trunks alike. ``vdd`` and ``vss`` take stubs, tracks and trunks three times as wide, with three cuts at every via. Every port is labelled on metal4 in the top cell.
 
-The drawn opamp of the proving case is 189.62 x 290.51 um (55087 um², ``build/proving/opamp.md`` of the run of 2026-12-20, and ``opamp.area_um2`` in ``signoff run``). Most of it is channels and the long mirror rows, and a denser floor plan is left for later. ``leida layout`` writes ``build/NAME/opamp.md``, which lists the floors, each row's unit order and the current that each kind of wire carries against the kit's average-current limit at a junction temperature of 90 C (from the sky130_fd_sc_hd technology LEF, so it covers 85 C). It also draws the layout into ``build/NAME/gds/opamp.png`` with KLayout. You can draw any GDS the same way::
+The drawn opamp of the proving case is 183.20 x 313.21 um (57380 um², ``build/proving/opamp.md`` of the run of 2026-12-20, and ``opamp.area_um2`` in ``signoff run``). Most of it is channels and the long mirror rows, and a denser floor plan is left for later. ``leida layout`` writes ``build/NAME/opamp.md``, which lists the floors, each row's unit order and the current that each kind of wire carries against the kit's average-current limit at a junction temperature of 90 C (from the sky130_fd_sc_hd technology LEF, so it covers 85 C). It also draws the layout into ``build/NAME/gds/opamp.png`` with KLayout. You can draw any GDS the same way::
 
    python3 -c "from leida.layout.render import render; render('build/proving/gds/opamp.gds', 'opamp.png')"
 
@@ -551,7 +566,7 @@ The wiring of the drawn opamp costs phase margin that the schematic does not sho
    signoff extract signoff/frontend.toml opamp
    python3 -m leida.netlist.wiring build/extracted/opamp.spice netlist/opamp.spice designs/proving_opamp_wiring.spice
 
-Every capacitor in the file must join two nets of the schematic, or the command stops. A design without ``opamp.wiring`` is sized on the bare schematic. The committed file comes from the layout one sizing earlier, so it lags the drawn opamp by one round; the table below compares the two.
+Every capacitor in the file must join two nets of the schematic, or the command stops. A design without ``opamp.wiring`` is sized on the bare schematic. The committed file comes from the layout one sizing earlier. Sized again with it, the drawn opamp's next extraction moved no named node by more than 0.1 % (d1 111.7 to 111.8 fF, outp 222.6 to 222.7 fF, 2026-12-20), so the file and the layout agree; the table below compares them.
 
 ``python3 -m leida.parasitics designs/proving_opamp_wiring.spice doc/opamp_parasitics.rst`` runs the opamp's benches at every point on the schematic and on the extracted layout with ``signoff sim``, and writes the comparison at the extracted layout's worst point of each row, with the wiring capacitance at the first-stage outputs, the outputs and the inputs against the file that the sizing used. It reads ``build/extracted/opamp.spice``, which ``signoff extract signoff/frontend.toml opamp`` writes.
 
@@ -672,6 +687,43 @@ Monte Carlo bench
 
 Because each seed picks another unit, a unit that is constantly off shows in the sigma, which a sigma about each sample's own mean would hide.
 
+DAC reference noise
+~~~~~~~~~~~~~~~~~~~
+
+The reference current enters a diode made of one unit's four sub-units, and that diode's gate sets every unit's current. Its noise is therefore common to all seven units and reaches the input in proportion to the code difference between the two outputs: one unit at code 4 (4 against 3) and seven at code 7. On the committed DAC at tt, 27 C, referred through 20 kOhm from 1 kHz to 625 kHz, the units alone make 59.0 uV at either code, and the reference adds 22.6 uV at code 4 and 158.5 uV at code 7 in quadrature (``tests/test_reference_noise.py``, 2026-12-20). The noise budget gives the reference 15 uV at code 7.
+
+The gate line therefore reaches the array through a filter. Its resistor is a stack of four pfet_01v8_lvt, 0.42 x 15 um each, in weak inversion with no voltage across them. A replica diode (MX, pfet_01v8_lvt 12 x 0.5 um), which a stack of eight nfet_01v8 0.42 x 15 um biases with some 50 nA from the reference's gate, holds the stack's gate a VSG under the reference, so that its resistance stays within 1.25 to 6.46 GOhm at the test's points. A 70.5 x 70.5 um MIM capacitor (9.9 pF) takes the line to ground, which puts the corner at about 2 to 15 Hz. A pfet_01v8_lvt bypass (0.42 x 0.35 um) shorts the resistor while its gate, ``dac_start``, is low, because the line would take one to three seconds to charge through the stack. A power-on pulse must hold it low for about 100 us. The 50 nA that MX takes from the reference lowers the DAC's full scale by 0.69 to 0.82 %, the same for every unit. The settling times and the full-scale change come from a transient and operating-point study of the filter at the 15 points on this machine (2026-12-20), which is not kept as a test.
+
+.. list-table:: Reference share at code 7 with the filter (``tests/test_reference_noise.py``, 2026-12-20)
+   :header-rows: 1
+
+   * - Point
+     - Share (uV)
+     - Filter resistor (GOhm)
+   * - tt, 27 C
+     - 5.81
+     - 3.52
+   * - ss rc high, 85 C
+     - 3.51
+     - 6.46
+   * - ss rc low, 85 C
+     - 5.43
+     - 4.82
+   * - ff rc high, 85 C
+     - 7.92
+     - 1.46
+   * - ff rc low, 85 C
+     - 11.85
+     - 1.25
+   * - ss rc high, -40 C
+     - 3.84
+     - 6.09
+   * - ff rc low, -40 C
+     - 9.18
+     - 2.43
+
+The kit's MOS model gives the stack only about two thirds of its 4kT/R at zero drain-source voltage, so the noise deck (``reference_noise_deck`` in ``leida/benches.py``) adds a full 4kT/R across the stack on top of the model's own, and the shares above read high. The deck also runs the units alone, with the array's gates on a noiseless source at the line's own voltage, and the share is the total over the units in quadrature. The benches draw the mirror and its filter with kit devices, and the drawn mirror comes with the first stage.
+
 Cells and technology
 --------------------
 
@@ -718,23 +770,27 @@ Sign-off results
    * - LVS
      - ``dac_unit``: 3 devices and 6 ports match; ``dac_array``: 162 devices and 18 ports match; ``opamp``: 32 devices and 7 ports match
    * - Extraction
-     - 7.3 fF of wiring in ``dac_unit``, 743 fF in ``dac_array``, 2171 fF in ``opamp``
+     - 7.2 fF of wiring in ``dac_unit``, 744 fF in ``dac_array``, 2156 fF in ``opamp``
    * - Opamp rows on the extracted opamp
-     - DC gain at least 62.8 dB, at swing 57.3 dB, off vcm 63.5 dB (limits 55 dB); UGF at least 118.2 MHz (100 MHz); phase margin at least 56.9 degrees (55); CMFB phase margin at least 50.5 degrees (45)
+     - DC gain at least 63.1 dB, at swing 59.2 dB, off vcm 64.1 dB (limits 55 dB); UGF at least 107.0 MHz (100 MHz); phase margin at least 56.8 degrees (55); CMFB phase margin at least 49.8 degrees (45)
+   * - Drift rows at -40 and 85 C
+     - DC gain at least 63.5 dB, at swing 60.2 dB, off vcm 65.0 dB; UGF at least 110.6 MHz; phase margin at least 57.1 degrees; CMFB phase margin at least 49.8 degrees
+   * - Mismatch rows, 40 samples each
+     - UGF at least 102.0 MHz at ff_rc_high, 85 C (sample 29); phase margin at least 55.9 degrees at ff_rc_low, 85 C (sample 24)
    * - ``frontend_current`` (stretch)
-     - 0.540 to 1.100 mA, the opamp alone (limit 1.5 mA)
+     - 0.547 to 0.998 mA, the opamp alone (limit 1.5 mA)
    * - ``dac_unit_sigma``
-     - 0.262 % over 40 samples (limit 0.5 %)
+     - 0.407 % over 40 samples (limit 0.5 %)
    * - ``dac_max_unit_error``
-     - 0.976 % at most, in sample 10 (limit 2 %)
+     - 1.074 % at most, in sample 22 (limit 2 %)
    * - Area (bounding box)
-     - ``dac_unit`` 61.7 um², ``dac_array`` 5875 um² with its buses, ``opamp`` 55087 um²
+     - ``dac_unit`` 61.9 um², ``dac_array`` 5879 um² with its buses, ``opamp`` 57380 um²
    * - Faults
-     - all six entries caught; with Cc halved in both views the phase margin fell to 27.3 degrees at ff_rc_low, 85 C
+     - all six entries caught; with Cc halved in both views the phase margin fell to 27.6 degrees at ff_rc_low, 85 C
 
-Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` on this machine (2026-12-20) gave 0.328 %, which is the computed 0.348 % within the sampling error, so the 0.262 % of 40 samples is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value (0.320 % against 0.348 % in the run of 2026-12-20).
+Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` on this machine (2026-12-20) gave 0.341 %, which is the computed 0.348 % within the sampling error, so the 0.407 % of 40 samples is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value.
 
-The run ends ``SIGNOFF OPEN``, because the loop rows have no bench yet. ``frontend_area`` is not measured until the first stage is drawn whole.
+The mismatch rows are met with little to spare: the unity-gain frequency's least sample sits 2 % over its row and the phase margin's 1.6 % over its row. The run ends ``SIGNOFF OPEN``, because the loop rows have no bench yet, and the ``tool:`` row on ``signoff/pending`` says that the header's res_xhigh_po is flat. ``frontend_area`` is not measured until the first stage is drawn whole.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -772,8 +828,8 @@ Not built yet
 The following parts of the specification are not built yet. Those that the locked pending list names stand on ``signoff/pending``, and the others are listed here:
 
 - The input resistors, the capacitor tuning banks, the common-mode return sources and the first-stage top cell.
-- The DAC bias mirror that turns ``iref`` into ``vbias`` (the bench models it with kit devices).
-- The ``noise``, ``transient``, ``loop`` and ``loop_spice`` benches.
+- The DAC bias mirror that turns ``iref`` into ``vbias``, with its gate-line filter and the power-on pulse of its bypass (the benches model the mirror and the filter with kit devices).
+- The ``noise``, ``transient``, ``loop`` and ``loop_spice`` benches. The loop bench must run through ``leida.kit.with_drift`` and keep each corner's 27 C code at -40 and 85 C.
 - The sizing report beyond the system design: ``build/NAME/report/report.md`` marks each loop figure as computed, simulated or taken from ngspice runs, but it does not list the opamp and DAC sizes yet.
 - The ``eld_sign_flip`` entries on the loop models.
 - The brown-out monitor, the full-loop layout and the clock-jitter model.
