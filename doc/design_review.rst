@@ -64,7 +64,7 @@ First review
      - DAC compliance is worst hot: a 0.8 x 16 um source at 3.6 uA has -99 mV of margin at ss 85 C.
      - medium
      - Source VDSAT under 0.45 V at ss 85 C with the largest ``iref``, checked at 85 C and both supply ends.
-     - The DAC sizing picks W/L on that rule and then prints the source margin and unit current at ss and ff, -40 and 85 C, 1.62 and 1.98 V (``leida run designs/proving.toml``). The smallest margin was 158 mV at ss, 85 C, 1.62 V. ``tests/test_dac_sizing.py`` holds a 49 mV margin to be a failure.
+     - The DAC sizing picks W/L on that rule and then prints the source margin and unit current at ss and ff, -40 and 85 C, 1.62 and 1.98 V (``leida run designs/proving.toml``). The smallest margin was 162 mV at ss, 85 C, 1.62 V, with the largest ``iref`` of the model card's drift (``make run`` of 2026-12-20). ``tests/test_dac_sizing.py`` holds a 49 mV margin to be a failure.
    * - B1
      - The sign-off needs 78 to 82 minutes on two cores against 60.
      - high

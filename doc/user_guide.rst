@@ -284,7 +284,7 @@ Every operating point starts from the outputs at vcm and from the opamp's first-
 
 The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_db``), loaded by the integrator, times the bank's feedback factor at the unity-gain frequency (``feedback_db``). The loop gain that the probe reads at 1 kHz is no use here, because the bank's impedance there is far above the input resistor's. A margin is read from the phase wrapped into -180 to 180 degrees at the crossing. The CMFB loop opened at the load gates has a right-half-plane pole at some corners, from the common-mode path through the bank and the input pair, so its phase rises from DC before it crosses. The closed loop is stable there, and the wrapped phase gives its margin.
 
-``tests/test_opamp.py`` moves the servo's corner tenfold and finds every row figure the same, ties the off units' plates to vcm instead and finds the phase margin falling (77.0 to 55.7 degrees at tt, 27 C for its first-pass sizing), and checks that code 31 has the larger feedback factor. It also breaks the loop at the outputs with an inductor and a capacitor, while each output pin keeps a replica of its load, and the LC break agrees with the probe within 1.1 % and 1.3 degrees (117.4 MHz and 78.3 degrees against 116.1 MHz and 77.0 degrees). Without the replica, the opamp drives nothing at the break and the LC break read 131.5 MHz and 100.9 degrees.
+``tests/test_opamp.py`` moves the servo's corner tenfold and finds every row figure the same, ties the off units' plates to vcm instead and finds the phase margin falling (82.3 to 61.9 degrees at tt, 27 C for its first-pass sizing, 2026-12-20), and checks that code 31 has the larger feedback factor. It also breaks the loop at the outputs with an inductor and a capacitor, while each output pin keeps a replica of its load, and the LC break agrees with the probe within 1.1 % and 1.2 degrees (131.2 MHz and 83.5 degrees against 129.8 MHz and 82.3 degrees, same run). Without the replica, the opamp drives nothing at the break, and for an earlier first-pass sizing the LC break read 131.5 MHz and 100.9 degrees where the probe read 116.1 MHz and 77.0 degrees. The one-copy deck of the ``mismatch`` bench reads the probe's figures to the printed digits (129.844 and 143.871 MHz, 82.29 and 79.55 degrees at codes 0 and 31).
 
 .. list-table:: Opamp of the proving case (``leida run designs/proving.toml`` inside ``make run``, 2026-12-20, five passes, widths in whole fingers of their rows)
    :header-rows: 1
@@ -604,7 +604,7 @@ The DAC is a 7-unit NRZ current-steering array. Each unit sinks its current from
 Sizing
 ~~~~~~
 
-The unit current is set so that the DAC's full scale equals the input full scale, 7 I_u R = V_FS, which gives 1 V / (7 x 20 kOhm) = 7.143 uA. ``iref`` tracks the res_xhigh_po corner, so the largest unit current is reached where the resistor is lowest, at the low corner and 85 C. The ngspice runs of the kit's instance in ``data/passives/`` give 0.785 of typical there, so the largest current is 9.096 uA.
+The unit current is set so that the DAC's full scale equals the input full scale, 7 I_u R = V_FS, which gives 1 V / (7 x 20 kOhm) = 7.143 uA. ``iref`` tracks the res_xhigh_po corner and drift, so the largest unit current is reached where the resistor is lowest, at the low corner and 85 C. The ngspice runs of the kit's instance with the model card's coefficient in ``data/passives/`` give 0.744 of typical there, so the largest current is 9.606 uA.
 
 The source is sized in two steps, each on ngspice operating points of the kit's ``nfet_01v8``:
 
@@ -619,23 +619,23 @@ The sizing then prints the source's margin above VDSAT and the unit current at s
    * - Quantity
      - Value
    * - Unit current, typical and largest
-     - 7.143 uA, 9.096 uA
+     - 7.143 uA, 9.606 uA
    * - Source W/L
-     - 0.425 (chosen from the sweep)
+     - 0.45 (chosen from the sweep)
    * - Sub-unit source W x L
-     - 0.96 x 9.03 um, so a unit is 3.84 x 9.03 um
+     - 1.01 x 8.97 um, so a unit is 4.04 x 8.97 um
    * - Switches W x L
      - 1.0 x 0.15 um
    * - gm/ID at tt, 27 C
-     - 4.98 /V
+     - 5.15 /V
    * - sigma(VT) of a unit, computed
-     - 0.699 mV
+     - 0.676 mV
    * - sigma(dI/I) of a unit, computed
      - 0.348 %
    * - Source VDSAT at ss, 85 C, largest current
-     - 0.435 V
+     - 0.434 V
    * - Smallest source margin above VDSAT
-     - 163 mV (ss, 85 C, 1.62 V)
+     - 162 mV (ss, 85 C, 1.62 V)
 
 Layout
 ~~~~~~
@@ -656,7 +656,7 @@ The compiler places the 28 unit sub-units in four rows of seven and surrounds th
    * - D 0 1 2 3 4 5 6 D
    * - D D D D D D D D D
 
-Every unit's centroid error is 0.000 um in x and in y, as computed from the placed leaf positions by ``leida layout`` (``build/proving/dac_array.md``). The guard ring's outer box is 107.71 x 38.59 um.
+Every unit's centroid error is 0.000 um in x and in y, as computed from the placed leaf positions by ``leida layout`` (``build/proving/dac_array.md``). The guard ring's outer box is 107.17 x 38.89 um.
 
 Guard-ring check
 ~~~~~~~~~~~~~~~~

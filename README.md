@@ -2,7 +2,7 @@
 
 LEIDA (loop-filter estimation, integrator and DAC assembly) sizes continuous-time sigma-delta front ends on the SKY130 PDK. It writes the SPICE of every cell with its own netlister and the GDS with its own Magic leaf generators, compiler and tiler. It proves itself on the first stage of a third-order, 3-bit feedforward modulator (20 MHz clock, OSR 16), which the sign-off command `signoff` judges.
 
-LEIDA synthesizes the proving case's loop, and the main feedback DAC of its first stage and the first integrator's opamp, with its constant-gm bias cell, are sized, drawn and signed off. The opamp meets its rows after extraction inside the first integrator as it will be built. The drawn input resistors, capacitor tuning banks and the first-stage top cell follow. `signoff/pending` lists every open item.
+LEIDA synthesizes the proving case's loop, and the main feedback DAC of its first stage and the first integrator's opamp, with its constant-gm bias cell, are sized, drawn and signed off. The opamp meets its rows after extraction inside the first integrator as it will be built, also with every res_xhigh_po drifting by the model card's coefficient, which the sign-off header drops, and over 40 mismatch samples. The drawn input resistors, capacitor tuning banks and the first-stage top cell follow. `signoff/pending` lists every open item.
 
 ## Commands
 
