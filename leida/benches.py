@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -119,6 +120,16 @@ def reference_mirror(dac, diode, gate, suffix="", filtered=True, part=REFERENCE_
     return lines
 
 
+def reference_source(sizes, node, diode, suffix=""):
+    """V_ref across R_ref, a res_xhigh_po drawn like the input resistor, and its current copied into the diode."""
+    bank, dac = sizes.bank, sizes.dac
+    vref = dac.unit_current_a * bank.input_resistor_ohm
+    return [f"Vref{suffix} {node} 0 {vref:.6g}",
+            f"XRref{suffix} {node} 0 0 {tech.model(tech.RES_XHIGH)} w={bank.input_resistor_w_um:g} "
+            f"l={bank.input_resistor_l_um:g}",
+            f"Bref{suffix} 0 {diode} I=-i(vref{suffix})"]
+
+
 def filter_resistance(suffix="", part=REFERENCE_FILTER):
     """The filter resistor at the operating point, as an ngspice expression of its devices' gds."""
     probe = lambda index: tech.probe(f"xfr{index}{suffix}", tech.PFET_LVT)
@@ -161,10 +172,8 @@ def reference_noise_deck(sizes, code, band_hz, vcm_v, source, filtered=False, un
               f"Hp hp 0 Vsp {resistor:g}", f"Hn out hp Vsn {-resistor:g}",
               "Vnoise nz 0 dc 0 ac 1", "Rnoise nz 0 1",
               "Xdac " + " ".join(ports) + f" iop ion {gate} 0 dac_array",
-              "* Reference: V_ref across R_ref into the diode",
-              f"Vref nref 0 {dac.unit_current_a * resistor:.6g}",
-              f"XRref nref 0 0 {tech.model(tech.RES_XHIGH)} w={bank.input_resistor_w_um:g} l={bank.input_resistor_l_um:g}",
-              "Bref 0 dref I=-i(vref)"]
+              "* Reference: V_ref across R_ref into the diode"]
+    lines += reference_source(sizes, "nref", "dref")
     lines += reference_mirror(dac, "dref", "vbias", filtered=filtered)
     control = ["op"]
     if units_alone:
@@ -280,14 +289,9 @@ class Integrator:
 
     def reference(self, tag):
         """V_ref across R_ref, its current copied into the reference diode, and the filtered gate line."""
-        bank, dac = self.sizes.bank, self.sizes.dac
-        vref = dac.unit_current_a * bank.input_resistor_ohm
         diode = self.node("dref", tag)
-        lines = [f"Vref{tag} {self.node('nref', tag)} 0 {vref:.6g}",
-                 f"XRref{tag} {self.node('nref', tag)} 0 0 {tech.model(tech.RES_XHIGH)} "
-                 f"w={bank.input_resistor_w_um:g} l={bank.input_resistor_l_um:g}",
-                 f"Bref{tag} 0 {diode} I=-i(vref{tag})"]
-        return lines + reference_mirror(dac, diode, self.node("vbias", tag), tag)
+        return (reference_source(self.sizes, self.node("nref", tag), diode, tag)
+                + reference_mirror(self.sizes.dac, diode, self.node("vbias", tag), tag))
 
     def copy(self, tag, cell="opamp", extra=()):
         dac, opamp = self.sizes.dac, self.sizes.opamp
@@ -588,7 +592,25 @@ def run_drifted(deck, header, cells_text, folder, expect):
     return spice.run(whole, folder, expect=expect, repeated=True)
 
 
-def print_figures(figures, names):
-    for name in names:
-        for value in figures[name]:
-            print(f"{name} = {value:.6g}")
+def run_command(name, root, runs, netlist_view=None):
+    """Run a command bench's decks on the cell that signoff hands it, print every figure, return the exit code.
+
+    runs holds (deck file under benches/, figures) pairs; netlist_view turns the cell's netlist into the
+    one the decks instantiate.
+    """
+    try:
+        header, netlist, folder, dac = command_inputs(root)
+        if netlist_view is not None:
+            netlist = netlist_view(netlist)
+        figures = {}
+        for deck, expect in runs:
+            text = (Path(root) / "benches" / deck).read_text()
+            figures.update(run_drifted(text, header, (netlist, dac), folder / Path(deck).stem, expect))
+    except (CommandError, BreakError, kit.KitError, spice.SpiceError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for _, expect in runs:
+        for figure in expect:
+            for value in figures[figure]:
+                print(f"{figure} = {value:.6g}")
+    return 0

@@ -142,8 +142,7 @@ def system_section(system, candidates, chosen, record, folder, command):
         "keep the code set at the calibration temperature while R drifts.", "",
         "| H_inf | " + " | ".join(names) + " | verdict |", "|---" * (len(names) + 2) + "|",
     ]
-    unstable = min((candidate.h_inf for candidate in candidates if getattr(candidate, "unstable", False)),
-                   default=None)
+    unstable = min((candidate.h_inf for candidate in candidates if candidate.unstable), default=None)
     for candidate in candidates:
         cells = [study_cell(candidate.cells[name], design.system.sndr_min_db) if name in candidate.cells
                  else "not run" for name in names]

@@ -280,6 +280,9 @@ def test_garbled_opamp_is_refused(opamp, name, change, word):
     ({"core_fraction": 0.0}, "not a positive"),
     ({"mirror_l_um": -1.0}, "not a positive"),
     ({"bleed_l_um": float("nan")}, "not a positive"),
+    ({"resistor_model": "nokit_res"}, "is not one of"),
+    ({"resistor_w_um": 0.7}, "not one the kit draws"),
+    ({"resistor_model": "res_xhigh_po", "resistor_w_um": 0.69}, "not one the kit draws"),
 ])
 def test_bad_choices_are_refused(change, word):
     with pytest.raises(BiasError, match=word):

@@ -128,6 +128,10 @@ def check_choices(choices):
             raise BiasError(f"bias choice {name} {getattr(choices, name)!r} is not a positive number")
     if choices.resistor_model not in RESISTOR_LENGTHS:
         raise BiasError(f"bias resistor {choices.resistor_model!r} is not one of {', '.join(RESISTOR_LENGTHS)}")
+    widths = tech.HIGH_WIDTHS_UM if choices.resistor_model == tech.RES_HIGH else (tech.XHIGH_WIDTH_UM,)
+    if not any(abs(choices.resistor_w_um - width) < 1e-6 for width in widths):
+        raise BiasError(f"bias resistor width {choices.resistor_w_um:g} um is not one the kit draws for "
+                        f"{choices.resistor_model} ({', '.join(f'{width:g}' for width in widths)} um)")
     if choices.width_ratio <= 1:
         raise BiasError(f"width ratio {choices.width_ratio:g} must exceed 1, or the core has no state but zero")
     if choices.core_fraction > 1:
