@@ -205,7 +205,7 @@ LEIDA picks the largest H_inf that stays stable with at least 57 dB (the 56 dB f
 Opamp targets
 ~~~~~~~~~~~~~
 
-``leida system`` also sets the DC gain and UGF targets of the opamp sizing, so you don't give them in the design file, and a file that still has ``opamp.ugf_target_hz`` or ``opamp.dc_gain_target_db`` is refused as an unknown key. Once H_inf is chosen, the step runs every tuned column with ideal integrators at the three amplitudes around the nominal peak and compares them with the study's runs of the 55 dB, 100 MHz opamp. At the column where that opamp loses the most peak SNDR, it bisects the DC gain from 20 to 100 dB with the UGF held at 32 times the clock, then the UGF from 0.5 to 32 times the clock with the DC gain held at 100 dB, in at most 40 loop runs with the study's seed. A figure passes when the loop loses under 0.5 dB of peak SNDR against the opamp at the top of both ranges, which stands in for ideal integrators. Each target is the larger of the loop's need and the specification row (55 dB and 100 MHz), plus 2 dB on the DC gain and times 1.15 on the UGF. ``loop.json`` keeps them under ``opamp_targets``, and ``leida.sizing.targets.opamp_targets`` reads them back for the sizing.
+``leida system`` also sets the DC gain and UGF targets of the opamp sizing, so you don't give them in the design file, and a file that still has ``opamp.ugf_target_hz`` or ``opamp.dc_gain_target_db`` is refused as an unknown key. Once H_inf is chosen, the step runs every tuned column with ideal integrators at the three amplitudes around the nominal peak and compares them with the study's runs of the 55 dB, 100 MHz opamp. At the column where that opamp loses the most peak SNDR, it bisects the DC gain from 20 to 100 dB with the UGF held at 32 times the clock, then the UGF from 0.5 to 32 times the clock with the DC gain held at 100 dB, in at most 40 loop runs with the study's seed. A figure passes when the loop loses under 0.5 dB of peak SNDR against the opamp at the top of both ranges, which stands in for ideal integrators. Each target is the larger of the loop's need and the specification row (55 dB and 100 MHz), plus 2 dB on the DC gain and times 1.15 on the UGF. ``loop.json`` keeps them under ``opamp_targets``, and ``leida.records.LoopRecord`` reads them back for the sizing, refusing a target under its row.
 
 In the proving case (``leida system designs/proving.toml`` inside ``make run`` on this machine, 2026-12-20, 39 loop runs), the 55 dB, 100 MHz opamp loses 0.39 dB at x1.551 tuned and at most -0.04 dB in the other tuned columns, so the search runs there. The loop needs 40 dB and 80 MHz, both under the rows, so the targets are 57 dB and 115 MHz. Note that these losses lie within the scatter of a single 2^14-clock record. The ideal loop's peak SNDR moves by 0.8 dB when RC moves by 0.4 %, and at x1.551 tuned a 100 dB, 640 MHz opamp reads 0.09 dB over the ideal integrators. That is why the probes are held against that opamp, and why you should take a need close to a row as approximate.
 
@@ -755,7 +755,39 @@ An array's placement is the one place where its counts are defined. It gives eve
 
 The kit's layers, device names, grids, rule values, default ``PDK_ROOT`` and corner headers live in ``leida/tech.py``. Device sizes snap up to 0.01 um and layout coordinates to the 0.005 um grid. The corner header includes the kit's ``combined/continuous`` models of one process, R and C corner in the order of the kit's own library sections, and ``tech.with_header`` puts it between a deck's title line and its body.
 
-The layout and netlist packages never import the command line, the report or a step module. ``leida/cli.py`` only reads the design and calls the steps (``leida/system/step.py``, ``leida/sizing/step.py``, ``leida/netlist/step.py`` and ``leida/layout/step.py``), and the report reads what the system step measured rather than running the loop again.
+Package layers
+~~~~~~~~~~~~~~
+
+The package stands in six layers, and a module imports only from its own layer or one below. ``tests/test_layers.py`` reads every import of every module, including the ones inside functions, and fails on one that runs up a layer or between parts that must stay apart.
+
+.. list-table:: Layers of ``leida/``, from the ground up
+   :header-rows: 1
+
+   * - Layer
+     - Modules
+     - What they hold
+   * - ground
+     - ``tech``, ``tables``, ``jobs``, ``outputs``, ``limits``, ``records``
+     - Kit names, layers and rules (with the resistor length rules), worker pools, output folders, the specification table's corners, temperatures and rows, and the sized records (``Device``, ``Passive``, ``DacSizes``, ``BankSizes``, ``OpampSizes``, ``Sizes`` and the loop record) with their readers and writers
+   * - kit
+     - ``spice``, ``kit``, ``design``
+     - SPICE lines and ngspice runs, the kit's model data, and the design file
+   * - blocks
+     - ``cells/``, ``system/``
+     - The cell registry with each cell's schematic, leaves and arrangement, and the loop synthesis
+   * - makers
+     - ``sizing/``, ``netlist/``, ``layout/``, ``benches``, ``bias_bench``, ``report``, ``parasitics``
+     - Sizing, the netlister, the leaf runner, router and tiler, the bench decks and the report
+   * - flow
+     - ``flow/``, ``check``
+     - The steps (system, size, netlist, layout and the wiring loop) and the design rules that need the synthesis
+   * - face
+     - ``cli``
+     - The command line
+
+Within the makers, the sizing never imports the benches, the netlister or the layout. An in-circuit sizing gets a ``measure(sizes, point, folder)`` function from its step (``leida.flow.size.in_circuit`` for the opamp), which writes and runs the decks. A cell never imports the sizing or the layout, so a DAC array's arrangement (its groups and dummies) is defined in its cell, and the netlister and the tiler both read it there.
+
+Corners, temperatures and rows are read once. The design file names its specification table (``design.limits``, ``signoff/frontend.limits.toml`` for the proving case), and ``leida.limits`` reads its corners, the temperatures that its rows name and each row's bound. The sizing and the benches take named subsets of points from it: every corner at every temperature (the bias cell's table), the extremes (every corner but the typical at the coldest and the hottest temperature, then the typical point, where the opamp is sized), the bias cell's start-up points, and the slow and fast processes at both temperature ends (the bank's switches and the DAC's headroom). Supply, vcm, the output swing and the input common-mode window come from the design. The opamp rows (DC loop gain and unity-gain frequency) come from ``Design.rows``, which reads them from the table.
 
 Sign-off results
 ----------------

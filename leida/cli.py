@@ -5,9 +5,14 @@ import os
 import sys
 
 from leida import jobs
-from leida.check import realize_candidates
-from leida.design import DesignError, load_design
+from leida.check import checked_design, realize_candidates
+from leida.design import DesignError
+from leida.flow import layout as layout_step
+from leida.flow import netlist as netlist_step
+from leida.flow import size as sizing_step
+from leida.flow import system as system_step
 from leida.outputs import Outputs, staged
+from leida.system import benchmark
 
 STEPS = ["check", "realize", "system", "size", "netlist", "layout", "run", "bench"]
 
@@ -18,11 +23,6 @@ def log(message):
 
 def run_step(step, design, source):
     """Run one step, or every step for run, into a staging copy of the design's folder."""
-    from leida.layout import step as layout_step
-    from leida.netlist import step as netlist_step
-    from leida.sizing import step as sizing_step
-    from leida.system import step as system_step
-
     final = Outputs.of(design.name)
     with staged(final) as outputs:
         if step in ("system", "run"):
@@ -53,7 +53,7 @@ def main(argv=None):
         if args.jobs is not None:
             os.environ[jobs.VARIABLE] = str(jobs.parse(args.jobs, "--jobs"))
         jobs.cap()
-        design = load_design(args.design)
+        design = checked_design(args.design)
         log(f"design: {design.name}, order {design.loop.order}, {design.loop.quantizer_bits} bits, "
             f"OSR {design.loop.osr}, kit {design.kit}")
         realize_candidates(design, log if args.step == "realize" else None)
@@ -66,7 +66,6 @@ def main(argv=None):
     # Run the step
     try:
         if args.step == "bench":
-            from leida.system import benchmark
             benchmark.run(design, log)
         else:
             run_step(args.step, design, args.design)

@@ -7,17 +7,12 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 from leida import tech
+from leida.limits import Limits, LimitsError, OpampRows, opamp_rows
 
 VDD_LIMIT_V = 1.98
 TOPOLOGIES = ("ciff",)
 NAME = re.compile(r"[A-Za-z0-9_-]+")
 QUANTIZER_BITS_MAX = 5
-
-# The first integrator needs an opamp UGF of at least twice the clock, and a two-stage
-# Miller opamp reaches about a tenth of its input pair's fT.
-UGF_PER_CLOCK = 2.0
-UGF_PER_FT = 0.1
-INPUT_PAIR = (tech.PFET_LVT, "ss", 85)
 
 
 class DesignError(ValueError):
@@ -59,6 +54,7 @@ class Frontend:
     full_scale_v: float
     input_resistor_ohm: float
     vcm_v: float
+    input_cm_window_v: float
 
 
 @dataclass(frozen=True)
@@ -104,6 +100,8 @@ class Design:
     name: str
     kit: str
     kit_path: Path
+    limits: Limits
+    rows: OpampRows
     loop: Loop
     supply: Supply
     yield_: Yield
@@ -114,7 +112,7 @@ class Design:
 
 
 KEYS = {
-    "design": ("name", "kit"),
+    "design": ("name", "kit", "limits"),
     "loop": tuple(field.name for field in fields(Loop)),
     "supply": tuple(field.name for field in fields(Supply)),
     "yield": tuple(field.name for field in fields(Yield)),
@@ -240,29 +238,13 @@ def _subunits(table: _Table) -> int:
     return subunits
 
 
-def _check_signal_bin(table: _Table, osr: int):
-    from leida.system.spectrum import SAMPLES, band_signal_bin
-
+def _limits(table: _Table, design_path: Path) -> tuple[Limits, OpampRows]:
+    path = design_path.parent / table.text("limits")
     try:
-        band_signal_bin(osr, SAMPLES)
-    except ValueError as error:
-        table.fail("osr", str(error))
-
-
-def _check_clock(table: _Table, clock_hz: float):
-    from leida.sizing import gmid
-
-    device, corner, temp = INPUT_PAIR
-    try:
-        transit = gmid.load(device, corner, temp).highest("ft_hz")
-    except (gmid.GmidError, ValueError) as error:
-        table.fail("clock_hz", f"cannot read the input pair's fT ({error})")
-    bound = transit * UGF_PER_FT / UGF_PER_CLOCK
-    if clock_hz > bound:
-        table.fail("clock_hz", f"must be at most {bound / 1e6:.0f} MHz, got {clock_hz:g}: the first integrator needs "
-                               f"an opamp UGF of at least {UGF_PER_CLOCK:g} times the clock, and a two-stage opamp "
-                               f"reaches about {UGF_PER_FT:g} of its input pair's fT ({device} at {corner} {temp} C, "
-                               f"{transit / 1e9:.2f} GHz)")
+        limits = Limits.read(path)
+        return limits, opamp_rows(limits)
+    except LimitsError as error:
+        table.fail("limits", str(error))
 
 
 def load_design(path) -> Design:
@@ -296,8 +278,6 @@ def load_design(path) -> Design:
         clock_hz=table.number("clock_hz", above=0),
         excess_loop_delay=table.number("excess_loop_delay", at_least=0, below=1),
     )
-    _check_signal_bin(table, loop.osr)
-    _check_clock(table, loop.clock_hz)
 
     # Check the supply window
     table = tables["supply"]
@@ -318,6 +298,7 @@ def load_design(path) -> Design:
         full_scale_v=table.number("full_scale_v", above=0),
         input_resistor_ohm=table.number("input_resistor_ohm", above=0),
         vcm_v=table.number("vcm_v", above=0, below=vdd_min),
+        input_cm_window_v=table.number("input_cm_window_v", above=0, below=vdd_min),
     )
 
     # Check the DAC
@@ -338,14 +319,8 @@ def load_design(path) -> Design:
     table = tables["system"]
     temp_min_c = table.number("temp_min_c", at_least=-55)
     temp_max_c = table.number("temp_max_c", above=temp_min_c, at_most=150)
-    from leida.system.ntf import LEE_LIMIT
-
-    h_inf = table.numbers("h_inf", 1.0, 2.0**loop.order)
-    if loop.quantizer_bits == 1 and h_inf[-1] > LEE_LIMIT:
-        table.fail("h_inf", f"H_inf {h_inf[-1]:g} breaks Lee's rule for a 1-bit quantizer (infinity norm at most "
-                            f"{LEE_LIMIT}, thesis section 3.1.3)")
     system = System(
-        h_inf=h_inf,
+        h_inf=table.numbers("h_inf", 1.0, 2.0**loop.order),
         tuning_bits=table.integer("tuning_bits", 1, 10),
         residual_max_pct=table.number("residual_max_pct", above=0, below=50),
         calibration_temp_c=table.number("calibration_temp_c", at_least=temp_min_c, at_most=temp_max_c),
@@ -378,10 +353,14 @@ def load_design(path) -> Design:
     name = table.text("name")
     if not NAME.fullmatch(name):
         table.fail("name", f"must be a plain name of letters, digits, '_' and '-', got {name!r}")
+    kit_path = _kit_path(table)
+    limits, rows = _limits(table, path)
     return Design(
         name=name,
         kit=table.text("kit"),
-        kit_path=_kit_path(table),
+        kit_path=kit_path,
+        limits=limits,
+        rows=rows,
         loop=loop,
         supply=supply,
         yield_=yield_,

@@ -79,6 +79,32 @@ def snap_up(value, grid=SIZE_GRID_UM):
     return round(math.ceil(round(value / grid, 6)) * grid, 6)
 
 
+# Resistor body lengths from the kit models' effective width, length and heads
+def xhigh_po_length(ohms, w_um=XHIGH_WIDTH_UM, sheet=XHIGH_SHEET_OHM):
+    """Body length of a res_xhigh_po for a resistance."""
+    weff = w_um - 0.056 - 0.0672 * max(0.69 - w_um, 0.0)
+    return snap_up(ohms * weff / sheet + 0.0592)
+
+
+def high_po_length(ohms, w_um, sheet=HIGH_SHEET_OHM):
+    """Body length of a res_high_po for a resistance."""
+    weff = w_um - 0.001 - 0.0672 * max(0.69 - w_um, 0.0)
+    head = 345.8312 / (weff + 0.1558)
+    return snap_up((ohms - head) * weff / sheet - 0.247)
+
+
+def generic_po_length(ohms, w_um=0.5, sheet=GENERIC_PO_SHEET_OHM):
+    """Length of a plain poly resistor, which has no heads and so reaches a few hundred ohms."""
+    return snap_up(max(ohms * w_um / sheet, 1.0))
+
+
+# Routing slots of the floor router in um, which the cells size their buses by
+SLOT_PITCH = 0.8
+STUB_WIDTH = 0.4
+WIDE_SLOTS = 3
+WIDE_CUTS = 5
+
+
 # GDS layers
 NWELL = (64, 20)
 DIFF = (65, 20)

@@ -11,15 +11,16 @@ from leida import tech  # noqa: E402
 # Find the kit where the machine keeps it
 KIT = tech.kit_path()
 
-# Design inputs that a copied design names beside itself
+# Design inputs that a copied design names, by their paths from the design's folder
 ROOT = Path(__file__).resolve().parents[1]
-BESIDE = (ROOT / "designs/proving_opamp_wiring.spice",)
+BESIDE = ("proving_opamp_wiring.spice", "../signoff/frontend.limits.toml")
 
 
 def copy_beside(design):
-    """Copy the files that the proving case names into the folder of a copied design."""
+    """Copy the files that the proving case names to the same places beside a copied design."""
     folder = Path(design).parent
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in BESIDE:
-        (folder / path.name).write_bytes(path.read_bytes())
+    for name in BESIDE:
+        target = folder / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes((ROOT / "designs" / name).read_bytes())
     return design

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from leida.design import load_design
-from leida.sizing.bank import BankError, BankSizes, size_bank
+from leida.records import BankError, BankSizes
+from leida.sizing.bank import size_bank
 
 ROOT = Path(__file__).resolve().parents[1]
 TUNING = {"low": 0.69, "high": 1.47, "bits": 5}

@@ -9,15 +9,17 @@ import pytest
 
 from tests import conftest
 
+from leida import bias_bench as bench
 from leida import kit, spice, tech
+from leida.design import load_design
+from leida.records import Device
 from leida.sizing import bias
 from leida.sizing.bias import BiasChoices, BiasError
-from leida.design import load_design
 from leida.sizing.gmid import GmidError
-from leida.sizing.opamp import Device
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = str(conftest.KIT)
+DESIGN = load_design(ROOT / "designs/proving.toml")
 INSTANCE = re.compile(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) w=(\S+) l=(\S+)(?: m=(\d+))?$")
 
 
@@ -30,7 +32,7 @@ def committed_opamp():
             fingers = int(match[9] or 1)
             devices.append(Device(match[1], match[6], match[2], match[3], match[4], match[5],
                                   float(match[7]) * fingers, float(match[8]), fingers))
-    ibias = load_design(ROOT / "designs/proving.toml").opamp.ibias_a
+    ibias = DESIGN.opamp.ibias_a
     return type("Opamp", (), {"ibias_a": ibias, "devices": tuple(devices)})()
 
 
@@ -41,12 +43,12 @@ def opamp():
 
 @pytest.fixture(scope="module")
 def sized(opamp, tmp_path_factory):
-    return bias.size_bias(opamp, KIT, tmp_path_factory.mktemp("bias_size"))
+    return bias.size_bias(opamp, DESIGN, tmp_path_factory.mktemp("bias_size"))
 
 
 @pytest.fixture(scope="module")
 def characterised(sized, opamp, tmp_path_factory):
-    return bias.characterise(sized, opamp, KIT, tmp_path_factory.mktemp("bias_points"))
+    return bench.characterise(sized, opamp, DESIGN, tmp_path_factory.mktemp("bias_points"))
 
 
 # Sizing on the kit
@@ -96,10 +98,10 @@ def test_gm_spread_against_fixed_current(characterised):
     assert all(abs(product / mean - 1) < 0.04 for product in products)
 
     # Trade the transistors' temperature drift within each corner for RB's, which gm1 follows inversely
-    for process, rc in bias.CORNERS:
-        cell = bias.spread(points[(process, rc, temp)]["gm1"] for temp in bias.TEMPS)
-        resistor = bias.spread(points[(process, rc, temp)]["ohms"] for temp in bias.TEMPS)
-        fixed = bias.spread(points[(process, rc, temp)]["gm1_fixed"] for temp in bias.TEMPS)
+    for process, rc in [(corner.process, corner.rc) for corner in DESIGN.limits.corners]:
+        cell = bench.spread(points[(process, rc, temp)]["gm1"] for temp in DESIGN.limits.temps)
+        resistor = bench.spread(points[(process, rc, temp)]["ohms"] for temp in DESIGN.limits.temps)
+        fixed = bench.spread(points[(process, rc, temp)]["gm1_fixed"] for temp in DESIGN.limits.temps)
         print(f"bias: {process} {rc}: gm1 over temperature {cell:.3f} with the cell against RB {resistor:.3f}, "
               f"{fixed:.3f} fixed")
         assert cell == pytest.approx(resistor, rel=0.04)
@@ -117,9 +119,9 @@ def test_gm_spread_against_fixed_current(characterised):
                           "1.361) and over temperature at tt (1.017 against 1.041); the sizing keeps K 8, whose larger "
                           "voltage on RB makes the mirrors' errors count for less, a trade not measured again")
 def test_width_ratio_eight_beats_four(characterised, opamp, tmp_path):
-    four = bias.size_bias(opamp, KIT, tmp_path / "size", BiasChoices(width_ratio=4.0))
-    result = bias.characterise(four, opamp, KIT, tmp_path / "points")
-    drift = lambda points: bias.spread(points[("tt", "nom", temp)]["gm1"] for temp in bias.TEMPS)
+    four = bias.size_bias(opamp, DESIGN, tmp_path / "size", BiasChoices(width_ratio=4.0))
+    result = bench.characterise(four, opamp, DESIGN, tmp_path / "points")
+    drift = lambda points: bench.spread(points[("tt", "nom", temp)]["gm1"] for temp in DESIGN.limits.temps)
     print(f"bias: gm1 spread {result['gm1_spread']:.3f} at K 4 against {characterised['gm1_spread']:.3f} at K 8; "
           f"over temperature at tt {drift(result['points']):.3f} against {drift(characterised['points']):.3f}")
     assert characterised["gm1_spread"] < result["gm1_spread"]
@@ -135,7 +137,7 @@ def test_resistor_keeps_its_own_coefficient(characterised, sized, temp):
 
     resistor = sized.passives[0]
     head = 345.8312 / (resistor.w_um - 0.001 + 0.1558)
-    for process, rc in bias.CORNERS:
+    for process, rc in [(corner.process, corner.rc) for corner in DESIGN.limits.corners]:
         points = characterised["points"]
         cold, warm = points[(process, rc, temp)]["ohms"], points[(process, rc, 27)]["ohms"]
         by_hand = head + (warm - head) * body(temp) / body(27)
@@ -146,7 +148,8 @@ def test_resistor_keeps_its_own_coefficient(characterised, sized, temp):
 def test_bias_resistor_matches(sized, tmp_path):
     # Forty copies of each resistor in one deck, each copy its own mismatch draw
     resistor = sized.passives[0]
-    header = tech.corner_header(KIT, "tt", "nom", "nom", 27, 1.62).replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")
+    header = tech.corner_header(KIT, "tt", "nom", "nom", 27, DESIGN.supply.vdd_min)
+    header = header.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")
     lines = ["* RB mismatch, as drawn and as the first landing drew it", header, ".option seed=1"]
     copies = 40
     for copy in range(copies):
@@ -219,27 +222,27 @@ def test_resistor_guess_by_hand(sized):
 
 # Start-up
 
-@pytest.mark.parametrize("point", bias.STARTUP_POINTS)
+@pytest.mark.parametrize("point", DESIGN.limits.startup())
 def test_startup_settles(sized, opamp, point, tmp_path):
-    result = bias.startup(sized, opamp, KIT, point, tmp_path / "run")
+    result = bench.startup(sized, opamp, DESIGN, point, tmp_path / "run")
     assert not result["stuck"]
-    assert result["settle_s"] is not None and result["settle_s"] < bias.RAMP_S + 2e-6
-    assert result["end_current"] == pytest.approx(result["op_current"], rel=bias.SETTLE_BAND)
+    assert result["settle_s"] is not None and result["settle_s"] < bench.RAMP_S + 2e-6
+    assert result["end_current"] == pytest.approx(result["op_current"], rel=bench.SETTLE_BAND)
 
 
 def test_core_stays_at_zero_without_startup(sized, opamp, tmp_path):
     bare = bias.without_startup(sized)
     assert not any(device.name.startswith("MBS") for device in bare.devices)
-    cold = bias.startup(bare, opamp, KIT, ("ss", "high", -40), tmp_path / "cold")
+    cold = bench.startup(bare, opamp, DESIGN, ("ss", "high", -40), tmp_path / "cold")
     assert cold["stuck"] and cold["settle_s"] is None
 
     # Hot and fast, leakage starts the bare core during the ramp
-    hot = bias.startup(bare, opamp, KIT, ("ff", "low", 85), tmp_path / "hot")
+    hot = bench.startup(bare, opamp, DESIGN, ("ff", "low", 85), tmp_path / "hot")
     print(f"bias: without start-up the core {'stays at zero' if hot['stuck'] else 'starts'} at ff low 85")
 
 
 def test_startup_deck_names_its_ideal_parts(sized, opamp):
-    deck = bias.startup_deck(sized, bias.replica_of(opamp))
+    deck = bench.startup_deck(sized, bias.replica_of(opamp))
     assert deck.startswith("* bias_startup:")
     assert "ideal: the supply ramp" in deck.splitlines()[1]
     assert "pwl(0 0 1e-06 {vdd})" in deck
@@ -295,7 +298,7 @@ def test_choices_just_inside_the_limits():
 
 def test_missing_table_is_refused(opamp, tmp_path):
     with pytest.raises(GmidError, match="no gm/ID table"):
-        bias.size_bias(opamp, KIT, tmp_path / "run", folder=tmp_path)
+        bias.size_bias(opamp, DESIGN, tmp_path / "run", folder=tmp_path)
     assert not (tmp_path / "run").exists()
 
 
@@ -318,21 +321,21 @@ def test_density_round_trip():
 # Spread, headroom and settling
 
 def test_spread_in_either_order():
-    assert bias.spread([2.0, 3.0, 1.5]) == bias.spread([1.5, 3.0, 2.0]) == 2.0
+    assert bench.spread([2.0, 3.0, 1.5]) == bench.spread([1.5, 3.0, 2.0]) == 2.0
     for values in ([], [1.0, 0.0], [1.0, -2.0], [1.0, float("nan")]):
         with pytest.raises(BiasError):
-            bias.spread(values)
+            bench.spread(values)
 
 
 def test_extreme_picks_in_either_order():
     low, high = ("ss", "high", -40), ("ff", "low", 85)
     for results in ({low: {"bleed": 1.0}, high: {"bleed": 2.0}}, {high: {"bleed": 2.0}, low: {"bleed": 1.0}}):
-        assert bias.extreme(results, "bleed") == (1.0, low)
-        assert bias.extreme(results, "bleed", max) == (2.0, high)
+        assert bench.extreme(results, "bleed") == (1.0, low)
+        assert bench.extreme(results, "bleed", max) == (2.0, high)
     with pytest.raises(BiasError, match="no points"):
-        bias.extreme({}, "bleed")
+        bench.extreme({}, "bleed")
     with pytest.raises(KeyError):
-        bias.extreme({low: {"kick": 1.0}}, "bleed")
+        bench.extreme({low: {"kick": 1.0}}, "bleed")
 
 
 def test_headroom_picks_the_least_in_either_order():
@@ -346,14 +349,14 @@ def test_headroom_picks_the_least_in_either_order():
 
 def test_settle_time_at_the_band_edges():
     times = [0.0, 1.0, 2.0, 3.0, 4.0]
-    assert bias.settle_time(times, [0.0, 0.98, 0.991, 1.0, 1.009], 1.0) == 2.0
-    assert bias.settle_time(times, [0.0, 0.98, 0.989, 1.0, 1.009], 1.0) == 3.0
-    assert bias.settle_time(times, [0.0, 1.0, 1.0, 1.02, 1.0], 1.0) == 4.0
-    assert bias.settle_time(times, [0.0, 1.0, 1.0, 1.0, 1.011], 1.0) is None
+    assert bench.settle_time(times, [0.0, 0.98, 0.991, 1.0, 1.009], 1.0) == 2.0
+    assert bench.settle_time(times, [0.0, 0.98, 0.989, 1.0, 1.009], 1.0) == 3.0
+    assert bench.settle_time(times, [0.0, 1.0, 1.0, 1.02, 1.0], 1.0) == 4.0
+    assert bench.settle_time(times, [0.0, 1.0, 1.0, 1.0, 1.011], 1.0) is None
     with pytest.raises(BiasError):
-        bias.settle_time(times, [1.0] * 5, 0.0)
+        bench.settle_time(times, [1.0] * 5, 0.0)
     with pytest.raises(BiasError):
-        bias.settle_time(times, [1.0] * 4, 1.0)
+        bench.settle_time(times, [1.0] * 4, 1.0)
 
 
 @pytest.mark.parametrize("text, word", [
@@ -369,19 +372,19 @@ def test_garbled_waveform_is_refused(tmp_path, text, word):
     if text is not None:
         path.write_text(text)
     with pytest.raises(BiasError, match=word):
-        bias.read_waveform(path)
+        bench.read_waveform(path)
 
 
 def test_waveform_is_read(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" 0.00000000e+00  1.0e-09 \n 2.00000000e-09  2.0e-06 \n\n")
-    assert bias.read_waveform(path) == ([0.0, 2e-9], [1e-9, 2e-6])
+    assert bench.read_waveform(path) == ([0.0, 2e-9], [1e-9, 2e-6])
 
 
 # Resistor search without ngspice
 
 def fake_runs(monkeypatch, current):
-    def operating_point(sizes, replica, kit_path, point, folder):
+    def operating_point(sizes, replica, design, point, folder):
         return {"ibias": current(sizes.passives[0].l_um), "ohms": 1e4}
     monkeypatch.setattr(bias, "operating_point", operating_point)
 
@@ -395,7 +398,7 @@ def test_search_converges_on_an_inverse_law(opamp, monkeypatch):
     import itertools
     fake_runs(monkeypatch, lambda length: 10e-6 * (1.9 / length) ** 1.5)
     sizes, replica = draft(opamp)
-    length, figures = bias.solve_resistor(sizes, replica, KIT, "unused", itertools.count())
+    length, figures = bias.solve_resistor(sizes, replica, DESIGN, "unused", itertools.count())
     assert length == pytest.approx(1.9, abs=tech.SIZE_GRID_UM)
 
 
@@ -408,4 +411,4 @@ def test_search_that_cannot_converge_fails(opamp, monkeypatch, current, word):
     fake_runs(monkeypatch, current)
     sizes, replica = draft(opamp)
     with pytest.raises(BiasError, match=word):
-        bias.solve_resistor(sizes, replica, KIT, "unused", itertools.count())
+        bias.solve_resistor(sizes, replica, DESIGN, "unused", itertools.count())

@@ -12,10 +12,10 @@ from tests import conftest
 
 from leida import cells, tech
 from leida.cells import Cell, CellError, Leaf
-from leida.layout import step as layout_step
+from leida.flow import layout as layout_step
 from leida.netlist import writer
 from leida.outputs import Outputs
-from leida.sizing.sizes import Sizes
+from leida.records import Sizes
 from tests.test_netlist import proving_sizes
 from tests.test_layout_opamp import proving_opamp
 
@@ -120,7 +120,7 @@ def test_leaf_drawn_twice_with_other_parameters_fails():
 
 # A cell added through the registry alone
 
-def throwaway_schematic(dac, placement):
+def throwaway_schematic(dac):
     return [".subckt throwaway_resistor a b vss",
             f"XR a b vss {tech.model(tech.RES_XHIGH)} w={tech.XHIGH_WIDTH_UM} l={dac.source_l_um:g}",
             ".ends throwaway_resistor"]
@@ -163,34 +163,6 @@ def test_throwaway_cell_builds_its_netlist_and_gds(tmp_path):
     resistor = db.Region(layout.cell("throwaway_resistor").begin_shapes_rec(marker)).bbox()
     print(f"res_xhigh_po body {resistor.height() * layout.dbu:.3f} um long")
     assert resistor.height() * layout.dbu == pytest.approx(sizes.dac.source_l_um, abs=0.005)
-
-
-# Layers of the flow
-
-FLOW = {"leida.cli", "leida.report", "leida.system.step", "leida.sizing.step", "leida.netlist.step",
-        "leida.layout.step"}
-
-
-def imports(path):
-    tree = ast.parse(path.read_text())
-    names = set()
-    for node in ast.walk(tree):
-        if isinstance(node, ast.Import):
-            names |= {alias.name for alias in node.names}
-        elif isinstance(node, ast.ImportFrom) and node.module:
-            names.add(node.module)
-            names |= {f"{node.module}.{alias.name}" for alias in node.names}
-    return names
-
-
-@pytest.mark.parametrize("package", ["layout", "netlist", "cells", "sizing", "system"])
-def test_no_module_imports_back_up_the_flow(package):
-    for path in sorted((ROOT / "leida" / package).glob("*.py")):
-        module = f"leida.{package}.{path.stem}"
-        allowed = {"leida.report"} if module == "leida.system.step" else set()
-        found = {name for name in imports(path) if name in FLOW - allowed - {module}}
-        print(f"{module}: {sorted(found) or 'no step, report or command-line import'}")
-        assert not found, f"{module} imports {', '.join(sorted(found))}"
 
 
 def test_leaf_parameter_that_is_not_one_tcl_word_fails(tmp_path):

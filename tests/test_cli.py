@@ -12,8 +12,8 @@ from tests import conftest
 from leida import cli
 from leida.design import load_design
 from leida.outputs import Outputs
-from leida.sizing.step import StepError, integrator_cap
-from leida.sizing.targets import from_needs
+from leida.flow.size import StepError, integrator_cap
+from leida.system.targets import from_needs
 
 STEPS = ["check", "realize", "system", "size", "netlist", "layout", "run", "bench"]
 
@@ -167,6 +167,7 @@ class FakeDesigner:
 
     def __init__(self, design, log):
         self.name = design.name
+        self.rows = design.rows
         self.chosen = type("Chosen", (), {"h_inf": 2.0, "cells": {"x1": {"sndr_peak_db": 70.0}},
                                           "loop_filter": type("Filter", (), {"k0": -0.5})})
 
@@ -177,7 +178,7 @@ class FakeDesigner:
         return self.chosen
 
     def opamp_targets(self, chosen):
-        targets = from_needs(30.0, 60e6, "x1.445 tuned")
+        targets = from_needs(30.0, 60e6, "x1.445 tuned", self.rows)
         targets["search"] = {"amplitudes_dbfs": [-2.0, -1.5, -1.0], "study_opamp_loss_db": {"x1.445 tuned": 0.9},
                              "ideal_peak_db": {"x1.445 tuned": 74.8}, "runs": 39, "runs_max": 40,
                              "near_ideal_opamp": {"dc_gain_db": 100.0, "ugf_hz": 640e6, "peak_db": 74.1}}
@@ -196,8 +197,8 @@ def fake_section(designer, candidates, chosen, record, folder, command):
 
 def test_reports_of_two_designs_stay_apart(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr("leida.system.synthesis.SystemDesign", FakeDesigner)
-    monkeypatch.setattr("leida.report.system_section", fake_section)
+    monkeypatch.setattr("leida.flow.system.SystemDesign", FakeDesigner)
+    monkeypatch.setattr("leida.flow.system.system_section", fake_section)
     for name in ("first", "second"):
         path = tmp_path / f"{name}.toml"
         path.write_text(proving().replace('name = "proving"', f'name = "{name}"'))

@@ -6,8 +6,9 @@ import pytest
 
 from leida import cells
 from leida.cells.dac import array_placement
-from leida.layout.compiler import (Placement, PlacementError, Spot, centroid_errors, common_centroid_rows,
-                                   pattern_table, place)
+from leida.cells.arrangement import (Placement, PlacementError, Spot, centroid_errors, common_centroid_rows,
+                                     pattern_table)
+from leida.layout.compiler import place
 from tests.test_netlist import proving_sizes
 
 

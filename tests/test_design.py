@@ -10,6 +10,7 @@ import pytest
 from tests import conftest
 
 from leida import design, tech
+from leida.check import checked_design
 from leida.design import DesignError, load_design
 
 PROVING = Path(__file__).resolve().parents[1] / "designs" / "proving.toml"
@@ -52,7 +53,7 @@ def write_variant(tmp_path: Path, *changes: tuple[str, str, str | None]) -> Path
 
 def expect_error(path: Path, field: str) -> DesignError:
     with pytest.raises(DesignError) as caught:
-        load_design(path)
+        checked_design(path)
     message = str(caught.value)
     print(f"refused: {message}")
     assert message.startswith(f"{field}: "), message
@@ -366,9 +367,9 @@ def test_quantizer_bits_message_gives_the_reason(tmp_path):
 
 
 def clock_bound():
+    from leida import check
     from leida.sizing import gmid
-    device, corner, temp = design.INPUT_PAIR
-    return gmid.load(device, corner, temp).highest("ft_hz") * design.UGF_PER_FT / design.UGF_PER_CLOCK
+    return gmid.load(tech.PFET_LVT, "ss", 85).highest("ft_hz") * check.UGF_PER_FT / check.UGF_PER_CLOCK
 
 
 def test_clock_bound_by_hand():
@@ -387,14 +388,14 @@ def test_clock_just_past_the_bound_is_refused(tmp_path):
 
 def test_clock_at_the_bound_is_accepted(tmp_path):
     bound = clock_bound()
-    assert load_design(write_variant(tmp_path, ("loop", "clock_hz", repr(bound)))).loop.clock_hz == bound
+    assert checked_design(write_variant(tmp_path, ("loop", "clock_hz", repr(bound)))).loop.clock_hz == bound
 
 
 def test_binary_file_names_the_file(tmp_path):
     path = tmp_path / "binary.toml"
     path.write_bytes(bytes(range(256)) * 4)
     with pytest.raises(DesignError) as caught:
-        load_design(path)
+        checked_design(path)
     message = str(caught.value)
     print(f"refused: {message}")
     assert message.startswith(f"{path}: ") and "\n" not in message
@@ -430,3 +431,22 @@ def test_missing_wiring_file_is_named(tmp_path):
 
 def test_design_without_wiring_sizes_on_the_bare_schematic(tmp_path):
     assert load_design(write_variant(tmp_path, ("opamp", "wiring", None))).opamp.wiring is None
+
+
+def test_missing_limits_file_is_named(tmp_path):
+    error = expect_error(write_variant(tmp_path, ("design", "limits", '"absent.limits.toml"')), "design.limits")
+    assert "absent.limits.toml" in str(error) and "cannot read" in str(error)
+
+
+def test_limits_file_without_the_opamp_rows_is_refused(tmp_path):
+    path = write_variant(tmp_path, ("design", "limits", '"bare.limits.toml"'))
+    (tmp_path / "bare.limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.62\ntemp = 27\n')
+    error = expect_error(path, "design.limits")
+    assert "opamp_dc_loop_gain" in str(error)
+
+
+def test_design_reads_corners_and_rows_from_its_limits():
+    loaded = load_design(PROVING)
+    print(f"temps {loaded.limits.temps}, rows {loaded.rows}")
+    assert loaded.limits.temps == (-40, 27, 85)
+    assert (loaded.rows.dc_gain_db, loaded.rows.ugf_hz) == (55.0, 100e6)

@@ -4,7 +4,7 @@ import pytest
 
 from leida.sizing import fingers
 from leida.sizing.fingers import FingerError, Row, plan_row, quantise
-from leida.sizing.opamp import Device, OpampSizes
+from leida.records import Device, OpampSizes
 from tests.test_opamp import plain_opamp
 
 

@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from leida.sizing.opamp import OpampSizes
+from leida.records import OpampSizes
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -23,11 +23,11 @@ from tests import conftest
 
 from leida.cells import opamp as cell
 from leida.layout import router as routing
-from leida.layout import step as layout_step
+from leida.flow import layout as layout_step
 from leida.outputs import Outputs
 from leida.sizing.fingers import ROWS
-from leida.sizing.opamp import current_estimate
-from leida.sizing.sizes import Sizes
+from leida.records import current_estimate
+from leida.records import Sizes
 from tests.test_netlist import proving_sizes
 
 

@@ -6,8 +6,8 @@ import pytest
 
 from leida.cells.dac import array_placement
 from leida.netlist import writer
-from leida.sizing.dac import DacSizes
-from leida.sizing.sizes import Sizes
+from leida.records import DacSizes
+from leida.records import Sizes
 
 
 def proving_sizes(subunit_w=1.01):
@@ -75,8 +75,8 @@ def test_flat_netlist_puts_the_unit_ahead_of_the_array():
 # Fingered devices
 
 def test_fingered_device_is_written_as_its_fingers():
-    from leida.netlist.format import elements
-    from leida.sizing.opamp import Device
+    from leida.spice import elements
+    from leida.records import Device
     lines = elements([Device("MT", "pfet_01v8", "tail", "ibias", "vdd", "vdd", 124.0, 1.0, 20),
                       Device("MB", "pfet_01v8", "ibias", "ibias", "vdd", "vdd", 6.2, 1.0, 1)], [])
     assert lines == ["XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6.2 l=1 m=20",

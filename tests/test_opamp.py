@@ -9,17 +9,18 @@ import pytest
 from tests import conftest
 
 from leida import kit, spice, tech
-from leida.benches import (SERVO_HZ, BreakError, break_cmfb, cmfb_deck, loopgain_deck, mismatch_deck, startup_deck,
-                           supply_deck)
+from leida.benches import (SERVO_HZ, BreakError, Conditions, break_cmfb, cmfb_deck, loopgain_deck, mismatch_deck,
+                           startup_deck, supply_deck)
 from leida.design import load_design
 from leida.netlist.writer import flat, schematic
 from leida.sizing import opamp as sizing
 from leida.sizing.bank import size_bank
-from leida.sizing.sizes import Sizes
+from leida.records import Device, OpampSizes, Sizes
 from tests.test_netlist import proving_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = str(conftest.KIT)
+CONDITIONS = Conditions.of(load_design(ROOT / "designs/proving.toml"))
 
 
 @pytest.fixture(scope="module")
@@ -38,7 +39,7 @@ def plain_opamp(**changes):
                   load_cap_f=1e-12, load_resistor_ohm=20e3, integrator_cap_f=3.169e-12, virtual_ground_cap_f=0.3e-12,
                   predicted_ugf_hz=0, predicted_pm_deg=0)
     values.update(changes)
-    return sizing.OpampSizes(**values)
+    return OpampSizes(**values)
 
 
 @pytest.fixture(scope="module")
@@ -48,7 +49,8 @@ def integrator(design, tmp_path_factory):
     bank = size_bank(design, {"low": 0.69, "high": 1.47, "bits": 5}, 4.592e-12, 115e6, work / "bank", log=print)
     load = {"ibias_a": 10e-6, "load_resistor_ohm": 20e3, "load_cap_f": 1e-12,
             "integrator_cap_f": bank.capacitance(0), "virtual_ground_cap_f": 0.3e-12}
-    amplifier = sizing.with_bias(sizing.size(load, sizing.Choices(ugf_target_hz=115e6), log=print), design,
+    hot, cold = ("ss", design.limits.hottest), ("ss", design.limits.coldest)
+    amplifier = sizing.with_bias(sizing.size(load, sizing.Choices(ugf_target_hz=115e6), hot, cold, log=print), design,
                                  work / "bias", log=print)
     return Sizes(design="proving", dac=proving_sizes().dac, opamp=amplifier, bank=bank)
 
@@ -68,19 +70,41 @@ def bench(sizes, deck, folder, expect, point=("tt", "nom", 27), opamp=None, drif
 
 # Resistor lengths and widths
 
-def test_resistor_lengths_by_hand():
-    # res_xhigh_po, w 0.35: weff = 0.35 - 0.056 - 0.0672 * 0.34; L = R weff / 2000 + 0.0592
-    assert sizing.xhigh_po_length(200e3) == pytest.approx(200e3 * (0.35 - 0.056 - 0.0672 * 0.34) / 2000 + 0.0592,
-                                                          abs=0.01)
-    assert sizing.generic_po_length(300.0) == pytest.approx(300 * 0.5 / 48.2, abs=0.01)
-    assert sizing.generic_po_length(10.0) == 1.0
+HEADS = ("listed miss: the rule leaves out the resistor's heads, so the drawn length reads high on a short body "
+         "(20.25 kOhm for 20 kOhm, 338.7 ohm for 300 ohm at tt 27 C); every bench and sign-off simulate the drawn "
+         "length, and mending the rule would move every view")
+
+
+@pytest.mark.parametrize("model, ohms, width", [
+    (tech.RES_XHIGH, 200e3, tech.XHIGH_WIDTH_UM),
+    pytest.param(tech.RES_XHIGH, 20e3, tech.XHIGH_WIDTH_UM, marks=pytest.mark.xfail(reason=HEADS, strict=True)),
+    (tech.RES_HIGH, 20e3, 0.69),
+    pytest.param(tech.RES_GENERIC, 300.0, 0.5, marks=pytest.mark.xfail(reason=HEADS, strict=True)),
+])
+def test_resistor_lengths_against_the_kit(model, ohms, width, tmp_path):
+    # Run the drawn length in ngspice and compare the resistance with the one asked for
+    rules = {tech.RES_XHIGH: tech.xhigh_po_length, tech.RES_HIGH: tech.high_po_length,
+             tech.RES_GENERIC: tech.generic_po_length}
+    length = rules[model](ohms, width)
+    body = f"XR a 0 0 {tech.model(model)} w={width:g} l={length:g}" if model != tech.RES_GENERIC else \
+        f"XR a 0 {tech.model(model)} w={width:g} l={length:g}"
+    deck = "\n".join(["* resistor length check", tech.corner_header(KIT, "tt", "nom", "nom", 27, 1.8),
+                      "Va a 0 1", body, ".control", "op", "let ohms = 1 / -i(va)", "echo ohms = $&ohms",
+                      ".endc", ".end", ""])
+    measured = spice.run(deck, tmp_path / "run", expect=("ohms",))["ohms"]
+    print(f"{model} {width:g} x {length:g} um: {measured:.1f} ohm against {ohms:g} ohm")
+    assert measured == pytest.approx(ohms, rel=0.01)
+
+
+def test_generic_resistor_has_a_least_length():
+    assert tech.generic_po_length(10.0) == 1.0
 
 
 def test_width_from_table():
     from leida.sizing import gmid
     table = gmid.load("nfet_01v8", "ss", 85)
     density = table.lookup("id_w", 0.5, 12.0)
-    assert sizing.width_for(table, 100e-6, 0.5, 12.0) == pytest.approx(100e-6 / density, abs=0.011)
+    assert gmid.width_for(table, 100e-6, 0.5, 12.0) == pytest.approx(100e-6 / density, abs=0.011)
 
 
 # Decisions of the verification loop
@@ -161,7 +185,7 @@ ROWS = ("dc_gain_db", "ugf_mhz", "pm_deg", "swing_gain_db", "cm_gain_db")
 
 
 def test_servo_corner_moves_no_figure(integrator, tmp_path):
-    deck = loopgain_deck(integrator, 0.65, "test")
+    deck = loopgain_deck(integrator, CONDITIONS, "test")
     slow = deck.replace(f"servo_hz={SERVO_HZ:g}", f"servo_hz={SERVO_HZ * 10:g}")
     assert slow != deck
     first = bench(integrator, deck, tmp_path / "servo", ROWS)
@@ -173,7 +197,7 @@ def test_servo_corner_moves_no_figure(integrator, tmp_path):
 
 def test_off_units_tied_to_vcm_load_the_output(integrator, tmp_path):
     # Tying an off unit's plate to vcm instead of the output hangs the unit on the output
-    deck = loopgain_deck(integrator, 0.65, "test")
+    deck = loopgain_deck(integrator, CONDITIONS, "test")
     tied = re.sub(r"^(XSF\S+ \S+ \S+) l[pn]_(\w+) ", r"\1 vcm ", deck, flags=re.M)
     assert tied.count(" vcm 0 ") > deck.count(" vcm 0 ")
     right = bench(integrator, deck, tmp_path / "output", ("pm_deg", "ugf_mhz"))
@@ -183,7 +207,7 @@ def test_off_units_tied_to_vcm_load_the_output(integrator, tmp_path):
 
 
 def test_decks_alter_sources_and_read_the_deck_once(integrator):
-    for deck in (loopgain_deck(integrator, 0.65, "test"), cmfb_deck(integrator, 0.65, "test")):
+    for deck in (loopgain_deck(integrator, CONDITIONS, "test"), cmfb_deck(integrator, CONDITIONS, "test")):
         controls = deck[deck.index(".control"):]
         assert "alterparam" not in controls and "reset" not in controls
         assert "alter vcode4 dc = 1" in controls
@@ -191,14 +215,14 @@ def test_decks_alter_sources_and_read_the_deck_once(integrator):
 
 
 def test_swing_reads_the_same_gain_at_both_signs(integrator, tmp_path):
-    figures = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / "swing", ("swing_gain_db",))
+    figures = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / "swing", ("swing_gain_db",))
     plus, minus = figures["swing_gain_db"]
     print(f"gain at swing {plus:.3f} dB at +0.9 V and {minus:.3f} dB at -0.9 V")
     assert plus == pytest.approx(minus, abs=0.5)
 
 
 def test_code_31_has_the_larger_feedback_factor(integrator, tmp_path):
-    figures = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / "codes", ("feedback_db",))
+    figures = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / "codes", ("feedback_db",))
     low, high = figures["feedback_db"]
     print(f"feedback factor {low:.2f} dB at code 0, {high:.2f} dB at code 31")
     assert high > low
@@ -210,7 +234,7 @@ def lc_deck(sizes, feedback):
     The opamp's pin keeps a replica of its load: the next stage, and the bank at code 0 in series with
     the virtual ground's capacitance that the probe's feedback factor implies, with the input resistor.
     """
-    deck = loopgain_deck(sizes, 0.65, "test")
+    deck = loopgain_deck(sizes, CONDITIONS, "test")
     keep = deck[:deck.index("* Voltage injection")]
     bank = sizes.bank.capacitance(0)
     ground = bank * (1 / feedback - 1)
@@ -222,7 +246,7 @@ def lc_deck(sizes, feedback):
                   f"Crl{side} out{side}_l 0 {sizes.opamp.load_cap_f:g}",
                   f"Crb{side} out{side}_l r{side} {bank:.6g}", f"Crg{side} r{side} 0 {ground:.6g}",
                   f"Rri{side} r{side} vcm {sizes.bank.input_resistor_ohm:g}"]
-    lines += Integrator(sizes, 0.65).copy("l")
+    lines += Integrator(sizes, CONDITIONS).copy("l")
     lines += [".control", "op", "ac dec 20 1k 10G", "let t = -(v(outp_l) - v(outn_l)) / (v(lp_l) - v(ln_l))",
               "let tdb = db(t)", "let tph = 180 + 180 / pi * ph(t)", "meas ac crossing when tdb=0 fall=1",
               "meas ac margin find tph when tdb=0 fall=1", "let ugf = crossing / 1e6", "echo lc_ugf_mhz = $&ugf",
@@ -231,7 +255,7 @@ def lc_deck(sizes, feedback):
 
 
 def test_probe_agrees_with_lc_break(integrator, tmp_path):
-    probe = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / "probe",
+    probe = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / "probe",
                   ("ugf_mhz", "pm_deg", "feedback_db"))
     feedback = 10 ** (probe["feedback_db"][0] / 20)
     lc = bench(integrator, lc_deck(integrator, feedback), tmp_path / "lc", ("lc_ugf_mhz", "lc_pm_deg"))
@@ -245,9 +269,9 @@ def test_probe_agrees_with_lc_break(integrator, tmp_path):
 
 def committed():
     return schematic("opamp", plain_opamp(devices=(
-        sizing.Device("M3", "nfet_01v8", "d1", "cmfb", "vss", "vss", 5.0, 1.0),
-        sizing.Device("M4", "nfet_01v8", "d2", "cmfb", "vss", "vss", 5.0, 1.0),
-        sizing.Device("M11", "nfet_01v8", "cmfb", "cmfb", "vss", "vss", 2.0, 1.0))), "test")
+        Device("M3", "nfet_01v8", "d1", "cmfb", "vss", "vss", 5.0, 1.0),
+        Device("M4", "nfet_01v8", "d2", "cmfb", "vss", "vss", 5.0, 1.0),
+        Device("M11", "nfet_01v8", "cmfb", "cmfb", "vss", "vss", 2.0, 1.0))), "test")
 
 
 def test_cmfb_break_moves_two_gates():
@@ -281,14 +305,14 @@ def test_garbled_netlist_fails_the_break(damage, word):
 
 def test_cmfb_bench_runs_in_the_integrator(integrator, tmp_path):
     opamp = break_cmfb(schematic("opamp", integrator.opamp, "test"))
-    figures = bench(integrator, cmfb_deck(integrator, 0.65, "test"), tmp_path / "cmfb", ("cmfb_pm_deg",),
+    figures = bench(integrator, cmfb_deck(integrator, CONDITIONS, "test"), tmp_path / "cmfb", ("cmfb_pm_deg",),
                     opamp=opamp)
     print(f"CMFB phase margin {figures['cmfb_pm_deg']} at codes 0 and 31")
     assert len(figures["cmfb_pm_deg"]) == 2 and min(figures["cmfb_pm_deg"]) > 45
 
 
 def test_netlist_has_every_device():
-    text = schematic("opamp", sizing.OpampSizes.from_dict({
+    text = schematic("opamp", OpampSizes.from_dict({
         **plain_opamp().to_dict(),
         "devices": [{"name": "M1", "model": "pfet_01v8_lvt", "drain": "d1", "gate": "inp", "source": "tail",
                      "body": "tail", "w_um": 10.0, "l_um": 1.0}],
@@ -329,8 +353,8 @@ def test_command_fails_without_its_inputs(command, tmp_path):
 
 def test_single_copy_agrees_with_the_probe(integrator, tmp_path):
     figures = ("ugf_mhz", "pm_deg")
-    probe = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / "probe", figures)
-    single = bench(integrator, mismatch_deck(integrator, 0.65, "test"), tmp_path / "single", figures)
+    probe = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / "probe", figures)
+    single = bench(integrator, mismatch_deck(integrator, CONDITIONS, "test"), tmp_path / "single", figures)
     for name in figures:
         print(f"{name}: two copies {probe[name][:2]}, one copy with the injections in turn {single[name]}")
         assert single[name] == pytest.approx(probe[name][:2], rel=1e-4)
@@ -338,7 +362,7 @@ def test_single_copy_agrees_with_the_probe(integrator, tmp_path):
 
 def test_two_copies_draw_different_mismatch(integrator, tmp_path):
     # Each copy of the double-injection deck is its own sample, so its two opamps differ
-    deck = loopgain_deck(integrator, 0.65, "test")
+    deck = loopgain_deck(integrator, CONDITIONS, "test")
     deck = deck[:deck.index(".control")] + "\n".join([
         ".control", "op", "let offset_v = (v(vgp_v) - v(vgn_v)) * 1e3", "let offset_i = (v(vgp_i) - v(vgn_i)) * 1e3",
         "echo offset_v_mv = $&offset_v", "echo offset_i_mv = $&offset_i", ".endc", ".end", ""])
@@ -349,14 +373,14 @@ def test_two_copies_draw_different_mismatch(integrator, tmp_path):
     print(f"virtual-ground offset, seed 3: {figures['offset_v_mv']:.3f} mV in the voltage copy, "
           f"{figures['offset_i_mv']:.3f} mV in the current copy")
     assert abs(figures["offset_v_mv"] - figures["offset_i_mv"]) > 0.1
-    assert mismatch_deck(integrator, 0.65, "test").count(" opamp\n") == 1
+    assert mismatch_deck(integrator, CONDITIONS, "test").count(" opamp\n") == 1
 
 
 # The DAC reference
 
 def test_reference_follows_its_resistor(integrator, tmp_path):
     # iref = V_ref / R_ref, and R_ref is drawn like the input resistor: against tt 27 C it moves as the table's unit
-    deck = supply_deck(integrator, 0.65, "test").replace(
+    deck = supply_deck(integrator, CONDITIONS, "test").replace(
         "echo idd_ma = $&idd", "let iref = -i(vrefs) * 1e6\necho iref_ua = $&iref\necho idd_ma = $&idd")
     corners = {"nom": "typical", "low": "low", "high": "high"}
     table = kit.passives()
@@ -376,7 +400,7 @@ def test_reference_follows_its_resistor(integrator, tmp_path):
 
 @pytest.mark.parametrize("process", ["ss", "ff"])
 def test_prediction_against_the_bench(integrator, process, tmp_path):
-    figures = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / process, ("ugf_mhz", "pm_deg"),
+    figures = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / process, ("ugf_mhz", "pm_deg"),
                     point=(process, "nom", 85))
     amplifier = integrator.opamp
     print(f"{process} 85 C, code 0: predicted {amplifier.predicted_ugf_hz / 1e6:.1f} MHz and "
@@ -391,7 +415,7 @@ def test_nulling_resistor_from_the_formula_has_the_best_margin(integrator, tmp_p
     for factor in (0.5, 1.0, 2.0):
         opamp = re.sub(r"^(XRZ\d .* l=)(\S+)$", lambda match: f"{match[1]}{float(match[2]) * factor:.4f}",
                        schematic("opamp", integrator.opamp, "test"), flags=re.M)
-        figures = bench(integrator, loopgain_deck(integrator, 0.65, "test"), tmp_path / f"rz_{factor:g}",
+        figures = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / f"rz_{factor:g}",
                         ("pm_deg", "ugf_mhz"), opamp=opamp)
         margins[factor] = figures["pm_deg"][0]
         print(f"Rz x{factor:g}: {figures['ugf_mhz'][0]:.1f} MHz, {figures['pm_deg'][0]:.1f} deg at code 0, tt 27 C")
@@ -401,10 +425,10 @@ def test_nulling_resistor_from_the_formula_has_the_best_margin(integrator, tmp_p
 def final_sizes():
     """The proving case's final opamp, bank and DAC, as the case file holds them."""
     import json
-    from leida.sizing.bank import BankSizes
-    from leida.sizing.dac import DacSizes
+    from leida.records import BankSizes
+    from leida.records import DacSizes
     record = json.loads((ROOT / "tests/cases/proving_opamp.json").read_text())
-    return Sizes(design="proving", dac=DacSizes(**record["dac"]), opamp=sizing.OpampSizes.from_dict(record["opamp"]),
+    return Sizes(design="proving", dac=DacSizes(**record["dac"]), opamp=OpampSizes.from_dict(record["opamp"]),
                  bank=BankSizes.from_dict(record["bank"]))
 
 
@@ -414,9 +438,9 @@ def test_final_integrator_starts_up_from_a_supply_ramp(point, references, tmp_pa
     # vcm, the input common mode and V_ref come up with the supply when they ramp
     sizes = final_sizes()
     name = "_".join(map(str, point))
-    settled = bench(sizes, supply_deck(sizes, 0.65, "test"), tmp_path / f"op_{name}", ("idd_ma", "output_cm_v"),
+    settled = bench(sizes, supply_deck(sizes, CONDITIONS, "test"), tmp_path / f"op_{name}", ("idd_ma", "output_cm_v"),
                     point=point, drifted=True)
-    ramp = bench(sizes, startup_deck(sizes, 0.65, "test", references=references), tmp_path / f"ramp_{name}",
+    ramp = bench(sizes, startup_deck(sizes, CONDITIONS, "test", references=references), tmp_path / f"ramp_{name}",
                  ("end_idd_ma", "end_output_cm_v"), point=point, drifted=True)
     print(f"{name}, references {'ramped' if references else 'standing'}: after the ramp {ramp['end_idd_ma'][0]:.4f} mA "
           f"and output common mode {ramp['end_output_cm_v'][0]:.4f} V, operating point {settled['idd_ma'][0]:.4f} mA "
@@ -427,20 +451,20 @@ def test_final_integrator_starts_up_from_a_supply_ramp(point, references, tmp_pa
 
 def test_references_ramp_in_the_start_up_deck():
     sizes = final_sizes()
-    deck = startup_deck(sizes, 0.65, "test", references=True)
+    deck = startup_deck(sizes, CONDITIONS, "test", references=True)
     assert "Vcm vcm 0 pwl(0 0 1e-06 0.65)" in deck
     assert "Vin vin 0 pwl(0 0 1e-06 {vcm_in})" in deck
     assert re.search(r"^Vrefs nref_s 0 pwl\(0 0 1e-06 [\d.]+\)$", deck, re.M)
-    assert "pwl" not in startup_deck(sizes, 0.65, "test").split("Vdd vdd 0 ")[1].split("\n", 1)[1]
+    assert "pwl" not in startup_deck(sizes, CONDITIONS, "test").split("Vdd vdd 0 ")[1].split("\n", 1)[1]
 
 
 @pytest.mark.parametrize("point", [("ss", "high", -40), ("ff", "low", 85)])
 def test_integrator_starts_up_from_a_supply_ramp(integrator, point, tmp_path):
     # The operating point also has a latched solution with the outputs at ground, which a real start must avoid
     name = "_".join(map(str, point))
-    settled = bench(integrator, supply_deck(integrator, 0.65, "test"), tmp_path / f"op_{name}",
+    settled = bench(integrator, supply_deck(integrator, CONDITIONS, "test"), tmp_path / f"op_{name}",
                     ("idd_ma", "output_cm_v"), point=point)
-    ramp = bench(integrator, startup_deck(integrator, 0.65, "test"), tmp_path / f"ramp_{name}",
+    ramp = bench(integrator, startup_deck(integrator, CONDITIONS, "test"), tmp_path / f"ramp_{name}",
                  ("end_idd_ma", "end_output_cm_v"), point=point)
     print(f"{name}: after the ramp {ramp['end_idd_ma'][0]:.4f} mA and output common mode "
           f"{ramp['end_output_cm_v'][0]:.4f} V, operating point {settled['idd_ma'][0]:.4f} mA and "

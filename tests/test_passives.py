@@ -7,7 +7,7 @@ from tests import conftest
 
 from leida import kit, report, spice
 from leida.design import load_design
-from leida.sizing.targets import from_needs
+from leida.system.targets import from_needs
 from leida.system.synthesis import SystemDesign
 
 KIT = conftest.KIT
@@ -79,7 +79,7 @@ def test_report_names_the_source(proving, tmp_path):
     cell = {"stable": True, "sndr_peak_db": 60.0, "at_dbfs": -3.0, "stable_to_dbfs": -3.0,
             "sndr": [60.0], "amplitudes": [-3.0], "bitstreams": [sine]}
     candidate.cells = {name: dict(cell, rc=rc) for name, rc, _ in proving.columns()}
-    targets = from_needs(30.0, 61.7e6, "x1.445 tuned")
+    targets = from_needs(30.0, 61.7e6, "x1.445 tuned", proving.design.rows)
     targets["search"] = {"amplitudes_dbfs": [-2.0, -1.5, -1.0], "loss_limit_db": 0.5,
                          "study_opamp_loss_db": {"x1.445 tuned": 0.9, "tuned, 85 C": None},
                          "dc_gain_held_ugf_hz": 640e6, "ugf_held_dc_gain_db": 100.0,

@@ -12,7 +12,7 @@ import pytest
 
 from tests import conftest
 
-from leida.layout import step as layout_step
+from leida.flow import layout as layout_step
 from leida.layout.leaves import LeafError, clear_gds_dates, magic_command
 from leida.outputs import Outputs
 from leida.tech import MET1

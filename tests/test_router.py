@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from leida.layout.compiler import Floorplan
+from leida.cells.arrangement import Floorplan
 from leida.layout.router import (SLOT_PITCH, STUB_WIDTH, TRACK_PITCH, Router, RouterError, read_leaf)
 from leida.tech import MET1, MET1_LABEL, MET1_PIN, MET2, MET2_LABEL, MET2_PIN, MET3, MET4, MET4_LABEL, VIA2, VIA3
 

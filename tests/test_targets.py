@@ -7,17 +7,25 @@ from pathlib import Path
 
 import pytest
 
-from leida.sizing.targets import (DC_GAIN_ROW_DB, ROW_SOURCE, UGF_ROW_HZ, OpampTargets, TargetsError, from_needs,
-                                  opamp_targets, target_lines)
+from leida.limits import Limits, opamp_rows
+from leida.records import OpampTargets, RecordError, opamp_targets as read_targets
+from leida.system.targets import DC_GAIN_MARGIN_DB, ROW_SOURCE, UGF_MARGIN, TargetsError, from_needs, target_lines
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "frontend.limits.toml"
+ROWS = opamp_rows(Limits.read(LIMITS))
+GAIN_ROW, UGF_ROW = ROWS.dc_gain_db, ROWS.ugf_hz
+GAIN_TARGET, UGF_TARGET = GAIN_ROW + DC_GAIN_MARGIN_DB, round(UGF_ROW * UGF_MARGIN)
 COLUMN = "x1.445 tuned"
 LOOP = f"loop model at {COLUMN}"
 
 
+def opamp_targets(record):
+    return read_targets(record, (GAIN_ROW, UGF_ROW))
+
+
 @pytest.fixture
 def record():
-    return {"design": "proving", "opamp_targets": from_needs(30.0, 61.7e6, COLUMN)}
+    return {"design": "proving", "opamp_targets": from_needs(30.0, 61.7e6, COLUMN, ROWS)}
 
 
 # Rule of the targets
@@ -26,42 +34,43 @@ def test_rows_are_the_specification_rows():
     specs = {spec["name"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
     gain, ugf = specs["opamp_dc_loop_gain"], specs["opamp_unity_gain_frequency"]
     print(f"rows {gain['min']} {gain['unit']} and {ugf['min']} {ugf['unit']}")
-    assert (gain["min"], gain["unit"]) == (DC_GAIN_ROW_DB, "dB")
-    assert (ugf["min"] * 1e6, ugf["unit"]) == (UGF_ROW_HZ, "MHz")
+    assert (gain["min"], gain["unit"]) == (GAIN_ROW, "dB")
+    assert (ugf["min"] * 1e6, ugf["unit"]) == (UGF_ROW, "MHz")
 
 
-def test_proving_needs_under_the_rows_give_57_db_and_115_mhz(record):
+def test_proving_needs_under_the_rows_give_the_rows_plus_margin(record):
     targets = record["opamp_targets"]
-    assert targets["dc_gain"]["target_db"] == 57.0
-    assert targets["ugf"]["target_hz"] == 115e6
+    print(f"targets {GAIN_TARGET:g} dB and {UGF_TARGET / 1e6:g} MHz")
+    assert targets["dc_gain"]["target_db"] == GAIN_TARGET
+    assert targets["ugf"]["target_hz"] == UGF_TARGET
     assert targets["dc_gain"]["target_source"] == targets["ugf"]["target_source"] == ROW_SOURCE
-    assert opamp_targets(record) == OpampTargets(dc_gain_target_db=57.0, ugf_target_hz=115e6)
+    assert opamp_targets(record) == OpampTargets(dc_gain_target_db=GAIN_TARGET, ugf_target_hz=UGF_TARGET)
     print(opamp_targets(record))
 
 
-@pytest.mark.parametrize("gain, target, source", [
-    (55.01, 57.01, LOOP),
-    (55.0, 57.0, ROW_SOURCE),
-    (54.99, 57.0, ROW_SOURCE),
-    (70.0, 72.0, LOOP),
+@pytest.mark.parametrize("gain, source", [
+    (GAIN_ROW + 0.01, LOOP),
+    (GAIN_ROW, ROW_SOURCE),
+    (GAIN_ROW - 0.01, ROW_SOURCE),
+    (GAIN_ROW + 15.0, LOOP),
 ])
-def test_gain_target_follows_the_larger_figure(gain, target, source):
-    targets = from_needs(gain, 50e6, COLUMN)["dc_gain"]
+def test_gain_target_follows_the_larger_figure(gain, source):
+    targets = from_needs(gain, 50e6, COLUMN, ROWS)["dc_gain"]
     print(f"need {gain} dB: target {targets['target_db']:g} dB from the {targets['target_source']}")
-    assert targets["target_db"] == pytest.approx(target)
+    assert targets["target_db"] == pytest.approx(max(gain, GAIN_ROW) + DC_GAIN_MARGIN_DB)
     assert targets["target_source"] == source
 
 
-@pytest.mark.parametrize("ugf, target, source", [
-    (100.1e6, 115.115e6, LOOP),
-    (100e6, 115e6, ROW_SOURCE),
-    (99.9e6, 115e6, ROW_SOURCE),
-    (200e6, 230e6, LOOP),
+@pytest.mark.parametrize("ugf, source", [
+    (UGF_ROW + 0.1e6, LOOP),
+    (UGF_ROW, ROW_SOURCE),
+    (UGF_ROW - 0.1e6, ROW_SOURCE),
+    (2 * UGF_ROW, LOOP),
 ])
-def test_ugf_target_follows_the_larger_figure(ugf, target, source):
-    targets = from_needs(30.0, ugf, COLUMN)["ugf"]
+def test_ugf_target_follows_the_larger_figure(ugf, source):
+    targets = from_needs(30.0, ugf, COLUMN, ROWS)["ugf"]
     print(f"need {ugf / 1e6:g} MHz: target {targets['target_hz'] / 1e6:g} MHz from the {targets['target_source']}")
-    assert targets["target_hz"] == target
+    assert targets["target_hz"] == round(max(ugf, UGF_ROW) * UGF_MARGIN)
     assert targets["target_source"] == source
 
 
@@ -71,7 +80,7 @@ def test_ugf_target_follows_the_larger_figure(ugf, target, source):
 ])
 def test_garbled_needs_are_refused(gain, ugf, column):
     with pytest.raises(TargetsError) as caught:
-        from_needs(gain, ugf, column)
+        from_needs(gain, ugf, column, ROWS)
     print(f"refused: {caught.value}")
 
 
@@ -82,8 +91,8 @@ def test_log_lines_name_their_sources(record):
     assert len(lines) == 6
     assert [line.endswith(f"({LOOP})") for line in lines] == [True, False, False, True, False, False]
     assert all(line.endswith(f"({ROW_SOURCE})") for line in lines[1:3] + lines[4:])
-    assert "57.00 dB, 55.00 dB plus a 2 dB sizing margin" in lines[2]
-    assert "115.0 MHz, 100.0 MHz times a 1.15 sizing margin" in lines[5]
+    assert f"{GAIN_TARGET:.2f} dB, {GAIN_ROW:.2f} dB plus a {DC_GAIN_MARGIN_DB:g} dB sizing margin" in lines[2]
+    assert f"{UGF_TARGET / 1e6:.1f} MHz, {UGF_ROW / 1e6:.1f} MHz times a {UGF_MARGIN:g} sizing margin" in lines[5]
 
 
 # Reading a loop record
@@ -110,23 +119,23 @@ def garble(record, path, value):
     pytest.param(("opamp_targets", "dc_gain", "target_db"), "57", id="text-gain-target"),
     pytest.param(("opamp_targets", "dc_gain", "target_db"), True, id="bool-gain-target"),
     pytest.param(("opamp_targets", "dc_gain", "target_db"), math.nan, id="nan-gain-target"),
-    pytest.param(("opamp_targets", "dc_gain", "target_db"), 54.99, id="gain-target-under-the-row"),
+    pytest.param(("opamp_targets", "dc_gain", "target_db"), GAIN_ROW - 0.01, id="gain-target-under-the-row"),
     pytest.param(("opamp_targets", "ugf", "target_hz"), math.inf, id="infinite-ugf-target"),
-    pytest.param(("opamp_targets", "ugf", "target_hz"), 99.9e6, id="ugf-target-under-the-row"),
+    pytest.param(("opamp_targets", "ugf", "target_hz"), UGF_ROW - 0.1e6, id="ugf-target-under-the-row"),
 ])
 def test_garbled_record_is_refused(record, path, value):
-    with pytest.raises(TargetsError, match="leida system") as caught:
+    with pytest.raises(RecordError, match="leida system") as caught:
         opamp_targets(garble(record, path, value))
     print(f"refused: {caught.value}")
 
 
 @pytest.mark.parametrize("record", [None, [], "loop.json"])
 def test_record_that_is_not_a_table_is_refused(record):
-    with pytest.raises(TargetsError, match="leida system"):
+    with pytest.raises(RecordError, match="leida system"):
         opamp_targets(record)
 
 
 def test_targets_at_the_rows_are_accepted(record):
-    changed = garble(record, ("opamp_targets", "dc_gain", "target_db"), 55)
-    changed = garble(changed, ("opamp_targets", "ugf", "target_hz"), 100e6)
-    assert opamp_targets(changed) == OpampTargets(dc_gain_target_db=55.0, ugf_target_hz=100e6)
+    changed = garble(record, ("opamp_targets", "dc_gain", "target_db"), GAIN_ROW)
+    changed = garble(changed, ("opamp_targets", "ugf", "target_hz"), UGF_ROW)
+    assert opamp_targets(changed) == OpampTargets(dc_gain_target_db=GAIN_ROW, ugf_target_hz=UGF_ROW)

@@ -9,7 +9,7 @@ from tests import conftest
 from leida.layout.checks import check_guard_ring
 from leida.cells.dac import array_placement
 from leida.layout.leaves import build_leaves
-from leida.layout.step import leaves_of
+from leida.flow.layout import leaves_of
 from leida.layout.tiler import Tiler, TilerError, read_leaf
 from leida.tech import MET1_LABEL, VIA1
 from tests.test_netlist import proving_sizes

@@ -1,9 +1,9 @@
 """DAC cells."""
 
 from leida import tech
-from leida.cells import LEAF_FOLDER, Cell, Leaf, register
-from leida.layout.compiler import Placement, Routing, Spot, common_centroid_rows, pattern_table, ring_of_dummies
-from leida.netlist.format import instance
+from leida.cells.arrangement import Placement, Routing, Spot, common_centroid_rows, pattern_table, ring_of_dummies
+from leida.cells.cell import LEAF_FOLDER, Cell, Leaf
+from leida.spice import instance
 
 NFET = tech.model(tech.NFET)
 UNIT_PORTS = ("d", "db", "iop", "ion", "vbias", "vss")
@@ -27,20 +27,20 @@ def devices(dac, nodes):
 
 # Unit
 
-def unit_schematic(dac, placement):
+def unit_schematic(dac):
     return ([".subckt dac_unit " + " ".join(UNIT_PORTS)]
             + devices(dac, [("sw", "vbias", "vss", "vss"), ("iop", "d", "sw", "vss"), ("ion", "db", "sw", "vss")])
             + [".ends dac_unit"])
 
 
-register(Cell(
+UNIT = Cell(
     name="dac_unit",
     part=lambda sizes: sizes.dac,
     ports=lambda dac: UNIT_PORTS,
     title=lambda dac: "dac_unit: one DAC sub-unit",
     schematic=unit_schematic,
     leaves=lambda dac: [Leaf("dac_unit", UNIT_GENERATOR, leaf_parameters(dac))],
-))
+)
 
 
 # Array
@@ -73,8 +73,9 @@ def array_placement(units, subunits):
                      ports=array_ports(units), routing=routing)
 
 
-def array_schematic(dac, placement):
-    """The array as intended: each unit's sub-units and the dummies of the placement."""
+def array_schematic(dac):
+    """The array as intended: each unit's sub-units and the dummies of its arrangement."""
+    placement = array_placement(dac.units, dac.subunits)
     lines = [".subckt dac_dummy vss"]
     lines += devices(dac, [("vss", "vss", "vss", "vss")] * 3)
     lines += [".ends dac_dummy", "", ".subckt dac_array " + " ".join(placement.ports)]
@@ -100,7 +101,7 @@ def array_datasheet(dac, placement, tiler, design_name):
     return "\n".join(lines) + "\n"
 
 
-register(Cell(
+ARRAY = Cell(
     name="dac_array",
     part=lambda sizes: sizes.dac,
     ports=lambda dac: array_ports(dac.units),
@@ -110,4 +111,4 @@ register(Cell(
     leaves=array_leaves,
     placement=lambda dac: array_placement(dac.units, dac.subunits),
     datasheet=array_datasheet,
-))
+)

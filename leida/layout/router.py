@@ -5,20 +5,16 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from leida.layout.canvas import Canvas, CanvasError, Leaf, open_leaf, take_labels
-from leida.tech import (MET2_LABEL, MET3, MET4, MET4_LABEL, MET4_PIN, PIN_LAYERS, VIA2, VIA2_SIZE, VIA3, VIA3_SIZE,
-                        snap)
+from leida.tech import (MET2_LABEL, MET3, MET4, MET4_LABEL, MET4_PIN, PIN_LAYERS, SLOT_PITCH, STUB_WIDTH, VIA2,
+                        VIA2_SIZE, VIA3, VIA3_SIZE, WIDE_CUTS, WIDE_SLOTS, snap)
 
 # Pitches and clearances in um
 FLOOR_GAP = 2.0
-SLOT_PITCH = 0.8
-STUB_WIDTH = 0.4
 TRACK_PITCH = 0.8
 CHANNEL_MARGIN = 1.0
 PAD_MARGIN = 0.3
 TRUNK_CLEARANCE = 2.0
-WIDE_SLOTS = 3
 VIA_STEP = 0.4
-WIDE_CUTS = 5
 
 # Layers a leaf may carry that the tiled cell drops
 DROPPED = ((235, 4),)

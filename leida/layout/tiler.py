@@ -2,8 +2,8 @@
 
 import klayout.db as db
 
+from leida.cells.arrangement import centroid_errors
 from leida.layout.canvas import Canvas, CanvasError, Leaf, open_leaf, take_labels
-from leida.layout.compiler import centroid_errors
 from leida.tech import (LI, LICON, LICON_SIZE, MCON, MCON_SIZE, MET1, MET1_LABEL, MET1_PIN, MET2, MET3, MET3_LABEL,
                         MET3_PIN, PSDM, PSDM_TAP_ENCLOSURE, TAP, VIA1, VIA1_MET1_ENCLOSURE, VIA1_SIZE, VIA2, VIA2_SIZE,
                         snap)

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from leida.netlist.format import subcircuit
+from leida.spice import subcircuit
 
 
 class WiringError(ValueError):

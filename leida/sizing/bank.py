@@ -1,71 +1,33 @@
 """Integrating bank and input resistor sizing."""
 
 import math
-from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from leida import jobs, kit, spice, tech
-from leida.sizing.opamp import xhigh_po_length
+from leida import jobs, spice, tech
+from leida.limits import NOMINAL_RC, SLOW
+from leida.records import BankError, BankSizes
+from leida.tech import xhigh_po_length
 
 SWITCH = tech.NFET_LVT
 SWITCH_L_UM = 0.15
 SWITCH_POLE_RATIO = 5.0
-SWITCH_POINTS = (("ss", -40), ("ss", 85), ("tt", 27))
-
-
-class BankError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class BankSizes:
-    """A fixed MIM capacitor plus binary-weighted units, each switched at its virtual-ground plate.
-
-    An on unit's plate is switched to the virtual ground, an off unit's to the opamp output, so both
-    plates of an off unit move together and it loads neither node.
-    """
-    nominal_f: float
-    low: float
-    step: float
-    bits: int
-    fixed_f: float
-    unit_f: tuple
-    fixed_side_um: float
-    unit_side_um: tuple
-    switch_model: str
-    switch_w_um: tuple
-    switch_l_um: float
-    switch_ron_ohm_um: float
-    input_resistor_ohm: float
-    input_resistor_w_um: float
-    input_resistor_l_um: float
-
-    def capacitance(self, code):
-        if not 0 <= code < 2**self.bits:
-            raise BankError(f"code {code} outside 0 to {2**self.bits - 1}")
-        return self.fixed_f + sum(value for bit, value in enumerate(self.unit_f) if code >> bit & 1)
-
-    def to_dict(self):
-        return asdict(self)
-
-    @classmethod
-    def from_dict(cls, record):
-        record = dict(record)
-        for name in ("unit_f", "unit_side_um", "switch_w_um"):
-            record[name] = tuple(record[name])
-        return cls(**record)
 
 
 def mim_side(capacitance_f):
     return tech.snap_up(math.sqrt(capacitance_f / tech.MIM_CAP_F_PER_UM2))
 
 
-def on_resistance_deck(library, process, temp, vdd, vcm):
+def switch_points(limits):
+    """The slow process at the coldest and the hottest temperature, where the switch is worst, and the typical point."""
+    typical = limits.typical
+    return limits.process_extremes(SLOW) + ((typical.process, typical.temp),)
+
+
+def on_resistance_deck(kit_path, process, temp, vdd, vcm):
     """One 1 um switch with both ends at vcm and its gate at the supply."""
     return "\n".join([
         f"* {SWITCH} switch on-resistance at {process} {temp} C",
-        f".lib {library} {process}",
-        f".temp {temp}",
+        tech.corner_header(kit_path, process, NOMINAL_RC, NOMINAL_RC, temp, vdd),
         f"Vg g 0 {vdd}",
         f"Vs s 0 {vcm}",
         "Vd d s 1m",
@@ -92,12 +54,12 @@ def size_bank(design, tuning, nominal_f, ugf_target_hz, work, log=print):
     units = tuple(2**bit * step * nominal_f for bit in range(bits))
 
     # Find the worst on-resistance of a 1 um switch at the virtual-ground level
-    library = kit.library(design.kit_path)
-    runs = [(on_resistance_deck(library, process, temp, design.supply.vdd_min, design.frontend.vcm_v),
-             Path(work) / f"bank_switch_{process}_{temp}", ["ron"]) for process, temp in SWITCH_POINTS]
+    points = switch_points(design.limits)
+    runs = [(on_resistance_deck(design.kit_path, process, temp, design.supply.vdd_min, design.frontend.vcm_v),
+             Path(work) / f"bank_switch_{process}_{temp}", ["ron"]) for process, temp in points]
     results = jobs.thread_map(lambda run: spice.run(*run), runs)
     ron = max(figures["ron"] for figures in results)
-    worst = SWITCH_POINTS[[figures["ron"] for figures in results].index(ron)]
+    worst = points[[figures["ron"] for figures in results].index(ron)]
     log(f"bank: a 1 um {SWITCH} switch at {design.frontend.vcm_v} V with its gate at {design.supply.vdd_min} V "
         f"has up to {ron:.0f} ohm ({worst[0]} {worst[1]} C)")
 

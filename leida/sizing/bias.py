@@ -5,24 +5,18 @@ import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from leida import jobs, kit, spice, tech
-from leida.netlist.format import elements, instance
+from leida import kit, spice, tech
+from leida.limits import SLOW
+from leida.records import Device, Passive
 from leida.sizing import gmid
-from leida.sizing.opamp import Device, Passive, high_po_length, width_for, xhigh_po_length
-from leida.tech import NFET, PFET, PFET_LVT, SIZE_GRID_UM, snap, snap_up
+from leida.sizing.gmid import width_for
+from leida.spice import elements, instance
+from leida.tech import NFET, PFET, PFET_LVT, SIZE_GRID_UM, high_po_length, snap, snap_up, xhigh_po_length
 
 PORTS = ("ibias", "vdd", "vss")
-SUPPLY_V = 1.62
-VCM_V = 0.65
-FIRST_STAGE_V = 0.55
-REFERENCE_C = 27
 
-# Corner points: five corners at three temperatures
-CORNERS = (("tt", "nom"), ("ss", "high"), ("ss", "low"), ("ff", "high"), ("ff", "low"))
-TEMPS = (-40, 27, 85)
-NOMINAL = ("tt", "nom", REFERENCE_C)
-POINTS = tuple((process, rc, temp) for process, rc in CORNERS for temp in TEMPS)
-STARTUP_POINTS = (("ss", "high", -40), ("ff", "low", 85))
+# The input pair's drain sits about a VGS of the second stage over ground
+FIRST_STAGE_V = 0.55
 
 # Resistor search and checks
 SOLVE_RUNS = 12
@@ -30,14 +24,6 @@ SOLVE_TOLERANCE = 1e-3
 CHECK_TOLERANCE = 0.01
 DENSITY_PASSES = 3
 DENSITY_TOLERANCE = 0.02
-
-# Start-up bench
-RAMP_S = 1e-6
-STOP_S = 20e-6
-STEP_S = 2e-9
-SETTLE_BAND = 0.01
-STUCK_FRACTION = 0.01
-WAVEFORM = "startup.txt"
 
 SATURATED = ("MBP2", "MBN1", "MBO")
 OPERATING_FIGURES = ("ibias", "ohms", "core", "wide", "gm_core", "gm_core_r", "pair", "gm1", "gm1_r",
@@ -96,14 +82,14 @@ class Replica:
         return self.input.w_um / self.pair_current_a
 
 
-def _positive(value):
+def positive(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
 def replica_of(amplifier):
     """The bias diode MB, the tail source MT and the input device M1 of an opamp's sizes."""
     ibias = getattr(amplifier, "ibias_a", None)
-    if not _positive(ibias):
+    if not positive(ibias):
         raise BiasError(f"opamp bias current {ibias!r} A is not a positive number")
     found = {device.name: device for device in getattr(amplifier, "devices", ())}
     missing = [name for name in ("MB", "MT", "M1") if name not in found]
@@ -111,7 +97,7 @@ def replica_of(amplifier):
         raise BiasError(f"the opamp's sizes hold no {', '.join(missing)}")
     diode, tail, first = found["MB"], found["MT"], found["M1"]
     for device in (diode, tail, first):
-        if not (_positive(device.w_um) and _positive(device.l_um)):
+        if not (positive(device.w_um) and positive(device.l_um)):
             raise BiasError(f"{device.name} has W {device.w_um!r} um and L {device.l_um!r} um")
     if diode.drain != "ibias" or diode.gate != "ibias":
         raise BiasError("MB is not the diode on the node ibias")
@@ -124,7 +110,7 @@ def replica_of(amplifier):
 def check_choices(choices):
     for name in ("width_ratio", "core_fraction", "resistor_w_um", "mirror_l_um", "mirror_gm_id", "bleed_w_um",
                  "bleed_l_um", "kick_w_um", "kick_l_um"):
-        if not _positive(getattr(choices, name)):
+        if not positive(getattr(choices, name)):
             raise BiasError(f"bias choice {name} {getattr(choices, name)!r} is not a positive number")
     if choices.resistor_model not in RESISTOR_LENGTHS:
         raise BiasError(f"bias resistor {choices.resistor_model!r} is not one of {', '.join(RESISTOR_LENGTHS)}")
@@ -140,7 +126,7 @@ def check_choices(choices):
 
 def gm_id_at_density(table, l_um, amperes_per_um):
     """gm/ID at which a table's device carries a current density, by bisection along gm/ID."""
-    if not _positive(amperes_per_um):
+    if not positive(amperes_per_um):
         raise BiasError(f"current density {amperes_per_um!r} A/um is not positive")
     low = max(table.gm_id_range(length)[0] for length in table.lengths)
     high = min(table.gm_id_range(length)[1] for length in table.lengths)
@@ -155,23 +141,6 @@ def gm_id_at_density(table, l_um, amperes_per_um):
         else:
             high = middle
     return 0.5 * (low + high)
-
-
-def spread(values):
-    """Largest over smallest of a set of positive figures."""
-    values = list(values)
-    if not values:
-        raise BiasError("no figures to take a spread of")
-    if not all(_positive(value) for value in values):
-        raise BiasError(f"a spread needs positive figures, got {values}")
-    return max(values) / min(values)
-
-
-def extreme(results, key, pick=min):
-    """The least (or, with pick=max, the greatest) of one figure over the corner points, with its point."""
-    if not results:
-        raise BiasError(f"no points to take the {pick.__name__} {key} of")
-    return pick((figures[key], point) for point, figures in results.items())
 
 
 def headroom(figures):
@@ -212,7 +181,7 @@ def _inside(device, quantity):
     return f"{tech.probe(f'xbias.x{device.name.lower()}', device.model)}[{quantity}]"
 
 
-def operating_deck(sizes, replica):
+def operating_deck(sizes, replica, vcm_v):
     """The cell into the opamp's bias diode and a replica of its tail and one input device, beside
     the same replica fed by an ideal current.
 
@@ -224,7 +193,7 @@ def operating_deck(sizes, replica):
     lines = ["* bias: constant-gm cell against a fixed current, each into the opamp's bias diode and input device",
              "* Generated by leida.sizing.bias; ideal: the supply, the fixed current, the input gate and drain",
              "", *schematic(sizes), "",
-             "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {VCM_V:g}", f"Vd d 0 {FIRST_STAGE_V:g}",
+             "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {vcm_v:g}", f"Vd d 0 {FIRST_STAGE_V:g}",
              "Xbias ibias_c vdd 0 bias", "Vsense ibias_c mb_c 0", f"Ifixed mb_f 0 {replica.ibias_a:.6g}"]
     half = tail.fingers // 2 if tail.fingers % 2 == 0 else 1
     for tag in ("c", "f"):
@@ -266,27 +235,33 @@ def operating_deck(sizes, replica):
     return "\n".join(lines)
 
 
-def _header(kit_path, point):
+def header(design, point):
+    """Model includes of one corner point at the bottom of the supply window."""
     process, rc, temp = point
-    return tech.corner_header(str(kit_path), process, rc, rc, temp, SUPPLY_V)
+    return tech.corner_header(str(design.kit_path), process, rc, rc, temp, design.supply.vdd_min)
 
 
-def operating_point(sizes, replica, kit_path, point, folder):
+def nominal(design):
+    typical = design.limits.typical
+    return (typical.process, typical.rc, typical.temp)
+
+
+def operating_point(sizes, replica, design, point, folder):
     """Operating figures of the cell and of the fixed-current replica at one corner point, any res_xhigh_po
     drifting with the model card's coefficient."""
-    deck, _ = kit.with_drift(tech.with_header(operating_deck(sizes, replica), _header(kit_path, point)), kit_path,
-                             required=False)
+    deck = tech.with_header(operating_deck(sizes, replica, design.frontend.vcm_v), header(design, point))
+    deck, _ = kit.with_drift(deck, design.kit_path, required=False)
     figures = spice.run(deck, folder, expect=OPERATING_FIGURES)
     figures["headroom"], figures["tightest"] = headroom(figures)
     return figures
 
 
-def size_bias(amplifier, kit_path, work, choices=None, log=print, folder=None):
+def size_bias(amplifier, design, work, choices=None, log=print, folder=None):
     """Size a constant-gm bias cell that sinks the opamp's bias current from its node ibias.
 
     amplifier: the opamp's sizes (an OpampSizes, or any record with ibias_a and devices), whose
-    bias diode MB, tail source MT and input device M1 set the reference. kit_path: the kit folder
-    for the corner headers. work: a folder for the ngspice runs. choices: a BiasChoices, whose
+    bias diode MB, tail source MT and input device M1 set the reference. design: the kit, the
+    supply, vcm and the corners. work: a folder for the ngspice runs. choices: a BiasChoices, whose
     defaults are the cell as sized. folder: the gm/ID tables, data/gmid when None.
 
     Returns a BiasSizes: ibias_a (the output current at tt 27 C), core_current_a (a core branch
@@ -318,14 +293,15 @@ def size_bias(amplifier, kit_path, work, choices=None, log=print, folder=None):
         f"of the resistor's corner spread")
 
     # Size the NMOS mirror for headroom where VGS is highest
-    cold = gmid.load(NFET, "ss", -40, folder=folder)
+    cold = gmid.load(NFET, SLOW, design.limits.coldest, folder=folder)
     mirror_w = max(tech.NFET_W_MIN_UM, width_for(cold, core, choices.mirror_l_um, choices.mirror_gm_id))
     log(f"bias: NMOS mirror MBN1, MBN2 and MBO {mirror_w:g} x {choices.mirror_l_um:g} um at gm/ID "
         f"{choices.mirror_gm_id:g} at ss -40 C, where VGS is highest; the length holds the channel-length error "
         f"between the diode MBN2 and the drains of MBN1 (at bp) and MBO (at ibias)")
 
     # Bracket the resistor from the tables
-    typical = gmid.load(PFET_LVT, "tt", REFERENCE_C, folder=folder)
+    typical_corner = design.limits.typical
+    typical = gmid.load(PFET_LVT, typical_corner.process, typical_corner.temp, folder=folder)
     gm_id = gm_id_at_density(typical, length, core / reference_w)
     gm_core = gm_id * core
     strong, weak = 2 * (1 - 1 / math.sqrt(ratio)), math.log(ratio)
@@ -342,7 +318,7 @@ def size_bias(amplifier, kit_path, work, choices=None, log=print, folder=None):
     runs = itertools.count()
     for _ in range(DENSITY_PASSES):
         draft = _draft(replica, choices, core, reference_w, mirror_w, resistor_l)
-        resistor_l, figures = solve_resistor(draft, replica, kit_path, work, runs, log)
+        resistor_l, figures = solve_resistor(draft, replica, design, work, runs, log)
         core_density = figures["core"] / reference_w
         pair_density = figures["pair"] / replica.input.w_um
         log(f"bias: MBP1 at {core_density * 1e9:.1f} nA/um against the input device's {pair_density * 1e9:.1f} "
@@ -392,18 +368,18 @@ def _with_length(sizes, resistor_l):
     return replace(sizes, passives=tuple(replace(passive, l_um=resistor_l) for passive in sizes.passives))
 
 
-def solve_resistor(sizes, replica, kit_path, work, runs, log=print):
+def solve_resistor(sizes, replica, design, work, runs, log=print):
     """Resistor length that sets the output current at tt 27 C, by secant steps on log I against log L,
     snapped to the size grid and run once more."""
     target = replica.ibias_a
     resistor_l = sizes.passives[0].l_um
     points = []
     for _ in range(SOLVE_RUNS):
-        figures = operating_point(_with_length(sizes, resistor_l), replica, kit_path, NOMINAL,
+        figures = operating_point(_with_length(sizes, resistor_l), replica, design, nominal(design),
                                   Path(work) / f"bias_solve_{next(runs)}")
         current = figures["ibias"]
         log(f"bias: RB {resistor_l:.4f} um gives {figures['ohms'] / 1e3:.3f} kOhm and {current * 1e6:.3f} uA")
-        if not _positive(current):
+        if not positive(current):
             raise BiasError(f"RB {resistor_l:.4f} um gives no output current ({current!r} A)")
         points.append((math.log(resistor_l), math.log(current)))
         if abs(current / target - 1) <= SOLVE_TOLERANCE:
@@ -421,127 +397,6 @@ def solve_resistor(sizes, replica, kit_path, work, runs, log=print):
 
     snapped = snap(resistor_l, SIZE_GRID_UM)
     if snapped != resistor_l:
-        figures = operating_point(_with_length(sizes, snapped), replica, kit_path, NOMINAL,
+        figures = operating_point(_with_length(sizes, snapped), replica, design, nominal(design),
                                   Path(work) / f"bias_solve_{next(runs)}")
     return snapped, figures
-
-
-def characterise(sizes, amplifier, kit_path, work, log=print, points=POINTS):
-    """Bias current, gm1 and gm1 R at every corner point, with the cell and with the fixed current."""
-    replica = replica_of(amplifier)
-    work = Path(work)
-    runs = [(point, work / f"bias_{'_'.join(map(str, point))}") for point in points]
-    results = jobs.thread_map(lambda run: operating_point(sizes, replica, kit_path, *run), runs)
-    log(f"bias: {'point':>14}  {'ibias uA':>8}  {'gm1 uS':>7}  {'gm1 R':>6}  {'gm R core':>9}  "
-        f"{'fixed: gm1 uS':>13}  {'pair uA':>7}")
-    for point, figures in zip(points, results):
-        log(f"bias: {' '.join(map(str, point)):>14}  {figures['ibias'] * 1e6:8.3f}  {figures['gm1'] * 1e6:7.1f}  "
-            f"{figures['gm1_r']:6.3f}  {figures['gm_core_r']:9.3f}  {figures['gm1_fixed'] * 1e6:13.1f}  "
-            f"{figures['pair_fixed'] * 1e6:7.2f}")
-    cell_spread = spread(figures["gm1"] for figures in results)
-    fixed_spread = spread(figures["gm1_fixed"] for figures in results)
-    current_spread = spread(figures["ibias"] for figures in results)
-    resistor_spread = spread(figures["ohms"] for figures in results)
-    log(f"bias: gm1 spreads {cell_spread:.3f} (max/min) with the cell and {fixed_spread:.3f} with a fixed "
-        f"{replica.ibias_a * 1e6:g} uA; RB spreads {resistor_spread:.3f} and the cell's current {current_spread:.3f}")
-
-    # Report the least headroom and the start-up branch at its worst
-    by_point = dict(zip(points, results))
-    margin, where = extreme(by_point, "headroom")
-    log(f"bias: the least margin over VDSAT in the core is {margin * 1e3:.0f} mV, "
-        f"{by_point[where]['tightest']} at {' '.join(map(str, where))}")
-    kick_vgs, kick_where = extreme(by_point, "kick_vgs", max)
-    bleed, bleed_where = extreme(by_point, "bleed", max)
-    log(f"bias: MBS3 sits at VGS {kick_vgs:.3f} V at most ({' '.join(map(str, kick_where))}), and MBS1 bleeds "
-        f"{bleed * 1e9:.0f} nA at most ({' '.join(map(str, bleed_where))})")
-    return {"points": by_point, "gm1_spread": cell_spread, "gm1_fixed_spread": fixed_spread,
-            "ibias_spread": current_spread, "resistor_spread": resistor_spread, "headroom_v": margin,
-            "kick_vgs_v": kick_vgs, "bleed_a": bleed}
-
-
-def startup_deck(sizes, replica):
-    """The cell into the opamp's bias diode while an ideal supply ramps up from zero."""
-    diode = replica.diode
-    lines = ["* bias_startup: bias cell start-up on a supply ramp, into the opamp's bias diode",
-             "* Generated by leida.sizing.bias; ideal: the supply ramp",
-             "", *schematic(sizes), "",
-             f"Vdd vdd 0 dc {{vdd}} pwl(0 0 {RAMP_S:g} {{vdd}})",
-             "Xbias ibias vdd 0 bias", "Vsense ibias mb 0",
-             instance("XMB", ("mb", "mb", "vdd", "vdd"), tech.model(diode.model), diode.w_um, diode.l_um,
-                      diode.fingers), "",
-             ".control",
-             "op", "let iop = -i(vsense)", "echo op_current = $&iop",
-             f"tran {STEP_S:g} {STOP_S:g} 0 {STEP_S:g}",
-             "let ibias = -i(vsense)", "let last = ibias[length(ibias) - 1]", "echo end_current = $&last",
-             "set wr_singlescale", f"wrdata {WAVEFORM} ibias",
-             ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def read_waveform(path):
-    """Times and values of a two-column wrdata file, refusing a missing, short or garbled one."""
-    path = Path(path)
-    if not path.is_file():
-        raise BiasError(f"{path}: no waveform written")
-    times, values = [], []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise BiasError(f"{path}:{number}: {len(fields)} fields where a time and a value belong")
-        try:
-            time, value = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise BiasError(f"{path}:{number}: {line.strip()!r} is not two numbers") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
-            raise BiasError(f"{path}:{number}: {line.strip()!r} is not finite")
-        if times and time <= times[-1]:
-            raise BiasError(f"{path}:{number}: time {time:g} s does not follow {times[-1]:g} s")
-        times.append(time)
-        values.append(value)
-    if len(times) < 2:
-        raise BiasError(f"{path}: {len(times)} samples, too few for a waveform")
-    return times, values
-
-
-def settle_time(times, values, target, band=SETTLE_BAND):
-    """Time from which every sample stays within band of target, or None when the last sample is outside."""
-    if not _positive(target):
-        raise BiasError(f"settling target {target!r} is not positive")
-    if not times or len(times) != len(values):
-        raise BiasError(f"{len(times)} times against {len(values)} values")
-    settled = None
-    for time, value in zip(reversed(times), reversed(values)):
-        if abs(value - target) > band * target:
-            break
-        settled = time
-    return settled
-
-
-def startup(sizes, amplifier, kit_path, point, folder, log=print):
-    """Supply-ramp start-up at one corner point: the operating-point current, the current at the
-    end of the run, the settling time to within 1 % and whether the core stayed at zero."""
-    replica = replica_of(amplifier)
-    folder = Path(folder)
-    deck, _ = kit.with_drift(tech.with_header(startup_deck(sizes, replica), _header(kit_path, point)), kit_path,
-                             required=False)
-    figures = spice.run(deck, folder, expect=("op_current", "end_current"))
-    times, values = read_waveform(folder / WAVEFORM)
-    if abs(values[-1] - figures["end_current"]) > 1e-3 * abs(figures["end_current"]) + 1e-15:
-        raise BiasError(f"{folder / WAVEFORM}: last sample {values[-1]:g} A is not the printed "
-                        f"{figures['end_current']:g} A")
-    operating = figures["op_current"]
-    settled = settle_time(times, values, operating)
-    stuck = values[-1] < STUCK_FRACTION * operating
-
-    # Report the run
-    branch = "with" if any(device.name.startswith("MBS") for device in sizes.devices) else "without"
-    where = " ".join(map(str, point))
-    summary = (f"bias: {branch} start-up at {where}: {values[-1] * 1e6:.4f} uA after {times[-1] * 1e6:g} us "
-               f"against {operating * 1e6:.4f} uA at the operating point, ")
-    if settled is not None:
-        log(summary + f"within {SETTLE_BAND:.0%} from {settled * 1e6:.3f} us on")
-    else:
-        log(summary + ("stuck at zero current" if stuck else "not settled"))
-    return {"op_current": operating, "end_current": values[-1], "settle_s": settled, "stuck": stuck}

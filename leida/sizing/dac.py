@@ -1,10 +1,12 @@
 """Main DAC sizing."""
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import replace
 from pathlib import Path
 
 from leida import jobs, kit, spice, tech
+from leida.limits import FAST, NOMINAL_RC, SLOW
+from leida.records import DacSizes
 from leida.tech import snap_up
 
 # Fine steps up to W/L 1, then 5 % steps to about 34 for the large units of 1-bit and 2-bit DACs
@@ -19,26 +21,6 @@ NFET = tech.model(tech.NFET)
 
 class SizingError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class DacSizes:
-    units: int
-    subunits: int
-    unit_current_a: float
-    largest_current_a: float
-    source_ratio: float
-    source_w_um: float
-    source_l_um: float
-    subunit_w_um: float
-    switch_w_um: float
-    switch_l_um: float
-    gm_over_id: float
-    avt_mv_um: float
-    sigma_vt_mv: float
-    sigma_pct: float
-    vdsat_hot_v: float
-    vdsat_max_v: float
 
 
 def unit_current(full_scale_v, units, resistor_ohm):
@@ -69,10 +51,13 @@ def solve_length(gm_over_id, mismatch, ratio, subunits, target_pct):
     return high
 
 
-def characterise_deck(library, process, temp, current, devices):
+def header(design, process, temp):
+    return tech.corner_header(design.kit_path, process, NOMINAL_RC, NOMINAL_RC, temp, design.supply.vdd_min)
+
+
+def characterise_deck(header, process, temp, current, devices):
     """One mirror per device: a diode sets the gate, the copy sits at the switch-node voltage."""
-    lines = [f"* {tech.NFET} source characterisation at {process} {temp} C",
-             f".lib {library} {process}", f".temp {temp}"]
+    lines = [f"* {tech.NFET} source characterisation at {process} {temp} C", header]
     for index, (w_um, l_um, vds) in enumerate(devices):
         lines += [
             f"I{index} 0 g{index} dc {current:.6e}",
@@ -91,12 +76,12 @@ def characterise_deck(library, process, temp, current, devices):
     return "\n".join(lines)
 
 
-def headroom_deck(library, process, temp, current, sizes, vcm, supplies):
+def headroom_deck(header, process, temp, current, sizes, vcm, supplies):
     """A unit with its switch on, output held at vcm, at each supply."""
     w_um = sizes["subunit_w_um"] * sizes["subunits"]
     l_um = sizes["source_l_um"]
     lines = [f"* DAC unit headroom at {process} {temp} C",
-             f".lib {library} {process}", f".temp {temp}",
+             header,
              f"Iref 0 g dc {current:.6e}",
              f"XR g g 0 0 {NFET} w={w_um:.4f} l={l_um:.4f}"]
     for index, vdd in enumerate(supplies):
@@ -125,7 +110,6 @@ def _parallel(runs):
 def size_dac(design, work, log=print):
     """Size the unit current, the source W and L and the switches."""
     work = Path(work)
-    library = kit.library(design.kit_path)
     mismatch = kit.nfet_mismatch(design.kit_path)
     passives = kit.passives()
     dac = design.dac
@@ -140,12 +124,21 @@ def size_dac(design, work, log=print):
         f"is {lowest:.3f} of typical with the model card's coefficient on its body")
 
     # Sweep W/L at the typical point and at the hot, slow, high-current point
+    nominal, hottest = design.limits.typical, design.limits.hottest
+
+    def typical_deck(devices):
+        return characterise_deck(header(design, nominal.process, nominal.temp), nominal.process, nominal.temp, unit,
+                                 devices)
+
+    def hot_deck(devices):
+        return characterise_deck(header(design, SLOW, hottest), SLOW, hottest, largest, devices)
+
     vds = design.frontend.vcm_v - 0.1
     devices = [(ratio * REFERENCE_L_UM, REFERENCE_L_UM, vds) for ratio in RATIOS]
     keys = [f"{name}_{index}" for index in range(len(devices)) for name in ("gmid", "vdsat", "id")]
     typical, hot = _parallel([
-        (characterise_deck(library, "tt", 27, unit, devices), work / "dac_sweep_tt", keys),
-        (characterise_deck(library, "ss", 85, largest, devices), work / "dac_sweep_ss_hot", keys),
+        (typical_deck(devices), work / "dac_sweep_tt", keys),
+        (hot_deck(devices), work / "dac_sweep_ss_hot", keys),
     ])
 
     # Pick the narrowest source that keeps VDSAT under the limit when hot
@@ -170,8 +163,8 @@ def size_dac(design, work, log=print):
         subunit_w_um = max(tech.NFET_W_MIN_UM, snap_up(ratio * l_um / dac.subunits))
         final = [(subunit_w_um * dac.subunits, l_um, vds)]
         typical, hot = _parallel([
-            (characterise_deck(library, "tt", 27, unit, final), work / f"dac_check_tt_{attempt}", keys),
-            (characterise_deck(library, "ss", 85, largest, final), work / f"dac_check_ss_hot_{attempt}", keys),
+            (typical_deck(final), work / f"dac_check_tt_{attempt}", keys),
+            (hot_deck(final), work / f"dac_check_ss_hot_{attempt}", keys),
         ])
         gm_over_id = typical["gmid_0"]
         sigma = unit_sigma_pct(gm_over_id, mismatch, subunit_w_um, l_um, dac.subunits)
@@ -196,7 +189,7 @@ def size_dac(design, work, log=print):
 
     # Widen the switches until the source keeps its margin, because a large unit drops too much across them
     for attempt in range(SWITCH_PASSES):
-        worst = check_headroom(design, sizes, passives, library, work / f"headroom_pass_{attempt}", log)
+        worst = check_headroom(design, sizes, passives, work / f"headroom_pass_{attempt}", log)
         if worst[0] >= HEADROOM_MARGIN_V:
             return sizes
         if attempt + 1 < SWITCH_PASSES:
@@ -208,16 +201,17 @@ def size_dac(design, work, log=print):
                       f"is under {HEADROOM_MARGIN_V * 1e3:.0f} mV with switches of {sizes.switch_w_um:g} um")
 
 
-def check_headroom(design, sizes, passives, library, work, log=print):
+def check_headroom(design, sizes, passives, work, log=print):
     """Worst source margin above VDSAT at the process and temperature extremes, both supply ends."""
     record = sizes.__dict__
     supplies = (design.supply.vdd_min, design.supply.vdd_max)
-    points = [(process, temp) for process in ("ss", "ff") for temp in (-40, 85)]
+    points = design.limits.process_extremes(SLOW, FAST)
     keys = [f"{name}_{index}" for index in range(2) for name in ("vsw", "vdsat", "iout")]
     runs = []
     for process, temp in points:
         current = sizes.unit_current_a / passives.resistor_ratio("low", temp)
-        deck = headroom_deck(library, process, temp, current, record, design.frontend.vcm_v, supplies)
+        deck = headroom_deck(header(design, process, temp), process, temp, current, record, design.frontend.vcm_v,
+                             supplies)
         runs.append((deck, work / f"dac_headroom_{process}_{temp}", keys))
 
     worst = None

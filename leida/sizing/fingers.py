@@ -1,42 +1,9 @@
 """Finger plan of the opamp's transistor rows."""
 
-from dataclasses import dataclass, replace
+from dataclasses import replace
 
+from leida.cells.opamp import ROWS, FingerError, Row, row_of, units_of  # noqa: F401
 from leida.tech import SIZE_GRID_UM
-
-
-class FingerError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Row:
-    """Devices drawn side by side from one finger of one width and length.
-
-    fingers is the generator's finger count of one unit. A matched row gives each device the same
-    number of units. A ratioed row sizes its first device in reference_units units and rounds
-    every other device to whole units of the same finger, so that the mirror ratios are those of
-    the unit counts.
-    """
-    name: str
-    devices: tuple
-    fingers: int
-    matched: bool
-    reference_units: int = 1
-
-
-# Rows of the opamp and its bias cell, each a transistor row of the layout
-ROWS = (
-    Row("pair", ("M1", "M2"), fingers=4, matched=True, reference_units=4),
-    Row("second", ("M5", "M6"), fingers=6, matched=True, reference_units=2),
-    Row("cmfb", ("M9", "M10"), fingers=2, matched=True, reference_units=2),
-    Row("load", ("M11", "M12", "M3", "M4"), fingers=2, matched=False),
-    Row("source", ("MB", "MT", "M7", "M8", "MCT"), fingers=1, matched=False),
-    Row("bias_n", ("MBN1", "MBN2", "MBO", "MBS2"), fingers=2, matched=False),
-    Row("bias_p", ("MBP1", "MBP2"), fingers=4, matched=False),
-    Row("start_n", ("MBS3",), fingers=1, matched=True),
-    Row("start_p", ("MBS1",), fingers=1, matched=True),
-)
 
 # The largest change of a ratioed device's width that the rounding may make
 RATIO_TOLERANCE = 0.05
@@ -107,17 +74,3 @@ def quantise(amplifier, log=print):
     devices = tuple(replace(device, w_um=round(drawn[device.name][0] * drawn[device.name][1], 6),
                             fingers=drawn[device.name][0]) for device in amplifier.devices)
     return replace(amplifier, devices=devices)
-
-
-def units_of(device, row):
-    """A device's unit count in its row."""
-    if device.fingers % row.fingers:
-        raise FingerError(f"{device.name} has {device.fingers} fingers, not whole units of {row.fingers}")
-    return device.fingers // row.fingers
-
-
-def row_of(name):
-    for row in ROWS:
-        if name in row.devices:
-            return row
-    raise FingerError(f"{name} belongs to no row")

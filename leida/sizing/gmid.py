@@ -5,6 +5,7 @@ import math
 from pathlib import Path
 
 from leida import tables
+from leida.tech import snap_up
 
 FOLDER = Path(__file__).resolve().parents[2] / "data" / "gmid"
 KEYS = ("l_um", "gm_id")
@@ -148,3 +149,8 @@ def read(path):
 def load(device, corner, temp, folder=None):
     folder = FOLDER if folder is None else Path(folder)
     return read(folder / table_name(device, corner, temp))
+
+
+def width_for(table, current, l_um, gm_id):
+    """Width that carries current at gm/ID in a 5 um reference table."""
+    return snap_up(current / table.lookup("id_w", l_um, gm_id))

@@ -1,69 +1,19 @@
 """Opamp sizing by gm/ID."""
 
 import math
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, replace
 
 from leida import jobs, tech
+from leida.limits import SLOW
+from leida.records import Device, OpampSizes, Passive, Sizes, current_estimate
 from leida.sizing import fingers, gmid
-from leida.tech import MIM_CAP_F_PER_UM2, NFET, PFET, PFET_LVT, snap_up
+from leida.sizing.gmid import width_for
+from leida.sizing.bias import size_bias
+from leida.tech import MIM_CAP_F_PER_UM2, NFET, PFET, PFET_LVT, generic_po_length, snap_up, xhigh_po_length
 
 
 class OpampSizingError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    w_um: float
-    l_um: float
-    fingers: int = 1
-
-
-@dataclass(frozen=True)
-class Passive:
-    name: str
-    model: str
-    first: str
-    second: str
-    body: str
-    w_um: float
-    l_um: float
-
-
-@dataclass(frozen=True)
-class OpampSizes:
-    ibias_a: float
-    tail_a: float
-    second_stage_a: float
-    cmfb_a: float
-    gm1_s: float
-    gm2_s: float
-    cc_f: float
-    rz_ohm: float
-    load_cap_f: float
-    load_resistor_ohm: float
-    integrator_cap_f: float
-    virtual_ground_cap_f: float
-    predicted_ugf_hz: float
-    predicted_pm_deg: float
-    devices: tuple = field(default_factory=tuple)
-    passives: tuple = field(default_factory=tuple)
-
-    def to_dict(self):
-        return asdict(self)
-
-    @classmethod
-    def from_dict(cls, record):
-        record = dict(record)
-        record["devices"] = tuple(Device(**item) for item in record["devices"])
-        record["passives"] = tuple(Passive(**item) for item in record["passives"])
-        return cls(**record)
 
 
 @dataclass(frozen=True)
@@ -88,29 +38,6 @@ class Choices:
     sense_cap_f: float = 0.1e-12
 
 
-def width_for(table, current, l_um, gm_id):
-    """Width that carries current at gm/ID in a 5 um reference table."""
-    return snap_up(current / table.lookup("id_w", l_um, gm_id))
-
-
-def xhigh_po_length(ohms, w_um=tech.XHIGH_WIDTH_UM, sheet=tech.XHIGH_SHEET_OHM):
-    """Body length of a res_xhigh_po for a resistance, from the model's effective width."""
-    weff = w_um - 0.056 - 0.0672 * max(0.69 - w_um, 0.0)
-    return snap_up(ohms * weff / sheet + 0.0592)
-
-
-def high_po_length(ohms, w_um, sheet=tech.HIGH_SHEET_OHM):
-    """Body length of a res_high_po for a resistance, from the model's effective width, length and head."""
-    weff = w_um - 0.001 - 0.0672 * max(0.69 - w_um, 0.0)
-    head = 345.8312 / (weff + 0.1558)
-    return snap_up((ohms - head) * weff / sheet - 0.247)
-
-
-def generic_po_length(ohms, w_um=0.5, sheet=tech.GENERIC_PO_SHEET_OHM):
-    """Length of a plain poly resistor, which has no heads and so reaches a few hundred ohms."""
-    return snap_up(max(ohms * w_um / sheet, 1.0))
-
-
 def nulling_resistor(gm2, cc, c_load, factor=1.0):
     """Rz that moves the Miller zero onto the second pole: (1 + CL / Cc) / gm2."""
     if gm2 <= 0 or cc <= 0 or c_load < 0:
@@ -133,8 +60,11 @@ def predict(gm1, gm2, cc, rz, feedback, c_first, c_second):
     return ugf, margin
 
 
-def size(load, choices, corner_hot=("ss", 85), corner_cold=("ss", -40), folder=None, log=print):
-    """First sizing pass from the gm/ID tables: currents, widths, Cc and Rz."""
+def size(load, choices, corner_hot, corner_cold, folder=None, log=print):
+    """First sizing pass from the gm/ID tables: currents, widths, Cc and Rz.
+
+    corner_hot and corner_cold are the (process, temp) of the tables that set the gm and the headroom.
+    """
     hot = {name: gmid.load(name, *corner_hot, folder=folder) for name in (PFET_LVT, PFET, NFET)}
     cold = {name: gmid.load(name, *corner_cold, folder=folder) for name in (PFET_LVT, PFET, NFET)}
     ugf = choices.ugf_target_hz
@@ -253,46 +183,11 @@ CURRENT_STEP = 0.75
 
 # The architecture's share of the front end's current for opamp, CMFB and bias
 CURRENT_BUDGET_A = 0.5e-3
-VERIFY_POINTS = [(process, rc, temp) for process in ("ss", "ff") for rc in ("high", "low") for temp in (-40, 85)]
-VERIFY_POINTS.append(("tt", "nom", 27))
-
-
-LOOPGAIN_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg", "swing_gain_db", "cm_gain_db")
-CMFB_FIGURES = ("cmfb_pm_deg",)
-
-
-def loopgain_figures(sizes, design, point, folder):
-    """Run the loopgain and cmfb benches on the schematic at one corner, worst value of each figure.
-
-    Every res_xhigh_po drifts with the model card's coefficient, which the combined library drops, so the
-    bias resistor and the input resistors move with temperature as the design assumes.
-    """
-    from leida import kit, spice
-    from leida.benches import break_cmfb, cmfb_deck, loopgain_deck
-    from leida.netlist.wiring import annotate
-    from leida.netlist.writer import flat, schematic
-
-    process, rc, temp = point
-    header = tech.corner_header(design.kit_path, process, rc, rc, temp, design.supply.vdd_min)
-    opamp = schematic("opamp", sizes.opamp, "sizing")
-    if design.opamp.wiring is not None:
-        opamp = annotate(opamp, design.opamp.wiring)
-    dac = flat("dac_array", sizes, "sizing")
-    figures = {}
-    for name, bench, cell, expect in (("loopgain", loopgain_deck, opamp, LOOPGAIN_FIGURES),
-                                      ("cmfb", cmfb_deck, break_cmfb(opamp), CMFB_FIGURES)):
-        deck = tech.with_header(bench(sizes, design.frontend.vcm_v, "sizing"), header, cell, dac)
-        deck, _ = kit.with_drift(deck, design.kit_path)
-        values = spice.run(deck, f"{folder}_{name}", expect=expect, repeated=True)
-        figures.update({figure: min(values[figure]) for figure in expect})
-    return figures
 
 
 def with_bias(amplifier, design, work, log=print, folder=None):
     """The opamp with its constant-gm bias cell in place of an outside bias current."""
-    from leida.sizing.bias import size_bias
-
-    bias = size_bias(amplifier, design.kit_path, work, log=log, folder=folder)
+    bias = size_bias(amplifier, design, work, log=log, folder=folder)
     log(f"opamp: the bias cell sinks {bias.ibias_a * 1e6:.3f} uA from MB at tt 27 C through a "
         f"{bias.resistor_ohm / 1e3:.2f} kOhm res_xhigh_po (K = {bias.width_ratio:g})")
     whole = replace(amplifier, devices=amplifier.devices + tuple(bias.devices),
@@ -309,10 +204,14 @@ class Target:
     pm_high_deg: float
 
 
-def size_opamp(design, dac, bank, targets, work, log=print, folder=None):
-    """Size from the tables, then adjust on the in-circuit benches until every target holds."""
-    from leida.sizing.sizes import Sizes
+def size_opamp(design, dac, bank, targets, measure, work, log=print, folder=None):
+    """Size from the tables, then adjust on the in-circuit benches until every target holds.
 
+    measure(sizes, point, folder) runs the in-circuit benches at one corner point and returns the worst of
+    each figure; the sizing runs it at the design's extreme points.
+    """
+    points = design.limits.extremes()
+    hot, cold = (SLOW, design.limits.hottest), (SLOW, design.limits.coldest)
     target = Target(dc_gain_target_db=targets.dc_gain_target_db, ugf_target_hz=targets.ugf_target_hz,
                     pm_low_deg=design.opamp.pm_low_deg, pm_high_deg=design.opamp.pm_high_deg)
     inputs = design.opamp
@@ -321,8 +220,6 @@ def size_opamp(design, dac, bank, targets, work, log=print, folder=None):
             "load_cap_f": inputs.load_cap_f, "integrator_cap_f": smallest,
             "virtual_ground_cap_f": inputs.virtual_ground_cap_f}
     choices = Choices(ugf_target_hz=target.ugf_target_hz)
-    if inputs.wiring is not None:
-        log(f"opamp: the benches carry the wiring capacitance of the drawn opamp from {inputs.wiring.name}")
     log(f"opamp: bank from {smallest * 1e12:.3f} pF (code 0) to {bank.capacitance(2**bank.bits - 1) * 1e12:.3f} pF, "
         f"{inputs.virtual_ground_cap_f * 1e12:g} pF of DAC, switches and wiring at the virtual ground besides "
         f"the input pair, next stage {inputs.load_resistor_ohm / 1e3:g} kOhm and {inputs.load_cap_f * 1e12:g} pF")
@@ -331,13 +228,12 @@ def size_opamp(design, dac, bank, targets, work, log=print, folder=None):
     best = None
     saving = 0
     for attempt in range(10):
-        amplifier = with_bias(size(load, choices, folder=folder, log=log), design, f"{work}/bias_{attempt}", log,
-                              folder)
+        first = size(load, choices, hot, cold, folder=folder, log=log)
+        amplifier = with_bias(first, design, f"{work}/bias_{attempt}", log, folder)
         sizes = Sizes(design=design.name, dac=dac, opamp=amplifier, bank=bank)
-        runs = [(sizes, design, point, f"{work}/opamp_{attempt}_{'_'.join(map(str, point))}")
-                for point in VERIFY_POINTS]
-        results = jobs.thread_map(lambda job: loopgain_figures(*job), runs)
-        for point, figures in zip(VERIFY_POINTS, results):
+        runs = [(sizes, point, f"{work}/opamp_{attempt}_{'_'.join(map(str, point))}") for point in points]
+        results = jobs.thread_map(lambda job: measure(*job), runs)
+        for point, figures in zip(points, results):
             log(f"opamp: pass {attempt + 1} {' '.join(map(str, point)):>13}: gain {figures['dc_gain_db']:.2f} dB "
                 f"({figures['swing_gain_db']:.2f} at swing, {figures['cm_gain_db']:.2f} off vcm), "
                 f"UGF {figures['ugf_mhz']:.1f} MHz, PM {figures['pm_deg']:.1f} deg, "
@@ -348,7 +244,7 @@ def size_opamp(design, dac, bank, targets, work, log=print, folder=None):
             log(f"opamp: every point holds: gain at least {worst['gain']:.2f} dB, UGF at least "
                 f"{worst['ugf'] / 1e6:.1f} MHz, PM {worst['pm_low']:.1f} to {worst['pm_high']:.1f} deg, "
                 f"CMFB PM at least {worst['cmfb']:.1f} deg, second stage {amplifier.second_stage_a * 1e6:.0f} uA a side")
-            best = (amplifier, dict(zip(VERIFY_POINTS, results)))
+            best = (amplifier, dict(zip(points, results)))
 
             # Trade phase margin above the band's floor for second-stage current
             estimate = current_estimate(amplifier)
@@ -370,12 +266,6 @@ def size_opamp(design, dac, bank, targets, work, log=print, folder=None):
     if best is not None:
         return best
     raise OpampSizingError(f"no sizing met the targets in {attempt + 1} passes")
-
-
-def current_estimate(amplifier, bias_branches=3):
-    """Supply current by design: both second stages, the tail, the CMFB, the bias diode and the bias cell's branches."""
-    return (2 * amplifier.second_stage_a + amplifier.tail_a + amplifier.cmfb_a
-            + (1 + bias_branches) * amplifier.ibias_a)
 
 
 def summary(results):

@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from leida import jobs, kit
-from leida.sizing.targets import from_needs
 from leida.system import loopfilter, needs, ntf as ntf_module
 from leida.system.loop import LoopSetup, Opamp, simulate
 from leida.system.resolution import dynamic_range
 from leida.system.scaling import AMPLITUDES_DBFS, amplitude, scale, stable_reach, tuning_for
 from leida.system.spectrum import band_signal_bin, sndr
+from leida.system.targets import from_needs
 
 SAMPLES = 2**14
 SEED = 1
@@ -293,7 +293,7 @@ class SystemDesign:
             geometric=True,
             describe=lambda value: f"{value / 1e6:g} MHz with the DC gain held at {dc_gain_top:g} dB at {column}")
 
-        targets = from_needs(dc_gain, ugf, column)
+        targets = from_needs(dc_gain, ugf, column, self.design.rows)
         targets["search"] = {
             "loss_limit_db": needs.LOSS_LIMIT_DB, "amplitudes_dbfs": amplitudes, "samples": SAMPLES, "seed": SEED,
             "runs": count, "runs_max": NEED_RUNS_MAX, "column_rc": columns[column],

@@ -1,8 +1,8 @@
 """System step."""
 
 from leida.report import system_section
-from leida.sizing.targets import target_lines
 from leida.system.synthesis import SystemDesign, write_record
+from leida.system.targets import target_lines
 
 
 def run(design, outputs, source, log=print):

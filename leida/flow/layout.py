@@ -3,10 +3,11 @@
 import shutil
 
 from leida import cells
-from leida.cells import CellError
-from leida.layout.compiler import Floorplan, pattern_table, place
-from leida.layout.leaves import build_leaves
+from leida.cells.arrangement import Floorplan, pattern_table
+from leida.cells.cell import CellError
 from leida.layout import router
+from leida.layout.compiler import place
+from leida.layout.leaves import build_leaves
 from leida.layout.render import render
 from leida.layout.tiler import Tiler, read_leaf
 

@@ -1,6 +1,6 @@
 """Netlist step."""
 
-from leida.benches import write_benches
+from leida.benches import Conditions, write_benches
 from leida.netlist.writer import write_all
 
 
@@ -8,5 +8,5 @@ def write(sizes, design, outputs, source, log=print):
     """Write every cell's netlist and the bench decks."""
     for path in write_all(sizes, outputs.netlist, source):
         log(f"netlist: wrote {outputs.shown(path)}")
-    for path in write_benches(sizes, design.frontend.vcm_v, outputs.benches, source):
+    for path in write_benches(sizes, Conditions.of(design), outputs.benches, source):
         log(f"bench: wrote {outputs.shown(path)}")
