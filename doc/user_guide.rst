@@ -552,7 +552,7 @@ Before the sizing verifies a pass, it rounds every transistor's width to whole f
      - the bias cell and its start-up
      - one unit each for the NMOS mirror, MBP1 and MBP2 apart because MBP2's n-well sits on its source
 
-The floors, bottom first, are the second stage, the loads, the compensation (both Rz and Cc), the input pair, the CMFB pair, the PMOS sources, the sense network, and two floors of the bias cell. Each floor is centred on the cell's vertical axis, with a routing channel under, between and over the floors. The router (``leida/layout/router.py``) gives each bus a metal3 stub out to a metal4 track of its net in the channel it faces, and joins a net's tracks in several channels on a metal3 trunk just clear of the floors beside it. The differential nets (``inp`` and ``inn``, ``d1`` and ``d2``, ``outp`` and ``outn``, ``z1`` and ``z2``) are routed as mirror images about the axis, stubs, tracks and trunks alike. ``vdd`` and ``vss`` take stubs, tracks and trunks three times as wide, with three cuts at every via. Every port is labelled on metal4 in the top cell.
+The floors, bottom first, are the second stage, the loads, the compensation (both Rz and Cc), the input pair, the CMFB pair, the PMOS sources, the sense network, and two floors of the bias cell. Each floor is centred on the cell's vertical axis, with a routing channel under, between and over the floors. The router (``leida/layout/router.py``) gives each bus a metal3 stub out to a metal4 track of its net in the channel it faces, and joins a net's tracks in several channels on a metal3 trunk just clear of the floors beside it. The differential nets (``inp`` and ``inn``, ``d1`` and ``d2``, ``outp`` and ``outn``, ``z1`` and ``z2``) are routed as mirror images about the axis, stubs, tracks and trunks alike. ``vdd`` and ``vss`` take stubs, tracks and trunks three times as wide, with three cuts at every via. Every net is labelled on metal4 in the top cell at its lowest track, so that an extraction names the inner nets as the schematic does. Only the ports have a pin shape under their label.
 
 The drawn opamp of the proving case is 183.20 x 313.21 um (57380 um², ``build/proving/opamp.md`` of the run of 2026-12-20, and ``opamp.area_um2`` in ``signoff run``). Most of it is channels and the long mirror rows, and a denser floor plan is left for later. ``leida layout`` writes ``build/NAME/opamp.md``, which lists the floors, each row's unit order and the current that each kind of wire carries against the kit's average-current limit at a junction temperature of 90 C (from the sky130_fd_sc_hd technology LEF, so it covers 85 C). It also draws the layout into ``build/NAME/gds/opamp.png`` with KLayout. You can draw any GDS the same way::
 
@@ -565,6 +565,14 @@ The wiring of the drawn opamp costs phase margin that the schematic does not sho
 
    signoff extract signoff/frontend.toml opamp
    python3 -m leida.netlist.wiring build/extracted/opamp.spice netlist/opamp.spice designs/proving_opamp_wiring.spice
+
+The project's own Magic script gives the same file without signoff. It flattens the cell, extracts capacitance and coupling with no threshold, and writes every capacitor in farads, sorted by its nets::
+
+   WIRING_GDS=build/proving/gds/opamp.gds WIRING_CELL=opamp WIRING_OUT=build/proving/wiring/opamp.spice \
+       magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/extract/wiring.tcl
+   python3 -m leida.netlist.wiring build/proving/wiring/opamp.spice netlist/opamp.spice designs/proving_opamp_wiring.spice
+
+The capacitance at every node over 1 fF is within 0.1 % of what ``signoff extract`` gives for the same GDS, except at ``vcm`` (8.15 against 8.12 fF), and the Magic run takes about 3 s.
 
 Every capacitor in the file must join two nets of the schematic, or the command stops. A design without ``opamp.wiring`` is sized on the bare schematic. The committed file comes from the layout one sizing earlier. Sized again with it, the drawn opamp's next extraction moved no named node by more than 0.1 % (d1 111.7 to 111.8 fF, outp 222.6 to 222.7 fF, 2026-12-20), so the file and the layout agree; the table below compares them.
 

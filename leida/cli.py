@@ -7,12 +7,7 @@ import sys
 from leida import jobs
 from leida.check import checked_design, realize_candidates
 from leida.design import DesignError
-from leida.flow import layout as layout_step
-from leida.flow import netlist as netlist_step
-from leida.flow import size as sizing_step
-from leida.flow import system as system_step
 from leida.outputs import Outputs, staged
-from leida.system import benchmark
 
 STEPS = ["check", "realize", "system", "size", "netlist", "layout", "run", "bench"]
 
@@ -23,20 +18,26 @@ def log(message):
 
 def run_step(step, design, source):
     """Run one step, or every step for run, into a staging copy of the design's folder."""
+    # Import the steps here, because KLayout and Matplotlib take a second to load and check needs neither
+    from leida.flow import layout as layout_step
+    from leida.flow import netlist as netlist_step
+    from leida.flow import size as sizing_step
+    from leida.flow import system as system_step
+    from leida.flow import wiring as wiring_step
+
     final = Outputs.of(design.name)
     with staged(final) as outputs:
         if step in ("system", "run"):
             system_step.run(design, outputs, source, log)
         if step == "size":
             sizing_step.size(design, outputs, source, log)
-        if step in ("netlist", "layout", "run"):
-            if step == "run":
-                sizes = sizing_step.size(design, outputs, source, log)
-            else:
-                sizes = sizing_step.sizes(design, outputs, source, log)
-            if step in ("netlist", "run"):
+        if step == "run":
+            wiring_step.run(design, outputs, source, log)
+        if step in ("netlist", "layout"):
+            sizes = sizing_step.sizes(design, outputs, source, log)
+            if step == "netlist":
                 netlist_step.write(sizes, design, outputs, source, log)
-            if step in ("layout", "run"):
+            else:
                 layout_step.build(sizes, design, outputs, source, log)
     log(f"{step}: outputs in {final.root}")
 
@@ -66,6 +67,7 @@ def main(argv=None):
     # Run the step
     try:
         if args.step == "bench":
+            from leida.system import benchmark
             benchmark.run(design, log)
         else:
             run_step(args.step, design, args.design)

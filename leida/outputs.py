@@ -52,6 +52,10 @@ class Outputs:
         return self.root / "gds"
 
     @property
+    def wiring(self):
+        return self.root / "opamp_wiring.spice"
+
+    @property
     def report(self):
         return self.root / "report"
 

@@ -9,6 +9,8 @@ from leida.design import load_design
 from leida.records import BankError, BankSizes
 from leida.sizing.bank import size_bank
 
+pytestmark = pytest.mark.kit
+
 ROOT = Path(__file__).resolve().parents[1]
 TUNING = {"low": 0.69, "high": 1.47, "bits": 5}
 

@@ -1,5 +1,6 @@
 """Bias cell sizing and bench tests."""
 
+import functools
 import math
 import re
 from dataclasses import replace
@@ -12,6 +13,7 @@ from tests import conftest
 from leida import bias_bench as bench
 from leida import kit, spice, tech
 from leida.design import load_design
+from leida.limits import Limits
 from leida.records import Device
 from leida.sizing import bias
 from leida.sizing.bias import BiasChoices, BiasError
@@ -19,7 +21,13 @@ from leida.sizing.gmid import GmidError
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = str(conftest.KIT)
-DESIGN = load_design(ROOT / "designs/proving.toml")
+LIMITS = Limits.read(ROOT / "signoff/frontend.limits.toml")
+
+
+@functools.cache
+def proving():
+    """The proving case, read when a test first asks, so that the kit-free tests need no PDK."""
+    return load_design(ROOT / "designs/proving.toml")
 INSTANCE = re.compile(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) w=(\S+) l=(\S+)(?: m=(\d+))?$")
 
 
@@ -32,7 +40,7 @@ def committed_opamp():
             fingers = int(match[9] or 1)
             devices.append(Device(match[1], match[6], match[2], match[3], match[4], match[5],
                                   float(match[7]) * fingers, float(match[8]), fingers))
-    ibias = DESIGN.opamp.ibias_a
+    ibias = proving().opamp.ibias_a
     return type("Opamp", (), {"ibias_a": ibias, "devices": tuple(devices)})()
 
 
@@ -43,16 +51,17 @@ def opamp():
 
 @pytest.fixture(scope="module")
 def sized(opamp, tmp_path_factory):
-    return bias.size_bias(opamp, DESIGN, tmp_path_factory.mktemp("bias_size"))
+    return bias.size_bias(opamp, proving(), tmp_path_factory.mktemp("bias_size"))
 
 
 @pytest.fixture(scope="module")
 def characterised(sized, opamp, tmp_path_factory):
-    return bench.characterise(sized, opamp, DESIGN, tmp_path_factory.mktemp("bias_points"))
+    return bench.characterise(sized, opamp, proving(), tmp_path_factory.mktemp("bias_points"))
 
 
 # Sizing on the kit
 
+@pytest.mark.kit
 def test_sizing_on_the_kit(sized, opamp):
     print("bias: chosen devices")
     for record in sized.devices + sized.passives:
@@ -77,6 +86,7 @@ def test_sizing_on_the_kit(sized, opamp):
                                                                      rel=bias.DENSITY_TOLERANCE)
 
 
+@pytest.mark.kit
 def test_cell_subcircuit(sized):
     lines = bias.schematic(sized)
     print("\n".join(lines))
@@ -87,6 +97,7 @@ def test_cell_subcircuit(sized):
 
 # Spread of gm1 against the fixed current
 
+@pytest.mark.kit
 def test_gm_spread_against_fixed_current(characterised):
     points = characterised["points"]
     print(f"bias: gm1 spread {characterised['gm1_spread']:.3f} with the cell, "
@@ -98,10 +109,10 @@ def test_gm_spread_against_fixed_current(characterised):
     assert all(abs(product / mean - 1) < 0.04 for product in products)
 
     # Trade the transistors' temperature drift within each corner for RB's, which gm1 follows inversely
-    for process, rc in [(corner.process, corner.rc) for corner in DESIGN.limits.corners]:
-        cell = bench.spread(points[(process, rc, temp)]["gm1"] for temp in DESIGN.limits.temps)
-        resistor = bench.spread(points[(process, rc, temp)]["ohms"] for temp in DESIGN.limits.temps)
-        fixed = bench.spread(points[(process, rc, temp)]["gm1_fixed"] for temp in DESIGN.limits.temps)
+    for process, rc in [(corner.process, corner.rc) for corner in proving().limits.corners]:
+        cell = bench.spread(points[(process, rc, temp)]["gm1"] for temp in proving().limits.temps)
+        resistor = bench.spread(points[(process, rc, temp)]["ohms"] for temp in proving().limits.temps)
+        fixed = bench.spread(points[(process, rc, temp)]["gm1_fixed"] for temp in proving().limits.temps)
         print(f"bias: {process} {rc}: gm1 over temperature {cell:.3f} with the cell against RB {resistor:.3f}, "
               f"{fixed:.3f} fixed")
         assert cell == pytest.approx(resistor, rel=0.04)
@@ -115,19 +126,21 @@ def test_gm_spread_against_fixed_current(characterised):
     assert characterised["kick_vgs_v"] < -0.3 and characterised["bleed_a"] < 1e-6
 
 
+@pytest.mark.kit
 @pytest.mark.xfail(reason="listed miss: with RB a res_high_po, K 4 spreads gm1 less over the 15 points (1.317 against "
                           "1.361) and over temperature at tt (1.017 against 1.041); the sizing keeps K 8, whose larger "
                           "voltage on RB makes the mirrors' errors count for less, a trade not measured again")
 def test_width_ratio_eight_beats_four(characterised, opamp, tmp_path):
-    four = bias.size_bias(opamp, DESIGN, tmp_path / "size", BiasChoices(width_ratio=4.0))
-    result = bench.characterise(four, opamp, DESIGN, tmp_path / "points")
-    drift = lambda points: bench.spread(points[("tt", "nom", temp)]["gm1"] for temp in DESIGN.limits.temps)
+    four = bias.size_bias(opamp, proving(), tmp_path / "size", BiasChoices(width_ratio=4.0))
+    result = bench.characterise(four, opamp, proving(), tmp_path / "points")
+    drift = lambda points: bench.spread(points[("tt", "nom", temp)]["gm1"] for temp in proving().limits.temps)
     print(f"bias: gm1 spread {result['gm1_spread']:.3f} at K 4 against {characterised['gm1_spread']:.3f} at K 8; "
           f"over temperature at tt {drift(result['points']):.3f} against {drift(characterised['points']):.3f}")
     assert characterised["gm1_spread"] < result["gm1_spread"]
     assert drift(characterised["points"]) < drift(result["points"])
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("temp", [-40, 85])
 def test_resistor_keeps_its_own_coefficient(characterised, sized, temp):
     # res_high_po's body card: tc1 5.14e-4 /K and tc2 1.22e-6 /K2 about 30 C, which the sign-off header keeps;
@@ -137,7 +150,7 @@ def test_resistor_keeps_its_own_coefficient(characterised, sized, temp):
 
     resistor = sized.passives[0]
     head = 345.8312 / (resistor.w_um - 0.001 + 0.1558)
-    for process, rc in [(corner.process, corner.rc) for corner in DESIGN.limits.corners]:
+    for process, rc in [(corner.process, corner.rc) for corner in proving().limits.corners]:
         points = characterised["points"]
         cold, warm = points[(process, rc, temp)]["ohms"], points[(process, rc, 27)]["ohms"]
         by_hand = head + (warm - head) * body(temp) / body(27)
@@ -145,10 +158,11 @@ def test_resistor_keeps_its_own_coefficient(characterised, sized, temp):
         assert cold == pytest.approx(by_hand, rel=0.005)
 
 
+@pytest.mark.kit
 def test_bias_resistor_matches(sized, tmp_path):
     # Forty copies of each resistor in one deck, each copy its own mismatch draw
     resistor = sized.passives[0]
-    header = tech.corner_header(KIT, "tt", "nom", "nom", 27, DESIGN.supply.vdd_min)
+    header = tech.corner_header(KIT, "tt", "nom", "nom", 27, proving().supply.vdd_min)
     header = header.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")
     lines = ["* RB mismatch, as drawn and as the first landing drew it", header, ".option seed=1"]
     copies = 40
@@ -182,6 +196,7 @@ def test_bias_resistor_matches(sized, tmp_path):
 
 # Hand calculations
 
+@pytest.mark.kit
 def test_core_gm_r_by_hand(sized):
     # K 8: square law 2(1 - 1/sqrt 8) = 1.293, weak inversion ln 8 = 2.079
     figures = sized.figures
@@ -206,6 +221,7 @@ def test_core_gm_r_by_hand(sized):
     assert figures["gm_core_r"] == pytest.approx(hand, rel=0.2)
 
 
+@pytest.mark.kit
 def test_gm1_follows_the_core_at_every_point(characterised):
     # Same device, L and density: gm1 / gm_core = I_pair / I_core
     for point, figures in characterised["points"].items():
@@ -213,6 +229,7 @@ def test_gm1_follows_the_core_at_every_point(characterised):
     print("bias: gm1 / gm of MBP1 equals their current ratio within 2 % at all 15 points")
 
 
+@pytest.mark.kit
 def test_resistor_guess_by_hand(sized):
     # Geometric mean of the two gm R limits over the table's gm of MBP1 at 10 uA
     gm = sized.figures["table_gm_id"] * 10e-6
@@ -222,25 +239,28 @@ def test_resistor_guess_by_hand(sized):
 
 # Start-up
 
-@pytest.mark.parametrize("point", DESIGN.limits.startup())
+@pytest.mark.kit
+@pytest.mark.parametrize("point", LIMITS.startup())
 def test_startup_settles(sized, opamp, point, tmp_path):
-    result = bench.startup(sized, opamp, DESIGN, point, tmp_path / "run")
+    result = bench.startup(sized, opamp, proving(), point, tmp_path / "run")
     assert not result["stuck"]
     assert result["settle_s"] is not None and result["settle_s"] < bench.RAMP_S + 2e-6
     assert result["end_current"] == pytest.approx(result["op_current"], rel=bench.SETTLE_BAND)
 
 
+@pytest.mark.kit
 def test_core_stays_at_zero_without_startup(sized, opamp, tmp_path):
     bare = bias.without_startup(sized)
     assert not any(device.name.startswith("MBS") for device in bare.devices)
-    cold = bench.startup(bare, opamp, DESIGN, ("ss", "high", -40), tmp_path / "cold")
+    cold = bench.startup(bare, opamp, proving(), ("ss", "high", -40), tmp_path / "cold")
     assert cold["stuck"] and cold["settle_s"] is None
 
     # Hot and fast, leakage starts the bare core during the ramp
-    hot = bench.startup(bare, opamp, DESIGN, ("ff", "low", 85), tmp_path / "hot")
+    hot = bench.startup(bare, opamp, proving(), ("ff", "low", 85), tmp_path / "hot")
     print(f"bias: without start-up the core {'stays at zero' if hot['stuck'] else 'starts'} at ff low 85")
 
 
+@pytest.mark.kit
 def test_startup_deck_names_its_ideal_parts(sized, opamp):
     deck = bench.startup_deck(sized, bias.replica_of(opamp))
     assert deck.startswith("* bias_startup:")
@@ -255,12 +275,14 @@ def opamp_with(opamp, device_name=None, ibias=None, **change):
     return type("Opamp", (), {"ibias_a": opamp.ibias_a if ibias is None else ibias, "devices": devices})()
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("ibias", [0.0, -10e-6, float("nan"), float("inf"), "10u", True])
 def test_bad_bias_current_is_refused(opamp, ibias):
     with pytest.raises(BiasError, match="not a positive number"):
         bias.replica_of(opamp_with(opamp, ibias=ibias))
 
 
+@pytest.mark.kit
 def test_smallest_bias_current_is_taken(opamp):
     assert bias.replica_of(opamp_with(opamp, ibias=1e-12)).ibias_a == 1e-12
 
@@ -272,6 +294,7 @@ def test_smallest_bias_current_is_taken(opamp):
     ("M1", {"w_um": 0.0}, "W 0.0 um"),
     ("MB", {"name": "MX"}, "hold no MB"),
 ])
+@pytest.mark.kit
 def test_garbled_opamp_is_refused(opamp, name, change, word):
     with pytest.raises(BiasError, match=word):
         bias.replica_of(opamp_with(opamp, name, **change))
@@ -296,9 +319,10 @@ def test_choices_just_inside_the_limits():
     bias.check_choices(replace(BiasChoices(), width_ratio=1.001, core_fraction=1.0))
 
 
+@pytest.mark.kit
 def test_missing_table_is_refused(opamp, tmp_path):
     with pytest.raises(GmidError, match="no gm/ID table"):
-        bias.size_bias(opamp, DESIGN, tmp_path / "run", folder=tmp_path)
+        bias.size_bias(opamp, proving(), tmp_path / "run", folder=tmp_path)
     assert not (tmp_path / "run").exists()
 
 
@@ -394,11 +418,12 @@ def draft(opamp):
     return bias._draft(replica, BiasChoices(), 10e-6, 30.0, 3.0, 2.0), replica
 
 
+@pytest.mark.kit
 def test_search_converges_on_an_inverse_law(opamp, monkeypatch):
     import itertools
     fake_runs(monkeypatch, lambda length: 10e-6 * (1.9 / length) ** 1.5)
     sizes, replica = draft(opamp)
-    length, figures = bias.solve_resistor(sizes, replica, DESIGN, "unused", itertools.count())
+    length, figures = bias.solve_resistor(sizes, replica, proving(), "unused", itertools.count())
     assert length == pytest.approx(1.9, abs=tech.SIZE_GRID_UM)
 
 
@@ -406,9 +431,10 @@ def test_search_converges_on_an_inverse_law(opamp, monkeypatch):
     (lambda length: 20e-6, "no resistor length"),
     (lambda length: 0.0, "no output current"),
 ])
+@pytest.mark.kit
 def test_search_that_cannot_converge_fails(opamp, monkeypatch, current, word):
     import itertools
     fake_runs(monkeypatch, current)
     sizes, replica = draft(opamp)
     with pytest.raises(BiasError, match=word):
-        bias.solve_resistor(sizes, replica, DESIGN, "unused", itertools.count())
+        bias.solve_resistor(sizes, replica, proving(), "unused", itertools.count())

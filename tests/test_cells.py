@@ -38,6 +38,22 @@ def labels(path, cell_name):
             if shape.is_text()}
 
 
+def port_labels(path, cell_name):
+    """Labels of the top cell with a pin shape of their metal under them."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell_name)
+    found = set()
+    for label_spec, pin_spec in tech.PIN_LAYERS:
+        label, pin = layout.find_layer(*label_spec), layout.find_layer(*pin_spec)
+        if label is None or pin is None:
+            continue
+        pins = [shape.dbbox() for shape in top.shapes(pin).each() if not shape.is_text()]
+        found |= {shape.text_string for shape in top.shapes(label).each()
+                  if shape.is_text() and any(box.contains(db.DPoint(shape.dtext.x, shape.dtext.y)) for box in pins)}
+    return found
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
@@ -51,6 +67,7 @@ def built(tmp_path_factory):
 
 # Every registered cell
 
+@pytest.mark.kit
 @pytest.mark.parametrize("name", NAMES)
 def test_schematic_ports_are_the_cell_ports(built, name):
     cell = cells.get(name)
@@ -63,6 +80,7 @@ def test_schematic_ports_are_the_cell_ports(built, name):
         assert (built.netlist / f"{include}.spice").is_file()
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("name", NAMES)
 def test_drawn_cell_has_its_ports_labelled(built, name):
     cell = cells.get(name)
@@ -72,7 +90,7 @@ def test_drawn_cell_has_its_ports_labelled(built, name):
         print(f"{name} is not drawn yet")
         assert not gds.exists()
         return
-    found = labels(gds, name)
+    found = port_labels(gds, name)
     print(f"{name}: {sorted(found)}")
     assert found == set(cell.ports(part))
     for leaf in cell.leaves(part):
@@ -137,6 +155,7 @@ THROWAWAY = Cell(
 )
 
 
+@pytest.mark.kit
 def test_throwaway_cell_builds_its_netlist_and_gds(tmp_path):
     sizes = proving_sizes()
     outputs = Outputs(tmp_path)
@@ -176,6 +195,7 @@ def test_leaf_parameter_that_is_not_one_tcl_word_fails(tmp_path):
     assert path.read_text().splitlines()[2:] == ["set device sky130::sky130_fd_pr__nfet_01v8", "set w 1.0000"]
 
 
+@pytest.mark.kit
 def test_leaf_missing_a_parameter_fails(tmp_path):
     from leida.layout.leaves import LeafError, build_leaves
 
@@ -185,6 +205,7 @@ def test_leaf_missing_a_parameter_fails(tmp_path):
         build_leaves([leaf], conftest.KIT, tmp_path, "tests", log=print)
 
 
+@pytest.mark.kit
 def test_leaf_with_a_missing_generator_fails(tmp_path):
     from leida.layout.leaves import LeafError, build_leaves
 

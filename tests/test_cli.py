@@ -67,6 +67,7 @@ def test_wrong_kit_is_named(tmp_path):
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.kit
 def test_check_prints_the_design(tmp_path):
     result = run_cli(tmp_path, proving(), step="check")
     assert result.returncode == 0
@@ -74,6 +75,7 @@ def test_check_prints_the_design(tmp_path):
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.kit
 def test_realize_holds_every_candidate(tmp_path):
     result = run_cli(tmp_path, proving(), step="realize")
     assert result.returncode == 0, result.stderr
@@ -116,6 +118,7 @@ def test_name_outside_build_is_refused(tmp_path):
     ("system.h_inf", "order = 3", "order = 8"),
     ("loop.clock_hz", "clock_hz = 20e6", "clock_hz = 1e15"),
 ])
+@pytest.mark.kit
 def test_check_refuses_what_would_fail_later(tmp_path, field, old, new):
     text = proving().replace(old, new)
     if new == "quantizer_bits = 1":
@@ -127,6 +130,7 @@ def test_check_refuses_what_would_fail_later(tmp_path, field, old, new):
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.kit
 def test_failed_sizing_leaves_no_output(tmp_path):
     # A VDSAT limit of 20 mV can't be met, so the DAC sizing stops after its first ngspice runs
     build = tmp_path / "build/case"
@@ -195,6 +199,7 @@ def fake_section(designer, candidates, chosen, record, folder, command):
     return f"made by {command}\n"
 
 
+@pytest.mark.kit
 def test_reports_of_two_designs_stay_apart(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr("leida.flow.system.SystemDesign", FakeDesigner)
@@ -212,6 +217,7 @@ def test_reports_of_two_designs_stay_apart(tmp_path, monkeypatch):
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["first", "second"]
 
 
+@pytest.mark.kit
 def test_netlists_of_two_designs_stay_apart(tmp_path):
     from tests.test_netlist import proving_sizes
 
@@ -270,6 +276,7 @@ def test_finished_step_replaces_the_folder(tmp_path):
     assert sorted(path.name for path in final.root.iterdir()) == ["new.txt"]
 
 
+@pytest.mark.kit
 def test_garbled_loop_record_is_named(tmp_path):
     build = tmp_path / "build/case"
     build.mkdir(parents=True)
@@ -283,6 +290,7 @@ def test_garbled_loop_record_is_named(tmp_path):
         integrator_cap(load_design(design), Outputs(build), "designs/case.toml")
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("step", ["size", "netlist", "layout"])
 def test_missing_loop_record_names_the_system_step(tmp_path, step):
     result = run_cli(tmp_path, proving().replace('name = "proving"', 'name = "case"'), step=step)
@@ -293,6 +301,7 @@ def test_missing_loop_record_names_the_system_step(tmp_path, step):
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.kit
 def test_integrator_bank_from_the_record(tmp_path):
     build = tmp_path / "build/case"
     build.mkdir(parents=True)

@@ -7,11 +7,14 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import pytest
 
 from leida import spice
+from tests import conftest
+
+pytestmark = pytest.mark.kit
 
 ROOT = Path(__file__).resolve().parents[1]
-from tests import conftest
 
 LIBRARY = f"{conftest.KIT}/libs.tech/combined/sky130.lib.spice"
 CONTINUOUS = f"{conftest.KIT}/libs.tech/combined/continuous"

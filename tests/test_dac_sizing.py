@@ -25,6 +25,7 @@ def test_unit_current_by_hand():
     print("unit current 7.143 uA as worked by hand")
 
 
+@pytest.mark.kit
 def test_unit_sigma_by_hand(mismatch):
     # gm/ID 5.15, four sub-units of 1.01 x 8.97 um, A_VT 3.356 mV um
     factor = (0.008 * 8 / 8.97 + 0.992) * (0.035 * 7 / 1.01 + 0.965) * (0.001 * 56 / (1.01 * 8.97) + 0.999)
@@ -35,6 +36,7 @@ def test_unit_sigma_by_hand(mismatch):
     print(f"unit sigma {hand:.4f} % as worked by hand")
 
 
+@pytest.mark.kit
 def test_solve_length_meets_target(mismatch):
     length = solve_length(5.0, mismatch, 0.45, 4, 0.35)
     assert unit_sigma_pct(5.0, mismatch, 0.45 * length / 4, length, 4) == pytest.approx(0.35, rel=1e-6)
@@ -43,6 +45,7 @@ def test_solve_length_meets_target(mismatch):
     assert solve_length(5.0, mismatch, 0.45, 4, 0.30) > length
 
 
+@pytest.mark.kit
 def test_solve_length_refuses_unreachable_target(mismatch):
     with pytest.raises(SizingError):
         solve_length(5.0, mismatch, 0.45, 4, 0.001)
@@ -88,6 +91,7 @@ def reference_current(deck):
     return float(line.split()[-1])
 
 
+@pytest.mark.kit
 def test_sizing_chain_by_hand(monkeypatch, mismatch):
     design = load_design("designs/proving.toml")
 
@@ -115,6 +119,7 @@ def test_sizing_chain_by_hand(monkeypatch, mismatch):
     assert "dac_sweep_tt" in calls and any(name.startswith("dac_headroom") for name in calls)
 
 
+@pytest.mark.kit
 def test_sizing_refuses_when_no_ratio_fits(monkeypatch):
     design = load_design("designs/proving.toml")
     fake_runs(monkeypatch, lambda ratio: 0.9, lambda ratio: 5.0)
@@ -122,6 +127,7 @@ def test_sizing_refuses_when_no_ratio_fits(monkeypatch):
         dac.size_dac(design, "unused", log=print)
 
 
+@pytest.mark.kit
 def test_headroom_margin_just_under_limit_fails(monkeypatch):
     design = load_design("designs/proving.toml")
 
@@ -138,6 +144,7 @@ def test_headroom_margin_just_under_limit_fails(monkeypatch):
         dac.size_dac(design, "unused", log=print)
 
 
+@pytest.mark.kit
 def test_proving_sizing_on_the_kit(tmp_path):
     design = load_design("designs/proving.toml")
     sizes = dac.size_dac(design, tmp_path, log=print)
@@ -156,6 +163,7 @@ def mismatch_factor(sizes):
     return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
 
 
+@pytest.mark.kit
 def test_switches_widen_until_the_margin_holds(monkeypatch):
     design = load_design("designs/proving.toml")
     widths = []
@@ -177,6 +185,7 @@ def test_switches_widen_until_the_margin_holds(monkeypatch):
     assert sizes.switch_w_um == 2.25
 
 
+@pytest.mark.kit
 def test_switches_that_never_reach_the_margin_fail(monkeypatch):
     design = load_design("designs/proving.toml")
 
@@ -190,6 +199,7 @@ def test_switches_that_never_reach_the_margin_fail(monkeypatch):
         dac.size_dac(design, conftest.Path("unused"), log=print)
 
 
+@pytest.mark.kit
 def test_one_bit_dac_sizes_on_the_kit(tmp_path):
     # A 1-bit unit carries the whole 50 uA full scale, which no W/L up to 1 could hold under 0.45 V
     text = open("designs/proving.toml").read()

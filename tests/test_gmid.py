@@ -72,6 +72,7 @@ def garble(tmp_path, change):
     return target
 
 
+@pytest.mark.kit
 def test_lookup_matches_operating_point(typical, tmp_path):
     lower = max(length for length in typical.lengths if length < L_UM)
     upper = min(length for length in typical.lengths if length > L_UM)

@@ -20,6 +20,7 @@ def copy_kit(tmp_path):
     return tmp_path / "nokit", target
 
 
+@pytest.mark.kit
 def test_nfet_mismatch_constant():
     mismatch = kit.nfet_mismatch(KIT)
     assert mismatch.avt_v_um == pytest.approx(3.356e-3)
@@ -30,6 +31,7 @@ def test_nfet_mismatch_constant():
     assert mismatch.sigma_vt(1.01, 8.97) > 1.2 * 3.356e-3 / (1.01 * 8.97) ** 0.5
 
 
+@pytest.mark.kit
 def test_missing_model_file_fails(tmp_path):
     root, target = copy_kit(tmp_path)
     (target / "models_global.spice").unlink()
@@ -37,6 +39,7 @@ def test_missing_model_file_fails(tmp_path):
         kit.nfet_mismatch(root)
 
 
+@pytest.mark.kit
 def test_garbled_mismatch_line_fails(tmp_path):
     root, target = copy_kit(tmp_path)
     path = target / "models_global.spice"
@@ -45,6 +48,7 @@ def test_garbled_mismatch_line_fails(tmp_path):
         kit.nfet_mismatch(root)
 
 
+@pytest.mark.kit
 def test_unexpected_delvto_expression_fails(tmp_path):
     root, target = copy_kit(tmp_path)
     path = target / "models_fet.spice"
@@ -79,6 +83,7 @@ def resistance(tmp_path, temp, drifted):
     return spice.run(deck, folder, expect=("resistance",))["resistance"]
 
 
+@pytest.mark.kit
 def test_drift_rewrite_by_hand(tmp_path):
     # The resbody card at tt: tc1 = -1.47e-3 - 5e-7 * 2000 = -2.47e-3 /K, tc2 = 2.7e-6 /K2, about 27 C
     # -40 C: 1 + 2.47e-3 * 67 + 2.7e-6 * 67^2 = 1.177613; 85 C: 1 - 2.47e-3 * 58 + 2.7e-6 * 58^2 = 0.865823
@@ -96,6 +101,7 @@ def test_drift_rewrite_by_hand(tmp_path):
     assert flat[-40] == pytest.approx(flat[85], rel=1e-3)
 
 
+@pytest.mark.kit
 def test_drift_moves_every_width_and_leaves_other_devices():
     deck = "\n".join(["* drift names", "XA a 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=2",
                       "XB a b 0 sky130_fd_pr__res_xhigh_po_0p35 l=2", "XC b 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=9",
@@ -136,6 +142,7 @@ def copy_resistor_models(tmp_path):
     (lambda text: text.replace(".ends sky130_fd_pr__res_xhigh_po\n", "\n"), "has no .ends"),
     (lambda text: text.replace(".subckt  sky130_fd_pr__res_xhigh_po r0", ".subckt  nokit_res r0"), "no subcircuit"),
 ])
+@pytest.mark.kit
 def test_garbled_resistor_model_fails(tmp_path, damage, message):
     root = copy_resistor_models(tmp_path)
     path = root / tech.RESISTOR_MODELS
@@ -144,6 +151,7 @@ def test_garbled_resistor_model_fails(tmp_path, damage, message):
         kit.drifted_resistor(root)
 
 
+@pytest.mark.kit
 def test_missing_resistor_models_fail(tmp_path):
     root = copy_resistor_models(tmp_path)
     (root / tech.RESISTOR_WRAPPERS).unlink()

@@ -1,19 +1,8 @@
 """Opamp layout tests."""
 
 import json
-from pathlib import Path
-
-from leida.records import OpampSizes
-
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def proving_opamp():
-    """The proving case's sized opamp, as the case file holds it."""
-    return OpampSizes.from_dict(json.loads((CASES / "proving_opamp.json").read_text())["opamp"])
-
-
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import klayout.db as db
@@ -22,13 +11,23 @@ import pytest
 from tests import conftest
 
 from leida.cells import opamp as cell
-from leida.layout import router as routing
 from leida.flow import layout as layout_step
+from leida.flow.wiring import extract as extract_cell
+from leida.layout import router as routing
+from leida.netlist.wiring import extract, nets_of
 from leida.outputs import Outputs
+from leida.records import OpampSizes, Sizes, current_estimate
 from leida.sizing.fingers import ROWS
-from leida.records import current_estimate
-from leida.records import Sizes
+from leida.spice import subcircuit
+from leida.tech import MET4_PIN
 from tests.test_netlist import proving_sizes
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def proving_opamp():
+    """The proving case's sized opamp, as the case file holds it."""
+    return OpampSizes.from_dict(json.loads((CASES / "proving_opamp.json").read_text())["opamp"])
 
 
 @pytest.fixture(scope="module")
@@ -80,16 +79,34 @@ def test_odd_units_of_a_matched_pair_fail():
         cell.matched_pattern(["A", "B"], 3)
 
 
-def test_opamp_ports_are_labelled_in_the_top_cell(built):
+@pytest.mark.kit
+def test_opamp_nets_are_labelled_in_the_top_cell_and_only_ports_pinned(built):
     layout = db.Layout()
     layout.read(str(built.outputs.gds / "opamp.gds"))
     top = layout.cell("opamp")
     found = sorted(shape.text_string for index in layout.layer_indexes() for shape in top.shapes(index).each()
                    if shape.is_text())
-    print(found)
-    assert found == sorted(cell.PORTS)
+    header, body = subcircuit("\n".join(cell.schematic(built.amplifier)), "opamp")
+    pins = db.Region(top.shapes(layout.layer(*MET4_PIN)))
+    print(found, pins.count())
+    assert found == sorted(nets_of(header, body))
+    assert pins.count() == len(cell.PORTS)
 
 
+@pytest.mark.kit
+def test_magic_names_every_wired_net_as_the_schematic_does(built, tmp_path):
+    extracted = extract_cell(built.outputs.gds / "opamp.gds", "opamp", tmp_path, conftest.KIT)
+
+    # Check that every capacitor joins two nets of the schematic and that every net has some
+    schematic = "\n".join(cell.schematic(built.amplifier))
+    capacitors = extract(extracted, schematic)
+    reached = {net for first, second, _ in capacitors for net in (first, second)}
+    header, body = subcircuit(schematic, "opamp")
+    print(f"{len(capacitors)} capacitors, {sum(value for _, _, value in capacitors) * 1e15:.1f} fF")
+    assert reached == nets_of(header, body)
+
+
+@pytest.mark.kit
 def test_differential_nets_are_routed_as_mirror_images(built):
     router = built.router
     for first, second in cell.PAIRS:
@@ -101,11 +118,13 @@ def test_differential_nets_are_routed_as_mirror_images(built):
             assert router.trunks[first] == pytest.approx(-router.trunks[second])
 
 
+@pytest.mark.kit
 def test_layout_picture_is_drawn(built):
     picture = built.outputs.gds / "opamp.png"
     assert picture.is_file() and picture.stat().st_size > 10000
 
 
+@pytest.mark.kit
 def test_datasheet_currents_against_a_hand_calculation(built):
     amplifier = built.amplifier
     text = (built.outputs.root / "opamp.md").read_text()

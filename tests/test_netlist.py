@@ -83,6 +83,7 @@ def test_fingered_device_is_written_as_its_fingers():
                      "XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6.2 l=1"]
 
 
+@pytest.mark.kit
 def test_one_wide_device_takes_another_model_bin_than_its_fingers(tmp_path):
     # A 124 um PMOS source mirrored from a 6.2 um diode: written as one device it carries about 8 % less
     from leida import spice, tech

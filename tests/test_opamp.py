@@ -1,5 +1,6 @@
 """Opamp sizing and bench tests."""
 
+import functools
 import math
 import re
 from pathlib import Path
@@ -20,7 +21,12 @@ from tests.test_netlist import proving_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = str(conftest.KIT)
-CONDITIONS = Conditions.of(load_design(ROOT / "designs/proving.toml"))
+
+
+@functools.cache
+def conditions():
+    """The proving case's bench conditions, read when a test first asks, so that the kit-free tests need no PDK."""
+    return Conditions.of(load_design(ROOT / "designs/proving.toml"))
 
 
 @pytest.fixture(scope="module")
@@ -81,6 +87,7 @@ HEADS = ("listed miss: the rule leaves out the resistor's heads, so the drawn le
     (tech.RES_HIGH, 20e3, 0.69),
     pytest.param(tech.RES_GENERIC, 300.0, 0.5, marks=pytest.mark.xfail(reason=HEADS, strict=True)),
 ])
+@pytest.mark.kit
 def test_resistor_lengths_against_the_kit(model, ohms, width, tmp_path):
     # Run the drawn length in ngspice and compare the resistance with the one asked for
     rules = {tech.RES_XHIGH: tech.xhigh_po_length, tech.RES_HIGH: tech.high_po_length,
@@ -184,8 +191,9 @@ def test_prediction_by_hand():
 ROWS = ("dc_gain_db", "ugf_mhz", "pm_deg", "swing_gain_db", "cm_gain_db")
 
 
+@pytest.mark.kit
 def test_servo_corner_moves_no_figure(integrator, tmp_path):
-    deck = loopgain_deck(integrator, CONDITIONS, "test")
+    deck = loopgain_deck(integrator, conditions(), "test")
     slow = deck.replace(f"servo_hz={SERVO_HZ:g}", f"servo_hz={SERVO_HZ * 10:g}")
     assert slow != deck
     first = bench(integrator, deck, tmp_path / "servo", ROWS)
@@ -195,9 +203,10 @@ def test_servo_corner_moves_no_figure(integrator, tmp_path):
         assert first[name] == pytest.approx(second[name], rel=1e-3, abs=0.01)
 
 
+@pytest.mark.kit
 def test_off_units_tied_to_vcm_load_the_output(integrator, tmp_path):
     # Tying an off unit's plate to vcm instead of the output hangs the unit on the output
-    deck = loopgain_deck(integrator, CONDITIONS, "test")
+    deck = loopgain_deck(integrator, conditions(), "test")
     tied = re.sub(r"^(XSF\S+ \S+ \S+) l[pn]_(\w+) ", r"\1 vcm ", deck, flags=re.M)
     assert tied.count(" vcm 0 ") > deck.count(" vcm 0 ")
     right = bench(integrator, deck, tmp_path / "output", ("pm_deg", "ugf_mhz"))
@@ -206,23 +215,26 @@ def test_off_units_tied_to_vcm_load_the_output(integrator, tmp_path):
     assert wrong["pm_deg"][0] < right["pm_deg"][0] - 5
 
 
+@pytest.mark.kit
 def test_decks_alter_sources_and_read_the_deck_once(integrator):
-    for deck in (loopgain_deck(integrator, CONDITIONS, "test"), cmfb_deck(integrator, CONDITIONS, "test")):
+    for deck in (loopgain_deck(integrator, conditions(), "test"), cmfb_deck(integrator, conditions(), "test")):
         controls = deck[deck.index(".control"):]
         assert "alterparam" not in controls and "reset" not in controls
         assert "alter vcode4 dc = 1" in controls
         assert ".nodeset v(xdutv.cms)=0.65" in deck and ".nodeset v(xduti.cms)=0.65" in deck
 
 
+@pytest.mark.kit
 def test_swing_reads_the_same_gain_at_both_signs(integrator, tmp_path):
-    figures = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / "swing", ("swing_gain_db",))
+    figures = bench(integrator, loopgain_deck(integrator, conditions(), "test"), tmp_path / "swing", ("swing_gain_db",))
     plus, minus = figures["swing_gain_db"]
     print(f"gain at swing {plus:.3f} dB at +0.9 V and {minus:.3f} dB at -0.9 V")
     assert plus == pytest.approx(minus, abs=0.5)
 
 
+@pytest.mark.kit
 def test_code_31_has_the_larger_feedback_factor(integrator, tmp_path):
-    figures = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / "codes", ("feedback_db",))
+    figures = bench(integrator, loopgain_deck(integrator, conditions(), "test"), tmp_path / "codes", ("feedback_db",))
     low, high = figures["feedback_db"]
     print(f"feedback factor {low:.2f} dB at code 0, {high:.2f} dB at code 31")
     assert high > low
@@ -234,7 +246,7 @@ def lc_deck(sizes, feedback):
     The opamp's pin keeps a replica of its load: the next stage, and the bank at code 0 in series with
     the virtual ground's capacitance that the probe's feedback factor implies, with the input resistor.
     """
-    deck = loopgain_deck(sizes, CONDITIONS, "test")
+    deck = loopgain_deck(sizes, conditions(), "test")
     keep = deck[:deck.index("* Voltage injection")]
     bank = sizes.bank.capacitance(0)
     ground = bank * (1 / feedback - 1)
@@ -246,7 +258,7 @@ def lc_deck(sizes, feedback):
                   f"Crl{side} out{side}_l 0 {sizes.opamp.load_cap_f:g}",
                   f"Crb{side} out{side}_l r{side} {bank:.6g}", f"Crg{side} r{side} 0 {ground:.6g}",
                   f"Rri{side} r{side} vcm {sizes.bank.input_resistor_ohm:g}"]
-    lines += Integrator(sizes, CONDITIONS).copy("l")
+    lines += Integrator(sizes, conditions()).copy("l")
     lines += [".control", "op", "ac dec 20 1k 10G", "let t = -(v(outp_l) - v(outn_l)) / (v(lp_l) - v(ln_l))",
               "let tdb = db(t)", "let tph = 180 + 180 / pi * ph(t)", "meas ac crossing when tdb=0 fall=1",
               "meas ac margin find tph when tdb=0 fall=1", "let ugf = crossing / 1e6", "echo lc_ugf_mhz = $&ugf",
@@ -254,8 +266,9 @@ def lc_deck(sizes, feedback):
     return "\n".join(lines)
 
 
+@pytest.mark.kit
 def test_probe_agrees_with_lc_break(integrator, tmp_path):
-    probe = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / "probe",
+    probe = bench(integrator, loopgain_deck(integrator, conditions(), "test"), tmp_path / "probe",
                   ("ugf_mhz", "pm_deg", "feedback_db"))
     feedback = 10 ** (probe["feedback_db"][0] / 20)
     lc = bench(integrator, lc_deck(integrator, feedback), tmp_path / "lc", ("lc_ugf_mhz", "lc_pm_deg"))
@@ -303,9 +316,10 @@ def test_garbled_netlist_fails_the_break(damage, word):
         break_cmfb(damage(committed()))
 
 
+@pytest.mark.kit
 def test_cmfb_bench_runs_in_the_integrator(integrator, tmp_path):
     opamp = break_cmfb(schematic("opamp", integrator.opamp, "test"))
-    figures = bench(integrator, cmfb_deck(integrator, CONDITIONS, "test"), tmp_path / "cmfb", ("cmfb_pm_deg",),
+    figures = bench(integrator, cmfb_deck(integrator, conditions(), "test"), tmp_path / "cmfb", ("cmfb_pm_deg",),
                     opamp=opamp)
     print(f"CMFB phase margin {figures['cmfb_pm_deg']} at codes 0 and 31")
     assert len(figures["cmfb_pm_deg"]) == 2 and min(figures["cmfb_pm_deg"]) > 45
@@ -351,18 +365,20 @@ def test_command_fails_without_its_inputs(command, tmp_path):
 
 # One copy for mismatch
 
+@pytest.mark.kit
 def test_single_copy_agrees_with_the_probe(integrator, tmp_path):
     figures = ("ugf_mhz", "pm_deg")
-    probe = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / "probe", figures)
-    single = bench(integrator, mismatch_deck(integrator, CONDITIONS, "test"), tmp_path / "single", figures)
+    probe = bench(integrator, loopgain_deck(integrator, conditions(), "test"), tmp_path / "probe", figures)
+    single = bench(integrator, mismatch_deck(integrator, conditions(), "test"), tmp_path / "single", figures)
     for name in figures:
         print(f"{name}: two copies {probe[name][:2]}, one copy with the injections in turn {single[name]}")
         assert single[name] == pytest.approx(probe[name][:2], rel=1e-4)
 
 
+@pytest.mark.kit
 def test_two_copies_draw_different_mismatch(integrator, tmp_path):
     # Each copy of the double-injection deck is its own sample, so its two opamps differ
-    deck = loopgain_deck(integrator, CONDITIONS, "test")
+    deck = loopgain_deck(integrator, conditions(), "test")
     deck = deck[:deck.index(".control")] + "\n".join([
         ".control", "op", "let offset_v = (v(vgp_v) - v(vgn_v)) * 1e3", "let offset_i = (v(vgp_i) - v(vgn_i)) * 1e3",
         "echo offset_v_mv = $&offset_v", "echo offset_i_mv = $&offset_i", ".endc", ".end", ""])
@@ -373,14 +389,15 @@ def test_two_copies_draw_different_mismatch(integrator, tmp_path):
     print(f"virtual-ground offset, seed 3: {figures['offset_v_mv']:.3f} mV in the voltage copy, "
           f"{figures['offset_i_mv']:.3f} mV in the current copy")
     assert abs(figures["offset_v_mv"] - figures["offset_i_mv"]) > 0.1
-    assert mismatch_deck(integrator, CONDITIONS, "test").count(" opamp\n") == 1
+    assert mismatch_deck(integrator, conditions(), "test").count(" opamp\n") == 1
 
 
 # The DAC reference
 
+@pytest.mark.kit
 def test_reference_follows_its_resistor(integrator, tmp_path):
     # iref = V_ref / R_ref, and R_ref is drawn like the input resistor: against tt 27 C it moves as the table's unit
-    deck = supply_deck(integrator, CONDITIONS, "test").replace(
+    deck = supply_deck(integrator, conditions(), "test").replace(
         "echo idd_ma = $&idd", "let iref = -i(vrefs) * 1e6\necho iref_ua = $&iref\necho idd_ma = $&idd")
     corners = {"nom": "typical", "low": "low", "high": "high"}
     table = kit.passives()
@@ -398,9 +415,10 @@ def test_reference_follows_its_resistor(integrator, tmp_path):
 
 # Prediction against the bench
 
+@pytest.mark.kit
 @pytest.mark.parametrize("process", ["ss", "ff"])
 def test_prediction_against_the_bench(integrator, process, tmp_path):
-    figures = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / process, ("ugf_mhz", "pm_deg"),
+    figures = bench(integrator, loopgain_deck(integrator, conditions(), "test"), tmp_path / process, ("ugf_mhz", "pm_deg"),
                     point=(process, "nom", 85))
     amplifier = integrator.opamp
     print(f"{process} 85 C, code 0: predicted {amplifier.predicted_ugf_hz / 1e6:.1f} MHz and "
@@ -409,13 +427,14 @@ def test_prediction_against_the_bench(integrator, process, tmp_path):
     assert figures["pm_deg"][0] == pytest.approx(amplifier.predicted_pm_deg, abs=5.0)
 
 
+@pytest.mark.kit
 def test_nulling_resistor_from_the_formula_has_the_best_margin(integrator, tmp_path):
     # Halving Rz leaves p2 uncancelled, doubling it drops the zero under p2 and lifts a shelf through the crossing
     margins = {}
     for factor in (0.5, 1.0, 2.0):
         opamp = re.sub(r"^(XRZ\d .* l=)(\S+)$", lambda match: f"{match[1]}{float(match[2]) * factor:.4f}",
                        schematic("opamp", integrator.opamp, "test"), flags=re.M)
-        figures = bench(integrator, loopgain_deck(integrator, CONDITIONS, "test"), tmp_path / f"rz_{factor:g}",
+        figures = bench(integrator, loopgain_deck(integrator, conditions(), "test"), tmp_path / f"rz_{factor:g}",
                         ("pm_deg", "ugf_mhz"), opamp=opamp)
         margins[factor] = figures["pm_deg"][0]
         print(f"Rz x{factor:g}: {figures['ugf_mhz'][0]:.1f} MHz, {figures['pm_deg'][0]:.1f} deg at code 0, tt 27 C")
@@ -432,15 +451,16 @@ def final_sizes():
                  bank=BankSizes.from_dict(record["bank"]))
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("point", [("ss", "high", -40), ("ff", "low", 85)])
 @pytest.mark.parametrize("references", [False, True], ids=["references_standing", "references_ramped"])
 def test_final_integrator_starts_up_from_a_supply_ramp(point, references, tmp_path):
     # vcm, the input common mode and V_ref come up with the supply when they ramp
     sizes = final_sizes()
     name = "_".join(map(str, point))
-    settled = bench(sizes, supply_deck(sizes, CONDITIONS, "test"), tmp_path / f"op_{name}", ("idd_ma", "output_cm_v"),
+    settled = bench(sizes, supply_deck(sizes, conditions(), "test"), tmp_path / f"op_{name}", ("idd_ma", "output_cm_v"),
                     point=point, drifted=True)
-    ramp = bench(sizes, startup_deck(sizes, CONDITIONS, "test", references=references), tmp_path / f"ramp_{name}",
+    ramp = bench(sizes, startup_deck(sizes, conditions(), "test", references=references), tmp_path / f"ramp_{name}",
                  ("end_idd_ma", "end_output_cm_v"), point=point, drifted=True)
     print(f"{name}, references {'ramped' if references else 'standing'}: after the ramp {ramp['end_idd_ma'][0]:.4f} mA "
           f"and output common mode {ramp['end_output_cm_v'][0]:.4f} V, operating point {settled['idd_ma'][0]:.4f} mA "
@@ -449,22 +469,24 @@ def test_final_integrator_starts_up_from_a_supply_ramp(point, references, tmp_pa
     assert ramp["end_output_cm_v"][0] == pytest.approx(settled["output_cm_v"][0], abs=0.01)
 
 
+@pytest.mark.kit
 def test_references_ramp_in_the_start_up_deck():
     sizes = final_sizes()
-    deck = startup_deck(sizes, CONDITIONS, "test", references=True)
+    deck = startup_deck(sizes, conditions(), "test", references=True)
     assert "Vcm vcm 0 pwl(0 0 1e-06 0.65)" in deck
     assert "Vin vin 0 pwl(0 0 1e-06 {vcm_in})" in deck
     assert re.search(r"^Vrefs nref_s 0 pwl\(0 0 1e-06 [\d.]+\)$", deck, re.M)
-    assert "pwl" not in startup_deck(sizes, CONDITIONS, "test").split("Vdd vdd 0 ")[1].split("\n", 1)[1]
+    assert "pwl" not in startup_deck(sizes, conditions(), "test").split("Vdd vdd 0 ")[1].split("\n", 1)[1]
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("point", [("ss", "high", -40), ("ff", "low", 85)])
 def test_integrator_starts_up_from_a_supply_ramp(integrator, point, tmp_path):
     # The operating point also has a latched solution with the outputs at ground, which a real start must avoid
     name = "_".join(map(str, point))
-    settled = bench(integrator, supply_deck(integrator, CONDITIONS, "test"), tmp_path / f"op_{name}",
+    settled = bench(integrator, supply_deck(integrator, conditions(), "test"), tmp_path / f"op_{name}",
                     ("idd_ma", "output_cm_v"), point=point)
-    ramp = bench(integrator, startup_deck(integrator, CONDITIONS, "test"), tmp_path / f"ramp_{name}",
+    ramp = bench(integrator, startup_deck(integrator, conditions(), "test"), tmp_path / f"ramp_{name}",
                  ("end_idd_ma", "end_output_cm_v"), point=point)
     print(f"{name}: after the ramp {ramp['end_idd_ma'][0]:.4f} mA and output common mode "
           f"{ramp['end_output_cm_v'][0]:.4f} V, operating point {settled['idd_ma'][0]:.4f} mA and "

@@ -40,6 +40,7 @@ def write_table(path, resistance, capacitance=None):
 
 # Derived figures of the proving case
 
+@pytest.mark.kit
 def test_drift_by_hand(proving):
     # tt, model card's coefficient on the body: 63673.4 / 73524.8 = 0.86601 at 85 C, 86537.9 / 73524.8 = 1.17699
     # at -40 C; the card alone gives 0.86582 and 1.17761, and the heads drift less
@@ -48,6 +49,7 @@ def test_drift_by_hand(proving):
     print(f"drift x{proving.drift_hot:.4f} at 85 C, x{proving.drift_cold:.4f} at -40 C")
 
 
+@pytest.mark.kit
 def test_rc_span_and_tuning_by_hand(proving):
     # Lowest: low at 85 C, 54669.64 / 73524.77 * 179.9634 / 206.045 = 0.743554 * 0.873418 = 0.649433
     # Highest: high at -40 C, 100360.4 / 73524.77 * 234.0609 / 206.045 = 1.364987 * 1.135970 = 1.550586
@@ -61,6 +63,7 @@ def test_rc_span_and_tuning_by_hand(proving):
     print(f"RC x{proving.span_low:.4f} to x{proving.span_high:.4f}, bank 0.64 to 1.54")
 
 
+@pytest.mark.kit
 def test_signoff_library_holds_resistor_flat(table, proving):
     for temp in TEMPS:
         for corner in kit.CORNERS:
@@ -71,6 +74,7 @@ def test_signoff_library_holds_resistor_flat(table, proving):
     print(f"combined library drift x{proving.signoff_drift_hot:.5f} hot, x{proving.signoff_drift_cold:.5f} cold")
 
 
+@pytest.mark.kit
 def test_report_names_the_source(proving, tmp_path):
     # Stand a sine in for the loop output, because only the wording of the tables is checked
     sine = np.round(3 * np.sin(0.01 * np.arange(2**14))).astype(np.int8)
@@ -105,6 +109,7 @@ def test_report_names_the_source(proving, tmp_path):
 
 # Live run of the instances
 
+@pytest.mark.kit
 def test_table_matches_live_run(table, tmp_path):
     deck = "\n".join([
         "* res_xhigh_po and cap_mim_m3_1 at tt 85 C",

@@ -35,6 +35,7 @@ def sizes():
     return final_sizes()
 
 
+@pytest.mark.kit
 def test_unfiltered_share_grows_with_the_code_difference(sizes, tmp_path):
     # Code 4 sets one unit of difference between the outputs, code 7 seven, so the common reference reads 7 times
     point = ("tt", "nom", 27)
@@ -51,6 +52,7 @@ FILTER_POINTS = [("tt", "nom", 27), ("ss", "high", 85), ("ss", "low", 85), ("ff"
                  ("ss", "high", -40), ("ff", "low", -40)]
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("point", FILTER_POINTS)
 def test_filter_brings_the_code_7_share_within_its_line(sizes, point, tmp_path):
     total, units, share = shares(sizes, point, 7, True, tmp_path)
@@ -60,6 +62,7 @@ def test_filter_brings_the_code_7_share_within_its_line(sizes, point, tmp_path):
     assert abs(total["filter_offset_uv"]) < 100
 
 
+@pytest.mark.kit
 def test_filter_corner_by_hand(sizes, tmp_path):
     # 1 / (2 pi R C) with the simulated stack and 2 fF/um2 of MIM: under 1 kHz by far
     total = noise(sizes, ("ff", "low", 85), 7, True, False, tmp_path / "corner")

@@ -42,6 +42,7 @@ def builds(tmp_path_factory):
     return first, second
 
 
+@pytest.mark.kit
 def test_two_folders_give_the_same_files(builds):
     first, second = layout_files(builds[0]), layout_files(builds[1])
     assert {"leaf/dac_unit.gds", "leaf/dac_unit.mag", "leaf/dac_dummy.mag", "gds/dac_array.gds"} <= set(first)
@@ -51,6 +52,7 @@ def test_two_folders_give_the_same_files(builds):
     assert differ == []
 
 
+@pytest.mark.kit
 def test_no_file_holds_its_folder(builds):
     for folder in builds:
         names = {str(folder).encode(), str(folder.resolve()).encode()}
@@ -60,6 +62,7 @@ def test_no_file_holds_its_folder(builds):
         assert holders == []
 
 
+@pytest.mark.kit
 def test_rebuild_in_place_gives_the_same_files(builds):
     first, second = builds
     before = layout_files(second)
@@ -83,6 +86,7 @@ def gds_dates(path):
     return dates
 
 
+@pytest.mark.kit
 def test_every_date_is_zero(builds):
     for path in sorted(builds[0].rglob("*.gds")):
         dates = gds_dates(path)
@@ -91,6 +95,7 @@ def test_every_date_is_zero(builds):
         assert set(dates) == {(0,) * 12}
 
 
+@pytest.mark.kit
 @pytest.mark.parametrize("cell", ["dac_unit", "dac_dummy"])
 def test_magic_reads_the_cells_back(builds, cell, tmp_path):
     target = tmp_path / f"{cell}.gds"

@@ -5,7 +5,8 @@ import pytest
 
 from leida.cells.arrangement import Floorplan
 from leida.layout.router import (SLOT_PITCH, STUB_WIDTH, TRACK_PITCH, Router, RouterError, read_leaf)
-from leida.tech import MET1, MET1_LABEL, MET1_PIN, MET2, MET2_LABEL, MET2_PIN, MET3, MET4, MET4_LABEL, VIA2, VIA3
+from leida.tech import (MET1, MET1_LABEL, MET1_PIN, MET2, MET2_LABEL, MET2_PIN, MET3, MET4, MET4_LABEL, MET4_PIN, VIA2,
+                        VIA3)
 
 
 def write_leaf(path, name, buses, width=20.0, label=(MET2_LABEL, MET2_PIN), pin=True):
@@ -111,10 +112,16 @@ def test_tracks_of_a_channel_do_not_overlap(tmp_path):
             assert gap >= TRACK_PITCH - STUB_WIDTH - 1e-9
 
 
-def test_port_is_labelled_on_metal4(tmp_path):
+def test_every_net_is_labelled_on_its_track_and_only_the_port_pinned(tmp_path):
     router = two_floors(tmp_path)
-    texts = [shape.text_string for shape in router.top.shapes(router.layer(MET4_LABEL)).each() if shape.is_text()]
-    assert texts == ["vss"]
+    labels = {shape.text_string: shape.dtext for shape in router.top.shapes(router.layer(MET4_LABEL)).each()
+              if shape.is_text()}
+    pins = boxes(router, MET4_PIN)
+    print(labels, pins)
+    assert sorted(labels) == ["a", "b", "vss"]
+    assert len(pins) == 1 and pins[0].contains(db.DPoint(labels["vss"].x, labels["vss"].y))
+    for net, text in labels.items():
+        assert any(abs(text.y - tracks[net]) < 1e-9 for tracks in router.track_y if net in tracks)
 
 
 def test_net_that_reaches_one_pad_fails(tmp_path):

@@ -130,6 +130,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     print("a missing ngspice is refused")
 
 
+@pytest.mark.kit
 def test_live_recovered_run(tmp_path):
     figures = spice.run(spice_logs.RECOVERED, tmp_path / "run", expect=["va"])
     log = (tmp_path / "run/deck.out").read_text()
@@ -142,6 +143,7 @@ def test_live_recovered_run(tmp_path):
     ("unknown_model", "could not find a valid modelname|Error on line"),
     ("instance_ignored", "not a valid resistor instance line"),
 ])
+@pytest.mark.kit
 def test_live_error_run(tmp_path, name, message):
     with pytest.raises(spice.SpiceError, match=message) as error:
         spice.run(spice_logs.DECKS[name], tmp_path / "run", expect=["va"])

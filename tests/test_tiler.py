@@ -31,6 +31,7 @@ def tiled(leaf_files, tmp_path_factory):
     return tiler, path
 
 
+@pytest.mark.kit
 def test_leaf_pads(leaf_files):
     leaf = read_leaf(leaf_files["dac_unit"], "dac_unit")
     assert sorted(leaf.pads) == sorted(["d", "db", "iop", "ion", "vbias", "vss"])
@@ -39,6 +40,7 @@ def test_leaf_pads(leaf_files):
     assert dummy.box == leaf.box
 
 
+@pytest.mark.kit
 def test_array_has_its_ring_and_ports(tiled):
     tiler, path = tiled
     report = check_guard_ring(path)
@@ -55,6 +57,7 @@ def test_array_has_its_ring_and_ports(tiled):
     assert sum(1 for _ in top.each_inst()) == 54
 
 
+@pytest.mark.kit
 def test_every_pad_gets_a_via(tiled):
     tiler, path = tiled
     layout = db.Layout()
@@ -66,6 +69,7 @@ def test_every_pad_gets_a_via(tiled):
     assert vias == 28 * 6 + 26 + 2 * ground_tracks
 
 
+@pytest.mark.kit
 def test_centroids_are_exact(tiled):
     tiler, _ = tiled
     for unit, (dx, dy) in tiler.centroids().items():
@@ -77,6 +81,7 @@ def test_missing_leaf_fails(tmp_path):
         read_leaf(tmp_path / "nothing.gds", "nothing")
 
 
+@pytest.mark.kit
 def test_leaf_without_a_pad_fails(leaf_files, tmp_path):
     layout = db.Layout()
     layout.read(str(leaf_files["dac_unit_u0"]))
@@ -102,6 +107,7 @@ def test_garbled_leaf_fails(tmp_path):
         read_leaf(path, "garbled")
 
 
+@pytest.mark.kit
 def test_missing_leaf_of_the_placement_fails(leaf_files):
     leaves = {name: read_leaf(path, name) for name, path in leaf_files.items() if name != "dac_unit_u5"}
     with pytest.raises(TilerError, match="dac_unit_u5"):

@@ -277,7 +277,7 @@ class Router(Canvas):
             self.box(spec, x + offset - half, y - half, x + offset + half, y + half)
 
     def draw(self):
-        """Draw stubs, tracks, trunks and their vias, and label the ports."""
+        """Draw stubs, tracks, trunks and their vias, and label every net."""
         spans = {}
         for channel, pad, x in self.stubs:
             net = pad.net
@@ -305,18 +305,20 @@ class Router(Canvas):
             half = self.width(net) / 2
             self.box(MET3, x - half, min(ys) - 0.3, x + half, max(ys) + 0.3)
 
-        # Label each port on its lowest track
+        # Label every net on its lowest track, with a pin under the ports only
         nets = {net for _, net in spans}
         for port in self.plan.ports:
             if port not in nets:
                 raise RouterError(f"port {port} has no pad in any leaf")
-            channel = min(channel for channel, net in spans if net == port)
-            xs = spans[(channel, port)]
-            y = self.track_y[channel][port]
-            half = self.width(port) / 2
+        for net in list(self.plan.ports) + sorted(nets - set(self.plan.ports)):
+            channel = min(channel for channel, item in spans if item == net)
+            xs = spans[(channel, net)]
+            y = self.track_y[channel][net]
+            half = self.width(net) / 2
             pin = db.DBox(min(xs) - 0.3, y - half, min(xs) + 0.7, y + half)
-            self.top.shapes(self.layer(MET4_PIN)).insert(pin)
-            self.top.shapes(self.layer(MET4_LABEL)).insert(db.DText(port, db.DTrans(pin.center().x, pin.center().y)))
+            if net in self.plan.ports:
+                self.top.shapes(self.layer(MET4_PIN)).insert(pin)
+            self.top.shapes(self.layer(MET4_LABEL)).insert(db.DText(net, db.DTrans(pin.center().x, pin.center().y)))
 
         # Nets with a single pad and no port are open
         for net in nets:
