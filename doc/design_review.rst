@@ -440,3 +440,28 @@ The landed opamp and DAC were measured again: one-resistor decks in both of the 
      - medium
      - The tail has no starting value; the outputs and the other inner nodes keep theirs.
      - One loopgain run on the extracted opamp took 8.2 s at ss_rc_high, -40 C against 58.4 s, with every figure within 0.009 dB, 0.07 degrees and 0.32 % (one ngspice run on one core); the sizing of ``make run`` held every pass.
+
+Structure, wiring loop and run time
+-----------------------------------
+
+After the drift landed, the package, the wiring back-annotation and the run time were reviewed before the first stage is drawn, because the stage and the loop bench will land on them. T4 (its wiring part), T5, T6 and V3 are numbered as in the third review. The committed netlists, bench decks, DAC GDS, ``sizes.json`` and ``loop.json`` came out byte-identical after the restructuring (T6), and the sign-off report matched the one before check for check (47 of 47 items, every figure to the printed digits).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T6
+     - One circle of eight files (the opamp sizing imported the benches, which imported the cells, whose opamp imported the sizing; the netlister imported the compiler; the bias and bank sizing took ``Device``, ``Passive`` and the resistor rule from the opamp sizing), with the closing imports inside functions, and five imports that ran back up. The design's and the limits file's values were typed again in six modules (1.62 V, 0.65 V and 15 points in the bias sizing, 9 points in the opamp sizing, own ``.lib`` lines in the bank and DAC sizing, the 55 dB and 100 MHz rows, 0.9 V and 30 mV in the benches).
+     - medium
+     - Six layers (ground, kit, blocks, makers, flow, face). The records and their readers live in ``leida/records.py``, the resistor length rules in ``leida/tech.py``, each cell's arrangement in its cell, the steps in ``leida/flow/``. The opamp sizing takes a ``measure`` from its step. The design names its specification table, whose corners, temperatures and rows ``leida/limits.py`` reads once, with named subsets of points. The bank and DAC decks take the technology module's corner header, which gives the same figures as the ``.lib`` lines and loads in a fraction of the time (the DAC sizing took 51 s of ``make run`` on two cores and now takes about 2 s).
+     - ``tests/test_layers.py`` reads every import, also inside functions; ``farm-studio look`` draws no circle and no import that runs up; ``tests/test_limits.py``; the byte comparison and the sign-off report above.
+   * - T4
+     - The opamp was sized with a wiring file written from an extraction by a command run by hand, one sizing behind the layout, and the phase margin after extraction stayed under the 58 to 68 degrees that the sizing aims for (56.8 degrees at ff_rc_low, 85 C).
+     - medium
+     - ``leida run`` sizes, draws, extracts the opamp with Magic and sizes again until no node's wiring moves more than 5 % (three passes at most). The router labels every net, so Magic names the schematic's nets. The view ``build/proving/opamp_wiring.spice`` is the wiring of the last sizing, and sign-off holds the committed copy equal to it, so a clean build converges in one pass.
+     - ``tests/test_wiring_loop.py`` (one pass at 4.9 %, a second at 5.1 %, three at most, garbled and missing files); ``tests/test_layout_opamp.py``: every net named by Magic; the ``[[rebuilt]]`` item of the wiring file in ``signoff run``. The phase margin after extraction is not mended (see below).

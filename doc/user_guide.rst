@@ -11,10 +11,11 @@ Running the flow
 From the repository root you run::
 
    make run        # size, netlist and draw designs/proving.toml
-   make test       # run the tests
+   make test       # run every test
+   make test-unit  # run the tests that need no PDK and no EDA tool
    make signoff    # signoff run signoff/frontend.toml on the last build
 
-``make run`` calls ``python -m leida.cli run designs/proving.toml``. You can run its steps one at a time with ``leida system``, ``leida size``, ``leida netlist`` and ``leida layout`` (the last two reuse ``build/NAME/sizes.json`` when it exists). The sizing reads the scaled loop from ``build/NAME/loop.json``, so ``leida system`` must have run first. When the record is missing or garbled, the step stops with exit code 1 and names the ``leida system`` command that writes it. ``leida check`` reads the design and applies every rule that the file alone decides, and ``leida realize`` also prints the k0 and pulse-response match of every H_inf candidate. ``make bench`` times the Python loop. Every step prints what it does as it goes.
+``make run`` calls ``python -m leida.cli run designs/proving.toml``, which runs the system step and then the wiring loop (see Wiring loop): sizing, netlists, layout and the opamp's extraction, until the opamp's wiring holds. You can run its steps one at a time with ``leida system``, ``leida size``, ``leida netlist`` and ``leida layout`` (the last two reuse ``build/NAME/sizes.json`` when it exists). The sizing reads the scaled loop from ``build/NAME/loop.json``, so ``leida system`` must have run first. When the record is missing or garbled, the step stops with exit code 1 and names the ``leida system`` command that writes it. ``leida check`` reads the design and applies every rule that the file alone decides, and ``leida realize`` also prints the k0 and pulse-response match of every H_inf candidate. ``make bench`` times the Python loop. Every step prints what it does as it goes.
 
 Every output of a design goes under ``build/NAME/``, where ``NAME`` is ``design.name``, so two designs never share a file. A step builds into a copy of that folder (``build/.NAME.staging``) and moves it into place only when it finishes. A step that fails leaves ``build/NAME/`` exactly as it was, and writes nothing at all when the design is refused.
 
@@ -43,6 +44,10 @@ The pools of ngspice, Magic and loop runs each start at most one worker a core. 
      - The drawn cells that sign-off reads
    * - ``dac_array.md``
      - The array's pattern and each unit's centroid error, written by the layout step
+   * - ``opamp_wiring.spice``
+     - The opamp's wiring capacitance that the last sizing used and the last extraction confirmed
+   * - ``wiring/pass_N/``
+     - Magic's extraction of the drawn opamp in each pass of the wiring loop, and the wiring file read from it
 
 Each ngspice run keeps its deck and log (``deck.sp`` and ``deck.out``) in its own folder under ``build/NAME/sizing/``. The step stops with exit code 1, and names the folder and the log line, when ngspice exits with a non-zero code, prints an error line, aborts an analysis, fails a measurement or ignores an instance line it cannot read. It also stops when a figure the step needs is missing or is not a single number. An expression range error during the operating point (for example ``Error: 6.36837e+170, 2 out of range for ^`` in a kit resistor) is accepted when gmin or source stepping completes after it, because ngspice discards the iterate that raised it.
 
@@ -249,7 +254,7 @@ Targets and sizing
 
 The first pass sizes for the bank at code 0, where the feedback factor is smallest. It counts each input device's gate capacitance (gm over fT from the tables) at the virtual ground with 0.3 pF of DAC, switch and wiring capacitance, and solves the loop of gm1, gate capacitance and feedback factor. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 6.0 mm of gate width at the first pass (``make run``, 2026-12-20). The second stage runs at gm/ID 15 and L 0.3 um, which keeps its VDSAT low enough for the outputs to swing 0.45 V either side of vcm and its gate small at the first-stage output. Cc starts at 0.48 of the load. The nulling resistor is (1 + CL/Cc) / gm2, which puts the Miller zero on the second pole. Every transistor's width is then rounded to whole fingers of its layout row (see Opamp layout).
 
-Each pass then runs the ``loopgain`` and ``cmfb`` benches on the schematic, with the wiring capacitance of the drawn opamp inside it (see Wiring back-annotation), at ss and ff, -40 and 85 C, with high and low RC, and at tt, 27 C. Every res_xhigh_po in these runs drifts by the model card's coefficient (``leida.kit.with_drift``), so the input resistors and the CMFB's sense resistors move with temperature as the design assumes. The schematic writes every transistor of several fingers as one finger's width times ``m``, as the layout draws it, because the kit bins its models by the width of one device. It changes one choice a pass, most binding first, until every gain is at least 57 dB (at swing, the second stage's gm/ID rises first), the UGF at least 104.5 MHz, the CMFB phase margin at least 50 degrees and the worst phase margin between 58 and 68 degrees. A phase margin under the floor raises Cc by 15 % (gm1 follows for the UGF), because that lowers Rz and moves the pole at the first-stage output out, where a wider second stage would add its own gate. While the worst phase margin stays 2 degrees or more over the band's floor, the sizing then moves the second pole in by 0.75 a pass, up to three passes, to save second-stage current, and keeps the last sizing that held. Every choice is printed with its reason.
+Each pass then runs the ``loopgain`` and ``cmfb`` benches on the schematic, with the wiring capacitance of the drawn opamp inside it (see Wiring loop) at the extreme points of the specification table: every corner but the typical at the coldest and the hottest temperature (ss and ff, -40 and 85 C, with high and low RC), and tt, 27 C. Every res_xhigh_po in these runs drifts by the model card's coefficient (``leida.kit.with_drift``), so the input resistors and the CMFB's sense resistors move with temperature as the design assumes. The schematic writes every transistor of several fingers as one finger's width times ``m``, as the layout draws it, because the kit bins its models by the width of one device. It changes one choice a pass, most binding first, until every gain is at least 57 dB (at swing, the second stage's gm/ID rises first), the UGF at least 104.5 MHz, the CMFB phase margin at least 50 degrees and the worst phase margin between 58 and 68 degrees. A phase margin under the floor raises Cc by 15 % (gm1 follows for the UGF), because that lowers Rz and moves the pole at the first-stage output out, where a wider second stage would add its own gate. While the worst phase margin stays 2 degrees or more over the band's floor, the sizing then moves the second pole in by 0.75 a pass, up to three passes, to save second-stage current, and keeps the last sizing that held. Every choice is printed with its reason.
 
 Benches
 ~~~~~~~
@@ -258,7 +263,7 @@ The benches run the opamp inside the first integrator as it will be built. On ea
 
 Each bench idealises what is not built yet, and says so in the deck: the next stage's virtual ground is the ``vcm`` source, the DAC reference current is a behavioural copy of V_ref across R_ref, and behavioural sources return the DAC's common-mode current to the virtual grounds. R_ref is a res_xhigh_po drawn like the input resistor, so the reference follows the resistor's corner and drift and the DAC's full scale stays put, and the return sources follow the same reference. The reference current flows into one unit's four sub-units as a diode, whose gate line reaches the array through the reference filter (see DAC reference noise). Because the bank gives the stage no DC feedback, a behavioural source drives each virtual ground through an inductor. It feeds back a twentieth of the differential output error and holds the input common mode, and its corner lies at 1e-5 Hz. The servo aims past the wanted swing by what that gain leaves at 55 dB, so the swing point is never read below 0.9 V.
 
-Every operating point starts from the outputs at vcm and from the opamp's first-stage outputs, CMFB node and sense node near their levels (``.nodeset``), because the opamp also has a latched state with its outputs at ground and its CMFB off, which a start from zero can reach. The input pair's tail has no starting value. It sits from 1.04 V (ff, 85 C) to 1.37 V (ss, -40 C), and a fixed start of 1.15 V made the first Newton solve fail at the cold points, which left a loopgain run on the extracted opamp to true gmin stepping for 59 s where it now takes 8 s. A real start must not reach the latched state, and ``tests/test_opamp.py`` powers the whole integrator up from a supply ramp (0 to 1.62 V in 1 us, ``startup_deck``) at ss_rc_high, -40 C and ff_rc_low, 85 C, for the test's first-pass sizing and for the final sizes, with vcm, the input common mode and V_ref standing at their levels or ramping with the supply. The reference filter's bypass is closed through the run, as the power-on pulse will hold it. After 20 us the supply current and the output common mode equal those of the operating point within 2 % and 10 mV in every case.
+Every operating point starts from the outputs at vcm and from the opamp's first-stage outputs, CMFB node and sense node near their levels (``.nodeset``), because the opamp also has a latched state with its outputs at ground and its CMFB off, which a start from zero can reach. The input pair's tail has no fixed starting value. It sits from 1.04 V (ff, 85 C) to 1.37 V (ss, -40 C), and a fixed start of 1.15 V made the first Newton solve fail at the cold points, which left a loopgain run on the extracted opamp to true gmin stepping for 59 s where it now takes 8 s. The committed ``loopgain`` deck goes further: the netlist step runs one operating point of the integrator on the schematic at the slow, high-resistance corner when coldest (``leida.benches.cold_start``), and the deck starts every inner net of the opamp, the tail too, and the DAC reference line from those levels, rounded to 10 mV. Levels from a warm corner make the first Newton solve fail at ss, -40 C, while levels from the cold slow corner converge at all 15 points in 12 to 16 iterations, about half as many as the four fixed guesses. The deck then converges every operating point with ``reltol`` 1e-5, because at the default the figures moved with the starting values by up to 0.35 % of UGF and 0.15 degrees. Over the 15 points on the extracted opamp the figures stayed within 0.03 dB, 0.35 % and 0.15 degrees of the deck before, and ngspice took 7 to 13 s a run against 9 to 15 s (medians of three runs on one core of this machine, 2026-12-21). The sizing's own decks keep the fixed guesses. A real start must not reach the latched state, and ``tests/test_opamp.py`` powers the whole integrator up from a supply ramp (0 to 1.62 V in 1 us, ``startup_deck``) at ss_rc_high, -40 C and ff_rc_low, 85 C, for the test's first-pass sizing and for the final sizes, with vcm, the input common mode and V_ref standing at their levels or ramping with the supply. The reference filter's bypass is closed through the run, as the power-on pulse will hold it. After 20 us the supply current and the output common mode equal those of the operating point within 2 % and 10 mV in every case.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +272,7 @@ Every operating point starts from the outputs at vcm and from the opamp's first-
      - Setup
      - Figures
    * - ``loopgain``
-     - A differential Middlebrook double-injection probe between each output pin and its load. Two copies of the integrator share the deck, one with voltage and one with current injection. The deck runs at bank codes 0 and 31, then at code 0 with the outputs 0.45 V either side of vcm (both signs) and with the input common mode 30 mV above and below vcm. The code, the swing and the common-mode offset sit on voltage sources that the analyses change with ``alter``, so the deck is read once. No run has a separate operating point before its AC analysis, which finds its own, and the swing and offset runs sample 5 points a decade, since they read only the gain at 1 kHz and the flat feedback factor near the crossing. Dropping the separate operating point took one run on the extracted opamp at tt, 27 C from 108 s to 63 s on this machine (2026-12-20) with the same figures to the printed digits, and the coarser sampling moved the swing gain there by under 0.001 dB. Every run starts from the outputs and the opamp's inner nodes near their levels (``.nodeset``), because from the outputs alone the solver settled on a false point at one sign of the swing for one sizing pass.
+     - A differential Middlebrook double-injection probe between each output pin and its load. Two copies of the integrator share the deck, one with voltage and one with current injection. The deck runs at bank codes 0 and 31, then at code 0 with the outputs 0.45 V either side of vcm (both signs) and with the input common mode 30 mV above and below vcm. The code, the swing and the common-mode offset sit on voltage sources that the analyses change with ``alter``, so the deck is read once. No run has a separate operating point before its AC analysis, which finds its own, and the swing and offset runs sample 5 points a decade, since they read only the gain at 1 kHz and the flat feedback factor near the crossing. Dropping the separate operating point took one run on the extracted opamp at tt, 27 C from 108 s to 63 s on this machine (2026-12-20) with the same figures to the printed digits, and the coarser sampling moved the swing gain there by under 0.001 dB. Every run starts from the outputs and the opamp's inner nodes near their levels (``.nodeset``), because from the outputs alone the solver settled on a false point at one sign of the swing for one sizing pass. The sweeps end at 1 GHz, well past every crossing (106 to 192 MHz), which leaves every figure as it was.
      - ``ugf_mhz`` and ``pm_deg`` (codes 0 and 31); ``dc_gain_db`` (codes 0 and 31), ``swing_gain_db``, ``cm_gain_db``; ``open_gain_db`` and ``feedback_db``
    * - ``cmfb``
      - ``benches/cmfb.py`` copies the opamp netlist as ``opamp_cmfb`` with the gates of the first-stage loads moved to a net of their own, and probes the common-mode loop there at codes 0 and 31, through ``leida.kit.with_drift``. It includes the DAC array as its committed schematic, because a command bench gets only the opamp's netlist.
@@ -558,23 +563,29 @@ The drawn opamp of the proving case is 183.20 x 313.21 um (57380 um², ``build/p
 
    python3 -c "from leida.layout.render import render; render('build/proving/gds/opamp.gds', 'opamp.png')"
 
-Wiring back-annotation
-~~~~~~~~~~~~~~~~~~~~~~
+Wiring loop
+~~~~~~~~~~~
 
-The wiring of the drawn opamp costs phase margin that the schematic does not show. The first extraction put about 100 fF on each first-stage output (finger strips beside the gates and sources, the row buses and the trunks), and the phase margin fell from 59.7 degrees on the schematic to 50.5 degrees after extraction at ss_rc_low, 85 C (``signoff run`` of the first drawn opamp, 2026-12-20). The sizing therefore runs its benches with the wiring capacitance of the last extraction inside the opamp. The design file names that file (``opamp.wiring``, ``designs/proving_opamp_wiring.spice``), and you refresh it after a layout change with::
+The wiring of the drawn opamp costs phase margin that the schematic does not show. The first extraction put about 100 fF on each first-stage output (finger strips beside the gates and sources, the row buses and the trunks), and the phase margin fell from 59.7 degrees on the schematic to 50.5 degrees after extraction at ss_rc_low, 85 C (``signoff run`` of the first drawn opamp, 2026-12-20). The sizing therefore runs its benches with the wiring capacitance of the drawn opamp inside it, and ``leida run`` closes that loop itself:
+
+#. size the DAC, the bank and the opamp with the current wiring file (the design's ``opamp.wiring`` on the first pass),
+#. write the netlists and bench decks and draw every cell,
+#. extract the drawn opamp with Magic (``layout/extract/wiring.tcl``) and read the capacitance between the schematic's named nets,
+#. compare each node's wiring (every capacitor that touches it) with the file the sizing used, and stop when no node moved by more than 5 %, or after three passes; otherwise size again with the new extraction.
+
+When the first two passes have not converged, the third sizes with their envelope, the larger of the two extractions at each capacitor, and a layout whose wiring grows nowhere past the envelope by more than 5 % holds. This settles a sizing that alternates between two layouts, because one of its choices sits at its threshold: for the proving case the CMFB current stopped at 90 uA with one layout's wiring and rose to 135 uA with the other's (CMFB phase margin 49.8 against 50 degrees), and ``ctail`` alternated between 127.8 and 157.3 fF (``make run`` of 2026-12-21). The envelope file begins with a title line that marks it, so a later run that starts from it applies the same rule.
+
+The router labels every net of the opamp on its lowest metal4 track, with a pin shape under the ports only, so Magic names every inner net as the schematic does. The script flattens the cell, extracts capacitance and coupling with no threshold, and writes every capacitor in farads, sorted by its nets, because Magic's own order changes from run to run. A node under 1 fF counts its change against 1 fF, so a few aF can't hold the loop open. The log prints each pass, the node that moved most and the six largest nodes, for example::
+
+   wiring: pass 1: 117 capacitors, 2156.3 fF; d1 moved most, 111.8 to 111.8 fF (0.0%)
+   wiring: converged in 1 pass, no node moved more than 5%; wrote build/proving/opamp_wiring.spice
+
+The view ``build/NAME/opamp_wiring.spice`` is the wiring file of the last sizing, which the last extraction confirmed, and each pass keeps its extraction and wiring file under ``build/NAME/wiring/pass_N/``. ``make views`` copies the view to ``designs/proving_opamp_wiring.spice``, and sign-off holds the committed copy equal to the view, so a clean build of the proving case starts from it and converges in one pass. A design without ``opamp.wiring`` is sized on the bare schematic first. Every capacitor must join two nets of the schematic, or the step stops.
+
+Magic's capacitance at every node over 1 fF is within 0.1 % of what ``signoff extract`` gives for the same GDS, except at ``vcm`` (8.15 against 8.12 fF), and the Magic run takes about 3 s. You can still write a wiring file from sign-off's extraction with::
 
    signoff extract signoff/frontend.toml opamp
-   python3 -m leida.netlist.wiring build/extracted/opamp.spice netlist/opamp.spice designs/proving_opamp_wiring.spice
-
-The project's own Magic script gives the same file without signoff. It flattens the cell, extracts capacitance and coupling with no threshold, and writes every capacitor in farads, sorted by its nets::
-
-   WIRING_GDS=build/proving/gds/opamp.gds WIRING_CELL=opamp WIRING_OUT=build/proving/wiring/opamp.spice \
-       magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/extract/wiring.tcl
-   python3 -m leida.netlist.wiring build/proving/wiring/opamp.spice netlist/opamp.spice designs/proving_opamp_wiring.spice
-
-The capacitance at every node over 1 fF is within 0.1 % of what ``signoff extract`` gives for the same GDS, except at ``vcm`` (8.15 against 8.12 fF), and the Magic run takes about 3 s.
-
-Every capacitor in the file must join two nets of the schematic, or the command stops. A design without ``opamp.wiring`` is sized on the bare schematic. The committed file comes from the layout one sizing earlier. Sized again with it, the drawn opamp's next extraction moved no named node by more than 0.1 % (d1 111.7 to 111.8 fF, outp 222.6 to 222.7 fF, 2026-12-20), so the file and the layout agree; the table below compares them.
+   python3 -m leida.netlist.wiring build/extracted/opamp.spice netlist/opamp.spice wiring.spice
 
 ``python3 -m leida.parasitics designs/proving_opamp_wiring.spice doc/opamp_parasitics.rst`` runs the opamp's benches at every point on the schematic and on the extracted layout with ``signoff sim``, and writes the comparison at the extracted layout's worst point of each row, with the wiring capacitance at the first-stage outputs, the outputs and the inputs against the file that the sizing used. It reads ``build/extracted/opamp.spice``, which ``signoff extract signoff/frontend.toml opamp`` writes.
 

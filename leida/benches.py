@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from leida import cells, kit, spice, tech
+from leida.netlist.writer import flat, schematic
 from leida.spice import subcircuit
 
 NFET = tech.model(tech.NFET)
@@ -43,14 +44,14 @@ def dac_mc_deck(sizes, vcm_v, source):
     return "\n".join(lines)
 
 
-def write_benches(sizes, conditions, folder, source):
+def write_benches(sizes, conditions, folder, source, start=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "dac_mc.sp"
     path.write_text(dac_mc_deck(sizes, conditions.vcm_v, source))
     written = [path]
     if sizes.opamp is not None and sizes.bank is not None:
-        for name, text in (("loopgain.sp", loopgain_deck(sizes, conditions, source)),
+        for name, text in (("loopgain.sp", loopgain_deck(sizes, conditions, source, start)),
                            ("cmfb.sp", cmfb_deck(sizes, conditions, source)),
                            ("supply.sp", supply_deck(sizes, conditions, source)),
                            ("mismatch.sp", mismatch_deck(sizes, conditions, source))):
@@ -234,6 +235,46 @@ class Conditions:
 INNER_OFFSET_V = 0.05
 
 
+# Nets of the bench around the opamp that get a start too
+BENCH_STARTS = ("dref", "vbias")
+
+
+def inner_nets(netlist, cell="opamp"):
+    """Nets of a cell's schematic other than its ports, in the order they first appear."""
+    header, body = subcircuit(netlist, cell)
+    ports = set(header.split()[2:])
+    nets = []
+    for line in body:
+        fields = [field for field in line.split() if "=" not in field]
+        if len(fields) > 2 and fields[0][0] in "Xx":
+            for net in fields[1:-1]:
+                if net not in ports and net not in nets:
+                    nets.append(net)
+    return nets
+
+
+def cold_start(sizes, conditions, kit_path, vdd, point, folder):
+    """Levels of the opamp's inner nets and of the DAC reference line at one corner point, rounded to 10 mV.
+
+    Starts taken at a warmer corner put the tail and the bias cell where Newton's first solve fails at
+    ss -40 C, and the operating point falls back to gmin stepping. Starts from the cold slow corner with
+    high resistors converge at every corner of the sign-off table.
+    """
+    opamp = schematic("opamp", sizes.opamp, "benches")
+    nets = inner_nets(opamp) + list(BENCH_STARTS)
+    probe = lambda net: f"v({net}_s)" if net in BENCH_STARTS else f"v(xduts.{net})"
+    lines = single_copy("* cold start: operating point of one integrator at the cold slow corner", "benches", sizes,
+                        conditions, "Vdd vdd 0 {vdd}")
+    lines += [".control", "op"]
+    lines += [line for net in nets for line in (f"let start_{net} = {probe(net)}", f"echo start_{net} = $&start_{net}")]
+    lines += [".endc", ".end", ""]
+    process, rc, temp = point
+    header = tech.corner_header(kit_path, process, rc, rc, temp, vdd)
+    deck = tech.with_header("\n".join(lines), header, opamp, flat("dac_array", sizes, "benches"))
+    figures = spice.run(deck, folder, expect=[f"start_{net}" for net in nets])
+    return {net: round(figures[f"start_{net}"], 2) for net in nets}
+
+
 def set_code(code, bits):
     """Alter the bank's code sources to a code."""
     return [f"alter vcode{index} dc = {(code >> index) & 1}" for index in range(bits)]
@@ -254,9 +295,10 @@ class Integrator:
     under the band.
     """
 
-    def __init__(self, sizes, conditions):
+    def __init__(self, sizes, conditions, start=None):
         self.sizes = sizes
         self.conditions = conditions
+        self.start = start
         self.vcm_v = conditions.vcm_v
         self.ports = cells.get("opamp").ports(sizes.opamp)
 
@@ -353,18 +395,26 @@ class Integrator:
         lines.append(f".nodeset {start}")
 
         # Start the opamp's own high-impedance nodes near their levels too, because from the outputs alone
-        # gmin stepping can settle on a false point at one sign of the swing. The tail has no start: it sits a
-        # VSG of the input pair over vcm, which moves by a third of a volt over the corners, and a start away
-        # from it fails the first Newton solve and leaves the operating point to gmin stepping, several times slower
+        # gmin stepping can settle on a false point at one sign of the swing. Levels measured at the cold slow
+        # corner start every inner net, the tail too, and the DAC reference line
+        if self.start is not None:
+            node = lambda net: n(net) if net in BENCH_STARTS else f"xdut{tag}.{net}"
+            lines.append(".nodeset " + " ".join(f"v({node(net)})={value:g}" for net, value in self.start.items()))
+            return lines
+
+        # Without measured levels the tail has no start. It sits a VSG of the input pair over vcm, which moves by a
+        # third of a volt over the corners, and a start away from it fails the first Newton solve and leaves the
+        # operating point to gmin stepping, several times slower
         inner = {"cms": self.vcm_v, "cmfb": self.vcm_v + INNER_OFFSET_V, "d1": self.vcm_v + INNER_OFFSET_V,
                  "d2": self.vcm_v + INNER_OFFSET_V}
         lines.append(".nodeset " + " ".join(f"v(xdut{tag}.{name})={value:g}" for name, value in inner.items()))
         return lines
 
 
-def double_injection(title, source, sizes, conditions, voltage, current, analyses, cell="opamp", extra=()):
+def double_injection(title, source, sizes, conditions, voltage, current, analyses, cell="opamp", extra=(),
+                     start=None):
     """Two copies of the integrator in one deck, one probed by voltage and one by current."""
-    integrator = Integrator(sizes, conditions)
+    integrator = Integrator(sizes, conditions, start)
     vcm_v = conditions.vcm_v
     lines = [title, f"* Generated by leida.benches from {source}; do not edit", "",
              "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {vcm_v:g}", f".param vcm_in={vcm_v:g}"]
@@ -379,7 +429,7 @@ DIFFERENTIAL_VOLTAGE = ["Vp lp_v outp_v dc 0 ac 1", "Vn ln_v outn_v dc 0 ac -1"]
 DIFFERENTIAL_CURRENT = ["Vpi lp_i outp_i dc 0", "Vni ln_i outn_i dc 0", "Ipi 0 lp_i dc 0 ac 1", "Ini 0 ln_i dc 0 ac -1"]
 
 
-def middlebrook(voltage, current, prefix, points=20, analyse=True):
+def middlebrook(voltage, current, prefix, points=20, analyse=True, stop="10G"):
     """Loop gain from the two injections, its crossing and margin.
 
     The margin is read from the phase wrapped into -180 to 180 degrees at the crossing, so a crossing
@@ -387,7 +437,7 @@ def middlebrook(voltage, current, prefix, points=20, analyse=True):
     the CMFB loop opened at the load gates has a right-half-plane pole at some corners (the common-mode
     path through the bank and the input pair), and its phase rises from DC before it crosses.
     """
-    return [f"ac dec {points} 1k 10G"] * analyse + [
+    return [f"ac dec {points} 1k {stop}"] * analyse + [
         f"let tv = (1 - ({voltage})) / ({voltage})",
         f"let ti = ({current}) / (1 - ({current}))",
         "let t = (tv * ti - 1) / (tv + ti + 2)",
@@ -419,8 +469,9 @@ def differential_run(prefix, gain_name, details=(), points=20):
     """One AC run of the differential loop, with its DC loop gain and any details.
 
     The AC analysis finds its own operating point, so a separate op before it would only repeat the work.
+    The sweep ends at 1 GHz, well over the crossing. Above it the points only cost time.
     """
-    lines = middlebrook(*DIFFERENTIAL, prefix, points) + OPEN_LOOP + [
+    lines = middlebrook(*DIFFERENTIAL, prefix, points, stop="1G") + OPEN_LOOP + [
         "meas ac feedback_gain find feedbackdb when tdb=0 fall=1",
         "let dc_loop = open_gain + feedback_gain",
         f"echo {gain_name} = $&dc_loop",
@@ -433,11 +484,20 @@ def differential_run(prefix, gain_name, details=(), points=20):
 SHIFTED_POINTS = 5
 
 
-def loopgain_deck(sizes, conditions, source):
-    """Loop gain of the opamp in the first integrator, at bank codes 0 and 31, at swing and off vcm."""
+def loopgain_deck(sizes, conditions, source, start=None):
+    """Loop gain of the opamp in the first integrator, at bank codes 0 and 31, at swing and off vcm.
+
+    start holds the levels from cold_start, which every operating point of the deck begins from.
+    """
     top = 2**sizes.bank.bits - 1
     details = ("echo open_gain_db = $&open_gain", "echo feedback_db = $&feedback_gain")
-    analyses = ["* Bank at code 0, the smallest feedback factor"] + differential_run("", "dc_gain_db", details)
+    analyses = []
+
+    # Converge each operating point a hundred times tighter than the default when the starts are given. At the
+    # default reltol the figures move with the starting values, by up to 0.35 % of UGF and 0.15 deg of margin
+    if start is not None:
+        analyses += ["option reltol=1e-5"]
+    analyses += ["* Bank at code 0, the smallest feedback factor"] + differential_run("", "dc_gain_db", details)
     bits = sizes.bank.bits
     analyses += [f"* Bank at code {top}, the largest feedback factor"] + set_code(top, bits)
     analyses += differential_run("", "dc_gain_db", details) + set_code(0, bits)
@@ -448,7 +508,8 @@ def loopgain_deck(sizes, conditions, source):
             analyses += differential_run(f"{name}_", f"{name}_gain_db", points=SHIFTED_POINTS)
         analyses.append(f"alter {offset} dc = 0")
     return double_injection("* loopgain: opamp loop gain in the first integrator, Middlebrook double injection",
-                            source, sizes, conditions, DIFFERENTIAL_VOLTAGE, DIFFERENTIAL_CURRENT, analyses)
+                            source, sizes, conditions, DIFFERENTIAL_VOLTAGE, DIFFERENTIAL_CURRENT, analyses,
+                            start=start)
 
 
 def cmfb_deck(sizes, conditions, source):

@@ -10,8 +10,8 @@ import pytest
 from tests import conftest
 
 from leida import kit, spice, tech
-from leida.benches import (SERVO_HZ, BreakError, Conditions, break_cmfb, cmfb_deck, loopgain_deck, mismatch_deck,
-                           startup_deck, supply_deck)
+from leida.benches import (SERVO_HZ, BreakError, Conditions, break_cmfb, cmfb_deck, cold_start, inner_nets,
+                           loopgain_deck, mismatch_deck, startup_deck, supply_deck)
 from leida.design import load_design
 from leida.netlist.writer import flat, schematic
 from leida.sizing import opamp as sizing
@@ -493,3 +493,38 @@ def test_integrator_starts_up_from_a_supply_ramp(integrator, point, tmp_path):
           f"{settled['output_cm_v'][0]:.4f} V")
     assert ramp["end_idd_ma"][0] == pytest.approx(settled["idd_ma"][0], rel=0.02)
     assert ramp["end_output_cm_v"][0] == pytest.approx(settled["output_cm_v"][0], abs=0.01)
+
+
+# Starting levels of the loopgain bench
+
+@pytest.mark.kit
+def test_cold_start_levels_start_every_inner_net(tmp_path):
+    sizes = final_sizes()
+    start = cold_start(sizes, conditions(), KIT, 1.62, ("ss", "high", -40), tmp_path / "cold")
+    print(start)
+    assert set(inner_nets(schematic("opamp", sizes.opamp, "test"))) <= set(start)
+    assert {"dref", "vbias"} <= set(start)
+    assert all(value == round(value, 2) for value in start.values())
+    assert 0.9 < start["tail"] < 1.62
+
+    # Check that the deck takes them with the tighter tolerance, and that a deck without them keeps its guesses
+    deck = loopgain_deck(sizes, conditions(), "test", start)
+    assert f"v(xdutv.tail)={start['tail']:g}" in deck and "option reltol=1e-5" in deck
+    plain = loopgain_deck(sizes, conditions(), "test")
+    assert "xdutv.tail" not in plain and "reltol" not in plain
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("point", [("ss", "high", -40), ("ff", "low", 85)])
+def test_cold_start_gives_the_figures_of_the_plain_deck(point, tmp_path):
+    # Run the deck with and without the starts at the coldest and the hottest corner
+    sizes = final_sizes()
+    start = cold_start(sizes, conditions(), KIT, 1.62, ("ss", "high", -40), tmp_path / "cold")
+    expect = ("dc_gain_db", "ugf_mhz", "pm_deg")
+    started = bench(sizes, loopgain_deck(sizes, conditions(), "test", start), tmp_path / "started", expect, point)
+    plain = bench(sizes, loopgain_deck(sizes, conditions(), "test"), tmp_path / "plain", expect, point)
+    tolerance = {"dc_gain_db": dict(abs=0.05, rel=0), "ugf_mhz": dict(rel=0.005), "pm_deg": dict(abs=0.2, rel=0)}
+    for figure in expect:
+        print(f"{figure}: {started[figure]} started, {plain[figure]} plain")
+        for ours, theirs in zip(started[figure], plain[figure]):
+            assert ours == pytest.approx(theirs, **tolerance[figure])

@@ -1,6 +1,7 @@
 """Opamp sizing target tests."""
 
 import copy
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from leida.limits import Limits, opamp_rows
-from leida.records import OpampTargets, RecordError, opamp_targets as read_targets
+from leida.records import LoopRecord, OpampTargets, RecordError, opamp_targets as read_targets
 from leida.system.targets import DC_GAIN_MARGIN_DB, ROW_SOURCE, UGF_MARGIN, TargetsError, from_needs, target_lines
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "frontend.limits.toml"
@@ -139,3 +140,48 @@ def test_targets_at_the_rows_are_accepted(record):
     changed = garble(record, ("opamp_targets", "dc_gain", "target_db"), GAIN_ROW)
     changed = garble(changed, ("opamp_targets", "ugf", "target_hz"), UGF_ROW)
     assert opamp_targets(changed) == OpampTargets(dc_gain_target_db=GAIN_ROW, ugf_target_hz=UGF_ROW)
+
+
+# Reading the whole loop record from its file
+
+def loop_file(tmp_path, record):
+    path = tmp_path / "loop.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def whole_record():
+    return {"scaling": {"abcd": [[1.0, 0.0, 0.0, 0.5726]]}, "tuning": {"low": 0.64, "high": 1.54, "bits": 5},
+            "opamp_targets": from_needs(30.0, 61.7e6, COLUMN, ROWS)}
+
+
+def test_loop_record_reads_its_file(tmp_path):
+    record = LoopRecord.read(loop_file(tmp_path, whole_record()), 3, (GAIN_ROW, UGF_ROW), "leida system case.toml")
+    print(record)
+    assert record.first_coefficient == 0.5726
+    assert record.tuning["bits"] == 5
+    assert record.targets == OpampTargets(dc_gain_target_db=GAIN_TARGET, ugf_target_hz=UGF_TARGET)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda record: record.pop("tuning"), "no tuning range"),
+    (lambda record: record["tuning"].pop("bits"), "no tuning range"),
+    (lambda record: record["scaling"].pop("abcd"), "no scaled first coefficient"),
+    (lambda record: record["scaling"]["abcd"][0].pop(), "no scaled first coefficient"),
+    (lambda record: record.pop("opamp_targets"), "holds no opamp_targets"),
+])
+def test_garbled_loop_file_is_refused(tmp_path, change, words):
+    record = whole_record()
+    change(record)
+    with pytest.raises(RecordError, match=words) as caught:
+        LoopRecord.read(loop_file(tmp_path, record), 3, (GAIN_ROW, UGF_ROW), "leida system case.toml")
+    print(f"refused: {caught.value}")
+    assert "leida system case.toml" in str(caught.value)
+
+
+def test_missing_or_unreadable_loop_file_is_refused(tmp_path):
+    with pytest.raises(RecordError, match="missing, write it with leida system"):
+        LoopRecord.read(tmp_path / "loop.json", 3, (GAIN_ROW, UGF_ROW), "leida system case.toml")
+    (tmp_path / "loop.json").write_text("{not json")
+    with pytest.raises(RecordError, match="not a loop record"):
+        LoopRecord.read(tmp_path / "loop.json", 3, (GAIN_ROW, UGF_ROW), "leida system case.toml")

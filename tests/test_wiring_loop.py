@@ -92,13 +92,14 @@ def test_design_without_wiring_sizes_bare_first(flow):
 @pytest.mark.parametrize("old, new", [({"a": 2e-15}, {"a": 2.2e-15}), ({"a": 2.2e-15}, {"a": 2e-15})])
 def test_move_is_against_the_used_value(old, new):
     change = loop.moves(old, new)["a"]
-    print(f"{old} to {new}: {change:.4f}")
-    assert change == pytest.approx(0.2e-15 / old["a"])
+    print(f"{old} to {new}: {change:+.4f}")
+    assert change == pytest.approx((new["a"] - old["a"]) / old["a"])
 
 
 def test_small_node_moves_against_the_floor():
     assert loop.moves({"a": 1e-18}, {"a": 3e-18})["a"] == pytest.approx(2e-18 / loop.FLOOR_F)
     assert loop.moves({}, {"b": 2e-15})["b"] == pytest.approx(2.0)
+    assert loop.moves({"b": 2e-15}, {})["b"] == pytest.approx(-1.0)
 
 
 def test_totals_count_both_ends():
@@ -119,3 +120,51 @@ def test_garbled_wiring_file_fails(tmp_path, text):
 def test_missing_wiring_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         loop.read(tmp_path / "absent.spice")
+
+
+def test_node_shrinking_past_the_tolerance_takes_another_pass(flow, tmp_path):
+    outputs, used, extractions = flow
+    extractions += [scaled(0.949), scaled(0.948)]
+    loop.run(FakeDesign(start_file(tmp_path, BASE)), outputs, "test")
+    assert len(used) == 2
+
+
+def test_third_pass_sizes_with_the_envelope_of_two_alternating_layouts(flow, tmp_path):
+    outputs, used, extractions = flow
+    first, second = scaled(1.3), [("outp", "d1", 100e-15), ("inp", "vss", 30e-15)]
+    extractions += [first, second, first]
+    loop.run(FakeDesign(start_file(tmp_path, BASE)), outputs, "test")
+    print(f"passes {[path.name for path in used[1:]]}")
+    assert len(used) == 3 and loop.is_envelope(used[2])
+    assert sorted(loop.read(used[2])) == [("d1", "outp", pytest.approx(130e-15)), ("inp", "vss", pytest.approx(30e-15))]
+    assert outputs.wiring.read_bytes() == used[2].read_bytes()
+
+
+def test_start_from_an_envelope_holds_a_layout_under_it(flow, tmp_path):
+    outputs, used, extractions = flow
+    start = tmp_path / "envelope.spice"
+    loop.wiring.write(scaled(1.3), start, "a test")
+    start.write_text(loop.ENVELOPE + "\n" + start.read_text())
+    extractions += [BASE]
+    loop.run(FakeDesign(start), outputs, "test")
+    assert used == [start]
+    assert outputs.wiring.read_bytes() == start.read_bytes()
+
+
+def test_envelope_holds_no_growth_past_it(flow, tmp_path):
+    outputs, used, extractions = flow
+    start = tmp_path / "envelope.spice"
+    loop.wiring.write(BASE, start, "a test")
+    start.write_text(loop.ENVELOPE + "\n" + start.read_text())
+    extractions += [scaled(1.051), scaled(1.051)]
+    loop.run(FakeDesign(start), outputs, "test")
+    assert len(used) == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_envelope_takes_the_larger_of_each_capacitor_in_either_order(order):
+    one = [("a", "b", 1e-15), ("c", "d", 4e-15)]
+    other = [("b", "a", 2e-15), ("c", "e", 3e-15)]
+    found = loop.envelope(*[one, other][::order])
+    print(found)
+    assert found == [("a", "b", 2e-15), ("c", "d", 4e-15), ("c", "e", 3e-15)]

@@ -45,7 +45,7 @@ class BiasChoices:
     core_fraction: float = 1.0
     resistor_model: str = tech.RES_HIGH
     resistor_w_um: float = 0.69
-    mirror_l_um: float = 2.0
+    mirror_l_um: float = 4.0
     mirror_gm_id: float = 10.0
     bleed_w_um: float = 0.42
     bleed_l_um: float = 20.0
@@ -297,7 +297,8 @@ def size_bias(amplifier, design, work, choices=None, log=print, folder=None):
     mirror_w = max(tech.NFET_W_MIN_UM, width_for(cold, core, choices.mirror_l_um, choices.mirror_gm_id))
     log(f"bias: NMOS mirror MBN1, MBN2 and MBO {mirror_w:g} x {choices.mirror_l_um:g} um at gm/ID "
         f"{choices.mirror_gm_id:g} at ss -40 C, where VGS is highest; the length holds the channel-length error "
-        f"between the diode MBN2 and the drains of MBN1 (at bp) and MBO (at ibias)")
+        f"between the diode MBN2 and the drains of MBN1 (at bp) and MBO (at ibias), and the area holds their VT "
+        f"mismatch, which reaches every current of the opamp")
 
     # Bracket the resistor from the tables
     typical_corner = design.limits.typical

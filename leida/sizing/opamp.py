@@ -33,6 +33,7 @@ class Choices:
     l_source_um: float = 1.0
     l_cmfb_um: float = 0.5
     rz_factor: float = 1.0
+    rz_w_um: float = 1.0
     cmfb_ratio: float = 4.0
     sense_ratio: float = 10.0
     sense_cap_f: float = 0.1e-12
@@ -152,7 +153,8 @@ def size(load, choices, corner_hot, corner_cold, folder=None, log=print):
     sense = choices.sense_ratio * load["load_resistor_ohm"]
     passives = []
     for tag, (first, top) in (("1", ("d1", "outp")), ("2", ("d2", "outn"))):
-        passives.append(Passive(f"RZ{tag}", tech.RES_GENERIC, first, f"z{tag}", "", 0.5, generic_po_length(rz)))
+        passives.append(Passive(f"RZ{tag}", tech.RES_GENERIC, first, f"z{tag}", "", choices.rz_w_um,
+                                generic_po_length(rz, choices.rz_w_um)))
         passives.append(Passive(f"CC{tag}", tech.MIM_CAP, f"z{tag}", top, "", side, side))
     passives.append(Passive("RS1", tech.RES_XHIGH, "outp", "cms", "vss", tech.XHIGH_WIDTH_UM, xhigh_po_length(sense)))
     passives.append(Passive("RS2", tech.RES_XHIGH, "outn", "cms", "vss", tech.XHIGH_WIDTH_UM, xhigh_po_length(sense)))
@@ -164,6 +166,8 @@ def size(load, choices, corner_hot, corner_cold, folder=None, log=print):
         f"{zero / 1e6:.1f} MHz in the CMFB loop, ahead of the pole at the load gates")
     log(f"opamp: Rz {rz:.0f} ohm ({choices.rz_factor:g} x (1 + CL/Cc) / gm2) puts the Miller zero on p2, "
         f"Cc drawn {side} x {side} um, sense resistors {sense / 1e3:.0f} kOhm ({choices.sense_ratio:g} x the load)")
+    log(f"opamp: Rz drawn {choices.rz_w_um:g} um wide, because at 0.5 um its mismatch (5.6 % sigma) moved the UGF "
+        f"over mismatch samples as much as the bias mirrors did")
 
     # Predict the unity-gain frequency and phase margin
     predicted_ugf, predicted_pm = predict(gm1, gm2, cc, rz, feedback, c_first, c_load)
