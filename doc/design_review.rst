@@ -465,3 +465,8 @@ After the drift landed, the package, the wiring back-annotation and the run time
      - medium
      - ``leida run`` sizes, draws, extracts the opamp with Magic and sizes again until no node's wiring moves more than 5 % (three passes at most). The router labels every net, so Magic names the schematic's nets. The view ``build/proving/opamp_wiring.spice`` is the wiring of the last sizing, and sign-off holds the committed copy equal to it, so a clean build converges in one pass.
      - ``tests/test_wiring_loop.py`` (one pass at 4.9 %, a second at 5.1 %, three at most, garbled and missing files); ``tests/test_layout_opamp.py``: every net named by Magic; the ``[[rebuilt]]`` item of the wiring file in ``signoff run``. The phase margin after extraction is not mended (see below).
+   * - W1
+     - With the router's new labels, Magic's extraction lists the opamp's devices in another order, so the sign-off's fixed-seed mismatch samples fell on other devices, and ``opamp_unity_gain_frequency_mismatch`` read 99.95 MHz (sample 15) against 102.03 MHz before. The row had been met by chance: over 40 samples at ff_rc_high, 85 C the unity-gain frequency spread 4.7 % (one sigma) about 110 MHz. A sensitivity run on the schematic (a gate offset of one sigma on each device in turn, 0.997 correlation with 40 drawn samples) put 36 % of the variance in the bias cell's NMOS mirror (MBN1, MBN2 and MBO, 3.04 x 2 um), 26 % in the nulling resistors (res_generic_po 0.5 x 9.2 um, 5.6 % sigma each) and 26 % in the bias diode MB, and under 0.2 % in the input pair, loads, second stage and CMFB.
+     - high
+     - The bias cell's NMOS mirror is 4 um long at the same gm/ID, four times the area, and Rz is drawn 1 um wide at the same value. The sizing's schematic sigma fell from 4.34 % to about 3.1 % with no extra current.
+     - ``opamp_unity_gain_frequency_mismatch`` in ``signoff run``: 102.59 MHz at worst (sample 32). The sizing that followed took more current, because its first pass landed closer to the phase-margin floor and made no saving pass (see below).

@@ -291,7 +291,7 @@ The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_
 
 ``tests/test_opamp.py`` moves the servo's corner tenfold and finds every row figure the same, ties the off units' plates to vcm instead and finds the phase margin falling (82.3 to 61.9 degrees at tt, 27 C for its first-pass sizing, 2026-12-20), and checks that code 31 has the larger feedback factor. It also breaks the loop at the outputs with an inductor and a capacitor, while each output pin keeps a replica of its load, and the LC break agrees with the probe within 1.1 % and 1.2 degrees (131.2 MHz and 83.5 degrees against 129.8 MHz and 82.3 degrees, same run). Without the replica, the opamp drives nothing at the break, and for an earlier first-pass sizing the LC break read 131.5 MHz and 100.9 degrees where the probe read 116.1 MHz and 77.0 degrees. The one-copy deck of the ``mismatch`` bench reads the probe's figures to the printed digits (129.844 and 143.871 MHz, 82.29 and 79.55 degrees at codes 0 and 31).
 
-.. list-table:: Opamp of the proving case (``leida run designs/proving.toml`` inside ``make run``, 2026-12-20, five passes, widths in whole fingers of their rows)
+.. list-table:: Opamp of the proving case (``leida run designs/proving.toml`` inside ``make run``, 2026-12-21, widths in whole fingers of their rows)
    :header-rows: 1
 
    * - Device
@@ -300,60 +300,60 @@ The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_
      - Current by design
    * - M1, M2 (input pair)
      - pfet_01v8_lvt
-     - 322.08 x 1, 16
-     - 96.8 uA each
+     - 340 x 1, 16
+     - 102.2 uA each
    * - MT (tail)
      - pfet_01v8
-     - 117.8 x 1, 19
-     - 194 uA
+     - 124 x 1, 20
+     - 204 uA
    * - M3, M4 (first-stage loads)
      - nfet_01v8
-     - 28.98 x 1, 18
-     - 96.8 uA each
+     - 28.98 x 1, 6
+     - 102.2 uA each
    * - M5, M6 (second stage, gm/ID 15)
      - nfet_01v8
-     - 71.76 x 0.3, 12
-     - 232 uA each
+     - 99.48 x 0.3, 12
+     - 321 uA each
    * - M7, M8 (second-stage loads)
      - pfet_01v8
-     - 142.6 x 1, 23
-     - 232 uA each
+     - 198.4 x 1, 32
+     - 321 uA each
    * - MB (bias diode)
      - pfet_01v8
      - 6.2 x 1, 1
      - 10 uA
    * - MCT, M9, M10 (CMFB tail and pair)
      - pfet_01v8, pfet_01v8_lvt
-     - 55.8 x 1, 9 and 41.84 x 0.5, 4
-     - 90 uA
+     - 86.8 x 1, 14 and 62.76 x 0.5, 4
+     - 135 uA
    * - M11, M12 (CMFB diodes)
      - nfet_01v8
-     - 12.88 x 1, 8
-     - 45 uA each
+     - 19.32 x 1, 4
+     - 67.5 uA each
    * - MBP1, MBP2 (bias core, K = 8)
      - pfet_01v8_lvt
-     - 39.04 x 1, 4 and 312.32 x 1, 32
+     - 38.52 x 1, 4 and 308.16 x 1, 32
      - 10 uA each
    * - MBN1, MBN2, MBO (bias mirror and output)
      - nfet_01v8
-     - 3.04 x 2, 2
+     - 6.2 x 4, 2
      - 10 uA each
    * - MBS1, MBS2, MBS3 (start-up)
      - pfet_01v8, nfet_01v8
-     - 0.42 x 20, 3.04 x 2, 1 x 0.5
+     - 0.42 x 20, 6.2 x 4, 1 x 0.5
      - 0.35 uA bleed
    * - RB (bias resistor)
      - res_high_po
-     - 0.69 x 27.1
-     - 13.29 kOhm
+     - 0.69 x 27.46
+     - 13.46 kOhm
    * - CC1, CC2 (Miller)
      - cap_mim_m3_1
-     - 21.5 x 21.5
-     - 0.924 pF
+     - 21.64 x 21.64
+     - 0.937 pF
    * - RZ1, RZ2 (nulling)
      - res_generic_po
-     - 0.5 x 9.22
-     - 888 ohm
+     - 1 x 13.28
+     - 640 ohm
    * - RS1, RS2 and CS1, CS2 (CM sense)
      - res_xhigh_po, cap_mim_m3_1
      - 0.35 x 27.18, 7.08 x 7.08
