@@ -8,8 +8,7 @@ DESIGN ?= designs/proving.toml
 BUILT := build/proving
 
 # Kit tests in two halves of about equal time, run side by side
-KIT_HALF := tests/test_opamp.py tests/test_bias.py tests/test_reference_noise.py tests/test_dac_mc_bench.py \
-	tests/test_gmid.py tests/test_kit.py tests/test_spice.py
+KIT_HALF := tests/test_opamp.py tests/test_spice.py
 
 .PHONY: run test test-unit test-kit setup size netlist layout system bench views signoff clean
 

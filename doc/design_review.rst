@@ -470,3 +470,5 @@ After the drift landed, the package, the wiring back-annotation and the run time
      - high
      - The bias cell's NMOS mirror is 4 um long at the same gm/ID, four times the area, and Rz is drawn 1 um wide at the same value. The sizing's schematic sigma fell from 4.34 % to about 3.1 % with no extra current.
      - ``opamp_unity_gain_frequency_mismatch`` in ``signoff run``: 102.59 MHz at worst (sample 32). The sizing that followed took more current, because its first pass landed closer to the phase-margin floor and made no saving pass (see below).
+
+Two targets of this review are not met. The phase margin after extraction stays under the 58 to 68 degrees that the sizing aims for: 57.2 degrees at ff_rc_low, 85 C (57.4 with the drift), where the sizing's schematic with the wiring file read 58.5. The schematic carries the wiring between nets, but it writes no drain and source areas, so ngspice gives its transistors no junction capacitance, while the extraction gives every finger its own (the input pair's fingers 2.9 to 5.8 um² of drain). Writing the drawn areas into the schematic, or holding the sizing's floor a measured margin higher, would close the gap. The opamp's supply current also rose, from 0.757 to 0.993 mA at tt, 27 C, after the mismatch repair (W1): the sizing's first held pass landed under the 2 degrees of margin that a saving pass needs, so the second stage kept 321 uA a side, and the wider source row that followed widened the opamp from 183 to 235 um.

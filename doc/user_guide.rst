@@ -380,7 +380,7 @@ The sense capacitors put a zero at 8 MHz in the CMFB loop. Without them, and wit
      - 20 kOhm
      - res_xhigh_po, 0.35 x 2.78 um
 
-.. list-table:: Opamp in the first integrator at each point, worst of bank codes 0 and 31 (``signoff run signoff/frontend.toml -v`` on the extracted opamp, this machine, 2026-12-20)
+.. list-table:: Opamp in the first integrator at each point, worst of bank codes 0 and 31 (``signoff run signoff/frontend.toml -v`` on the extracted opamp, this machine, 2026-12-21, commit d0a290f)
    :header-rows: 1
 
    * - Point
@@ -392,131 +392,131 @@ The sense capacitors put a zero at 8 MHz in the CMFB loop. Without them, and wit
      - CMFB PM (deg)
      - Current (mA)
    * - tt, -40 C
-     - 67.5
-     - 63.9
-     - 67.7
-     - 138.8
-     - 66.1
-     - 58.4
-     - 0.637
-   * - tt, 27 C
-     - 66.2
-     - 61.9
+     - 67.4
+     - 63.3
+     - 67.3
+     - 140.1
      - 66.5
-     - 132.4
-     - 64.3
-     - 59.3
-     - 0.757
+     - 63.4
+     - 0.841
+   * - tt, 27 C
+     - 66.3
+     - 61.2
+     - 66.1
+     - 132.3
+     - 64.7
+     - 63.9
+     - 0.993
    * - tt, 85 C
-     - 64.9
-     - 60.2
-     - 65.5
-     - 124.5
-     - 62.5
-     - 59.4
-     - 0.822
+     - 65.1
+     - 59.2
+     - 64.8
+     - 124.1
+     - 62.7
+     - 63.8
+     - 1.074
    * - ss rc high, -40 C
      - 67.9
-     - 64.3
-     - 68.0
-     - 125.2
-     - 72.0
-     - 62.7
-     - 0.547
+     - 63.9
+     - 67.8
+     - 121.9
+     - 72.5
+     - 66.4
+     - 0.724
    * - ss rc high, 27 C
      - 67.0
-     - 62.5
-     - 67.1
-     - 120.8
-     - 70.0
-     - 64.1
-     - 0.648
+     - 62.0
+     - 66.9
+     - 115.6
+     - 70.7
+     - 67.6
+     - 0.852
    * - ss rc high, 85 C
+     - 66.2
+     - 60.4
      - 66.0
-     - 61.0
-     - 66.3
-     - 114.1
-     - 67.8
-     - 64.3
-     - 0.703
+     - 109.0
+     - 68.5
+     - 67.4
+     - 0.920
    * - ss rc low, -40 C
      - 67.9
-     - 64.3
-     - 68.4
-     - 165.5
-     - 61.2
-     - 49.8
-     - 0.734
+     - 63.4
+     - 67.8
+     - 168.3
+     - 61.5
+     - 55.6
+     - 0.973
    * - ss rc low, 27 C
+     - 66.8
+     - 61.2
      - 66.7
-     - 62.2
-     - 67.3
-     - 158.0
-     - 59.0
-     - 52.4
-     - 0.878
+     - 158.9
+     - 59.3
+     - 58.0
+     - 1.158
    * - ss rc low, 85 C
+     - 65.8
+     - 59.2
      - 65.6
-     - 60.4
-     - 66.5
-     - 149.3
-     - 57.1
-     - 52.7
-     - 0.958
+     - 149.7
+     - 57.2
+     - 58.1
+     - 1.257
    * - ff rc high, -40 C
      - 66.9
-     - 63.4
-     - 66.9
+     - 63.0
+     - 66.7
      - 119.2
-     - 71.1
-     - 64.4
-     - 0.568
+     - 71.7
+     - 68.5
+     - 0.747
    * - ff rc high, 27 C
-     - 65.5
-     - 61.3
-     - 65.5
-     - 113.6
-     - 69.5
-     - 65.1
-     - 0.673
+     - 65.6
+     - 60.8
+     - 65.3
+     - 112.1
+     - 70.1
+     - 68.8
+     - 0.879
    * - ff rc high, 85 C
-     - 63.6
-     - 59.5
-     - 64.1
-     - 107.0
-     - 68.0
-     - 65.5
-     - 0.730
+     - 63.9
+     - 58.6
+     - 63.4
+     - 105.3
+     - 68.3
+     - 68.7
+     - 0.949
    * - ff rc low, -40 C
-     - 66.8
-     - 63.3
-     - 67.1
-     - 159.2
-     - 59.9
-     - 54.1
-     - 0.767
+     - 66.7
+     - 62.5
+     - 66.6
+     - 164.4
+     - 60.6
+     - 60.0
+     - 1.011
    * - ff rc low, 27 C
-     - 65.1
-     - 61.0
-     - 65.7
-     - 151.3
-     - 58.2
-     - 54.9
-     - 0.915
+     - 65.2
+     - 59.9
+     - 64.9
+     - 154.6
+     - 58.8
+     - 60.4
+     - 1.200
    * - ff rc low, 85 C
+     - 63.3
+     - 57.6
      - 63.1
-     - 59.2
-     - 64.5
-     - 141.5
-     - 56.8
-     - 55.8
-     - 0.998
+     - 144.5
+     - 57.2
+     - 60.8
+     - 1.303
 
-Every row holds at every point on the extracted opamp. The DC loop gain and the gain at swing are least at ff_rc_low, 85 C (63.1 and 59.2 dB), the gain off vcm at ff_rc_high, 85 C (64.1 dB), the UGF at ff_rc_high, 85 C (107.0 MHz), the phase margin at ff_rc_low, 85 C (56.8 degrees) and the CMFB phase margin at ss_rc_low, -40 C (49.8 degrees). The sign-off header holds res_xhigh_po flat, so the ``drift`` and ``cmfb`` benches repeat the -40 and 85 C points with the input and sense resistors drifting (see Drift and mismatch).
+Every row holds at every point on the extracted opamp. The DC loop gain, the gain at swing and the gain off vcm are least at ff_rc_low, 85 C (63.3, 57.6 and 63.1 dB), the UGF at ff_rc_high, 85 C (105.3 MHz), the phase margin at ff_rc_low, 85 C (57.2 degrees) and the CMFB phase margin at ss_rc_low, -40 C (55.6 degrees). The sign-off header holds res_xhigh_po flat, so the ``drift`` and ``cmfb`` benches repeat the -40 and 85 C points with the input and sense resistors drifting (see Drift and mismatch).
 
-The sizing's own two-stage prediction for the final sizing is 133.9 MHz and 79.3 degrees at ss, 85 C with the bank at code 0. It counts neither the wiring nor the pole at the first-stage output that the wiring moves in, so it reads the phase margin far too high, and the sizing trusts only its benches.
+The sizing's own two-stage prediction for the final sizing is 137.4 MHz and 78.6 degrees at ss, 85 C with the bank at code 0. It counts neither the wiring nor the pole at the first-stage output that the wiring moves in, so it reads the phase margin far too high, and the sizing trusts only its benches.
 
-The opamp with its bias cell draws 0.757 mA at tt, 27 C and 0.547 to 0.998 mA over the 15 points (``supply`` on the extracted opamp, same run), so it misses the architecture's 0.5 mA share at every point. The extracted current now agrees with the schematic, because the schematic writes the drawn fingers (see the design review, F1). The wiring of the drawn opamp is what costs the current. The sizing's first pass read a UGF of 91.6 MHz at ff_rc_high, 85 C, and then the CMFB phase margin was short twice (36.2 and 43.9 degrees), so gm1 rose and the CMFB current rose to 90 uA. The pass that held took 0.94 mA by design, and the first saving pass (the second pole moved in by 0.75) brought the second stage from 309 to 232 uA a side, after which the worst phase margin (58.6 degrees) left no room for another.
+The opamp with its bias cell draws 0.993 mA at tt, 27 C and 0.724 to 1.303 mA over the 15 points (``supply`` on the extracted opamp, same run), so it misses the architecture's 0.5 mA share at every point, and it draws more than the 0.757 mA of the sizing of 2026-12-20. The extracted current agrees with the schematic, because the schematic writes the drawn fingers (see the design review, F1). The wiring of the drawn opamp is what costs the current. The sizing's first pass read a UGF of 89.2 MHz at ff_rc_high, 85 C, and then the CMFB phase margin was short three times (36.5, 42.0 and 49.9 degrees), so gm1 rose and the CMFB current rose to 135 uA. The pass that held left the worst phase margin at 58.5 degrees, under the 2 degrees over the band's floor that a saving pass needs, so the second stage kept 321 uA a side where the earlier sizing had saved down to 232 uA. The earlier sizing reached its first held pass 1.9 degrees higher. The bias cell's longer mirror moved RB to 13.46 kOhm and the first pass's UGF from 91.6 to 89.2 MHz, so gm1 was raised further, and the larger source row that followed widened the drawn opamp from 183 to 235 um and added 250 fF of wiring (``make run`` of 2026-12-21).
 
 Drift and mismatch
 ~~~~~~~~~~~~~~~~~~
@@ -559,7 +559,7 @@ Before the sizing verifies a pass, it rounds every transistor's width to whole f
 
 The floors, bottom first, are the second stage, the loads, the compensation (both Rz and Cc), the input pair, the CMFB pair, the PMOS sources, the sense network, and two floors of the bias cell. Each floor is centred on the cell's vertical axis, with a routing channel under, between and over the floors. The router (``leida/layout/router.py``) gives each bus a metal3 stub out to a metal4 track of its net in the channel it faces, and joins a net's tracks in several channels on a metal3 trunk just clear of the floors beside it. The differential nets (``inp`` and ``inn``, ``d1`` and ``d2``, ``outp`` and ``outn``, ``z1`` and ``z2``) are routed as mirror images about the axis, stubs, tracks and trunks alike. ``vdd`` and ``vss`` take stubs, tracks and trunks three times as wide, with three cuts at every via. Every net is labelled on metal4 in the top cell at its lowest track, so that an extraction names the inner nets as the schematic does. Only the ports have a pin shape under their label.
 
-The drawn opamp of the proving case is 183.20 x 313.21 um (57380 um², ``build/proving/opamp.md`` of the run of 2026-12-20, and ``opamp.area_um2`` in ``signoff run``). Most of it is channels and the long mirror rows, and a denser floor plan is left for later. ``leida layout`` writes ``build/NAME/opamp.md``, which lists the floors, each row's unit order and the current that each kind of wire carries against the kit's average-current limit at a junction temperature of 90 C (from the sky130_fd_sc_hd technology LEF, so it covers 85 C). It also draws the layout into ``build/NAME/gds/opamp.png`` with KLayout. You can draw any GDS the same way::
+The drawn opamp of the proving case is 234.56 x 325.46 um (76340 um², ``build/proving/opamp.md`` of the run of 2026-12-21, and ``opamp.area_um2`` in ``signoff run``). Most of it is channels and the long mirror rows, and a denser floor plan is left for later. ``leida layout`` writes ``build/NAME/opamp.md``, which lists the floors, each row's unit order and the current that each kind of wire carries against the kit's average-current limit at a junction temperature of 90 C (from the sky130_fd_sc_hd technology LEF, so it covers 85 C). It also draws the layout into ``build/NAME/gds/opamp.png`` with KLayout. You can draw any GDS the same way::
 
    python3 -c "from leida.layout.render import render; render('build/proving/gds/opamp.gds', 'opamp.png')"
 
@@ -811,7 +811,7 @@ Corners, temperatures and rows are read once. The design file names its specific
 Sign-off results
 ----------------
 
-.. list-table:: ``signoff run signoff/frontend.toml -v`` on this machine, 2026-12-20
+.. list-table:: ``signoff run signoff/frontend.toml -v`` on this machine, 2026-12-21, on the build of commit d0a290f
    :header-rows: 1
 
    * - Check
@@ -821,27 +821,29 @@ Sign-off results
    * - LVS
      - ``dac_unit``: 3 devices and 6 ports match; ``dac_array``: 162 devices and 18 ports match; ``opamp``: 32 devices and 7 ports match
    * - Extraction
-     - 7.2 fF of wiring in ``dac_unit``, 744 fF in ``dac_array``, 2156 fF in ``opamp``
+     - 7.2 fF of wiring in ``dac_unit``, 744 fF in ``dac_array``, 2407 fF in ``opamp``
+   * - Committed views
+     - netlists, bench decks and the opamp's wiring file equal the built ones (9 of 9)
    * - Opamp rows on the extracted opamp
-     - DC gain at least 63.1 dB, at swing 59.2 dB, off vcm 64.1 dB (limits 55 dB); UGF at least 107.0 MHz (100 MHz); phase margin at least 56.8 degrees (55); CMFB phase margin at least 49.8 degrees (45)
+     - DC gain at least 63.3 dB, at swing 57.6 dB, off vcm 63.1 dB (limits 55 dB); UGF at least 105.3 MHz (100 MHz); phase margin at least 57.2 degrees (55); CMFB phase margin at least 55.6 degrees (45)
    * - Drift rows at -40 and 85 C
-     - DC gain at least 63.5 dB, at swing 60.2 dB, off vcm 65.0 dB; UGF at least 110.6 MHz; phase margin at least 57.1 degrees; CMFB phase margin at least 49.8 degrees
+     - DC gain at least 63.6 dB, at swing 58.4 dB, off vcm 64.0 dB; UGF at least 108.5 MHz; phase margin at least 57.4 degrees; CMFB phase margin at least 55.6 degrees
    * - Mismatch rows, 40 samples each
-     - UGF at least 102.0 MHz at ff_rc_high, 85 C (sample 29); phase margin at least 55.9 degrees at ff_rc_low, 85 C (sample 24)
+     - UGF at least 102.6 MHz at ff_rc_high, 85 C (sample 32); phase margin at least 56.4 degrees at ff_rc_low, 85 C (sample 32)
    * - ``frontend_current`` (stretch)
-     - 0.547 to 0.998 mA, the opamp alone (limit 1.5 mA)
+     - 0.724 to 1.303 mA, the opamp alone (limit 1.5 mA)
    * - ``dac_unit_sigma``
      - 0.407 % over 40 samples (limit 0.5 %)
    * - ``dac_max_unit_error``
      - 1.074 % at most, in sample 22 (limit 2 %)
    * - Area (bounding box)
-     - ``dac_unit`` 61.9 um², ``dac_array`` 5879 um² with its buses, ``opamp`` 57380 um²
+     - ``dac_unit`` 61.9 um², ``dac_array`` 5879 um² with its buses, ``opamp`` 76340 um²
    * - Faults
-     - all six entries caught; with Cc halved in both views the phase margin fell to 27.6 degrees at ff_rc_low, 85 C
+     - all six entries caught; with Cc halved in both views the phase margin fell to 26.8 degrees at ff_rc_low, 85 C
 
 Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` on this machine (2026-12-20) gave 0.341 %, which is the computed 0.348 % within the sampling error, so the 0.407 % of 40 samples is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value.
 
-The mismatch rows are met with little to spare: the unity-gain frequency's least sample sits 2 % over its row and the phase margin's 1.6 % over its row. The run ends ``SIGNOFF OPEN``, because the loop rows have no bench yet, and the ``tool:`` row on ``signoff/pending`` says that the header's res_xhigh_po is flat. ``frontend_area`` is not measured until the first stage is drawn whole.
+The mismatch rows are met with little to spare: the unity-gain frequency's least sample sits 2.6 % over its row and the phase margin's 2.5 % over its row. Over 40 samples at ff_rc_high, 85 C the unity-gain frequency spreads about 3 % (one sigma) about 108.5 MHz, after the bias cell's NMOS mirror went to 4 um and Rz to 1 um wide (the design review, W1). The run ends ``SIGNOFF OPEN``, because the loop rows have no bench yet, and the ``tool:`` row on ``signoff/pending`` says that the header's res_xhigh_po is flat. ``frontend_area`` is not measured until the first stage is drawn whole.
 
 Planted faults
 ~~~~~~~~~~~~~~

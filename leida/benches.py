@@ -54,7 +54,7 @@ def write_benches(sizes, conditions, folder, source, start=None):
         for name, text in (("loopgain.sp", loopgain_deck(sizes, conditions, source, start)),
                            ("cmfb.sp", cmfb_deck(sizes, conditions, source)),
                            ("supply.sp", supply_deck(sizes, conditions, source)),
-                           ("mismatch.sp", mismatch_deck(sizes, conditions, source))):
+                           ("mismatch.sp", mismatch_deck(sizes, conditions, source, start))):
             path = folder / name
             path.write_text(text)
             written.append(path)
@@ -537,14 +537,15 @@ def single_copy(title, source, sizes, conditions, supply):
     return lines + integrator.shared() + [""] + integrator.copy("s") + ["Vps lp_s outp_s 0", "Vns ln_s outn_s 0", ""]
 
 
-def mismatch_deck(sizes, conditions, source):
+def mismatch_deck(sizes, conditions, source, start=None):
     """Loop gain of one copy of the integrator, both injections in turn, at bank codes 0 and 31.
 
     A mismatch sample draws every device of a deck afresh, so the two copies of the double-injection
     deck would be two different opamps. Here one copy carries both probes, and the voltage and the
-    current injection run one after the other, so both see the same sample.
+    current injection run one after the other, so both see the same sample. start holds the levels from
+    cold_start, as in the loopgain deck.
     """
-    integrator = Integrator(sizes, conditions)
+    integrator = Integrator(sizes, conditions, start)
     vcm_v = conditions.vcm_v
     top = 2**sizes.bank.bits - 1
     lines = ["* mismatch: opamp loop gain in one copy of the first integrator, both injections in turn",
@@ -555,15 +556,17 @@ def mismatch_deck(sizes, conditions, source):
               "Vp lp_s outp_s dc 0 ac 1", "Vn ln_s outn_s dc 0 ac -1",
               "Ip 0 lp_s dc 0 ac 0", "In 0 ln_s dc 0 ac 0"]
     lines += integrator.copy("s") + ["", ".control"]
+    if start is not None:
+        lines.append("option reltol=1e-5")
     runs = 0
     for code in (0, top):
         voltage, current = f"ac{runs + 1}", f"ac{runs + 2}"
         runs += 2
         lines += [f"* Bank at code {code}"] + set_code(code, sizes.bank.bits)
         lines += ["alter vp acmag = 1", "alter vn acmag = -1", "alter ip acmag = 0", "alter in acmag = 0",
-                  "ac dec 20 1k 10G",
+                  "ac dec 20 1k 1G",
                   "alter vp acmag = 0", "alter vn acmag = 0", "alter ip acmag = 1", "alter in acmag = -1",
-                  "ac dec 20 1k 10G"]
+                  "ac dec 20 1k 1G"]
         lines += middlebrook(f"({voltage}.v(lp_s) - {voltage}.v(ln_s)) / 2",
                              f"({current}.i(vp) - {current}.i(vn)) / 2", "", analyse=False)
     lines += [".endc", ".end", ""]

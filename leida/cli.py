@@ -16,8 +16,11 @@ def log(message):
     print(message, flush=True)
 
 
-def run_step(step, design, source):
-    """Run one step, or every step for run, into a staging copy of the design's folder."""
+def run_step(step, design, source, cells=None):
+    """Run one step, or every step for run, into a staging copy of the design's folder.
+
+    cells names the cells that the layout step draws, every drawn cell when None.
+    """
     # Import the steps here, because KLayout and Matplotlib take a second to load and check needs neither
     from leida.flow import layout as layout_step
     from leida.flow import netlist as netlist_step
@@ -38,7 +41,7 @@ def run_step(step, design, source):
             if step == "netlist":
                 netlist_step.write(sizes, design, outputs, source, log)
             else:
-                layout_step.build(sizes, design, outputs, source, log)
+                layout_step.build(sizes, design, outputs, source, log, cells)
     log(f"{step}: outputs in {final.root}")
 
 
@@ -47,7 +50,14 @@ def main(argv=None):
     parser.add_argument("step", choices=STEPS)
     parser.add_argument("design", help="design file, such as designs/proving.toml")
     parser.add_argument("--jobs", help=f"most workers of any pool (default ${jobs.VARIABLE} or every core)")
+    parser.add_argument("--cells", help="comma-separated cells that layout draws again, the others kept as built")
     args = parser.parse_args(argv)
+    cells = None
+    if args.cells is not None:
+        cells = [name for name in args.cells.split(",") if name]
+        if args.step != "layout" or not cells:
+            print("leida: --cells names one or more cells, and only for the layout step", file=sys.stderr)
+            return 2
 
     # Check everything that the file decides before anything is written
     try:
@@ -70,7 +80,7 @@ def main(argv=None):
             from leida.system import benchmark
             benchmark.run(design, log)
         else:
-            run_step(args.step, design, args.design)
+            run_step(args.step, design, args.design, cells)
     except (RuntimeError, ValueError, FileNotFoundError) as error:
         print(f"leida: {error}", file=sys.stderr)
         return 1

@@ -212,3 +212,15 @@ def test_leaf_with_a_missing_generator_fails(tmp_path):
     leaf = Leaf("nothing", CASES / "no_such_leaf.tcl", {"length": 1.0})
     with pytest.raises(LeafError, match="generator .*no_such_leaf.tcl missing"):
         build_leaves([leaf], conftest.KIT, tmp_path, "tests", log=print)
+
+
+def test_layout_draws_only_the_cells_named():
+    from leida.flow.layout import drawn, leaves_of
+
+    sizes = proving_sizes()
+    print([cell.name for cell, _ in drawn(sizes, ["dac_array"])])
+    assert [cell.name for cell, _ in drawn(sizes, ["dac_array"])] == ["dac_array"]
+    assert {leaf.name for leaf in leaves_of(sizes, ["dac_unit"])} == {"dac_unit"}
+    assert len(drawn(sizes)) == len(drawn(sizes, [cell.name for cell, _ in drawn(sizes)]))
+    with pytest.raises(CellError, match="no drawn cell named nokit_cell"):
+        drawn(sizes, ["dac_unit", "nokit_cell"])

@@ -25,13 +25,13 @@ LOOP_RECORD = ('{"scaling": {"abcd": [[1.0, 0.0, 0.0, 0.5, -0.5]]}, "tuning": {"
                '"opamp_targets": {"dc_gain": {"target_db": 57.0}, "ugf": {"target_hz": 115e6}}}\n')
 
 
-def run_cli(tmp_path, text, step="size"):
+def run_cli(tmp_path, text, step="size", extra=()):
     design = tmp_path / "designs/case.toml"
     design.parent.mkdir(parents=True, exist_ok=True)
     design.write_text(text)
     conftest.copy_beside(design)
     env = {"PYTHONPATH": str(ROOT), "PATH": os.environ["PATH"], "PDK_ROOT": str(conftest.KIT.parent)}
-    return subprocess.run([sys.executable, "-m", "leida.cli", step, "designs/case.toml"],
+    return subprocess.run([sys.executable, "-m", "leida.cli", step, "designs/case.toml", *extra],
                           cwd=tmp_path, env=env, capture_output=True, text=True)
 
 
@@ -57,6 +57,15 @@ def test_out_of_range_field_is_named(tmp_path):
     result = run_cli(tmp_path, proving().replace("vdd_max = 1.98", "vdd_max = 1.99"), step="run")
     assert result.returncode == 2
     assert "supply.vdd_max" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("step, cells", [("netlist", "opamp"), ("run", "opamp"), ("layout", ","), ("layout", "")])
+def test_cells_only_name_cells_of_the_layout_step(tmp_path, step, cells):
+    result = run_cli(tmp_path, proving(), step=step, extra=("--cells", cells))
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "--cells names one or more cells, and only for the layout step" in result.stderr
     assert not (tmp_path / "build").exists()
 
 

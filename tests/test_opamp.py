@@ -512,6 +512,8 @@ def test_cold_start_levels_start_every_inner_net(tmp_path):
     assert f"v(xdutv.tail)={start['tail']:g}" in deck and "option reltol=1e-5" in deck
     plain = loopgain_deck(sizes, conditions(), "test")
     assert "xdutv.tail" not in plain and "reltol" not in plain
+    single = mismatch_deck(sizes, conditions(), "test", start)
+    assert f"v(xduts.tail)={start['tail']:g}" in single and "option reltol=1e-5" in single
 
 
 @pytest.mark.kit
@@ -526,5 +528,15 @@ def test_cold_start_gives_the_figures_of_the_plain_deck(point, tmp_path):
     tolerance = {"dc_gain_db": dict(abs=0.05, rel=0), "ugf_mhz": dict(rel=0.005), "pm_deg": dict(abs=0.2, rel=0)}
     for figure in expect:
         print(f"{figure}: {started[figure]} started, {plain[figure]} plain")
+        for ours, theirs in zip(started[figure], plain[figure]):
+            assert ours == pytest.approx(theirs, **tolerance[figure])
+
+    # Check the one-copy deck of the mismatch bench the same way
+    expect = ("ugf_mhz", "pm_deg")
+    started = bench(sizes, mismatch_deck(sizes, conditions(), "test", start), tmp_path / "single_started", expect,
+                    point)
+    plain = bench(sizes, mismatch_deck(sizes, conditions(), "test"), tmp_path / "single_plain", expect, point)
+    for figure in expect:
+        print(f"one copy {figure}: {started[figure]} started, {plain[figure]} plain")
         for ours, theirs in zip(started[figure], plain[figure]):
             assert ours == pytest.approx(theirs, **tolerance[figure])

@@ -12,15 +12,22 @@ from leida.layout.render import render
 from leida.layout.tiler import Tiler, read_leaf
 
 
-def drawn(sizes):
-    """Every drawn cell that the sizes hold, with its part of them."""
-    return [(cell, part) for cell, part in cells.present(sizes) if cell.drawn]
+def drawn(sizes, names=None):
+    """Every drawn cell that the sizes hold, or those named, with its part of them."""
+    found = [(cell, part) for cell, part in cells.present(sizes) if cell.drawn]
+    if names is None:
+        return found
+    unknown = sorted(set(names) - {cell.name for cell, _ in found})
+    if unknown:
+        raise CellError(f"no drawn cell named {', '.join(unknown)} in the sizes, which draw "
+                        f"{', '.join(cell.name for cell, _ in found)}")
+    return [(cell, part) for cell, part in found if cell.name in names]
 
 
-def leaves_of(sizes):
-    """The leaves of every drawn cell, each once."""
+def leaves_of(sizes, names=None):
+    """The leaves of every drawn cell, or of those named, each once."""
     leaves = {}
-    for cell, part in drawn(sizes):
+    for cell, part in drawn(sizes, names):
         for leaf in cell.leaves(part):
             if leaf.name in leaves and leaves[leaf.name] != leaf:
                 raise CellError(f"leaf {leaf.name} of {cell.name} is drawn elsewhere with other parameters")
@@ -28,12 +35,15 @@ def leaves_of(sizes):
     return list(leaves.values())
 
 
-def build(sizes, design, outputs, source, log=print):
-    """Draw the leaves, tile every array and write each drawn cell's GDS and datasheet."""
-    paths = build_leaves(leaves_of(sizes), design.kit_path, outputs.leaf, source, log)
+def build(sizes, design, outputs, source, log=print, names=None):
+    """Draw the leaves, tile every array and write each drawn cell's GDS and datasheet.
+
+    names limits the drawing to those cells, and every other cell keeps what was built before.
+    """
+    paths = build_leaves(leaves_of(sizes, names), design.kit_path, outputs.leaf, source, log)
     outputs.gds.mkdir(parents=True, exist_ok=True)
     written = {}
-    for cell, part in drawn(sizes):
+    for cell, part in drawn(sizes, names):
         target = outputs.gds / f"{cell.name}.gds"
 
         # Copy a single-leaf cell as drawn
