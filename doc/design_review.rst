@@ -465,6 +465,16 @@ After the drift landed, the package, the wiring back-annotation and the run time
      - medium
      - ``leida run`` sizes, draws, extracts the opamp with Magic and sizes again until no node's wiring moves more than 5 % (three passes at most). The router labels every net, so Magic names the schematic's nets. The view ``build/proving/opamp_wiring.spice`` is the wiring of the last sizing, and sign-off holds the committed copy equal to it, so a clean build converges in one pass.
      - ``tests/test_wiring_loop.py`` (one pass at 4.9 %, a second at 5.1 %, three at most, garbled and missing files); ``tests/test_layout_opamp.py``: every net named by Magic; the ``[[rebuilt]]`` item of the wiring file in ``signoff run``. The phase margin after extraction is not mended (see below).
+   * - T5
+     - CI took 31 min 57 s on two cores before the stage, noise, loop and transient benches, and one loopgain run on the extracted opamp took 59 s at ss_rc_high, -40 C, where dynamic gmin stepping failed.
+     - high
+     - The tail's fixed start went earlier (F4). The committed loopgain and mismatch decks now start every inner net of the opamp and the DAC reference line from one operating point of the schematic at the slow, high-resistance corner when coldest, converge with ``reltol`` 1e-5 and end their sweeps at 1 GHz: ngspice took 7 to 13 s a run over the 15 points against 9 to 15 s, with every figure within 0.03 dB, 0.35 % and 0.15 degrees. The bank and DAC sizing use the corner header instead of ``.lib`` lines (51 s to about 2 s). The tests are split into kit-free ones and kit ones, which run in two halves side by side, and the fault builds redraw only the cells their patch touches. ``.ci/run`` prints each stage's time.
+     - ``tests/test_opamp.py``: ``test_cold_start_gives_the_figures_of_the_plain_deck`` at ss_rc_high, -40 C and ff_rc_low, 85 C; the stage times of ``.ci/run`` on a clean clone on two cores, in the user guide's table (28 min 51 s for commit 2549db9). ``make run`` (439 s) is still over the 5 min line and the 6 min of the repair, because the system study's loop runs one at a time; the batched loop is the fix.
+   * - V3
+     - The run-time table could not close: the loop bench, the ``eld_sign_flip`` entries, drift and mismatch and the example designs added up to about 75 min against 60.
+     - high
+     - The table is rebuilt from the stages that run today, with the plan's lines for the benches still to come, and each stage's time is printed by CI.
+     - The user guide's table (Tests and run time). The loop bench, its single ``eld_sign_flip`` entry and the example designs are not built yet, so their lines are the plan's.
    * - W1
      - With the router's new labels, Magic's extraction lists the opamp's devices in another order, so the sign-off's fixed-seed mismatch samples fell on other devices, and ``opamp_unity_gain_frequency_mismatch`` read 99.95 MHz (sample 15) against 102.03 MHz before. The row had been met by chance: over 40 samples at ff_rc_high, 85 C the unity-gain frequency spread 4.7 % (one sigma) about 110 MHz. A sensitivity run on the schematic (a gate offset of one sigma on each device in turn, 0.997 correlation with 40 drawn samples) put 36 % of the variance in the bias cell's NMOS mirror (MBN1, MBN2 and MBO, 3.04 x 2 um), 26 % in the nulling resistors (res_generic_po 0.5 x 9.2 um, 5.6 % sigma each) and 26 % in the bias diode MB, and under 0.2 % in the input pair, loads, second stage and CMFB.
      - high

@@ -53,6 +53,47 @@ Each ngspice run keeps its deck and log (``deck.sp`` and ``deck.out``) in its ow
 
 The committed schematics in ``netlist/`` and the committed decks in ``benches/`` must equal the ones built for the proving case under ``build/proving/``, which sign-off checks. After you change the sizing, run ``make views`` and commit the result.
 
+Tests and run time
+~~~~~~~~~~~~~~~~~~
+
+The tests come in two groups. Those marked ``kit`` need the PDK or an EDA tool (ngspice, Magic or netgen), and the rest read only committed files and the KLayout Python module. ``make test-unit`` runs the second group, 730 tests in about 45 s, and you can run it without a PDK. ``make test`` runs both, the kit tests in two halves side by side, each line of their output tagged ``[kit 1]`` or ``[kit 2]``.
+
+``.ci/run`` prints the time of each of its stages. The table gives them for a clean clone of commit 2549db9 on two cores (``taskset -c 0,1``), with the plan's budget beside them. The parts of ``make run`` come from a time-stamped run of the same code on two other cores, while sign-off ran on four more, so they read high.
+
+.. list-table:: Where the time of CI goes, two cores
+   :header-rows: 1
+
+   * - Stage
+     - Measured (s)
+     - Budget (min)
+     - What takes the time
+   * - ``make test``
+     - 547
+     - 6
+     - 42 s kit-free, then the two kit halves (471 and 241 s); since then the halves were balanced again
+   * - ``make run``
+     - 439
+     - 5
+     - in the time-stamped run (427 s): the system study 245 s, five opamp sizing passes 142 s, the cold start 1 s, the leaves and tiling 35 s, Magic's extraction and the wiring check 4 s
+   * - DRC, LVS, extraction
+     - 60
+     - 3
+     - three cells
+   * - spec: ``loopgain``, ``cmfb``, ``supply``, ``dac_mc``, ``drift``, ``mismatch``
+     - 404
+     - 5
+     - 15 loopgain runs of 7 to 13 s of ngspice each, 80 mismatch samples; this run shared the machine with a ``make run``
+   * - faults (six entries)
+     - 339
+     - 14 for seven
+     - a layout build each, 40 ``dac_mc`` samples and 15 loopgain runs; the builds now redraw only the cells that their patch touches
+   * - whole CI
+     - 1731
+     - 53
+     - the stage, noise, loop and transient benches and the other designs are not built yet
+
+The system study's Python loop is what keeps ``make run`` over its budget, because it runs about 470 loops of 2^14 clocks one at a time. The batched loop of the loop bench is planned to bring it under 30 s.
+
 Design file
 -----------
 
