@@ -444,7 +444,7 @@ The landed opamp and DAC were measured again: one-resistor decks in both of the 
 Structure, wiring loop and run time
 -----------------------------------
 
-After the drift landed, the package, the wiring back-annotation and the run time were reviewed before the first stage is drawn, because the stage and the loop bench will land on them. T4 (its wiring part), T5, T6 and V3 are numbered as in the third review. The committed netlists, bench decks, DAC GDS, ``sizes.json`` and ``loop.json`` came out byte-identical after the restructuring (T6), and the sign-off report matched the one before check for check (47 of 47 items, every figure to the printed digits).
+After the drift landed, findings T4 (its wiring part), T5, T6 and V3 of the third review were repaired before the first stage is drawn, because the stage and the loop bench will land on the package, the wiring back-annotation and the run time. They are numbered as in that review, and W1 came up while they were repaired. The committed netlists, bench decks, DAC GDS, ``sizes.json`` and ``loop.json`` came out byte-identical after the restructuring (T6), and the sign-off report matched the one before check for check (47 of 47 items, every figure to the printed digits).
 
 .. list-table::
    :header-rows: 1

@@ -103,8 +103,9 @@ def run(design, outputs, source, log=print):
 
     The sizing starts from the design's wiring file. When two passes have not converged, for example because
     the sizing alternates between two layouts at the threshold of one of its choices, the third pass sizes with
-    the envelope of their extractions, and a layout whose wiring grows nowhere past the envelope holds. The view outputs.wiring is the wiring of the last
-    sizing, so a design that starts from a committed copy of it converges in one pass.
+    the envelope of their extractions, and a layout whose wiring grows nowhere past the envelope holds. The view
+    outputs.wiring is the wiring of the last sizing, so a design that starts from a committed copy of it
+    converges in one pass.
     """
     used = design.opamp.wiring
     work = outputs.root / "wiring"
