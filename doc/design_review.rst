@@ -469,7 +469,7 @@ After the drift landed, findings T4 (its wiring part), T5, T6 and V3 of the thir
      - CI took 31 min 57 s on two cores before the stage, noise, loop and transient benches, and one loopgain run on the extracted opamp took 59 s at ss_rc_high, -40 C, where dynamic gmin stepping failed.
      - high
      - The tail's fixed start went earlier (F4). The committed loopgain and mismatch decks now start every inner net of the opamp and the DAC reference line from one operating point of the schematic at the slow, high-resistance corner when coldest, converge with ``reltol`` 1e-5 and end their sweeps at 1 GHz: ngspice took 7 to 13 s a run over the 15 points against 9 to 15 s, with every figure within 0.03 dB, 0.35 % and 0.15 degrees. The bank and DAC sizing use the corner header instead of ``.lib`` lines (51 s to about 2 s). The tests are split into kit-free ones and kit ones, which run in two halves side by side, and the fault builds redraw only the cells their patch touches. ``.ci/run`` prints each stage's time.
-     - ``tests/test_opamp.py``: ``test_cold_start_gives_the_figures_of_the_plain_deck`` at ss_rc_high, -40 C and ff_rc_low, 85 C; the stage times of ``.ci/run`` on a clean clone on two cores, in the user guide's table (28 min 51 s for commit 2549db9). ``make run`` (439 s) is still over the 5 min line and the 6 min of the repair, because the system study's loop runs one at a time; the batched loop is the fix.
+     - ``tests/test_opamp.py``: ``test_cold_start_gives_the_figures_of_the_plain_deck`` at ss_rc_high, -40 C and ff_rc_low, 85 C; the stage times of ``.ci/run`` on a clean clone on two cores, in the user guide's table (22 min 18 s for commit b71f658, against 28 min 44 s for cab8c70). ``make run`` (374 s) is still over the 5 min line of the plan and the 6 min of the repair, because the system study's loop runs one at a time; the batched loop is the fix.
    * - V3
      - The run-time table could not close: the loop bench, the ``eld_sign_flip`` entries, drift and mismatch and the example designs added up to about 75 min against 60.
      - high
@@ -478,7 +478,7 @@ After the drift landed, findings T4 (its wiring part), T5, T6 and V3 of the thir
    * - W1
      - With the router's new labels, Magic's extraction lists the opamp's devices in another order, so the sign-off's fixed-seed mismatch samples fell on other devices, and ``opamp_unity_gain_frequency_mismatch`` read 99.95 MHz (sample 15) against 102.03 MHz before. The row had been met by chance: over 40 samples at ff_rc_high, 85 C the unity-gain frequency spread 4.7 % (one sigma) about 110 MHz. A sensitivity run on the schematic (a gate offset of one sigma on each device in turn, 0.997 correlation with 40 drawn samples) put 36 % of the variance in the bias cell's NMOS mirror (MBN1, MBN2 and MBO, 3.04 x 2 um), 26 % in the nulling resistors (res_generic_po 0.5 x 9.2 um, 5.6 % sigma each) and 26 % in the bias diode MB, and under 0.2 % in the input pair, loads, second stage and CMFB.
      - high
-     - The bias cell's NMOS mirror is 4 um long at the same gm/ID, four times the area, and Rz is drawn 1 um wide at the same value. The sizing's schematic sigma fell from 4.34 % to about 3.1 % with no extra current.
-     - ``opamp_unity_gain_frequency_mismatch`` in ``signoff run``: 102.59 MHz at worst (sample 32). The sizing that followed took more current, because its first pass landed closer to the phase-margin floor and made no saving pass (see below).
+     - The bias cell's NMOS mirror is 4 um long at the same gm/ID, four times the area, and Rz is drawn 1 um wide at the same value. By the per-device sensitivities the schematic's sigma falls from 4.34 % to about 3.2 % (3.02 % with Rz 2 um wide, the case that was run), with no extra current.
+     - ``opamp_unity_gain_frequency_mismatch`` in ``signoff run``: 102.59 MHz at worst (sample 32) on the build of d0a290f, and 102.36 MHz with the cold-started mismatch deck of 9ad4c91. The sizing that followed took more current, because its first pass landed closer to the phase-margin floor and made no saving pass (see below).
 
-Two targets of this review are not met. The phase margin after extraction stays under the 58 to 68 degrees that the sizing aims for: 57.2 degrees at ff_rc_low, 85 C (57.4 with the drift), where the sizing's schematic with the wiring file read 58.5. The schematic carries the wiring between nets, but it writes no drain and source areas, so ngspice gives its transistors no junction capacitance, while the extraction gives every finger its own (the input pair's fingers 2.9 to 5.8 um² of drain). Writing the drawn areas into the schematic, or holding the sizing's floor a measured margin higher, would close the gap. The opamp's supply current also rose, from 0.757 to 0.993 mA at tt, 27 C, after the mismatch repair (W1): the sizing's first held pass landed under the 2 degrees of margin that a saving pass needs, so the second stage kept 321 uA a side, and the wider source row that followed widened the opamp from 183 to 235 um.
+Two targets of this review are not met, and one figure got worse. ``make run`` takes 374 s on two cores, over 6 min (see T5). The phase margin after extraction stays under the 58 to 68 degrees that the sizing aims for: 57.2 degrees at ff_rc_low, 85 C (57.4 with the drift), where the sizing's schematic with the wiring file read 58.5. The schematic carries the wiring between nets, but it writes no drain and source areas, so ngspice gives its transistors no junction capacitance, while the extraction gives every finger its own (the input pair's fingers 2.9 to 5.8 um² of drain). Writing the drawn areas into the schematic, or holding the sizing's floor a measured margin higher, would close the gap. The opamp's supply current also rose, from 0.757 to 0.993 mA at tt, 27 C, after the mismatch repair (W1): the sizing's first held pass landed under the 2 degrees of margin that a saving pass needs, so the second stage kept 321 uA a side, and the wider source row that followed widened the opamp from 183 to 235 um.

@@ -58,7 +58,7 @@ Tests and run time
 
 The tests come in two groups. Those marked ``kit`` need the PDK or an EDA tool (ngspice, Magic or netgen), and the rest read only committed files and the KLayout Python module. ``make test-unit`` runs the second group, 730 tests in about 45 s, and you can run it without a PDK. ``make test`` runs both, the kit tests in two halves side by side, each line of their output tagged ``[kit 1]`` or ``[kit 2]``.
 
-``.ci/run`` prints the time of each of its stages. The table gives them for a clean clone of commit 2549db9 on two cores (``taskset -c 0,1``), with the plan's budget beside them. The parts of ``make run`` come from a time-stamped run of the same code on two other cores, while sign-off ran on four more, so they read high.
+``.ci/run`` prints the time of each of its stages. The table gives them for a clean clone of commit b71f658 on two cores (``taskset -c 0,1``, HOME empty, nothing else running on the machine), with the plan's budget beside them. The parts of ``make run`` come from a time-stamped run of the same code on two other cores while sign-off ran on four more, so they read high.
 
 .. list-table:: Where the time of CI goes, two cores
    :header-rows: 1
@@ -68,27 +68,27 @@ The tests come in two groups. Those marked ``kit`` need the PDK or an EDA tool (
      - Budget (min)
      - What takes the time
    * - ``make test``
-     - 547
+     - 430
      - 6
-     - 42 s kit-free, then the two kit halves (471 and 241 s); since then the halves were balanced again
+     - 33 s for the 735 kit-free tests, then the two kit halves side by side (371 s for ``test_opamp.py`` and ``test_spice.py``, 287 s for the rest)
    * - ``make run``
-     - 439
+     - 374
      - 5
      - in the time-stamped run (427 s): the system study 245 s, five opamp sizing passes 142 s, the cold start 1 s, the leaves and tiling 35 s, Magic's extraction and the wiring check 4 s
    * - DRC, LVS, extraction
-     - 60
+     - 49
      - 3
      - three cells
    * - spec: ``loopgain``, ``cmfb``, ``supply``, ``dac_mc``, ``drift``, ``mismatch``
-     - 404
+     - 303
      - 5
-     - 15 loopgain runs of 7 to 13 s of ngspice each, 80 mismatch samples; this run shared the machine with a ``make run``
+     - 15 loopgain runs of 7 to 13 s of ngspice each and 80 mismatch samples, the largest parts
    * - faults (six entries)
-     - 339
+     - 230
      - 14 for seven
-     - a layout build each, 40 ``dac_mc`` samples and 15 loopgain runs; the builds now redraw only the cells that their patch touches
+     - a layout build each that redraws only the cells its patch touches, 40 ``dac_mc`` samples and 15 loopgain runs
    * - whole CI
-     - 1731
+     - 1338
      - 53
      - the stage, noise, loop and transient benches and the other designs are not built yet
 
@@ -304,7 +304,7 @@ The benches run the opamp inside the first integrator as it will be built. On ea
 
 Each bench idealises what is not built yet, and says so in the deck: the next stage's virtual ground is the ``vcm`` source, the DAC reference current is a behavioural copy of V_ref across R_ref, and behavioural sources return the DAC's common-mode current to the virtual grounds. R_ref is a res_xhigh_po drawn like the input resistor, so the reference follows the resistor's corner and drift and the DAC's full scale stays put, and the return sources follow the same reference. The reference current flows into one unit's four sub-units as a diode, whose gate line reaches the array through the reference filter (see DAC reference noise). Because the bank gives the stage no DC feedback, a behavioural source drives each virtual ground through an inductor. It feeds back a twentieth of the differential output error and holds the input common mode, and its corner lies at 1e-5 Hz. The servo aims past the wanted swing by what that gain leaves at 55 dB, so the swing point is never read below 0.9 V.
 
-Every operating point starts from the outputs at vcm and from the opamp's first-stage outputs, CMFB node and sense node near their levels (``.nodeset``), because the opamp also has a latched state with its outputs at ground and its CMFB off, which a start from zero can reach. The input pair's tail has no fixed starting value. It sits from 1.04 V (ff, 85 C) to 1.37 V (ss, -40 C), and a fixed start of 1.15 V made the first Newton solve fail at the cold points, which left a loopgain run on the extracted opamp to true gmin stepping for 59 s where it now takes 8 s. The committed ``loopgain`` deck goes further: the netlist step runs one operating point of the integrator on the schematic at the slow, high-resistance corner when coldest (``leida.benches.cold_start``), and the deck starts every inner net of the opamp, the tail too, and the DAC reference line from those levels, rounded to 10 mV. Levels from a warm corner make the first Newton solve fail at ss, -40 C, while levels from the cold slow corner converge at all 15 points in 12 to 16 iterations, about half as many as the four fixed guesses. The deck then converges every operating point with ``reltol`` 1e-5, because at the default the figures moved with the starting values by up to 0.35 % of UGF and 0.15 degrees. Over the 15 points on the extracted opamp the figures stayed within 0.03 dB, 0.35 % and 0.15 degrees of the deck before, and ngspice took 7 to 13 s a run against 9 to 15 s (medians of three runs on one core of this machine, 2026-12-21). The sizing's own decks keep the fixed guesses. A real start must not reach the latched state, and ``tests/test_opamp.py`` powers the whole integrator up from a supply ramp (0 to 1.62 V in 1 us, ``startup_deck``) at ss_rc_high, -40 C and ff_rc_low, 85 C, for the test's first-pass sizing and for the final sizes, with vcm, the input common mode and V_ref standing at their levels or ramping with the supply. The reference filter's bypass is closed through the run, as the power-on pulse will hold it. After 20 us the supply current and the output common mode equal those of the operating point within 2 % and 10 mV in every case.
+Every operating point starts from the outputs at vcm and from the opamp's first-stage outputs, CMFB node and sense node near their levels (``.nodeset``), because the opamp also has a latched state with its outputs at ground and its CMFB off, which a start from zero can reach. The input pair's tail has no fixed starting value. It sits from 1.04 V (ff, 85 C) to 1.37 V (ss, -40 C), and a fixed start of 1.15 V made the first Newton solve fail at the cold points, which left a loopgain run on the extracted opamp to true gmin stepping for 59 s where it now takes 8 s. The committed ``loopgain`` deck goes further: the netlist step runs one operating point of the integrator on the schematic at the slow, high-resistance corner when coldest (``leida.benches.cold_start``), and the deck starts every inner net of the opamp, the tail too, and the DAC reference line from those levels, rounded to 10 mV. Levels from a warm corner make the first Newton solve fail at ss, -40 C, while levels from the cold slow corner converge at all 15 points in 12 to 16 iterations, about half as many as the four fixed guesses. ngspice solves the operating point of every ``ac`` analysis again from the devices' own junction voltages, and neither ``noopac`` (linear circuits only) nor ``.ic`` hands one analysis's solution to the next, so the shared starting levels stand in for a shared operating point. The deck then converges every operating point with ``reltol`` 1e-5, because at the default the figures moved with the starting values by up to 0.35 % of UGF and 0.15 degrees. Over the 15 points on the extracted opamp the figures stayed within 0.03 dB, 0.35 % and 0.15 degrees of the deck before, and ngspice took 7 to 13 s a run against 9 to 15 s (medians of three runs on one core of this machine, 2026-12-21). The sizing's own decks keep the fixed guesses. A real start must not reach the latched state, and ``tests/test_opamp.py`` powers the whole integrator up from a supply ramp (0 to 1.62 V in 1 us, ``startup_deck``) at ss_rc_high, -40 C and ff_rc_low, 85 C, for the test's first-pass sizing and for the final sizes, with vcm, the input common mode and V_ref standing at their levels or ramping with the supply. The reference filter's bypass is closed through the run, as the power-on pulse will hold it. After 20 us the supply current and the output common mode equal those of the operating point within 2 % and 10 mV in every case.
 
 .. list-table::
    :header-rows: 1
@@ -616,14 +616,14 @@ The wiring of the drawn opamp costs phase margin that the schematic does not sho
 
 When the first two passes have not converged, the third sizes with their envelope, the larger of the two extractions at each capacitor, and a layout whose wiring grows nowhere past the envelope by more than 5 % holds. This settles a sizing that alternates between two layouts, because one of its choices sits at its threshold: for the proving case the CMFB current stopped at 90 uA with one layout's wiring and rose to 135 uA with the other's (CMFB phase margin 49.8 against 50 degrees), and ``ctail`` alternated between 127.8 and 157.3 fF (``make run`` of 2026-12-21). The envelope file begins with a title line that marks it, so a later run that starts from it applies the same rule.
 
-The router labels every net of the opamp on its lowest metal4 track, with a pin shape under the ports only, so Magic names every inner net as the schematic does. The script flattens the cell, extracts capacitance and coupling with no threshold, and writes every capacitor in farads, sorted by its nets, because Magic's own order changes from run to run. A node under 1 fF counts its change against 1 fF, so a few aF can't hold the loop open. The log prints each pass, the node that moved most and the six largest nodes, for example::
+The router labels every net of the opamp on its lowest metal4 track, with a pin shape under the ports only, so Magic names every inner net as the schematic does. The script flattens the cell, extracts capacitance and coupling with no threshold, and writes every capacitor in farads, sorted by its nets, because Magic's own order changes from run to run. A node under 1 fF counts its change against 1 fF, so a few aF can't hold the loop open. The log prints each pass, the node that moved most and the six largest nodes, for example (``.ci/run`` of commit 3c29569, which starts from the committed envelope)::
 
-   wiring: pass 1: 117 capacitors, 2156.3 fF; d1 moved most, 111.8 to 111.8 fF (0.0%)
-   wiring: converged in 1 pass, no node moved more than 5%; wrote build/proving/opamp_wiring.spice
+   wiring: pass 1: 117 capacitors, 2407.1 fF; cmfb moved most, 88.3 to 74.9 fF (-15.2%)
+   wiring: converged in 1 pass, no node grew past the envelope by more than 5%; wrote build/proving/opamp_wiring.spice
 
 The view ``build/NAME/opamp_wiring.spice`` is the wiring file of the last sizing, which the last extraction confirmed, and each pass keeps its extraction and wiring file under ``build/NAME/wiring/pass_N/``. ``make views`` copies the view to ``designs/proving_opamp_wiring.spice``, and sign-off holds the committed copy equal to the view, so a clean build of the proving case starts from it and converges in one pass. A design without ``opamp.wiring`` is sized on the bare schematic first. Every capacitor must join two nets of the schematic, or the step stops.
 
-Magic's capacitance at every node over 1 fF is within 0.1 % of what ``signoff extract`` gives for the same GDS, except at ``vcm`` (8.15 against 8.12 fF), and the Magic run takes about 3 s. You can still write a wiring file from sign-off's extraction with::
+On the opamp as drawn before the mismatch repair (the design review, W1), Magic's capacitance at every node over 1 fF was within 0.1 % of what ``signoff extract`` gave for the same GDS, except at ``vcm`` (8.15 against 8.12 fF), and the Magic run took about 3 s. You can still write a wiring file from sign-off's extraction with::
 
    signoff extract signoff/frontend.toml opamp
    python3 -m leida.netlist.wiring build/extracted/opamp.spice netlist/opamp.spice wiring.spice
