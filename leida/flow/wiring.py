@@ -148,9 +148,7 @@ def run(design, outputs, source, log=print):
             used = folder / "opamp_envelope.spice"
             wiring.write(envelope(extractions[-2], extractions[-1]), used,
                          f"Magic's extractions of {design.name}'s opamp in passes {attempt - 1} and {attempt}",
-                         "leida.flow.wiring")
-            text = used.read_text().splitlines()
-            used.write_text("\n".join([ENVELOPE] + text) + "\n")
+                         "leida.flow.wiring", title=ENVELOPE)
             log(f"wiring: pass {attempt + 1} sizes with the envelope of passes {attempt - 1} and {attempt}")
     shutil.copyfile(used, outputs.wiring)
     log(f"wiring: not converged after {PASSES} passes; wrote the last extraction to "
