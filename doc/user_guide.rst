@@ -730,7 +730,7 @@ It flattens the cell and merges the tap layer. It passes when one closed tap rin
 Monte Carlo bench
 ~~~~~~~~~~~~~~~~~
 
-``benches/dac_mc.sp`` holds both outputs at ``vcm`` and steers one unit at a time to ``iop`` by ``alterparam``, so one sample gives all seven unit currents. A reference of four kit sub-units on ``vbias`` stands in for the stage's bias mirror, which is not drawn yet. ``benches/dac_mc_post.py`` then prints two figures:
+``benches/dac_mc.sp`` holds both outputs at ``vcm`` and steers one unit at a time to ``iop`` by altering the code sources between operating points, so one sample gives all seven unit currents. Its reference is drawn as in the stage benches: V_ref across R_ref, a res_xhigh_po drawn like the input resistor, with its current copied into a diode of four kit sub-units on ``vbias``, which stands in for the stage's bias mirror until that is drawn. The unit current therefore follows the resistor corner. ``signoff`` runs the deck through the command bench ``benches/dac_mc.py`` on the extracted ``dac_array``, once for each corner, temperature and sample. The command moves every res_xhigh_po by the model card's coefficient (``leida.kit.with_drift``), so the reference also follows the drift, and it prints two figures:
 
 .. list-table::
    :header-rows: 1
@@ -740,7 +740,7 @@ Monte Carlo bench
      - Row
    * - ``unit_error_pct``
      - error of unit (seed mod 7) against the mean of the seven, times sqrt(7/6)
-     - ``dac_unit_sigma``: sigma over 40 samples at most 0.5 %
+     - ``dac_unit_sigma``: sigma over 40 samples at most 0.5 %, at every corner and at -40, 27 and 85 C
    * - ``max_unit_error_pct``
      - the largest magnitude of the seven scaled errors in the sample
      - ``dac_max_unit_error`` (project row): at most 2 % in every sample
@@ -874,7 +874,7 @@ Sign-off results
    * - ``frontend_current`` (stretch)
      - 0.724 to 1.303 mA, the opamp alone (limit 1.5 mA)
    * - ``dac_unit_sigma``
-     - 0.407 % over 40 samples (limit 0.5 %)
+     - with the tracking reference (``signoff sim signoff/frontend.toml dac_mc --samples 40``, 2026-12-21): met at 27 and 85 C, 0.302 to 0.452 % over 40 samples (limit 0.5 %); missed at -40 C, where the unit current is least: 0.586 % at ff_rc_high, 0.556 % at ss_rc_high, 0.531 % at tt and 0.502 % at ff_rc_low (0.476 % at ss_rc_low)
    * - ``dac_max_unit_error``
      - 1.074 % at most, in sample 22 (limit 2 %)
    * - Area (bounding box)
@@ -882,7 +882,7 @@ Sign-off results
    * - Faults
      - all six entries caught; with Cc halved in both views the phase margin fell to 26.8 degrees at ff_rc_low, 85 C
 
-Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` on this machine (2026-12-20) gave 0.341 %, which is the computed 0.348 % within the sampling error, so the 0.407 % of 40 samples is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value.
+Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` on this machine (2026-12-20), on the earlier deck whose reference was a fixed 7.143 uA, gave 0.341 % at tt, 27 C, which is the computed 0.348 % within the sampling error, so the 0.407 % of 40 samples there is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value.
 
 The mismatch rows are met with little to spare: the unity-gain frequency's least sample sits 2.6 % over its row and the phase margin's 2.5 % over its row. Over 40 samples at ff_rc_high, 85 C the unity-gain frequency spreads about 3 % (one sigma) about 108.5 MHz, after the bias cell's NMOS mirror went to 4 um and Rz to 1 um wide (the design review, W1). The run ends ``SIGNOFF OPEN``, because the loop rows have no bench yet, and the ``tool:`` row on ``signoff/pending`` says that the header's res_xhigh_po is flat. ``frontend_area`` is not measured until the first stage is drawn whole.
 
