@@ -35,6 +35,7 @@ class Limits:
     corners: tuple
     temps: tuple
     rows: dict
+    samples: dict
 
     @classmethod
     def read(cls, path):
@@ -58,6 +59,7 @@ class Limits:
 
         # Read each row's bounds and the temperatures it is checked at
         rows = {}
+        samples = {}
         temps = {corner.temp for corner in corners}
         for entry in document.get("spec", []):
             name = entry.get("name") if isinstance(entry, dict) else None
@@ -65,16 +67,27 @@ class Limits:
                 raise LimitsError(f"{path}: a [[spec]] row has no name")
             rows[name] = {side: float(_number(path, f"{name}.{side}", entry[side])) for side in ("min", "max")
                           if side in entry}
+            if "samples" in entry:
+                count = entry["samples"]
+                if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+                    raise LimitsError(f"{path}: {name}.samples must be a whole number of at least 1, got {count!r}")
+                samples[name] = count
             at = entry.get("at", {}).get("temp", [])
             for temp in at if isinstance(at, list) else [at]:
                 temps.add(_number(path, f"{name}.at.temp", temp))
-        return cls(path=path, corners=tuple(corners), temps=tuple(sorted(temps)), rows=rows)
+        return cls(path=path, corners=tuple(corners), temps=tuple(sorted(temps)), rows=rows, samples=samples)
 
     def bound(self, name, side="min"):
         """The min or max of one row."""
         if side not in self.rows.get(name, {}):
             raise LimitsError(f"{self.path}: no {side} for the row {name}")
         return self.rows[name][side]
+
+    def samples_of(self, name):
+        """The number of mismatch samples of one row."""
+        if name not in self.samples:
+            raise LimitsError(f"{self.path}: the row {name} names no samples")
+        return self.samples[name]
 
     @property
     def coldest(self):

@@ -1,6 +1,7 @@
 """DAC sizing tests."""
 
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -56,8 +57,16 @@ def test_snap_up_keeps_grid():
     assert dac.snap_up(8.97) == pytest.approx(8.97)
 
 
-def fake_runs(monkeypatch, vdsat_hot, gmid):
-    """Replace ngspice with fixed device data: VDSAT falls and gm/ID rises with W/L."""
+def device_current(deck, index):
+    line = next(line for line in deck.splitlines() if line.startswith(f"I{index} "))
+    return float(line.split()[-1])
+
+
+def fake_runs(monkeypatch, vdsat_hot, gmid, point_gmid=None):
+    """Replace ngspice with fixed device data: VDSAT falls and gm/ID rises with W/L.
+
+    point_gmid, when given, sets gm/ID of the sized source from the deck's title and the device's current.
+    """
     calls = {}
 
     def run(deck, folder, expect=()):
@@ -70,12 +79,14 @@ def fake_runs(monkeypatch, vdsat_hot, gmid):
             if folder.name.startswith("dac_headroom"):
                 figures[key] = {"vsw": 0.6, "vdsat": 0.43, "iout": 7e-6}[name]
                 continue
-            if folder.name.startswith("dac_check"):
+            if folder.name.startswith(("dac_check", "dac_points")):
                 ratio = None
             else:
                 ratio = dac.RATIOS[index]
             if name == "vdsat":
                 figures[key] = vdsat_hot(ratio) if hot else 0.3
+            elif name == "gmid" and point_gmid is not None and folder.name.startswith("dac_points"):
+                figures[key] = point_gmid(deck.splitlines()[0], device_current(deck, index))
             elif name == "gmid":
                 figures[key] = gmid(ratio)
             else:
@@ -112,11 +123,132 @@ def test_sizing_chain_by_hand(monkeypatch, mismatch):
     assert sizes.source_ratio == pytest.approx(0.475)
 
     # Hand: L from sigma = 5 * A_VT * factor / sqrt(W L), W = 0.475 L
-    length = solve_length(5.0, mismatch, 0.475, 4, 0.35)
+    length = solve_length(5.0, mismatch, 0.475, 4, design.dac.sigma_target_pct)
     assert sizes.source_l_um == pytest.approx(math.ceil(round(length / 0.01, 6)) * 0.01)
     assert sizes.subunit_w_um == pytest.approx(math.ceil(round(0.475 * sizes.source_l_um / 4 / 0.01, 6)) * 0.01)
-    assert sizes.sigma_pct <= 0.35
-    assert "dac_sweep_tt" in calls and any(name.startswith("dac_headroom") for name in calls)
+    assert sizes.sigma_pct <= design.dac.sigma_target_pct
+    assert "dac_sweep_ss_hot" in calls and any(name.startswith("dac_headroom") for name in calls)
+
+    # gm/ID of the sized source at every corner and temperature, the corners of one process and temperature
+    # in one deck
+    assert sorted(name for name in calls if name.startswith("dac_points_0")) == sorted(
+        f"dac_points_0_{process}_{temp}" for process in ("tt", "ss", "ff") for temp in (-40, 27, 85))
+
+
+# Hand: res_xhigh_po with the model card's drift against typical at 27 C, from data/passives/passives.csv
+UNIT_A = 1 / 140e3
+COLD_HIGH_A = UNIT_A / 1.364988    # high corner, -40 C: 100360.4 / 73524.77
+COLD_TYPICAL_A = UNIT_A / 1.176990  # typical, -40 C: 86537.93 / 73524.77
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("worst", ["ff", "ss"])
+def test_sizing_takes_the_highest_gm_over_id(monkeypatch, mismatch, worst):
+    """gm/ID rises as the current falls, and one process reads 10 % higher, first the fast and then the slow."""
+    design = load_design("designs/proving.toml")
+
+    def point_gmid(title, current):
+        return 5.0 * (UNIT_A / current) ** 0.5 * (1.1 if f" at {worst} " in title else 1.0)
+
+    calls = fake_runs(monkeypatch, lambda ratio: 0.43 if ratio is None else 0.60 - 0.35 * ratio, lambda ratio: 5.0,
+                      point_gmid)
+    sizes = dac.size_dac(design, conftest.Path("unused"), log=print)
+
+    # The least current is the high corner at -40 C, in that process's deck
+    deck = calls[f"dac_points_0_{worst}_-40"]
+    assert min(device_current(deck, index) for index in range(2)) == pytest.approx(COLD_HIGH_A, rel=1e-5)
+    assert device_current(calls["dac_points_0_tt_-40"], 0) == pytest.approx(COLD_TYPICAL_A, rel=1e-5)
+    highest = 5.0 * 1.364988 ** 0.5 * 1.1
+    print(f"highest gm/ID {highest:.4f} /V at {worst} high -40 C, sized to {sizes.gm_over_id:.4f} /V")
+    assert sizes.gm_over_id == pytest.approx(highest, rel=1e-5)
+    length = solve_length(highest, mismatch, 0.475, 4, design.dac.sigma_target_pct)
+    assert sizes.source_l_um == pytest.approx(math.ceil(round(length / 0.01, 6)) * 0.01)
+
+
+def test_sample_spread_against_the_chi2_table():
+    # chi2 quantiles at 39 degrees of freedom from the table: 54.572 at 95 %, 62.428 at 99 %, 72.055 at 99.9 %
+    assert dac.sample_spread(40, 0.95) == pytest.approx((54.572 / 39) ** 0.5, rel=1e-3)
+    assert dac.sample_spread(40, 0.99) == pytest.approx((62.428 / 39) ** 0.5, rel=1e-3)
+    assert dac.sample_spread(40) == pytest.approx((72.055 / 39) ** 0.5, rel=1e-3)
+    # 9 degrees of freedom: 21.666 at 99 %
+    assert dac.sample_spread(10, 0.99) == pytest.approx((21.666 / 9) ** 0.5, rel=2e-3)
+    print(f"spread of 40 samples: {dac.sample_spread(40):.4f} at {dac.SPREAD_CONFIDENCE:.1%}, "
+          f"{dac.sample_spread(40, 0.95):.4f} at 95 %")
+
+
+@pytest.mark.parametrize("samples, confidence", [(1, 0.99), (0, 0.99), ("40", 0.99), (True, 0.99), (40, 1.0),
+                                                 (40, 0.3)])
+def test_sample_spread_refuses_garbled_input(samples, confidence):
+    with pytest.raises(SizingError):
+        dac.sample_spread(samples, confidence)
+
+
+def design_with_target(target, limits=None):
+    design = load_design("designs/proving.toml")
+    design = replace(design, dac=replace(design.dac, sigma_target_pct=target))
+    return design if limits is None else replace(design, limits=limits)
+
+
+def test_sigma_target_just_inside_and_just_past_the_row():
+    edge = 0.5 / dac.sample_spread(40)
+    target, limit, samples, spread = dac.sigma_target(design_with_target(edge * 0.999))
+    print(f"edge {edge:.4f} %: {target * spread:.4f} % against {limit} % over {samples} samples")
+    assert (limit, samples) == (0.5, 40) and target * spread < 0.5
+    with pytest.raises(SizingError, match="over the 0.5 % of dac_unit_sigma"):
+        dac.sigma_target(design_with_target(edge * 1.001))
+
+
+def test_sigma_target_needs_the_row_and_its_samples():
+    limits = load_design("designs/proving.toml").limits
+    without_samples = replace(limits, samples={})
+    with pytest.raises(SizingError, match="names no samples"):
+        dac.sigma_target(design_with_target(0.39, without_samples))
+    without_row = replace(limits, rows={name: row for name, row in limits.rows.items() if name != dac.SIGMA_ROW})
+    with pytest.raises(SizingError, match="no max for the row dac_unit_sigma"):
+        dac.sigma_target(design_with_target(0.39, without_row))
+
+
+def point(process, temp):
+    return dac.SigmaPoint(process, "high", temp, UNIT_A)
+
+
+def test_worst_point_in_both_orders():
+    cold, hot = point("ff", -40), point("ss", 85)
+    for values in ({cold: 6.1, hot: 5.2}, {hot: 5.2, cold: 6.1}):
+        print(f"{[(key.label(), value) for key, value in values.items()]}: {dac.worst_point(values)[0].label()}")
+        assert dac.worst_point(values) == (cold, 6.1)
+
+
+@pytest.mark.parametrize("value", [math.nan, -5.0, 0.0, "5"])
+def test_worst_point_refuses_garbled_gm_over_id(value):
+    with pytest.raises(SizingError, match="not a positive finite figure"):
+        dac.worst_point({point("tt", 27): 5.0, point("ff", -40): value})
+
+
+def test_worst_point_refuses_nothing():
+    with pytest.raises(SizingError, match="no gm/ID"):
+        dac.worst_point({})
+
+
+def test_sigma_points_follow_the_resistor():
+    design = load_design("designs/proving.toml")
+    points = dac.sigma_points(design, kit.passives(), UNIT_A)
+    assert len(points) == 15
+    by_name = {(point.process, point.rc, point.temp): point.current for point in points}
+    print(f"least {min(by_name.values()) * 1e6:.3f} uA, most {max(by_name.values()) * 1e6:.3f} uA")
+    assert by_name[("ff", "high", -40)] == pytest.approx(COLD_HIGH_A, rel=1e-5)
+    assert by_name[("tt", "nom", -40)] == pytest.approx(COLD_TYPICAL_A, rel=1e-5)
+    assert by_name[("tt", "nom", 27)] == pytest.approx(UNIT_A, rel=1e-9)
+    assert min(by_name.values()) == by_name[("ss", "high", -40)] == by_name[("ff", "high", -40)]
+
+
+def test_sigma_points_refuse_an_unknown_resistor_corner():
+    design = load_design("designs/proving.toml")
+    corners = tuple(replace(corner, rc="odd") if corner.process == "ss" else corner
+                    for corner in design.limits.corners)
+    design = replace(design, limits=replace(design.limits, corners=corners))
+    with pytest.raises(SizingError, match="resistor corner 'odd'"):
+        dac.sigma_points(design, kit.passives(), UNIT_A)
 
 
 @pytest.mark.kit
@@ -151,7 +283,7 @@ def test_proving_sizing_on_the_kit(tmp_path):
 
     # The headroom rule and the sigma target both hold on the sized device
     assert sizes.vdsat_hot_v < 0.45
-    assert sizes.sigma_pct <= 0.35
+    assert sizes.sigma_pct <= design.dac.sigma_target_pct
     assert sizes.unit_current_a == pytest.approx(7.142857e-6, rel=1e-6)
     area = sizes.source_w_um * sizes.source_l_um
     hand = 100 * sizes.gm_over_id * mismatch_factor(sizes) * 3.356e-3 / math.sqrt(area)

@@ -89,7 +89,7 @@ def test_proving_case_loads_with_its_values(pdk_root):
 
     assert loaded.dac.units == 7
     assert loaded.dac.subunits == 4
-    assert loaded.dac.sigma_target_pct == 0.35
+    assert loaded.dac.sigma_target_pct == 0.33
     assert loaded.dac.vdsat_max_v == 0.45
     assert loaded.dac.switch_w_um == 1.0
     assert loaded.dac.switch_l_um == 0.15

@@ -80,6 +80,16 @@ def test_bound_of_a_row(tmp_path):
         limits.bound("absent")
 
 
+def test_samples_of_a_row(tmp_path):
+    limits = Limits.read(table(tmp_path, CORNERS + row("[27]") + "samples = 40\n"
+                                + row("[27]").replace('"gain"', '"other"')))
+    print(f"samples {limits.samples}")
+    assert limits.samples_of("gain") == 40
+    assert Limits.read(LIMITS).samples_of("dac_unit_sigma") == 40
+    with pytest.raises(LimitsError, match="the row other names no samples"):
+        limits.samples_of("other")
+
+
 @pytest.mark.parametrize("text, words", [
     ("", "no \\[\\[corner\\]\\]"),
     ("kind = [", "not a TOML"),
@@ -90,6 +100,9 @@ def test_bound_of_a_row(tmp_path):
     (CORNERS + '\n[[spec]]\nfigure = "a.b"\n', "has no name"),
     (CORNERS + row('["cold"]'), "at.temp must be a finite number"),
     (CORNERS + row("[27]").replace("min = 55", "min = nan"), "gain.min must be a finite number"),
+    (CORNERS + row("[27]") + "samples = 0\n", "gain.samples must be a whole number of at least 1"),
+    (CORNERS + row("[27]") + "samples = 40.5\n", "gain.samples must be a whole number"),
+    (CORNERS + row("[27]") + 'samples = "40"\n', "gain.samples must be a whole number"),
 ])
 def test_garbled_table_fails(tmp_path, text, words):
     with pytest.raises(LimitsError, match=words) as caught:

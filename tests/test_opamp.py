@@ -170,6 +170,22 @@ def test_decisions_just_inside_the_limits():
 
 # Prediction against the bench
 
+@pytest.mark.parametrize("ugf_mhz", [115.0, 137.0, 138.2, 150.0])
+def test_tail_is_whole_copies_of_the_diode_rounded_down(design, ugf_mhz):
+    """The tail never carries more than the pair is sized for; 137.0 and 138.2 MHz put the pair's current on
+    both sides of 20.5 copies."""
+    load = {"ibias_a": 10e-6, "load_resistor_ohm": 20e3, "load_cap_f": 1e-12, "integrator_cap_f": 2.794e-12,
+            "virtual_ground_cap_f": 0.3e-12}
+    hot, cold = ("ss", design.limits.hottest), ("ss", design.limits.coldest)
+    amplifier = sizing.size(load, sizing.Choices(ugf_target_hz=ugf_mhz * 1e6), hot, cold, log=lambda line: None)
+    widths = {device.name: device.w_um for device in amplifier.devices}
+    copies = widths["MT"] / widths["MB"]
+    pair = amplifier.tail_a / amplifier.ibias_a
+    print(f"{ugf_mhz} MHz: the pair's current is {pair:.3f} copies of ibias, the tail {copies:.3f}")
+    assert copies == pytest.approx(round(copies), abs=1e-6)
+    assert round(copies) == math.floor(pair)
+
+
 def test_nulling_resistor_by_hand():
     # (1 + 1.69 pF / 0.676 pF) / 3.49 mS = 1002 ohm
     assert sizing.nulling_resistor(3.49e-3, 0.676e-12, 1.69e-12) == pytest.approx(1002.9, rel=1e-3)

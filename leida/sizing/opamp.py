@@ -109,7 +109,10 @@ def size(load, choices, corner_hot, corner_cold, folder=None, log=print):
     # Size every transistor from the tables
     ibias = load["ibias_a"]
     w_bias = width_for(cold[PFET], ibias, choices.l_source_um, choices.gmid_source)
-    ratio_tail = 2 * half / ibias
+    # The tail is whole copies of MB, rounded down, so that it never carries more current than the pair and
+    # the loads are sized for: loads over their current lose gain where the swing pulls their drain down,
+    # and a UGF short of the floor raises gm1 on the next pass
+    ratio_tail = max(1, math.floor(2 * half / ibias + 1e-9))
     ratio_second = second / ibias
     cmfb = choices.cmfb_ratio * ibias
     w_input = width_for(hot[PFET_LVT], half, choices.l_input_um, choices.gmid_input)
@@ -140,7 +143,8 @@ def size(load, choices, corner_hot, corner_cold, folder=None, log=print):
     devices += pair(("M11", "M12"), NFET, ("cmfb", "cdump"), ("cmfb", "cdump"), "vss", "vss", w_mirror,
                     choices.l_load_um)
     log(f"opamp: PMOS sources at L {choices.l_source_um} um and gm/ID {choices.gmid_source:g} at ss -40 C "
-        f"for headroom, mirrored from a {w_bias} um diode carrying {ibias * 1e6:g} uA")
+        f"for headroom, mirrored from a {w_bias} um diode carrying {ibias * 1e6:g} uA; the tail is "
+        f"{ratio_tail} copies of it, {ratio_tail * ibias * 1e6:g} uA against the pair's {2 * half * 1e6:.1f} uA")
     log(f"opamp: CMFB pair at gm/ID {choices.gmid_cmfb:g} with {cmfb * 1e6:g} uA, diode loads scaled "
         f"{(cmfb / 2) / half:.3f} of the first-stage loads so the CMFB sets their current")
 
