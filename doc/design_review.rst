@@ -480,5 +480,10 @@ After the drift landed, findings T4 (its wiring part), T5, T6 and V3 of the thir
      - high
      - The bias cell's NMOS mirror is 4 um long at the same gm/ID, four times the area, and Rz is drawn 1 um wide at the same value. By the per-device sensitivities the schematic's sigma falls from 4.34 % to about 3.2 % (3.02 % with Rz 2 um wide, the case that was run), with no extra current.
      - ``opamp_unity_gain_frequency_mismatch`` in ``signoff run``: 102.59 MHz at worst (sample 32) on the build of d0a290f, and 102.36 MHz with the cold-started mismatch deck of 9ad4c91. The sizing that followed took more current, because its first pass landed closer to the phase-margin floor and made no saving pass (see below).
+   * - D1
+     - ``dac_unit_sigma`` read 0.586 % at ff_rc_high, -40 C; source sized at tt, 27 C.
+     - high
+     - Sized where gm/ID is highest over all points, 0.33 % with the 40-sample spread at 99.9 %.
+     - ``dac_mc`` at every point in ``signoff run``.
 
-Two targets of this review are not met, and one figure got worse. ``make run`` takes 374 s on two cores, over 6 min (see T5). The phase margin after extraction stays under the 58 to 68 degrees that the sizing aims for: 57.2 degrees at ff_rc_low, 85 C (57.4 with the drift), where the sizing's schematic with the wiring file read 58.5. The schematic carries the wiring between nets, but it writes no drain and source areas, so ngspice gives its transistors no junction capacitance, while the extraction gives every finger its own (the input pair's fingers 2.9 to 5.8 um² of drain). Writing the drawn areas into the schematic, or holding the sizing's floor a measured margin higher, would close the gap. The opamp's supply current also rose, from 0.757 to 0.993 mA at tt, 27 C, after the mismatch repair (W1): the sizing's first held pass landed under the 2 degrees of margin that a saving pass needs, so the second stage kept 321 uA a side, and the wider source row that followed widened the opamp from 183 to 235 um.
+Two targets of this review are not met, and one figure got worse. ``make run`` takes 374 s on two cores, over 6 min (see T5). The phase margin after extraction stays under the 58 to 68 degrees that the sizing aims for: 57.0 degrees at ff_rc_low, 85 C (57.3 with the drift, sign-off of commit 0c8f5a3), where the sizing's schematic with the wiring file read 58.5. The schematic carries the wiring between nets, but it writes no drain and source areas, so ngspice gives its transistors no junction capacitance, while the extraction gives every finger its own (the input pair's fingers 2.9 to 5.8 um² of drain). Writing the drawn areas into the schematic, or holding the sizing's floor a measured margin higher, would close the gap. The opamp's supply current also rose, from 0.757 to 0.993 mA at tt, 27 C, after the mismatch repair (W1): the sizing's first held pass landed under the 2 degrees of margin that a saving pass needs, so the second stage kept 321 uA a side, and the wider source row that followed widened the opamp from 183 to 235 um.

@@ -139,8 +139,8 @@ A design file is TOML. LEIDA checks every field before it writes anything. A mis
      - 7, 4
      - 2^bits - 1, an even number of at least 2 for the common centroid
    * - ``dac.sigma_target_pct``, ``dac.vdsat_max_v``
-     - 0.35 %, 0.45 V
-     - above 0
+     - 0.33 %, 0.45 V
+     - above 0; the sigma target times the spread of the ``dac_unit_sigma`` row's samples at most the row's limit (the DAC sizing checks it)
    * - ``dac.switch_w_um``, ``dac.switch_l_um``
      - 1.0 um, 0.15 um
      - L at least 0.15 um
@@ -293,7 +293,7 @@ Targets and sizing
 
 ``leida size`` takes the opamp's DC gain and UGF targets from ``loop.json`` (see System design), 57 dB and 115 MHz for the proving case, and the phase-margin band of 58 to 68 degrees from the design file. It sizes the opamp by gm/ID from the tables in ``data/gmid/``, which ``data/gmid/generate.py`` makes from ngspice sweeps of the four device types at tt, ss and ff and -40, 27 and 85 C. The first pass sizes gm and the unity-gain frequency from the ss, 85 C tables and the current sources at ss, -40 C for headroom, and the passes that follow judge every point.
 
-The first pass sizes for the bank at code 0, where the feedback factor is smallest. It counts each input device's gate capacitance (gm over fT from the tables) at the virtual ground with 0.3 pF of DAC, switch and wiring capacitance, and solves the loop of gm1, gate capacitance and feedback factor. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 6.0 mm of gate width at the first pass (``make run``, 2026-12-20). The second stage runs at gm/ID 15 and L 0.3 um, which keeps its VDSAT low enough for the outputs to swing 0.45 V either side of vcm and its gate small at the first-stage output. Cc starts at 0.48 of the load. The nulling resistor is (1 + CL/Cc) / gm2, which puts the Miller zero on the second pole. Every transistor's width is then rounded to whole fingers of its layout row (see Opamp layout).
+The first pass sizes for the bank at code 0, where the feedback factor is smallest. It counts each input device's gate capacitance (gm over fT from the tables) at the virtual ground with 0.3 pF of DAC, switch and wiring capacitance, and solves the loop of gm1, gate capacitance and feedback factor. The input pair runs at gm/ID 12, because at gm/ID 18 the tables give only 12 nA/um at ss, 85 C, which would need about 6.0 mm of gate width at the first pass (``make run``, 2026-12-20). The second stage runs at gm/ID 15 and L 0.3 um, which keeps its VDSAT low enough for the outputs to swing 0.45 V either side of vcm and its gate small at the first-stage output. Cc starts at 0.48 of the load. The nulling resistor is (1 + CL/Cc) / gm2, which puts the Miller zero on the second pole. The tail is drawn as whole copies of the bias diode MB, rounded down, so it never carries more current than the pair and the loads are sized for: loads that carry more than their size lose gain where the swing pulls their drain down (at ff, 85 C a tail one copy over the pair's 20.5 copies cost 0.75 dB at the swing, ``signoff sim`` of the schematic, 2026-12-21), and a UGF that the rounding leaves short raises gm1 on the next pass. Every transistor's width is then rounded to whole fingers of its layout row (see Opamp layout).
 
 Each pass then runs the ``loopgain`` and ``cmfb`` benches on the schematic, with the wiring capacitance of the drawn opamp inside it (see Wiring loop) at the extreme points of the specification table: every corner but the typical at the coldest and the hottest temperature (ss and ff, -40 and 85 C, with high and low RC), and tt, 27 C. Every res_xhigh_po in these runs drifts by the model card's coefficient (``leida.kit.with_drift``), so the input resistors and the CMFB's sense resistors move with temperature as the design assumes. The schematic writes every transistor of several fingers as one finger's width times ``m``, as the layout draws it, because the kit bins its models by the width of one device. It changes one choice a pass, most binding first, until every gain is at least 57 dB (at swing, the second stage's gm/ID rises first), the UGF at least 104.5 MHz, the CMFB phase margin at least 50 degrees and the worst phase margin between 58 and 68 degrees. A phase margin under the floor raises Cc by 15 % (gm1 follows for the UGF), because that lowers Rz and moves the pole at the first-stage output out, where a wider second stage would add its own gate. While the worst phase margin stays 2 degrees or more over the band's floor, the sizing then moves the second pole in by 0.75 a pass, up to three passes, to save second-stage current, and keeps the last sizing that held. Every choice is printed with its reason.
 
@@ -341,24 +341,24 @@ The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_
      - Current by design
    * - M1, M2 (input pair)
      - pfet_01v8_lvt
-     - 340 x 1, 16
-     - 102.2 uA each
+     - 342.08 x 1, 16
+     - 102.8 uA each
    * - MT (tail)
      - pfet_01v8
      - 124 x 1, 20
-     - 204 uA
+     - 200 uA, 20 copies of MB (the pair is sized for 205.6 uA)
    * - M3, M4 (first-stage loads)
      - nfet_01v8
      - 28.98 x 1, 6
-     - 102.2 uA each
+     - 102.8 uA each
    * - M5, M6 (second stage, gm/ID 15)
      - nfet_01v8
-     - 99.48 x 0.3, 12
-     - 321 uA each
+     - 99.96 x 0.3, 12
+     - 323 uA each
    * - M7, M8 (second-stage loads)
      - pfet_01v8
      - 198.4 x 1, 32
-     - 321 uA each
+     - 323 uA each
    * - MB (bias diode)
      - pfet_01v8
      - 6.2 x 1, 1
@@ -373,7 +373,7 @@ The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_
      - 67.5 uA each
    * - MBP1, MBP2 (bias core, K = 8)
      - pfet_01v8_lvt
-     - 38.52 x 1, 4 and 308.16 x 1, 32
+     - 39.6 x 1, 4 and 316.8 x 1, 32
      - 10 uA each
    * - MBN1, MBN2, MBO (bias mirror and output)
      - nfet_01v8
@@ -385,16 +385,16 @@ The DC loop gain is the opamp's own gain between its pins at 1 kHz (``open_gain_
      - 0.35 uA bleed
    * - RB (bias resistor)
      - res_high_po
-     - 0.69 x 27.46
-     - 13.46 kOhm
+     - 0.69 x 27.38
+     - 13.42 kOhm
    * - CC1, CC2 (Miller)
      - cap_mim_m3_1
-     - 21.64 x 21.64
-     - 0.937 pF
+     - 21.66 x 21.66
+     - 0.938 pF
    * - RZ1, RZ2 (nulling)
      - res_generic_po
-     - 1 x 13.28
-     - 640 ohm
+     - 1 x 13.22
+     - 637 ohm
    * - RS1, RS2 and CS1, CS2 (CM sense)
      - res_xhigh_po, cap_mim_m3_1
      - 0.35 x 27.18, 7.08 x 7.08
@@ -421,7 +421,7 @@ The sense capacitors put a zero at 8 MHz in the CMFB loop. Without them, and wit
      - 20 kOhm
      - res_xhigh_po, 0.35 x 2.78 um
 
-.. list-table:: Opamp in the first integrator at each point, worst of bank codes 0 and 31 (``signoff run signoff/frontend.toml -v`` on the extracted opamp, this machine, 2026-12-21, commit d0a290f)
+.. list-table:: Opamp in the first integrator at each point, worst of bank codes 0 and 31 (``signoff run signoff/frontend.toml -v`` on the extracted opamp, this machine, 2026-12-21, on the build of commit 0c8f5a3)
    :header-rows: 1
 
    * - Point
@@ -433,131 +433,131 @@ The sense capacitors put a zero at 8 MHz in the CMFB loop. Without them, and wit
      - CMFB PM (deg)
      - Current (mA)
    * - tt, -40 C
-     - 67.4
+     - 67.3
      - 63.3
      - 67.3
-     - 140.1
-     - 66.5
+     - 139.1
+     - 66.4
      - 63.4
      - 0.841
    * - tt, 27 C
-     - 66.3
-     - 61.2
+     - 66.2
+     - 61.1
      - 66.1
-     - 132.3
-     - 64.7
+     - 131.1
+     - 64.6
      - 63.9
      - 0.993
    * - tt, 85 C
      - 65.1
      - 59.2
      - 64.8
-     - 124.1
-     - 62.7
-     - 63.8
-     - 1.074
+     - 123.0
+     - 62.6
+     - 63.7
+     - 1.073
    * - ss rc high, -40 C
-     - 67.9
-     - 63.9
      - 67.8
-     - 121.9
-     - 72.5
+     - 63.8
+     - 67.8
+     - 121.1
+     - 72.4
      - 66.4
-     - 0.724
+     - 0.725
    * - ss rc high, 27 C
-     - 67.0
-     - 62.0
      - 66.9
-     - 115.6
-     - 70.7
+     - 62.0
+     - 66.8
+     - 114.5
+     - 70.5
      - 67.6
      - 0.852
    * - ss rc high, 85 C
-     - 66.2
-     - 60.4
-     - 66.0
-     - 109.0
-     - 68.5
+     - 66.1
+     - 60.3
+     - 65.9
+     - 108.0
+     - 68.4
      - 67.4
-     - 0.920
+     - 0.919
    * - ss rc low, -40 C
-     - 67.9
-     - 63.4
      - 67.8
-     - 168.3
-     - 61.5
+     - 63.4
+     - 67.7
+     - 167.0
+     - 61.4
      - 55.6
-     - 0.973
+     - 0.974
    * - ss rc low, 27 C
-     - 66.8
-     - 61.2
      - 66.7
-     - 158.9
-     - 59.3
-     - 58.0
+     - 61.1
+     - 66.6
+     - 157.4
+     - 59.2
+     - 57.9
      - 1.158
    * - ss rc low, 85 C
      - 65.8
      - 59.2
      - 65.6
-     - 149.7
-     - 57.2
+     - 148.1
+     - 57.1
      - 58.1
-     - 1.257
+     - 1.256
    * - ff rc high, -40 C
-     - 66.9
+     - 66.8
      - 63.0
      - 66.7
-     - 119.2
-     - 71.7
-     - 68.5
-     - 0.747
+     - 118.3
+     - 71.6
+     - 68.4
+     - 0.748
    * - ff rc high, 27 C
-     - 65.6
+     - 65.5
      - 60.8
-     - 65.3
-     - 112.1
-     - 70.1
-     - 68.8
+     - 65.2
+     - 111.3
+     - 70.0
+     - 68.7
      - 0.879
    * - ff rc high, 85 C
      - 63.9
      - 58.6
-     - 63.4
-     - 105.3
-     - 68.3
+     - 63.3
+     - 104.4
+     - 68.2
      - 68.7
      - 0.949
    * - ff rc low, -40 C
-     - 66.7
-     - 62.5
      - 66.6
-     - 164.4
-     - 60.6
+     - 62.4
+     - 66.5
+     - 163.0
+     - 60.5
      - 60.0
      - 1.011
    * - ff rc low, 27 C
      - 65.2
      - 59.9
      - 64.9
-     - 154.6
-     - 58.8
+     - 153.2
+     - 58.6
      - 60.4
-     - 1.200
+     - 1.199
    * - ff rc low, 85 C
      - 63.3
      - 57.6
-     - 63.1
-     - 144.5
-     - 57.2
-     - 60.8
-     - 1.303
+     - 63.0
+     - 143.0
+     - 57.0
+     - 60.7
+     - 1.301
 
-Every row holds at every point on the extracted opamp. The DC loop gain, the gain at swing and the gain off vcm are least at ff_rc_low, 85 C (63.3, 57.6 and 63.1 dB), the UGF at ff_rc_high, 85 C (105.3 MHz), the phase margin at ff_rc_low, 85 C (57.2 degrees) and the CMFB phase margin at ss_rc_low, -40 C (55.6 degrees). The sign-off header holds res_xhigh_po flat, so the ``drift`` and ``cmfb`` benches repeat the -40 and 85 C points with the input and sense resistors drifting (see Drift and mismatch).
+Every row holds at every point on the extracted opamp. The DC loop gain, the gain at swing and the gain off vcm are least at ff_rc_low, 85 C (63.3, 57.6 and 63.0 dB), the UGF at ff_rc_high, 85 C (104.4 MHz), the phase margin at ff_rc_low, 85 C (57.0 degrees) and the CMFB phase margin at ss_rc_low, -40 C (55.6 degrees). The sign-off header holds res_xhigh_po flat, so the ``drift`` and ``cmfb`` benches repeat the -40 and 85 C points with the input and sense resistors drifting (see Drift and mismatch).
 
-The sizing's own two-stage prediction for the final sizing is 137.4 MHz and 78.6 degrees at ss, 85 C with the bank at code 0. It counts neither the wiring nor the pole at the first-stage output that the wiring moves in, so it reads the phase margin far too high, and the sizing trusts only its benches.
+The sizing's own two-stage prediction for the final sizing is 137.8 MHz and 78.6 degrees at ss, 85 C with the bank at code 0. It counts neither the wiring nor the pole at the first-stage output that the wiring moves in, so it reads the phase margin far too high, and the sizing trusts only its benches.
 
-The opamp with its bias cell draws 0.993 mA at tt, 27 C and 0.724 to 1.303 mA over the 15 points (``supply`` on the extracted opamp, same run), so it misses the architecture's 0.5 mA share at every point, and it draws more than the 0.757 mA of the sizing of 2026-12-20. The extracted current agrees with the schematic, because the schematic writes the drawn fingers (see the design review, F1). The wiring of the drawn opamp is what costs the current. The sizing's first pass read a UGF of 89.2 MHz at ff_rc_high, 85 C, and then the CMFB phase margin was short three times (36.5, 42.0 and 49.9 degrees), so gm1 rose and the CMFB current rose to 135 uA. The pass that held left the worst phase margin at 58.5 degrees, under the 2 degrees over the band's floor that a saving pass needs, so the second stage kept 321 uA a side where the earlier sizing had saved down to 232 uA. The earlier sizing reached its first held pass 1.9 degrees higher. The bias cell's longer mirror moved RB to 13.46 kOhm and the first pass's UGF from 91.6 to 89.2 MHz, so gm1 was raised further, and the larger source row that followed widened the drawn opamp from 183 to 235 um and added 250 fF of wiring (``make run`` of 2026-12-21).
+The opamp with its bias cell draws 0.993 mA at tt, 27 C and 0.725 to 1.301 mA over the 15 points (``supply`` on the extracted opamp, same run), so it misses the architecture's 0.5 mA share at every point, and it draws more than the 0.757 mA of the sizing of 2026-12-20. The extracted current agrees with the schematic, because the schematic writes the drawn fingers (see the design review, F1). The wiring of the drawn opamp is what costs the current. The sizing's first pass read a UGF of 89.0 MHz at ff_rc_high, 85 C, and then the CMFB phase margin was short three times (36.5, 42.0 and 49.9 degrees), so gm1 rose and the CMFB current rose to 135 uA. The pass that held left the worst phase margin at 58.5 degrees, under the 2 degrees over the band's floor that a saving pass needs, so the second stage kept 323 uA a side where the earlier sizing had saved down to 232 uA. The earlier sizing reached its first held pass 1.9 degrees higher. The bias cell's longer mirror moved RB to about 13.4 kOhm and the first pass's UGF from 91.6 to about 89 MHz, so gm1 was raised further, and the larger source row that followed widened the drawn opamp from 183 to 235 um and added 250 fF of wiring (``make run`` of 2026-12-21).
 
 Drift and mismatch
 ~~~~~~~~~~~~~~~~~~
@@ -600,7 +600,7 @@ Before the sizing verifies a pass, it rounds every transistor's width to whole f
 
 The floors, bottom first, are the second stage, the loads, the compensation (both Rz and Cc), the input pair, the CMFB pair, the PMOS sources, the sense network, and two floors of the bias cell. Each floor is centred on the cell's vertical axis, with a routing channel under, between and over the floors. The router (``leida/layout/router.py``) gives each bus a metal3 stub out to a metal4 track of its net in the channel it faces, and joins a net's tracks in several channels on a metal3 trunk just clear of the floors beside it. The differential nets (``inp`` and ``inn``, ``d1`` and ``d2``, ``outp`` and ``outn``, ``z1`` and ``z2``) are routed as mirror images about the axis, stubs, tracks and trunks alike. ``vdd`` and ``vss`` take stubs, tracks and trunks three times as wide, with three cuts at every via. Every net is labelled on metal4 in the top cell at its lowest track, so that an extraction names the inner nets as the schematic does. Only the ports have a pin shape under their label.
 
-The drawn opamp of the proving case is 234.56 x 325.46 um (76340 um², ``build/proving/opamp.md`` of the run of 2026-12-21, and ``opamp.area_um2`` in ``signoff run``). Most of it is channels and the long mirror rows, and a denser floor plan is left for later. ``leida layout`` writes ``build/NAME/opamp.md``, which lists the floors, each row's unit order and the current that each kind of wire carries against the kit's average-current limit at a junction temperature of 90 C (from the sky130_fd_sc_hd technology LEF, so it covers 85 C). It also draws the layout into ``build/NAME/gds/opamp.png`` with KLayout. You can draw any GDS the same way::
+The drawn opamp of the proving case is 234.56 x 325.84 um (76429 um², ``build/proving/opamp.md`` of the build of commit 0c8f5a3, and ``opamp.area_um2`` in ``signoff run``). Most of it is channels and the long mirror rows, and a denser floor plan is left for later. ``leida layout`` writes ``build/NAME/opamp.md``, which lists the floors, each row's unit order and the current that each kind of wire carries against the kit's average-current limit at a junction temperature of 90 C (from the sky130_fd_sc_hd technology LEF, so it covers 85 C). It also draws the layout into ``build/NAME/gds/opamp.png`` with KLayout. You can draw any GDS the same way::
 
    python3 -c "from leida.layout.render import render; render('build/proving/gds/opamp.gds', 'opamp.png')"
 
@@ -669,33 +669,35 @@ The unit current is set so that the DAC's full scale equals the input full scale
 The source is sized in two steps, each on ngspice operating points of the kit's ``nfet_01v8``:
 
 1. W/L is swept at a reference length, in steps of 0.025 from 0.2 to 1 and then of 5 % up to about 34 for the large units of 1-bit and 2-bit DACs. LEIDA takes the smallest W/L whose VDSAT stays under 0.45 V at ss, 85 C with the largest current, keeping 10 mV in hand for the grid snap. A smaller W/L raises VDSAT, and a larger one lowers gm/ID at a cost in area for the same matching.
-2. The length is solved so that sigma(dI/I) = gm/ID x sigma(VT) meets 0.35 %, where sigma(VT) is the kit's A_VT of 3.356 mV um with the model's own geometry factor, over four independent sub-units. L and W are snapped up to a 0.01 um grid, and the length is solved again with the snapped device's gm/ID until the target holds.
+2. The length is solved so that sigma(dI/I) = gm/ID x sigma(VT) meets ``dac.sigma_target_pct`` where gm/ID is highest. sigma(VT) is the kit's A_VT of 3.356 mV um with the model's own geometry factor, over four independent sub-units. gm/ID is taken at every corner and temperature of the specification table, each with the unit current that R_ref gives there. The least current, at the high-resistor corner and -40 C (0.733 of typical), and the higher mobility when cold both raise gm/ID, so the fast high-resistor corner at -40 C sets the length in the proving case. L and W are snapped up to a 0.01 um grid, and the length is solved again with the snapped device's gm/ID at every point until the target holds.
+
+The target leaves room for the spread of the row's samples. The sigma of n samples reads up to sqrt(chi2(n-1) / (n-1)) times the true sigma, at 99.9 % one-sided, which is 1.359 for the 40 samples of ``dac_unit_sigma``. A fixed set of seeds does not average out: on two drawn arrays the first 40 seeds read 1.17 and 1.36 times the computed sigma, where 300 seeds read within 2 % of it (see Sign-off results). The sizing stops with an error when the target times that spread exceeds the row's limit, and it reads the limit and the sample count from the design's specification table. The proving case's 0.33 % reads at most 0.449 % against 0.5 %.
 
 The sizing then prints the source's margin above VDSAT and the unit current at ss and ff, -40 and 85 C, at both supply ends. Where a margin is under 50 mV, the switches widen by 1.5 and the check runs again, because a large unit drops too much across a narrow switch (a 1-bit unit of 50 uA needs 1.5 um). The sizing stops with an error when six passes leave a margin under 50 mV.
 
-.. list-table:: DAC sizes of the proving case (``leida run designs/proving.toml`` inside ``make run``, 2026-12-20)
+.. list-table:: DAC sizes of the proving case (``leida run designs/proving.toml`` inside ``make run``, 2026-12-21)
    :header-rows: 1
 
    * - Quantity
      - Value
-   * - Unit current, typical and largest
-     - 7.143 uA, 9.606 uA
+   * - Unit current, typical, least and largest
+     - 7.143 uA, 5.233 uA (high resistors, -40 C), 9.606 uA (low resistors, 85 C)
    * - Source W/L
      - 0.45 (chosen from the sweep)
    * - Sub-unit source W x L
-     - 1.01 x 8.97 um, so a unit is 4.04 x 8.97 um
+     - 1.48 x 13.1 um, so a unit is 5.92 x 13.1 um
    * - Switches W x L
      - 1.0 x 0.15 um
-   * - gm/ID at tt, 27 C
-     - 5.15 /V
+   * - Highest gm/ID of the sized source
+     - 7.64 /V at ff, high resistors, -40 C
    * - sigma(VT) of a unit, computed
-     - 0.676 mV
-   * - sigma(dI/I) of a unit, computed
-     - 0.348 %
+     - 0.430 mV
+   * - sigma(dI/I) of a unit at the highest gm/ID, computed
+     - 0.329 %
    * - Source VDSAT at ss, 85 C, largest current
-     - 0.434 V
+     - 0.432 V
    * - Smallest source margin above VDSAT
-     - 162 mV (ss, 85 C, 1.62 V)
+     - 164 mV (ss, 85 C, 1.62 V)
 
 Layout
 ~~~~~~
@@ -716,7 +718,7 @@ The compiler places the 28 unit sub-units in four rows of seven and surrounds th
    * - D 0 1 2 3 4 5 6 D
    * - D D D D D D D D D
 
-Every unit's centroid error is 0.000 um in x and in y, as computed from the placed leaf positions by ``leida layout`` (``build/proving/dac_array.md``). The guard ring's outer box is 107.17 x 38.89 um.
+Every unit's centroid error is 0.000 um in x and in y, as computed from the placed leaf positions by ``leida layout`` (``build/proving/dac_array.md``). The guard ring's outer box is 144.34 x 41.71 um.
 
 Guard-ring check
 ~~~~~~~~~~~~~~~~
@@ -750,37 +752,37 @@ Because each seed picks another unit, a unit that is constantly off shows in the
 DAC reference noise
 ~~~~~~~~~~~~~~~~~~~
 
-The reference current enters a diode made of one unit's four sub-units, and that diode's gate sets every unit's current. Its noise is therefore common to all seven units and reaches the input in proportion to the code difference between the two outputs: one unit at code 4 (4 against 3) and seven at code 7. On the committed DAC at tt, 27 C, referred through 20 kOhm from 1 kHz to 625 kHz, the units alone make 59.0 uV at either code, and the reference adds 22.6 uV at code 4 and 158.5 uV at code 7 in quadrature (``tests/test_reference_noise.py``, 2026-12-20). The noise budget gives the reference 15 uV at code 7.
+The reference current enters a diode made of one unit's four sub-units, and that diode's gate sets every unit's current. Its noise is therefore common to all seven units and reaches the input in proportion to the code difference between the two outputs: one unit at code 4 (4 against 3) and seven at code 7. On the committed DAC at tt, 27 C, referred through 20 kOhm from 1 kHz to 625 kHz, the units alone make 52.5 uV at either code, and the reference adds 19.7 uV at code 4 and 137.9 uV at code 7 in quadrature (``tests/test_reference_noise.py`` on the sizes of commit 0c8f5a3, 2026-12-21). The noise budget gives the reference 15 uV at code 7.
 
-The gate line therefore reaches the array through a filter. Its resistor is a stack of four pfet_01v8_lvt, 0.42 x 15 um each, in weak inversion with no voltage across them. A replica diode (MX, pfet_01v8_lvt 12 x 0.5 um), which a stack of eight nfet_01v8 0.42 x 15 um biases with some 50 nA from the reference's gate, holds the stack's gate a VSG under the reference, so that its resistance stays within 1.25 to 6.46 GOhm at the test's points. A 70.5 x 70.5 um MIM capacitor (9.9 pF) takes the line to ground, which puts the corner at about 2 to 15 Hz. A pfet_01v8_lvt bypass (0.42 x 0.35 um) shorts the resistor while its gate, ``dac_start``, is low, because the line would take one to three seconds to charge through the stack. A power-on pulse must hold it low for about 100 us. The 50 nA that MX takes from the reference lowers the DAC's full scale by 0.69 to 0.82 %, the same for every unit. The settling times and the full-scale change come from a transient and operating-point study of the filter at the 15 points on this machine (2026-12-20), which is not kept as a test.
+The gate line therefore reaches the array through a filter. Its resistor is a stack of four pfet_01v8_lvt, 0.42 x 15 um each, in weak inversion with no voltage across them. A replica diode (MX, pfet_01v8_lvt 12 x 0.5 um), which a stack of eight nfet_01v8 0.42 x 15 um biases with some 50 nA from the reference's gate, holds the stack's gate a VSG under the reference, so that its resistance stays within 1.28 to 7.08 GOhm at the test's points. A 70.5 x 70.5 um MIM capacitor (9.9 pF) takes the line to ground, which puts the corner at about 2 to 15 Hz. A pfet_01v8_lvt bypass (0.42 x 0.35 um) shorts the resistor while its gate, ``dac_start``, is low, because the line would take one to three seconds to charge through the stack. A power-on pulse must hold it low for about 100 us. The 50 nA that MX takes from the reference lowers the DAC's full scale by 0.69 to 0.82 %, the same for every unit. The settling times and the full-scale change come from a transient and operating-point study of the filter at the 15 points on this machine (2026-12-20), which is not kept as a test.
 
-.. list-table:: Reference share at code 7 with the filter (``tests/test_reference_noise.py``, 2026-12-20)
+.. list-table:: Reference share at code 7 with the filter (``tests/test_reference_noise.py`` on the sizes of commit 0c8f5a3, 2026-12-21)
    :header-rows: 1
 
    * - Point
      - Share (uV)
      - Filter resistor (GOhm)
    * - tt, 27 C
-     - 5.81
-     - 3.52
+     - 5.17
+     - 3.77
    * - ss rc high, 85 C
-     - 3.51
-     - 6.46
+     - 3.01
+     - 7.08
    * - ss rc low, 85 C
-     - 5.43
-     - 4.82
+     - 4.90
+     - 5.26
    * - ff rc high, 85 C
-     - 7.92
-     - 1.46
+     - 7.04
+     - 1.49
    * - ff rc low, 85 C
-     - 11.85
-     - 1.25
+     - 10.26
+     - 1.28
    * - ss rc high, -40 C
-     - 3.84
-     - 6.09
+     - 3.33
+     - 6.75
    * - ff rc low, -40 C
-     - 9.18
-     - 2.43
+     - 7.85
+     - 2.56
 
 The kit's MOS model gives the stack only about two thirds of its 4kT/R at zero drain-source voltage, so the noise deck (``reference_noise_deck`` in ``leida/benches.py``) adds a full 4kT/R across the stack on top of the model's own, and the shares above read high. The deck also runs the units alone, with the array's gates on a noiseless source at the line's own voltage, and the share is the total over the units in quadrature. The benches draw the mirror and its filter with kit devices, and the drawn mirror comes with the first stage.
 
@@ -852,7 +854,7 @@ Corners, temperatures and rows are read once. The design file names its specific
 Sign-off results
 ----------------
 
-.. list-table:: ``signoff run signoff/frontend.toml -v`` on this machine, 2026-12-21, on the build of commit d0a290f
+.. list-table:: ``signoff run signoff/frontend.toml -v`` on this machine, 2026-12-21, on the build of commit 0c8f5a3
    :header-rows: 1
 
    * - Check
@@ -862,29 +864,29 @@ Sign-off results
    * - LVS
      - ``dac_unit``: 3 devices and 6 ports match; ``dac_array``: 162 devices and 18 ports match; ``opamp``: 32 devices and 7 ports match
    * - Extraction
-     - 7.2 fF of wiring in ``dac_unit``, 744 fF in ``dac_array``, 2407 fF in ``opamp``
+     - 9.8 fF of wiring in ``dac_unit``, 889 fF in ``dac_array``, 2413 fF in ``opamp``
    * - Committed views
      - netlists, bench decks and the opamp's wiring file equal the built ones (9 of 9)
    * - Opamp rows on the extracted opamp
-     - DC gain at least 63.3 dB, at swing 57.6 dB, off vcm 63.1 dB (limits 55 dB); UGF at least 105.3 MHz (100 MHz); phase margin at least 57.2 degrees (55); CMFB phase margin at least 55.6 degrees (45)
+     - DC gain at least 63.3 dB, at swing 57.6 dB, off vcm 63.0 dB (limits 55 dB); UGF at least 104.4 MHz (100 MHz); phase margin at least 57.0 degrees (55); CMFB phase margin at least 55.6 degrees (45)
    * - Drift rows at -40 and 85 C
-     - DC gain at least 63.6 dB, at swing 58.4 dB, off vcm 64.0 dB; UGF at least 108.5 MHz; phase margin at least 57.4 degrees; CMFB phase margin at least 55.6 degrees
+     - DC gain at least 63.6 dB, at swing 58.4 dB, off vcm 63.9 dB; UGF at least 107.9 MHz; phase margin at least 57.3 degrees; CMFB phase margin at least 55.6 degrees
    * - Mismatch rows, 40 samples each
-     - UGF at least 102.6 MHz at ff_rc_high, 85 C (sample 32); phase margin at least 56.4 degrees at ff_rc_low, 85 C (sample 32)
+     - UGF at least 102.0 MHz at ff_rc_high, 85 C (sample 13); phase margin at least 56.4 degrees at ff_rc_low, 85 C (sample 15)
    * - ``frontend_current`` (stretch)
-     - 0.724 to 1.303 mA, the opamp alone (limit 1.5 mA)
+     - 0.725 to 1.301 mA, the opamp alone (limit 1.5 mA)
    * - ``dac_unit_sigma``
-     - with the tracking reference (``signoff sim signoff/frontend.toml dac_mc --samples 40``, 2026-12-21): met at 27 and 85 C, 0.302 to 0.452 % over 40 samples (limit 0.5 %); missed at -40 C, where the unit current is least: 0.586 % at ff_rc_high, 0.556 % at ss_rc_high, 0.531 % at tt and 0.502 % at ff_rc_low (0.476 % at ss_rc_low)
+     - 0.169 to 0.329 % over 40 samples at the 15 points, with the reference tracking res_xhigh_po and its drift; the most at ff_rc_high, -40 C, where the unit current is least (limit 0.5 %)
    * - ``dac_max_unit_error``
-     - 1.074 % at most, in sample 22 (limit 2 %)
+     - 0.732 % at most, in sample 31 (limit 2 %)
    * - Area (bounding box)
-     - ``dac_unit`` 61.9 um², ``dac_array`` 5879 um² with its buses, ``opamp`` 76340 um²
+     - ``dac_unit`` 92.1 um², ``dac_array`` 8291 um² with its buses, ``opamp`` 76429 um²
    * - Faults
-     - all six entries caught; with Cc halved in both views the phase margin fell to 26.8 degrees at ff_rc_low, 85 C
+     - all six entries caught; with Cc halved in both views the phase margin fell to 26.8 degrees at ff_rc_low, 85 C, and with unit 3 drawn double width ``dac_unit_sigma`` read 36.3 to 40.9 %
 
-Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --samples 300`` on this machine (2026-12-20), on the earlier deck whose reference was a fixed 7.143 uA, gave 0.341 % at tt, 27 C, which is the computed 0.348 % within the sampling error, so the 0.407 % of 40 samples there is their spread. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value.
+Two more runs check the bench. A 300-sample ``signoff sim signoff/frontend.toml dac_mc --corner ff_rc_high --at temp=-40 --samples 300`` on this machine (2026-12-21, same build) gave 0.310 %, against the computed 0.329 % and 0.329 % from the first 40 seeds, so the row's figure is the computed sigma within the sampling error. On an array sized for 0.389 % in the same way, the first 40 seeds read 0.517 % and 300 seeds 0.381 %, and on the array before this sizing the first 40 read 1.17 times the computed sigma: that is the spread that the sizing's 99.9 % bound holds. ``tests/test_dac_mc_bench.py`` runs the committed deck on the committed schematic for 40 seeds and holds its sigma within 30 % of the hand value.
 
-The mismatch rows are met with little to spare: the unity-gain frequency's least sample sits 2.6 % over its row and the phase margin's 2.5 % over its row. Over 40 samples at ff_rc_high, 85 C the unity-gain frequency spreads about 3 % (one sigma) about 108.5 MHz, after the bias cell's NMOS mirror went to 4 um and Rz to 1 um wide (the design review, W1). The run ends ``SIGNOFF OPEN``, because the loop rows have no bench yet, and the ``tool:`` row on ``signoff/pending`` says that the header's res_xhigh_po is flat. ``frontend_area`` is not measured until the first stage is drawn whole.
+The mismatch rows are met with little to spare: the unity-gain frequency's least sample sits 2.0 % over its row and the phase margin's 2.5 % over its row. Over 40 samples at ff_rc_high, 85 C the unity-gain frequency spreads 2.3 % (one sigma, 2.42 MHz) about 107.4 MHz, after the bias cell's NMOS mirror went to 4 um and Rz to 1 um wide (the design review, W1). The run ends ``SIGNOFF OPEN``, because the loop rows have no bench yet, and the ``tool:`` row on ``signoff/pending`` says that the header's res_xhigh_po is flat. ``frontend_area`` is not measured until the first stage is drawn whole.
 
 Planted faults
 ~~~~~~~~~~~~~~
