@@ -228,10 +228,15 @@ def test_reports_of_two_designs_stay_apart(tmp_path, monkeypatch):
 
 @pytest.mark.kit
 def test_netlists_of_two_designs_stay_apart(tmp_path):
-    from tests.test_netlist import proving_sizes
+    from dataclasses import replace
 
+    from tests.test_netlist import proving_sizes
+    from tests.test_opamp import final_sizes
+
+    # The DAC's bench draws R_ref like the input resistor, so the sizes carry the bank; no opamp is drawn
+    sizes = replace(proving_sizes(), bank=final_sizes().bank)
     for name in ("first", "second"):
-        proving_sizes().write(tmp_path / "build" / name / "sizes.json")
+        sizes.write(tmp_path / "build" / name / "sizes.json")
         result = run_cli(tmp_path, proving().replace('name = "proving"', f'name = "{name}"'), step="netlist")
         print(result.stdout)
         assert result.returncode == 0, result.stderr

@@ -128,3 +128,28 @@ def test_script_fails_when_the_run_fails(tmp_path):
     # The header and cells are empty, so ngspice finds no dac_array
     result = run_script(tmp_path)
     assert result.returncode != 0 and "dac_mc:" in result.stderr
+
+
+def test_deck_draws_the_reference_like_the_input_resistor():
+    from dataclasses import replace
+
+    from leida.benches import dac_mc_deck
+    from tests.test_netlist import proving_sizes
+    from tests.test_opamp import final_sizes
+
+    bank = final_sizes().bank
+    deck = dac_mc_deck(replace(proving_sizes(), bank=bank), 0.65, "test").splitlines()
+    resistor = next(line for line in deck if line.startswith("XRref "))
+    print(resistor)
+    assert "sky130_fd_pr__res_xhigh_po" in resistor
+    assert f"w={bank.input_resistor_w_um:g} l={bank.input_resistor_l_um:g}" in resistor
+    assert "Bref 0 vbias I=-i(vref)" in deck
+    assert not any(line.startswith("Iref ") for line in deck)
+
+
+def test_deck_without_the_bank_fails():
+    from leida.benches import dac_mc_deck
+    from tests.test_netlist import proving_sizes
+
+    with pytest.raises(ValueError, match="needs the bank's sizes"):
+        dac_mc_deck(proving_sizes(), 0.65, "test")
