@@ -58,7 +58,7 @@ Tests and run time
 
 The tests come in two groups. Those marked ``kit`` need the PDK or an EDA tool (ngspice, Magic or netgen), and the rest read only committed files and the KLayout Python module. ``make test-unit`` runs the second group, 730 tests in about 45 s, and you can run it without a PDK. ``make test`` runs both, the kit tests in two halves side by side, each line of their output tagged ``[kit 1]`` or ``[kit 2]``.
 
-``.ci/run`` prints the time of each of its stages. The table gives them for a clean clone of commit b71f658 on two cores (``taskset -c 0,1``, HOME empty, nothing else running on the machine), with the plan's budget beside them. The parts of ``make run`` come from a time-stamped run of the same code on two other cores while sign-off ran on four more, so they read high.
+``.ci/run`` prints the time of each of its stages. The table gives them for a clean clone of commit 7989e21 on two cores (``taskset -c 0,1``, HOME empty, nothing else running on the machine), with the plan's budget beside them. The parts of ``make run`` come from a time-stamped run of commit b71f658 on two other cores while sign-off ran on four more, so they read high.
 
 .. list-table:: Where the time of CI goes, two cores
    :header-rows: 1
@@ -68,27 +68,27 @@ The tests come in two groups. Those marked ``kit`` need the PDK or an EDA tool (
      - Budget (min)
      - What takes the time
    * - ``make test``
-     - 430
+     - 310
      - 6
-     - 33 s for the 735 kit-free tests, then the two kit halves side by side (371 s for ``test_opamp.py`` and ``test_spice.py``, 287 s for the rest)
+     - 26 s for the 766 kit-free tests, then the two kit halves side by side (260 s for ``test_opamp.py`` and ``test_spice.py``, 212 s for the rest)
    * - ``make run``
-     - 374
+     - 271
      - 5
-     - in the time-stamped run (427 s): the system study 245 s, five opamp sizing passes 142 s, the cold start 1 s, the leaves and tiling 35 s, Magic's extraction and the wiring check 4 s
+     - in the time-stamped run of b71f658 (427 s): the system study 245 s, five opamp sizing passes 142 s, the cold start 1 s, the leaves and tiling 35 s, Magic's extraction and the wiring check 4 s
    * - DRC, LVS, extraction
-     - 49
+     - 25
      - 3
      - three cells
    * - spec: ``loopgain``, ``cmfb``, ``supply``, ``dac_mc``, ``drift``, ``mismatch``
-     - 303
+     - 476
      - 5
-     - 15 loopgain runs of 7 to 13 s of ngspice each and 80 mismatch samples, the largest parts
+     - 15 loopgain runs of 7 to 13 s of ngspice each, 80 mismatch samples and 600 ``dac_mc`` runs (40 samples at each of the 15 points, under 1 s each), the largest parts
    * - faults (six entries)
-     - 230
+     - 570
      - 14 for seven
-     - a layout build each that redraws only the cells its patch touches, 40 ``dac_mc`` samples and 15 loopgain runs
+     - a layout build each that redraws only the cells its patch touches, 15 loopgain runs, and the double-width unit's 600 ``dac_mc`` runs, most of the stage
    * - whole CI
-     - 1338
+     - 1629
      - 53
      - the stage, noise, loop and transient benches and the other designs are not built yet
 
