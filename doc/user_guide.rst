@@ -671,7 +671,7 @@ The source is sized in two steps, each on ngspice operating points of the kit's 
 1. W/L is swept at a reference length, in steps of 0.025 from 0.2 to 1 and then of 5 % up to about 34 for the large units of 1-bit and 2-bit DACs. LEIDA takes the smallest W/L whose VDSAT stays under 0.45 V at ss, 85 C with the largest current, keeping 10 mV in hand for the grid snap. A smaller W/L raises VDSAT, and a larger one lowers gm/ID at a cost in area for the same matching.
 2. The length is solved so that sigma(dI/I) = gm/ID x sigma(VT) meets ``dac.sigma_target_pct`` where gm/ID is highest. sigma(VT) is the kit's A_VT of 3.356 mV um with the model's own geometry factor, over four independent sub-units. gm/ID is taken at every corner and temperature of the specification table, each with the unit current that R_ref gives there. The least current, at the high-resistor corner and -40 C (0.733 of typical), and the higher mobility when cold both raise gm/ID, so the fast high-resistor corner at -40 C sets the length in the proving case. L and W are snapped up to a 0.01 um grid, and the length is solved again with the snapped device's gm/ID at every point until the target holds.
 
-The target leaves room for the spread of the row's samples. The sigma of n samples reads up to sqrt(chi2(n-1) / (n-1)) times the true sigma, at 99.9 % one-sided, which is 1.359 for the 40 samples of ``dac_unit_sigma``. A fixed set of seeds does not average out: on two drawn arrays the first 40 seeds read 1.17 and 1.36 times the computed sigma, where 300 seeds read within 2 % of it (see Sign-off results). The sizing stops with an error when the target times that spread exceeds the row's limit, and it reads the limit and the sample count from the design's specification table. The proving case's 0.33 % reads at most 0.449 % against 0.5 %.
+The target leaves room for the spread of the row's samples. The sigma of n samples reads up to sqrt(chi2(n-1) / (n-1)) times the true sigma, at 99.9 % one-sided, which is 1.359 for the 40 samples of ``dac_unit_sigma``. A fixed set of seeds does not average out: on two drawn arrays the first 40 seeds read 1.17 and 1.33 times the computed sigma, where 300 seeds read about 2 % under it (see Sign-off results). The sizing stops with an error when the target times that spread exceeds the row's limit, and it reads the limit and the sample count from the design's specification table. The proving case's 0.33 % reads at most 0.449 % against 0.5 %.
 
 The sizing then prints the source's margin above VDSAT and the unit current at ss and ff, -40 and 85 C, at both supply ends. Where a margin is under 50 mV, the switches widen by 1.5 and the check runs again, because a large unit drops too much across a narrow switch (a 1-bit unit of 50 uA needs 1.5 um). The sizing stops with an error when six passes leave a margin under 50 mV.
 

@@ -58,6 +58,7 @@ def test_snap_up_keeps_grid():
 
 
 def device_current(deck, index):
+    """The current of source I{index} of a deck: Iref of a headroom deck, I0 and on of a characterisation deck."""
     line = next(line for line in deck.splitlines() if line.startswith(f"I{index} "))
     return float(line.split()[-1])
 
@@ -97,11 +98,6 @@ def fake_runs(monkeypatch, vdsat_hot, gmid, point_gmid=None):
     return calls
 
 
-def reference_current(deck):
-    line = next(line for line in deck.splitlines() if line.startswith("Iref "))
-    return float(line.split()[-1])
-
-
 @pytest.mark.kit
 def test_sizing_chain_by_hand(monkeypatch, mismatch):
     design = load_design("designs/proving.toml")
@@ -118,8 +114,8 @@ def test_sizing_chain_by_hand(monkeypatch, mismatch):
 
     # Headroom references: low corner at each temperature, 72936.52 / 73524.77 = 0.991999 at -40 C
     for process in ("ss", "ff"):
-        assert reference_current(calls[f"dac_headroom_{process}_85"]) == pytest.approx(9.60637e-6, rel=1e-5)
-        assert reference_current(calls[f"dac_headroom_{process}_-40"]) == pytest.approx(7.20047e-6, rel=1e-5)
+        assert device_current(calls[f"dac_headroom_{process}_85"], "ref") == pytest.approx(9.60637e-6, rel=1e-5)
+        assert device_current(calls[f"dac_headroom_{process}_-40"], "ref") == pytest.approx(7.20047e-6, rel=1e-5)
     assert sizes.source_ratio == pytest.approx(0.475)
 
     # Hand: L from sigma = 5 * A_VT * factor / sqrt(W L), W = 0.475 L

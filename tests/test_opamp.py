@@ -168,7 +168,7 @@ def test_decisions_just_inside_the_limits():
     assert sizing.decide([point(pm=68.0)], TARGET, choices, 104.5e6) is None
 
 
-# Prediction against the bench
+# First-pass sizing
 
 @pytest.mark.parametrize("ugf_mhz", [115.0, 137.0, 138.2, 150.0])
 def test_tail_is_whole_copies_of_the_diode_rounded_down(design, ugf_mhz):
